@@ -1,0 +1,20 @@
+BUILD ?= build
+PYTHON ?= python3
+CONFIG := signoff/hestoa.toml
+
+.PHONY: all test unit signoff demo tables sweep clean
+
+all: cosim
+
+include mk/cosim.mk
+
+test: unit signoff
+
+unit: cosim
+	$(PYTHON) -m pytest -q
+
+signoff: cosim
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf $(BUILD)

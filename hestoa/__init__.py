@@ -1,0 +1,3 @@
+from hestoa import rebuild, trim, waveform
+
+__all__ = ["rebuild", "trim", "waveform"]

@@ -1,0 +1,100 @@
+"""Conversions read back from a transistor run.
+
+Each conversion is the span in which RUN is high. Its interval, its code and
+the periods that rebuild it all come from the same run: Ts and Tf are the mean
+periods from each DCO's first edge over the conversion, and Th is the slow
+DCO's mean high time at the detector input.
+"""
+
+import dataclasses
+
+import numpy as np
+
+from hestoa import rebuild, waveform
+
+SIGNALS = ("vdda", "run", "start", "stop", "oscs", "oscf", "done", "ovf",
+           *(f"dout{bit}" for bit in range(12, -1, -1)))
+
+
+@dataclasses.dataclass
+class Conversion:
+    interval: float
+    edge: int
+    nc: int
+    nf: int
+    overflow: bool
+    ts: float
+    tf: float
+    th: float
+
+    @property
+    def tau(self):
+        return self.ts - self.tf
+
+    @property
+    def error_lsb(self):
+        return rebuild.code_error_lsb(self.interval, self.nc, self.edge, self.nf, self.ts, self.th, self.tau)
+
+
+def _edges(signals, name, level, direction, begin, end):
+    t, v = signals[name]
+    times = waveform.crossings(t, v, level, direction)
+    return times[(times > begin) & (times < end)]
+
+
+def _level_at(signals, name, time):
+    t, v = signals[name]
+    if not t[0] <= time <= t[-1]:
+        raise ValueError(f"{name} is not recorded at {time:g} s")
+    return float(np.interp(time, t, v))
+
+
+def _mean_period(rises, name):
+    if rises.size < 3:
+        raise ValueError(f"{name} has {rises.size} rising edges in the conversion, 3 needed")
+    return float((rises[-1] - rises[0]) / (rises.size - 1))
+
+
+def read(path):
+    return waveform.read_wrdata(path, SIGNALS)
+
+
+def conversions(signals, settle=0.5e-9):
+    """Every conversion that ended with DONE or OVF in the run."""
+    missing = [name for name in SIGNALS if name not in signals]
+    if missing:
+        raise ValueError(f"signals missing: {', '.join(missing)}")
+    vdda = signals["vdda"][1]
+    mid = float(np.median(vdda)) / 2
+    logic = 0.5
+    t_run, v_run = signals["run"]
+    starts = waveform.crossings(t_run, v_run, mid, "rise")
+    ends = waveform.crossings(t_run, v_run, mid, "fall")
+    found = []
+    for begin in starts:
+        later = ends[ends > begin]
+        if later.size == 0:
+            raise ValueError(f"the conversion armed at {begin:g} s never ended")
+        end = float(later[0])
+        sample = end + settle
+        bits = [_level_at(signals, f"dout{bit}", sample) > logic for bit in range(12, -1, -1)]
+        word = int("".join("1" if bit else "0" for bit in bits), 2)
+        edge, nc, nf = rebuild.decode(word)
+        overflow = _level_at(signals, "ovf", sample) > logic
+        if not overflow and _level_at(signals, "done", sample) < logic:
+            raise ValueError(f"the conversion ending at {end:g} s raised neither DONE nor OVF")
+        start = _edges(signals, "start", mid, "rise", begin, end)
+        stop = _edges(signals, "stop", mid, "rise", begin, end)
+        if start.size != 1 or stop.size != 1:
+            raise ValueError(f"the conversion armed at {begin:g} s has {start.size} START and {stop.size} STOP edges")
+        slow = _edges(signals, "oscs", mid, "rise", begin, end)
+        fast = _edges(signals, "oscf", mid, "rise", begin, end)
+        falls = _edges(signals, "oscs", mid, "fall", begin, end)
+        highs = [float(fall - rise) for rise in slow for fall in falls[falls > rise][:1]]
+        if not highs:
+            raise ValueError(f"no complete high time of OSCS in the conversion armed at {begin:g} s")
+        found.append(Conversion(float(stop[0] - start[0]), edge, nc, nf, overflow,
+                                _mean_period(slow, "OSCS"), _mean_period(fast, "OSCF"), float(np.mean(highs))))
+    if not found:
+        raise ValueError("no conversion in the run")
+    return found
