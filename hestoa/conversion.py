@@ -1,10 +1,14 @@
 """Conversions read back from a transistor run.
 
-Each conversion is the span in which RUN is high. Its interval, its code and
-the periods that rebuild it all come from the same run: Ts and Tf are the mean
-periods from each DCO's first edge over the conversion, and Th is the slow
-DCO's mean high time at the detector input.
+Each conversion is the span in which RUN is high. The conversion with the
+longest fine step is the run's reference (benches add one whose interval is
+just short of Th where none of their own runs long enough). Ts and Tf are the
+mean periods from each DCO's first edge in that conversion, and Th is the slow
+DCO's mean high time at the detector input, so every code of the run is
+rebuilt from periods of the same run.
 """
+
+from __future__ import annotations
 
 import dataclasses
 
@@ -17,12 +21,7 @@ SIGNALS = ("vdda", "run", "start", "stop", "oscs", "oscf", "done", "ovf",
 
 
 @dataclasses.dataclass
-class Conversion:
-    interval: float
-    edge: int
-    nc: int
-    nf: int
-    overflow: bool
+class Periods:
     ts: float
     tf: float
     th: float
@@ -31,9 +30,22 @@ class Conversion:
     def tau(self):
         return self.ts - self.tf
 
-    @property
-    def error_lsb(self):
-        return rebuild.code_error_lsb(self.interval, self.nc, self.edge, self.nf, self.ts, self.th, self.tau)
+
+@dataclasses.dataclass
+class Conversion:
+    interval: float
+    edge: int
+    nc: int
+    nf: int
+    overflow: bool
+    periods: Periods | None
+    start: float
+    end: float
+
+    def error_lsb(self, periods):
+        if self.overflow:
+            raise ValueError(f"the conversion of {self.interval:g} s overflowed")
+        return rebuild.code_error_lsb(self.interval, self.nc, self.edge, self.nf, periods.ts, periods.th, periods.tau)
 
 
 def _edges(signals, name, level, direction, begin, end):
@@ -55,8 +67,20 @@ def _mean_period(rises, name):
     return float((rises[-1] - rises[0]) / (rises.size - 1))
 
 
-def read(path):
-    return waveform.read_wrdata(path, SIGNALS)
+def read(path, extra=()):
+    return waveform.read_wrdata(path, (*SIGNALS, *extra))
+
+
+def average_power(signals, supply, current, begin, end):
+    """Mean power drawn from a supply over [begin, end], from the current of its source."""
+    t, i = signals[current]
+    if not t[0] <= begin < end <= t[-1]:
+        raise ValueError(f"the window {begin:g} to {end:g} s lies outside the run")
+    inside = (t > begin) & (t < end)
+    times = np.concatenate(([begin], t[inside], [end]))
+    values = np.interp(times, t, i)
+    energy = np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2)
+    return -supply * float(energy) / (end - begin)
 
 
 def conversions(signals, settle=0.5e-9):
@@ -91,10 +115,19 @@ def conversions(signals, settle=0.5e-9):
         fast = _edges(signals, "oscf", mid, "rise", begin, end)
         falls = _edges(signals, "oscs", mid, "fall", begin, end)
         highs = [float(fall - rise) for rise in slow for fall in falls[falls > rise][:1]]
-        if not highs:
-            raise ValueError(f"no complete high time of OSCS in the conversion armed at {begin:g} s")
-        found.append(Conversion(float(stop[0] - start[0]), edge, nc, nf, overflow,
-                                _mean_period(slow, "OSCS"), _mean_period(fast, "OSCF"), float(np.mean(highs))))
+        periods = None
+        if slow.size >= 3 and fast.size >= 3 and highs:
+            periods = Periods(_mean_period(slow, "OSCS"), _mean_period(fast, "OSCF"), float(np.mean(highs)))
+        found.append(Conversion(float(stop[0] - start[0]), edge, nc, nf, overflow, periods,
+                                float(start[0]), end))
     if not found:
         raise ValueError("no conversion in the run")
     return found
+
+
+def reference(found):
+    """The periods of the conversion with the most fine periods."""
+    measured = [one for one in found if one.periods is not None and not one.overflow]
+    if not measured:
+        raise ValueError("no conversion ran enough periods to measure Ts, Tf and Th")
+    return max(measured, key=lambda one: one.nf).periods

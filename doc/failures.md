@@ -1,0 +1,27 @@
+# Design failures
+
+Each entry is a failure met while building the converter, with its cause and fix. Figures are from schematic runs at tt unless stated.
+
+## Bias lines pulled by a starting ring
+
+The first DCO cut (starve devices 3/1 and 9/1 um, bias diodes at 10 uA, 20 kOhm filters on VBN and VBP) ran its first period 450 ps short of the settled one, and took about 30 ns to settle, with 700 ps of phase lost in all. That error grows with the coarse count and breaks the rebuild.
+
+Cause: while the ring is static every starve device sits at VDS = 0, in triode, and while it runs they are saturated. A third of the channel charge (Cox W L Vov / 3, about 7 fC for the 9/1 um PMOS) leaves the gate line when the ring starts. The phase lost is this charge over the bias diode's current, whatever the decoupling, so capacitors between or on the lines only spread it in time (scratch runs with 1 and 2 pF gave the same total).
+
+Fix: starve devices at L = 0.25 um (about a seventh of the gate area for the same current) and both bias diodes carrying the full 30 uA stage current, with no filter resistors. The first period is now 38 ps short of the settled one at tt (startup bench), which is over the 20 ps budget line. The error cancels to first order in the code, because the fast DCO's own first period is short by the same amount and its kick on the shared lines shortens the concurrent slow period too, so it is left as a budget deviation and watched in the code-error rows.
+
+## CTL step too small
+
+With a 0.42/0.15 um trim unit the CTL step was 20.7 ps and tau at the default codes 228 ps.
+
+Cause: the unit's channel only forms over part of the node's swing, so its effective capacitance was about half its gate capacitance.
+
+Fix: a 0.55/0.18 um unit, which gives about 37 ps a step and tau of 401 to 406 ps at the default codes.
+
+## Startup bench measured nothing
+
+Every measure of the first startup run failed.
+
+Cause: the `.control` block compared node voltages against `vdd/2`, and `vdd` is a netlist parameter, which the control language cannot read.
+
+Fix: the mid level is taken from the saved supply node, `v(vdda)[0]/2`.
