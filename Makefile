@@ -7,6 +7,7 @@ CONFIG := signoff/hestoa.toml
 all: cosim
 
 include mk/cosim.mk
+include mk/tables.mk
 
 test: unit signoff
 
@@ -15,6 +16,9 @@ unit: cosim
 
 signoff: cosim
 	signoff run $(CONFIG)
+
+demo: cosim
+	$(PYTHON) scripts/demo.py
 
 clean:
 	rm -rf $(BUILD)

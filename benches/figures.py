@@ -13,15 +13,11 @@ def show(name, value):
     print(f"{name} = {value:.6g}")
 
 
-MEASURED = {"sequence": 4, "code_error": 6}
+MEASURED = {"sequence": 4}
 
 
-def main(bench):
-    count = MEASURED.get(bench)
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    extra = ("idda",) if bench == "range" else ()
-    signals = conversion.read(folder / "conversions.txt", extra)
-    found = conversion.conversions(signals)
+def report(found):
+    """Print the periods of the run's reference and every code; return the periods."""
     periods = conversion.reference(found)
     show("ts_ns", periods.ts * 1e9)
     show("tf_ns", periods.tf * 1e9)
@@ -33,13 +29,27 @@ def main(bench):
         show(f"conversion{number}_nc", one.nc)
         show(f"conversion{number}_nf", one.nf)
         show(f"conversion{number}_ovf", int(one.overflow))
+    return periods
+
+
+def errors(found, periods, count):
+    values = [one.error_lsb(periods) for one in found[:count]]
+    for number, error in enumerate(values, start=1):
+        show(f"conversion{number}_error_lsb", error)
+    show("max_error_lsb", abs(rebuild.worst(values)))
+
+
+def main(bench):
+    count = MEASURED.get(bench)
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    extra = ("idda",) if bench == "range" else ()
+    signals = conversion.read(folder / "conversions.txt", extra)
+    found = conversion.conversions(signals)
+    periods = report(found)
     if bench == "convert":
         show("abs_error_lsb", abs(found[0].error_lsb(periods)))
-    elif bench in ("sequence", "code_error"):
-        errors = [one.error_lsb(periods) for one in found[:count]]
-        for number, error in enumerate(errors, start=1):
-            show(f"conversion{number}_error_lsb", error)
-        show("max_error_lsb", abs(rebuild.worst(errors)))
+    elif bench == "sequence":
+        errors(found, periods, count)
     elif bench == "range":
         show("range_ns", 31 * periods.ts * 1e9)
         show("overflow_300ns", int(found[0].overflow))

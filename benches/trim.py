@@ -1,171 +1,12 @@
 """Trim procedure on transistors, then the DCO pair at the supply and temperature ends."""
 
-import os
-import pathlib
-import re
-import subprocess
-import sys
+from runs import convert, pair, show
 
-import numpy as np
-
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-
-from hestoa import conversion, trim  # noqa: E402
-
-HEADER = os.environ["SIGNOFF_HEADER"]
-NETLIST = os.environ["SIGNOFF_NETLIST"]
-FOLDER = pathlib.Path(os.environ["SIGNOFF_DIR"])
-VDD = float(os.environ["SIGNOFF_VDD"])
-VDDD = float(os.environ.get("SIGNOFF_VDDD", VDD))
+from hestoa import conversion, trim
 
 ENDS = [(1.62, -40), (1.62, 125), (1.98, -40), (1.98, 125)]
 INTERVALS = 8
 SEED = 1
-
-CIRCUIT = f"""
-.include "{NETLIST}"
-.include "{ROOT}/circuits/align_detector.spice"
-.include "{ROOT}/circuits/hestoa_core.spice"
-"""
-
-PAIR = """hestoa trim: dco pair from a common enable
-.include "{header}"
-{circuit}
-{conditions}
-.param ctl_s={ctl_s} ctl_f={ctl_f}
-vdda vdda 0 {{vdd}}
-vddd vddd 0 {{vddd}}
-iref vdda iref 10u
-vtune_src vtune_in 0 {{vdd/2}}
-rtune_s vtune_in vtune_s 10k
-rtune_f vtune_in vtune_f 10k
-vctl_s0 ctl_s0 0 {{vddd*(floor(ctl_s/1)-2*floor(ctl_s/2))}}
-vctl_s1 ctl_s1 0 {{vddd*(floor(ctl_s/2)-2*floor(ctl_s/4))}}
-vctl_s2 ctl_s2 0 {{vddd*(floor(ctl_s/4)-2*floor(ctl_s/8))}}
-vctl_s3 ctl_s3 0 {{vddd*(floor(ctl_s/8)-2*floor(ctl_s/16))}}
-vctl_f0 ctl_f0 0 {{vddd*(floor(ctl_f/1)-2*floor(ctl_f/2))}}
-vctl_f1 ctl_f1 0 {{vddd*(floor(ctl_f/2)-2*floor(ctl_f/4))}}
-vctl_f2 ctl_f2 0 {{vddd*(floor(ctl_f/4)-2*floor(ctl_f/8))}}
-vctl_f3 ctl_f3 0 {{vddd*(floor(ctl_f/8)-2*floor(ctl_f/16))}}
-vstart start_src 0 pwl(0 0 5n 0 5.1n {{vdd}})
-rstart start_src start 200
-vstop stop_src 0 pwl(0 0 5n 0 5.1n {{vdd}})
-rstop stop_src stop 200
-vrun run_src 0 pwl(0 0 1n 0 1.1n {{vddd}})
-xrunbuf run_src 0 0 vddd vddd run sky130_fd_sc_hd__buf_2
-xcore start stop run iref vtune_s vtune_f ctl_s0 ctl_s1 ctl_s2 ctl_s3
-+ ctl_f0 ctl_f1 ctl_f2 ctl_f3 cnc cnf detect vdda 0 hestoa_core
-xcncbuf cnc 0 0 vddd vddd cnc_d sky130_fd_sc_hd__buf_2
-xcnfbuf cnf 0 0 vddd vddd cnf_d sky130_fd_sc_hd__buf_2
-xdetbuf detect 0 0 vddd vddd det_d sky130_fd_sc_hd__buf_2
-.tran 20p {stop}n
-.save v(vdda) v(xcore.oscs) v(xcore.oscf)
-.control
-set numdgt=12
-run
-let mid = v(vdda)[0]/2
-meas tran s1 when v(xcore.oscs)=mid rise=1
-meas tran s5 when v(xcore.oscs)=mid rise=5
-meas tran f1 when v(xcore.oscf)=mid rise=1
-meas tran f5 when v(xcore.oscf)=mid rise=5
-meas tran h1 when v(xcore.oscs)=mid fall=2
-meas tran r2 when v(xcore.oscs)=mid rise=2
-let ts_ns = (s5 - s1)/4*1e9
-let tf_ns = (f5 - f1)/4*1e9
-let th_ns = (h1 - r2)*1e9
-print ts_ns tf_ns th_ns
-.endc
-.end
-"""
-
-CONVERSIONS = """hestoa trim: tester intervals on the whole converter
-.include "{header}"
-.include "{netlist}"
-.include "{root}/benches/converter.inc"
-.param ctl_s={ctl_s} ctl_f={ctl_f}
-vrst_n rst_n 0 pwl(0 0 2n 0 2.1n {{vddd}})
-varm arm 0 pwl({arm})
-vstart start_src 0 pwl({start})
-vstop stop_src 0 pwl({stop})
-.tran 20p {end}n
-.save v(vdda) v(run) v(start) v(stop) v(xcore.oscs) v(xcore.oscf) v(done) v(ovf)
-+ v(dout12) v(dout11) v(dout10) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
-.control
-set numdgt=12
-run
-wrdata {waves} v(vdda) v(run) v(start) v(stop) v(xcore.oscs) v(xcore.oscf) v(done) v(ovf) v(dout12) v(dout11) v(dout10) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
-.endc
-.end
-"""
-
-
-def simulate(name, text):
-    deck = FOLDER / f"{name}.sp"
-    log = FOLDER / f"{name}.log"
-    deck.write_text(text)
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=FOLDER, stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if done.returncode != 0 or re.search(r"(?mi)^\s*error|failed!|timestep too small", text):
-        raise SystemExit(f"ngspice failed on {deck}, see {log}")
-    return text
-
-
-def printed(text, name):
-    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", text)
-    if len(found) != 1:
-        raise SystemExit(f"{name} printed {len(found)} times")
-    return float(found[0])
-
-
-def pair(ctl_s, ctl_f, vdd=None, temp=None, tag=""):
-    conditions = ""
-    if vdd is not None:
-        conditions = f".temp {temp}\n.param vdd={vdd}\n.param vddd={vdd}"
-    text = simulate(f"pair{tag}_{ctl_s}_{ctl_f}", PAIR.format(
-        header=HEADER, circuit=CIRCUIT, conditions=conditions, ctl_s=ctl_s, ctl_f=ctl_f, stop=75))
-    return tuple(printed(text, name) * 1e-9 for name in ("ts_ns", "tf_ns", "th_ns"))
-
-
-def pulses(times, high):
-    points = ["0 0"]
-    for time in times:
-        points.append(f"{time * 1e9:.4f}n 0 {time * 1e9 + 0.1:.4f}n {high}")
-        points.append(f"{time * 1e9 + 30:.4f}n {high} {time * 1e9 + 30.1:.4f}n 0")
-    return " ".join(points)
-
-
-def fine_count(interval, ts, tf, th):
-    """The ideal quantiser, used only to give each conversion room enough."""
-    x = interval % ts
-    tau = ts - tf
-    return int((x - th if x >= th else x) // tau) + 2
-
-
-def tester(ctl_s, ctl_f, ts, tf, th):
-    intervals = trim.dithered_intervals(INTERVALS, 0.5e-9, 2 * ts, SEED)
-    starts, time = [], 10e-9
-    for interval in intervals:
-        starts.append(time)
-        time += interval + (fine_count(interval, ts, tf, th) + 3) * tf + 20e-9
-    arm = ["0 0 4n 0 4.1n {vddd}"]
-    for begin in starts[1:]:
-        arm.append(f"{begin * 1e9 - 10:.4f}n {{vddd}} {begin * 1e9 - 9.9:.4f}n 0 "
-                   f"{begin * 1e9 - 6:.4f}n 0 {begin * 1e9 - 5.9:.4f}n {{vddd}}")
-    waves = FOLDER / "tester.txt"
-    simulate("tester", CONVERSIONS.format(
-        header=HEADER, netlist=NETLIST, root=ROOT, ctl_s=ctl_s, ctl_f=ctl_f, arm=" ".join(arm),
-        start=pulses(starts, "{vdd}"), stop=pulses([a + b for a, b in zip(starts, intervals)], "{vdd}"),
-        end=f"{time * 1e9:.1f}", waves=waves))
-    found = conversion.conversions(conversion.read(waves))
-    if len(found) != INTERVALS:
-        raise SystemExit(f"{len(found)} conversions for {INTERVALS} tester intervals")
-    return found
-
-
-def show(name, value):
-    print(f"{name} = {value:.6g}")
 
 
 def main():
@@ -183,7 +24,9 @@ def main():
     show("ctl_f", chosen.ctl_f)
     show("evaluations", len(chosen.evaluations))
 
-    found = tester(chosen.ctl_s, chosen.ctl_f, *periods[chosen.ctl_s, chosen.ctl_f])
+    ts, tf, th = periods[chosen.ctl_s, chosen.ctl_f]
+    intervals = trim.dithered_intervals(INTERVALS, 0.5e-9, 2 * ts, SEED)
+    found = convert("tester", intervals, chosen.ctl_s, chosen.ctl_f, ts, tf, th)
     estimate = trim.fit([one.interval for one in found], [(one.edge, one.nc, one.nf) for one in found])
     measured = conversion.reference(found)
     r_word, h_word = trim.ratio_words(estimate.ts, estimate.th, estimate.tau)

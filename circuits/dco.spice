@@ -4,45 +4,45 @@
 
 * stage 1
 xmp1s p1 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=0.25 as=1.3 ad=1.3 ps=9.58 pd=9.58
-xmp1 n1 n5 p1 VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmn1 n1 n5 s1 VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmp1 n1 n5 p1 VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xmn1 n1 n5 s1 VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
 xmn1s s1 VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 as=0.435 ad=0.435 ps=3.58 pd=3.58
-xmn1t s1 VTUNE VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xcl1 n1 VSSA sky130_fd_pr__cap_mim_m3_1 w=2.55 l=2.55
+xmn1t s1 VTUNE VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xcl1 n1 VSSA sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 
 * stage 2
 xmp2s p2 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=0.25 as=1.3 ad=1.3 ps=9.58 pd=9.58
-xmp2 n2 n1 p2 VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmn2 n2 n1 s2 VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmp2 n2 n1 p2 VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xmn2 n2 n1 s2 VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
 xmn2s s2 VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 as=0.435 ad=0.435 ps=3.58 pd=3.58
-xmn2t s2 VTUNE VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xcl2 n2 VSSA sky130_fd_pr__cap_mim_m3_1 w=2.55 l=2.55
+xmn2t s2 VTUNE VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xcl2 n2 VSSA sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 
 * stage 3
 xmp3s p3 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=0.25 as=1.3 ad=1.3 ps=9.58 pd=9.58
-xmp3 n3 n2 p3 VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmn3 n3 n2 s3 VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmp3 n3 n2 p3 VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xmn3 n3 n2 s3 VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
 xmn3s s3 VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 as=0.435 ad=0.435 ps=3.58 pd=3.58
-xmn3t s3 VTUNE VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xcl3 n3 VSSA sky130_fd_pr__cap_mim_m3_1 w=2.55 l=2.55
+xmn3t s3 VTUNE VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xcl3 n3 VSSA sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 
 * stage 4
 xmp4s p4 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=0.25 as=1.3 ad=1.3 ps=9.58 pd=9.58
-xmp4 n4 n3 p4 VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmn4 n4 n3 s4 VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmp4 n4 n3 p4 VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xmn4 n4 n3 s4 VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
 xmn4s s4 VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 as=0.435 ad=0.435 ps=3.58 pd=3.58
-xmn4t s4 VTUNE VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xcl4 n4 VSSA sky130_fd_pr__cap_mim_m3_1 w=2.55 l=2.55
+xmn4t s4 VTUNE VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xcl4 n4 VSSA sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 
 * stage 5, starved nand; EN low holds n5 high and the ring static
 xmp5s p5 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=0.25 as=1.3 ad=1.3 ps=9.58 pd=9.58
-xmp5 n5 n4 p5 VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmp5e n5 EN p5 VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmn5 n5 n4 m5 VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmn5e m5 EN s5 VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmp5 n5 n4 p5 VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xmp5e n5 EN p5 VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xmn5 n5 n4 m5 VSSA sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xmn5e m5 EN s5 VSSA sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xmn5s s5 VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 as=0.435 ad=0.435 ps=3.58 pd=3.58
-xmn5t s5 VTUNE VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xcl5 n5 VSSA sky130_fd_pr__cap_mim_m3_1 w=2.55 l=2.55
+xmn5t s5 VTUNE VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xcl5 n5 VSSA sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 
 * output buffer
 xmpo OUT n5 VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -60,21 +60,21 @@ xmnc3 cb3 CTL3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122
 
 * trim units, gate on the ring node, channel tied to cb
 * 8:4:2:1 spread over stages one to four so no stage carries a whole bit
-xmu0_0 cb0 n2 cb0 VSSA sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 as=0.16 ad=0.16 ps=1.68 pd=1.68
-xmu1_0 cb1 n1 cb1 VSSA sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 as=0.16 ad=0.16 ps=1.68 pd=1.68
-xmu1_1 cb1 n3 cb1 VSSA sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 as=0.16 ad=0.16 ps=1.68 pd=1.68
-xmu2_0 cb2 n1 cb2 VSSA sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 as=0.16 ad=0.16 ps=1.68 pd=1.68
-xmu2_1 cb2 n2 cb2 VSSA sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 as=0.16 ad=0.16 ps=1.68 pd=1.68
-xmu2_2 cb2 n3 cb2 VSSA sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 as=0.16 ad=0.16 ps=1.68 pd=1.68
-xmu2_3 cb2 n4 cb2 VSSA sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 as=0.16 ad=0.16 ps=1.68 pd=1.68
-xmu3_0 cb3 n1 cb3 VSSA sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 as=0.16 ad=0.16 ps=1.68 pd=1.68
-xmu3_1 cb3 n1 cb3 VSSA sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 as=0.16 ad=0.16 ps=1.68 pd=1.68
-xmu3_2 cb3 n2 cb3 VSSA sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 as=0.16 ad=0.16 ps=1.68 pd=1.68
-xmu3_3 cb3 n2 cb3 VSSA sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 as=0.16 ad=0.16 ps=1.68 pd=1.68
-xmu3_4 cb3 n3 cb3 VSSA sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 as=0.16 ad=0.16 ps=1.68 pd=1.68
-xmu3_5 cb3 n3 cb3 VSSA sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 as=0.16 ad=0.16 ps=1.68 pd=1.68
-xmu3_6 cb3 n4 cb3 VSSA sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 as=0.16 ad=0.16 ps=1.68 pd=1.68
-xmu3_7 cb3 n4 cb3 VSSA sky130_fd_pr__nfet_01v8 w=0.55 l=0.18 as=0.16 ad=0.16 ps=1.68 pd=1.68
+xmu0_0 cb0 n2 cb0 VSSA sky130_fd_pr__nfet_01v8 w=0.88 l=0.18 as=0.255 ad=0.255 ps=2.34 pd=2.34
+xmu1_0 cb1 n1 cb1 VSSA sky130_fd_pr__nfet_01v8 w=0.88 l=0.18 as=0.255 ad=0.255 ps=2.34 pd=2.34
+xmu1_1 cb1 n3 cb1 VSSA sky130_fd_pr__nfet_01v8 w=0.88 l=0.18 as=0.255 ad=0.255 ps=2.34 pd=2.34
+xmu2_0 cb2 n1 cb2 VSSA sky130_fd_pr__nfet_01v8 w=0.88 l=0.18 as=0.255 ad=0.255 ps=2.34 pd=2.34
+xmu2_1 cb2 n2 cb2 VSSA sky130_fd_pr__nfet_01v8 w=0.88 l=0.18 as=0.255 ad=0.255 ps=2.34 pd=2.34
+xmu2_2 cb2 n3 cb2 VSSA sky130_fd_pr__nfet_01v8 w=0.88 l=0.18 as=0.255 ad=0.255 ps=2.34 pd=2.34
+xmu2_3 cb2 n4 cb2 VSSA sky130_fd_pr__nfet_01v8 w=0.88 l=0.18 as=0.255 ad=0.255 ps=2.34 pd=2.34
+xmu3_0 cb3 n1 cb3 VSSA sky130_fd_pr__nfet_01v8 w=0.88 l=0.18 as=0.255 ad=0.255 ps=2.34 pd=2.34
+xmu3_1 cb3 n1 cb3 VSSA sky130_fd_pr__nfet_01v8 w=0.88 l=0.18 as=0.255 ad=0.255 ps=2.34 pd=2.34
+xmu3_2 cb3 n2 cb3 VSSA sky130_fd_pr__nfet_01v8 w=0.88 l=0.18 as=0.255 ad=0.255 ps=2.34 pd=2.34
+xmu3_3 cb3 n2 cb3 VSSA sky130_fd_pr__nfet_01v8 w=0.88 l=0.18 as=0.255 ad=0.255 ps=2.34 pd=2.34
+xmu3_4 cb3 n3 cb3 VSSA sky130_fd_pr__nfet_01v8 w=0.88 l=0.18 as=0.255 ad=0.255 ps=2.34 pd=2.34
+xmu3_5 cb3 n3 cb3 VSSA sky130_fd_pr__nfet_01v8 w=0.88 l=0.18 as=0.255 ad=0.255 ps=2.34 pd=2.34
+xmu3_6 cb3 n4 cb3 VSSA sky130_fd_pr__nfet_01v8 w=0.88 l=0.18 as=0.255 ad=0.255 ps=2.34 pd=2.34
+xmu3_7 cb3 n4 cb3 VSSA sky130_fd_pr__nfet_01v8 w=0.88 l=0.18 as=0.255 ad=0.255 ps=2.34 pd=2.34
 
 * wire estimates
 cw_n1 n1 VSSA 2f

@@ -10,6 +10,14 @@ Cause: while the ring is static every starve device sits at VDS = 0, in triode, 
 
 Fix: starve devices at L = 0.25 um (about a seventh of the gate area for the same current) and both bias diodes carrying the full 30 uA stage current, with no filter resistors. The first period is now 38 ps short of the settled one at tt (startup bench), which is over the 20 ps budget line. The error cancels to first order in the code, because the fast DCO's own first period is short by the same amount and its kick on the shared lines shortens the concurrent slow period too, so it is left as a budget deviation and watched in the code-error rows.
 
+## Mirror ratio off by narrow-width effect
+
+The gm/ID and delay tables (`make tables`) showed the starve current at 14 to 22 uA instead of 30 uA.
+
+Cause: the x3 mirror of the replica bias compared a 0.5 um wide input device with a 1.5 um wide output device. Their thresholds differ by up to 60 mV, so the ratio ran from 1.4 (ff, -40 C) to 2.2 (ss, 125 C).
+
+Fix: three copies of the input device form the mirror, and the switch replicas match the stage's switches. With the current now 30 uA, the switches were widened (PMOS 3 um, NMOS 1.5 um) to keep the PMOS starve device saturated at ss_cold and to carry part of the larger node capacitance, the MIM load went to 3.4 by 3.4 um and the trim unit to 0.88/0.18 um. Ts is now 12.44, 14.07 and 12.71 ns at tt, ss_cold and ff_hot (scratch runs of one DCO with the bias), against 10.6 to 15.0 ns before.
+
 ## CTL step too small
 
 With a 0.42/0.15 um trim unit the CTL step was 20.7 ps and tau at the default codes 228 ps.
