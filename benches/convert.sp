@@ -7,16 +7,16 @@ hestoa convert: one mid-range conversion
 * one conversion at 150.3 ns, then the reference conversion whose long fine
 * step gives Ts, Tf and Th for the rebuild
 .param t1=10n interval=150.3n
-.param t2=500n reference=5.4n
+.param t2=560n reference=5.4n
 
 vrst_n rst_n 0 pwl(0 0 2n 0 2.1n {vddd})
-varm arm 0 pwl(0 0 4n 0 4.1n {vddd} 490n {vddd} 490.1n 0 494n 0 494.1n {vddd})
+varm arm 0 pwl(0 0 4n 0 4.1n {vddd} 550n {vddd} 550.1n 0 554n 0 554.1n {vddd})
 vstart start_src 0 pwl(0 0 {t1} 0 {t1+100p} {vdd} {t1+30n} {vdd} {t1+30.1n} 0
 + {t2} 0 {t2+100p} {vdd} {t2+30n} {vdd} {t2+30.1n} 0)
 vstop stop_src 0 pwl(0 0 {t1+interval} 0 {t1+interval+100p} {vdd} {t1+interval+30n} {vdd} {t1+interval+30.1n} 0
 + {t2+reference} 0 {t2+reference+100p} {vdd} {t2+reference+30n} {vdd} {t2+reference+30.1n} 0)
 
-.tran 20p 720n
+.tran 20p 920n
 .save v(vdda) v(run) v(start) v(stop) v(xcore.oscs) v(xcore.oscf) v(done) v(ovf)
 + v(dout12) v(dout11) v(dout10) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 

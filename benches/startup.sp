@@ -50,7 +50,7 @@ ccnc cnc_d 0 2f
 ccnf cnf_d 0 2f
 cdet det_d 0 2f
 
-.tran 20p 90n
+.tran 20p 110n
 .save v(vdda) v(xcore.ens) v(xcore.enf) v(xcore.oscs) v(xcore.oscf)
 
 .control

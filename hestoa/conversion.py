@@ -90,7 +90,7 @@ def conversions(signals, settle=0.5e-9):
         raise ValueError(f"signals missing: {', '.join(missing)}")
     vdda = signals["vdda"][1]
     mid = float(np.median(vdda)) / 2
-    logic = 0.5
+    logic = mid
     t_run, v_run = signals["run"]
     starts = waveform.crossings(t_run, v_run, mid, "rise")
     ends = waveform.crossings(t_run, v_run, mid, "fall")
