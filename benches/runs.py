@@ -11,21 +11,20 @@ sys.path.insert(0, str(ROOT))
 
 from hestoa import conversion  # noqa: E402
 
-HEADER = os.environ["SIGNOFF_HEADER"]
-NETLIST = os.environ["SIGNOFF_NETLIST"]
-FOLDER = pathlib.Path(os.environ["SIGNOFF_DIR"])
-VDD = float(os.environ["SIGNOFF_VDD"])
-VDDD = float(os.environ.get("SIGNOFF_VDDD", VDD))
-
-CIRCUIT = f"""
-.include "{NETLIST}"
+PARENTS = f"""
 .include "{ROOT}/circuits/align_detector.spice"
 .include "{ROOT}/circuits/hestoa_core.spice"
 """
 
+
+def signoff_setup():
+    """Models, corner and cells as the sign-off tool gives them to a command bench."""
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    return f'.include "{header}"\n.include "{netlist}"', pathlib.Path(os.environ["SIGNOFF_DIR"])
+
 PAIR = """hestoa dco pair from a common enable
-.include "{header}"
-{circuit}
+{setup}
+{parents}
 {conditions}
 .param ctl_s={ctl_s} ctl_f={ctl_f}
 vdda vdda 0 {{vdd}}
@@ -56,6 +55,7 @@ xdetbuf detect 0 0 vddd vddd det_d sky130_fd_sc_hd__buf_2
 .tran 20p {stop}n
 .save v(vdda) v(xcore.oscs) v(xcore.oscf)
 .control
+set num_threads=1
 set numdgt=12
 run
 let mid = v(vdda)[0]/2
@@ -74,8 +74,7 @@ print ts_ns tf_ns th_ns
 """
 
 CONVERSIONS = """hestoa intervals on the whole converter
-.include "{header}"
-.include "{netlist}"
+{setup}
 {converter}
 .param ctl_s={ctl_s} ctl_f={ctl_f}
 vrst_n rst_n 0 pwl(0 0 2n 0 2.1n {{vddd}})
@@ -86,6 +85,7 @@ vstop stop_src 0 pwl({stop})
 .save v(vdda) v(run) v(start) v(stop) v(xcore.oscs) v(xcore.oscf) v(done) v(ovf)
 + v(dout12) v(dout11) v(dout10) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 .control
+set num_threads=1
 set numdgt=12
 run
 wrdata {waves} v(vdda) v(run) v(start) v(stop) v(xcore.oscs) v(xcore.oscf) v(done) v(ovf) v(dout12) v(dout11) v(dout10) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
@@ -103,12 +103,12 @@ def converter():
 FAILED = re.compile(r"(?mi)^\s*error|failed|cannot open|^message:|timestep too small|no such|not found|undefined")
 
 
-def simulate(name, text):
-    deck = FOLDER / f"{name}.sp"
-    log = FOLDER / f"{name}.log"
+def simulate(name, text, folder):
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
     deck.write_text(text)
     with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=FOLDER, stdout=out, stderr=subprocess.STDOUT)
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     if done.returncode != 0 or FAILED.search(text):
         raise SystemExit(f"ngspice failed on {deck}, see {log}")
@@ -126,8 +126,9 @@ def pair(ctl_s, ctl_f, vdd=None, temp=None, tag=""):
     conditions = ""
     if vdd is not None:
         conditions = f".temp {temp}\n.param vdd={vdd}\n.param vddd={vdd}"
+    setup, folder = signoff_setup()
     text = simulate(f"pair{tag}_{ctl_s}_{ctl_f}", PAIR.format(
-        header=HEADER, circuit=CIRCUIT, conditions=conditions, ctl_s=ctl_s, ctl_f=ctl_f, stop=75))
+        setup=setup, parents=PARENTS, conditions=conditions, ctl_s=ctl_s, ctl_f=ctl_f, stop=75), folder)
     return tuple(printed(text, name) * 1e-9 for name in ("ts_ns", "tf_ns", "th_ns"))
 
 
@@ -146,8 +147,13 @@ def fine_count(interval, ts, tf, th):
     return int((x - th if x >= th else x) // tau) + 2
 
 
-def convert(name, intervals, ctl_s, ctl_f, ts, tf, th):
-    """Convert each interval in one transient, re-armed by ARM, with room for its fine step."""
+def convert(name, intervals, ctl_s, ctl_f, ts, tf, th, setup=None, folder=None):
+    """Convert each interval in one transient, re-armed by ARM, with room for its fine step.
+
+    Ts, Tf and Th only size the room; the codes are read from the run.
+    """
+    if setup is None:
+        setup, folder = signoff_setup()
     starts, time = [], 10e-9
     for interval in intervals:
         starts.append(time)
@@ -156,11 +162,11 @@ def convert(name, intervals, ctl_s, ctl_f, ts, tf, th):
     for begin in starts[1:]:
         arm.append(f"{begin * 1e9 - 10:.4f}n {{vddd}} {begin * 1e9 - 9.9:.4f}n 0 "
                    f"{begin * 1e9 - 6:.4f}n 0 {begin * 1e9 - 5.9:.4f}n {{vddd}}")
-    waves = FOLDER / f"{name}.txt"
+    waves = folder / f"{name}.txt"
     simulate(name, CONVERSIONS.format(
-        header=HEADER, netlist=NETLIST, converter=converter(), ctl_s=ctl_s, ctl_f=ctl_f, arm=" ".join(arm),
+        setup=setup, converter=converter(), ctl_s=ctl_s, ctl_f=ctl_f, arm=" ".join(arm),
         start=pulses(starts, "{vdd}"), stop=pulses([a + b for a, b in zip(starts, intervals)], "{vdd}"),
-        end=f"{time * 1e9:.1f}", waves=waves))
+        end=f"{time * 1e9:.1f}", waves=waves), folder)
     found = conversion.conversions(conversion.read(waves))
     if len(found) != len(intervals):
         raise SystemExit(f"{len(found)} conversions for {len(intervals)} intervals")

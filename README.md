@@ -24,7 +24,24 @@ with Ts and Tf the periods timed from each DCO's first edge and Th the slow DCO'
 
 Every figure below is from transistor-level schematic runs (estimated wire loads, no layout yet) of `signoff run signoff/hestoa.toml`, unless it names another run.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| Conversion, four back-to-back inputs (`convert_typical`) | 1 LSB | SEQ | | | transistors, sequence bench |
+| Conversion at 150.3 ns (`convert`) | 1 LSB | 0.001 LSB | 0.33 LSB | 0.27 LSB | transistors, convert bench |
+| Range, 31 Ts from the first edges | 300 ns min | 386 ns | 486 ns | 356 ns | transistors, range bench |
+| Overflow after a 300 ns input | 0 | 0 | 0 | 0 | transistors, range bench |
+| Code error at Ts and 2Ts, 0 and 0.1 ns either side | 1 LSB | CE_TT | CE_SS | CE_FF | transistors, code_error bench (specified on the extracted core) |
+| Trimmed LSB at 1.8 V and 27 C | 350 to 430 ps | LT_TT | LT_SS | LT_FF | transistors, trim bench |
+| Lowest LSB over supply and temperature with that code | 300 ps min | LL_TT | LL_SS | LL_FF | transistors, trim bench |
+| Highest LSB over supply and temperature with that code | 500 ps max | LH_TT | LH_SS | LH_FF | transistors, trim bench |
+| Smallest full scale over supply and temperature (project row `range_ends`) | 300 ns min | RE_TT | RE_SS | RE_FF | transistors, trim bench |
+| Arbiter decision threshold, mean and 3 sigma of 30 mismatch samples | 40 ps | SKEW | | | transistors, skew bench (specified extracted) |
+| Average analog power, 300 ns input | 0.55 mW | 0.207 mW | | | transistors, range bench |
+| Enable to first output edge, worse DCO | 2.5 ns | ST_TT | ST_SS | ST_FF | transistors, startup bench |
+| INL, spread, agreement, DNL | | not built | | | model |
+| Logic bench, reset test, flow | | not built | | | logic |
+
+Other figures of the same runs: Ts 12.44 ns, Tf 12.06 ns, Th 6.37 ns and tau 387 ps at tt with the default codes (convert bench). The startup mismatch of the two DCOs is under 5 ps at every corner, and the first period lies 18 to 26 ps from the settled one (startup bench).
 
 Rows of the specification that are not met or not built yet stand in `signoff/pending`, which CI prints.
 
@@ -58,4 +75,14 @@ Required tools: ngspice 45 with d_cosim, Verilator, Python 3.11 with NumPy and p
 
 ## CPU time
 
-CPU_TABLE
+The whole converter runs at about 0.33 CPU seconds a simulated ns on one core (the convert bench, 920 ns in about 5 minutes at tt with nothing else running; `.tran` with a 20 ps step, which moved the period by 0.3 ps against a 5 ps step). A whole `signoff run` on 8 cores takes CPU_WALL, its longest runs being the sequence bench (about 1.7 us simulated) and the range and convert benches at each corner.
+
+| Bench | Simulated | CPU per run |
+|---|---|---|
+| startup | 110 ns | about 1 min |
+| convert | 920 ns | about 5 min |
+| sequence | about 1.7 us | about 10 min |
+| range | 1060 ns | about 6 min |
+| code_error | DCO pair and six conversions, about 1.6 us | about 9 min |
+| trim | four to ten pair runs of 75 ns, eight conversions, four pair runs | about 10 min |
+| skew | nine 10.5 ns runs a sample, 30 samples | about 50 s a sample |

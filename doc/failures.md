@@ -33,3 +33,17 @@ Every measure of the first startup run failed.
 Cause: the `.control` block compared node voltages against `vdd/2`, and `vdd` is a netlist parameter, which the control language cannot read.
 
 Fix: the mid level is taken from the saved supply node, `v(vdda)[0]/2`.
+
+## Codes of zero after an ngspice reset
+
+The first code-error bench timed the slow DCO in a short transient, set the six intervals with `alterparam`, and ran the conversions after `reset` in the same ngspice session. The codes then read NC = 0 and NF = 0 with DONE high, against a 12.24 ns input whose waveforms showed a normal fifteen-period fine step.
+
+Cause: d_cosim does not bring its Verilator model back to a clean state across `reset`. The smoke deck `tests/cases/cosim_smoke.sp` shows the same when it is run once for 85 ns, reset and run again: its known answers EDGE 0, NC 3, NF 4 read EDGE 0, NC 0, NF 0.
+
+Fix: no bench resets a deck that holds the controller. The code-error bench is a command bench that times the DCO pair in one ngspice run and converts the six intervals in a second one, rebuilding them against periods of that second run.
+
+## Controller library not loaded in command benches
+
+The first trim run converted nothing, because ngspice could not open `$ROOT/build/cosim/hestoa_cosim.so`: `$ROOT` is replaced by the sign-off tool in the decks that it reads, not in those that a command bench writes. ngspice reported the failed load and carried on with RUN low.
+
+Fix: the command benches write the converter fixture with the repository's path in place of `$ROOT`, and stop on any "failed" or "cannot open" in an ngspice log.
