@@ -19,7 +19,7 @@ xnb mid b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={wn*0.29} ad={wn*0.29
 * oscf buffers
 * align_dummy copies this input stage onto OSCS
 xin OSCF oscf_n VDDA VSSA align_inv wn=0.42 wp=0.84
-xbuf oscf_n oscf_b VDDA VSSA align_inv wn=0.42 wp=0.84
+xbuf oscf_n oscf_b VDDA VSSA align_inv wn=0.42 wp=0.42
 xcnf oscf_n CNF VDDA VSSA align_inv wn=0.42 wp=0.84
 
 * delay d
@@ -36,9 +36,9 @@ xdelay4 oscf_dn oscf_d VDDA VSSA align_inv wn=0.42 wp=0.42
 xpr1 seen_n oscf_b reset_p VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xpr2 reset_p oscf_d VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xprun seen_n RUN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xns1 seen_n oscf_b set1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xns2 set1 GS set2 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xns3 set2 oscf_dn VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xns1 seen_n oscf_b set1 VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xns2 set1 GS set2 VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xns3 set2 oscf_dn VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xseen seen_n seen VDDA VSSA align_inv wn=0.42 wp=0.42
 xpk_seen1 keep_seen_p seen VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xpk_seen2 seen_n oscf_dn keep_seen_p VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -80,9 +80,9 @@ xcnc cnc_n CNC VDDA VSSA align_inv wn=0.42 wp=0.84
 * GF carries the same gate load as GS
 xpspare1 spare_n oscf_b spare_p VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xpspare2 spare_p oscf_d VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xnspare1 spare_n oscf_b spare1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xnspare2 spare1 GF spare2 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xnspare3 spare2 oscf_dn VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnspare1 spare_n oscf_b spare1 VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xnspare2 spare1 GF spare2 VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xnspare3 spare2 oscf_dn VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xpspare3 spare_c c VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xpspare4 spare_c first_n spare_clear_p VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xpspare5 spare_clear_p GF VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42

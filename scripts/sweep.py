@@ -53,7 +53,7 @@ FINE_ROOM = 3
 GUARD = 5e-12
 SETTLE = 0.5e-9
 
-# a 200 ps step limit moved no decision and no lag by more than 0.1 ps against 10 ps, at a fifth of the CPU
+# against a 10 ps limit, 200 ps moved no decision and no measured lag by more than 0.25 ps, at a fifth of the CPU
 STEP = 10e-12
 MAX_STEP = 200e-12
 
@@ -521,6 +521,39 @@ def write_points(path, results):
                                      ns(row, "th"), row["problem"] or ""])
 
 
+def plot(points, path):
+    try:
+        import matplotlib
+    except ImportError:
+        print("matplotlib is missing (pip install matplotlib), no plot written", file=sys.stderr)
+        return
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    with open(points, newline="") as handle:
+        rows = [row for row in csv.DictReader(handle) if row["error_lsb"] != "-"]
+    figure, axes = plt.subplots(2, 2, figsize=(8, 5), sharex=True, sharey=True)
+    for axis, case in zip(axes.flat, CASES):
+        for corner, style in zip(CORNERS, ("o-", "s--")):
+            chosen = [row for row in rows if row["corner"] == corner and row["threshold"] == case.threshold
+                      and row["edge"] == case.edge]
+            if chosen:
+                axis.plot([float(row["lag_ps"]) for row in chosen], [float(row["error_lsb"]) for row in chosen],
+                          style, markersize=3, linewidth=0.8, label=corner)
+        axis.axhspan(-1, 1, color="0.92", zorder=0)
+        axis.set_title(f"{case.threshold} threshold, {case.edge} fast edge", fontsize=9)
+        axis.grid(True, linewidth=0.3)
+    for axis in axes[1]:
+        axis.set_xlabel("lag at the detector pins (ps)")
+    for axis in axes[:, 0]:
+        axis.set_ylabel("code error (LSB)")
+    axes[0, 0].legend(fontsize=8)
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
 def sweep(corner, lags, chunk, jobs, out):
     """Every case at one corner: the rows by case, the summary, the table and the failures."""
     _, vdd, _ = CORNERS[corner]
@@ -584,12 +617,14 @@ def main():
     parser.add_argument("--chunk", type=int, default=16, help="conversions in one transient")
     parser.add_argument("--lags", type=int, nargs=2, metavar=("FIRST", "LAST"), help="a shorter sweep, in ps")
     parser.add_argument("--out", type=pathlib.Path, default=ROOT / "build" / "sweep")
+    parser.add_argument("--plot", type=pathlib.Path, help="error against lag, as a PNG")
     args = parser.parse_args()
 
+    out = args.out.resolve()
     lags = tuple(range(args.lags[0], args.lags[1] + 1)) if args.lags else LAGS
     results, summary, tables, failures = {}, [], [], []
     for corner in args.corners:
-        rows, lines, table, problems = sweep(corner, lags, args.chunk, args.jobs, args.out)
+        rows, lines, table, problems = sweep(corner, lags, args.chunk, args.jobs, out)
         results[corner] = rows
         summary += lines + [""]
         tables += table + [""]
@@ -597,10 +632,12 @@ def main():
 
     print("\n".join(tables))
     print("\n".join(summary))
-    (args.out / "summary.txt").write_text("\n".join(summary + tables))
-    write_points(args.out / "points.csv", results)
+    (out / "summary.txt").write_text("\n".join(summary + tables))
+    write_points(out / "points.csv", results)
+    if args.plot:
+        plot(out / "points.csv", args.plot)
     if failures:
-        raise SystemExit(f"{len(failures)} failures, see {args.out / 'summary.txt'}")
+        raise SystemExit(f"{len(failures)} failures, see {out / 'summary.txt'}")
 
 
 if __name__ == "__main__":

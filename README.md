@@ -22,22 +22,22 @@ with Ts and Tf the periods timed from each DCO's first edge and Th the slow DCO'
 
 ## Results
 
-Every figure below is from transistor-level schematic runs (estimated wire loads, no layout yet) of `signoff run signoff/hestoa.toml`, unless it names another run.
+Every figure below is from transistor-level schematic runs (estimated wire loads, no layout yet) of one `signoff run signoff/hestoa.toml` made on 2026-12-21, unless it names another run. The trim rows are at 1.8 V and 27 C with each corner's process, and their drift figures over 1.62 and 1.98 V and -40 and 125 C with the code chosen there (CTL_S 1101 and CTL_F 0010 at every process corner). The columns ss_cold and ff_hot are the sign-off corners (ss, 1.62 V, -40 C and ff, 1.98 V, 125 C).
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Conversion, four back-to-back inputs (`convert_typical`) | 1 LSB | SEQ | | | transistors, sequence bench |
+| Conversion, four back-to-back inputs (`convert_typical`) | 1 LSB | 0.40 LSB | | | transistors, sequence bench |
 | Conversion at 150.3 ns (`convert`) | 1 LSB | 0.001 LSB | 0.33 LSB | 0.27 LSB | transistors, convert bench |
 | Range, 31 Ts from the first edges | 300 ns min | 386 ns | 486 ns | 356 ns | transistors, range bench |
 | Overflow after a 300 ns input | 0 | 0 | 0 | 0 | transistors, range bench |
-| Code error at Ts and 2Ts, 0 and 0.1 ns either side | 1 LSB | CE_TT | CE_SS | CE_FF | transistors, code_error bench (specified on the extracted core) |
-| Trimmed LSB at 1.8 V and 27 C | 350 to 430 ps | LT_TT | LT_SS | LT_FF | transistors, trim bench |
-| Lowest LSB over supply and temperature with that code | 300 ps min | LL_TT | LL_SS | LL_FF | transistors, trim bench |
-| Highest LSB over supply and temperature with that code | 500 ps max | LH_TT | LH_SS | LH_FF | transistors, trim bench |
-| Smallest full scale over supply and temperature (project row `range_ends`) | 300 ns min | RE_TT | RE_SS | RE_FF | transistors, trim bench |
-| Arbiter decision threshold, mean and 3 sigma of 30 mismatch samples | 40 ps | SKEW | | | transistors, skew bench (specified extracted) |
+| Code error at Ts and 2Ts, 0 and 0.1 ns either side | 1 LSB | 0.55 LSB | 0.54 LSB | 0.55 LSB | transistors, code_error bench (specified on the extracted core) |
+| Trimmed LSB at 1.8 V and 27 C | 350 to 430 ps | 387 ps | 393 ps | 382 ps | transistors, trim bench |
+| Lowest LSB over supply and temperature with that code | 300 ps min | 348 ps | 348 ps | 349 ps | transistors, trim bench |
+| Highest LSB over supply and temperature with that code | 500 ps max | 432 ps | 432 ps | 433 ps | transistors, trim bench |
+| Smallest full scale over supply and temperature (project row `range_ends`) | 300 ns min | 355 ns | 406 ns | 313 ns | transistors, trim bench |
+| Arbiter decision threshold, mean and 3 sigma of 30 mismatch samples | 40 ps | -5.9 to +5.4 ps | | | transistors, skew bench (specified extracted) |
 | Average analog power, 300 ns input | 0.55 mW | 0.207 mW | | | transistors, range bench |
-| Enable to first output edge, worse DCO | 2.5 ns | ST_TT | ST_SS | ST_FF | transistors, startup bench |
+| Enable to first output edge, worse DCO | 2.5 ns | 1.54 ns | 2.03 ns | 1.21 ns | transistors, startup bench |
 | INL, spread, agreement, DNL | | not built | | | model |
 | Logic bench, reset test, flow | | not built | | | logic |
 
@@ -75,7 +75,7 @@ Required tools: ngspice 45 with d_cosim, Verilator, Python 3.11 with NumPy and p
 
 ## CPU time
 
-The whole converter runs at about 0.33 CPU seconds a simulated ns on one core (the convert bench, 920 ns in about 5 minutes at tt with nothing else running; `.tran` with a 20 ps step, which moved the period by 0.3 ps against a 5 ps step). A whole `signoff run` on 8 cores takes CPU_WALL, its longest runs being the sequence bench (about 1.7 us simulated) and the range and convert benches at each corner.
+The whole converter runs at about 0.33 CPU seconds a simulated ns on one core (the convert bench, 920 ns in about 5 minutes at tt with nothing else running; `.tran` with a 20 ps step, which moved the period by 0.3 ps against a 5 ps step). A whole `signoff run` took 38 minutes on 8 cores shared with other simulations (its spec check 33 minutes), its longest runs being the sequence bench (about 1.7 us simulated) and the range and convert benches at each corner.
 
 | Bench | Simulated | CPU per run |
 |---|---|---|
