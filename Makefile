@@ -8,6 +8,7 @@ all: cosim
 
 include mk/cosim.mk
 include mk/tables.mk
+include mk/sweep.mk
 
 test: unit signoff
 

@@ -16,17 +16,17 @@ The plan was reviewed against the specification before design work, by working c
      - An arbiter reset while both inputs are high loses the last coarse count at 2Ts + 0.1 ns (about -30 LSB), and at 2Ts - 0.1 ns the grant pulse ends before it is sampled, so EDGE reads 0.
      - blocks code_error
      - A mutual-exclusion element that keeps its grant until its own input falls (``arbiter``).
-     - code_error row; crossing sweep (open)
+     - code_error row; crossing sweep at tt (all 61 points of each case within 0.51 LSB)
    * - 2
      - C cleared straight from OSCF while the arbiter can take up to 1 ns at ss_cold gives a runt CNC at Ts + 0.1 ns, NC one short and a code about -31 LSB off.
      - blocks code_error
      - C is cleared by the OSCF edge delayed by D, the same edge that latches the first decision (``align_logic``).
-     - code_error row; crossing sweep (open)
+     - code_error row; crossing sweep at tt (ss_cold not run yet)
    * - 3
      - A decision sampled at two gate delays precedes the arbiter's resolution, and one sampled at 2 ns moves the falling threshold by the release of the grant (+4 LSB at 150.3 ns).
      - blocks convert, code_error
      - Every OSCF edge gets one decision with two thresholds. SEEN records whether the slow grant was high at any time in the window from the OSCF edge to the edge delayed by D, so a release inside the window does not move the falling threshold. DETECT latches SEEN at the delayed edge.
-     - convert and code_error rows; crossing sweep (open)
+     - convert and code_error rows; crossing sweep at tt (rising threshold at +0.4 ps, falling at -3 to -5 ps)
    * - 4
      - NF counting the edge that gives EDGE reads one count high (+1.24 LSB at 2Ts + 0.1 ns).
      - blocks code_error
@@ -76,9 +76,9 @@ The plan was reviewed against the specification before design work, by working c
      - The last coarse count can be a runt when the arbiter grants the slow input just before C falls, which a real flop may miss while the cosim counter counts any pulse.
      - blocks code_error at multiples of Ts
      - C is cleared only once the first delayed OSCF edge has passed and the slow grant is low, so a grant given before that edge lasts until OSCS falls and one given after it is never counted.
-     - crossing sweep with CNC's width against the kit flop's minimum pulse width (open)
+     - crossing sweep at tt: narrowest CNC pulse 6.25 ns against 0.36 ns for the kit flop at ss
    * - 14
      - DETECT races the controller's clock edge CNF, so NF can be one off in routed logic when the clock tree is slower or faster than D.
      - blocks code_error after the flow
      - The controller samples DETECT on CNF's falling edge, in the middle of its valid window. The input delays of DETECT after CNF go into the flow's constraints.
-     - smoke deck; flow constraints (open)
+     - smoke deck; crossing sweep at tt (DETECT settles 5.25 ns before CNF falls and holds 6.73 ns after); flow constraints (open)

@@ -53,9 +53,12 @@ FINE_ROOM = 3
 GUARD = 5e-12
 SETTLE = 0.5e-9
 
-# against a 10 ps limit, 200 ps moved no decision and no measured lag by more than 0.25 ps, at a fifth of the CPU
+# against a 10 ps limit, 200 ps moved the rising thresholds and the measured lags by less than 0.25 ps, at a
+# fifth of the CPU
 STEP = 10e-12
 MAX_STEP = 200e-12
+GRID_STEP = 5e-12
+GRID_POINTS = 8
 
 SAVED = ("vdda", "run", "done", "ovf", "oscs", "oscf", "cnc", "cnc_d", "cnf_d", "det_d",
          *(f"dout{bit}" for bit in range(12, -1, -1)))
@@ -165,6 +168,17 @@ def arm(slots):
     return " ".join(points)
 
 
+def grid(deck):
+    """Time points every GRID_STEP around the two pin edges that set each lag, which keeps the measured lag exact."""
+    times = set()
+    for slot in deck.slots:
+        case = deck.case
+        slow = slot.slow[case.slow_index] + (TH if case.threshold == "falling" else 0.0)
+        for edge in (slow, slot.fast[case.fast_index]):
+            times.update(round((edge + k * GRID_STEP) * 1e15) for k in range(-GRID_POINTS, GRID_POINTS + 1))
+    return " ".join(f"{femto * 1e-6:.6f}n 0" for femto in sorted(times))
+
+
 def deck_text(deck, corner, delays, waves):
     models, vdd, temperature = CORNERS[corner]
     leaves = "\n".join(f".include {ROOT}/circuits/{leaf}.spice" for leaf in LEAVES)
@@ -184,6 +198,7 @@ vrst_n rst_n 0 pwl(0 0 2n 0 2.1n {{vddd}})
 varm arm 0 pwl({arm(deck.slots)})
 vdrive_s drive_s 0 pwl({drive(slow, TH, delays["oscs"])})
 vdrive_f drive_f 0 pwl({drive(fast, TF_HIGH, delays["oscf"])})
+vgrid grid 0 pwl({grid(deck)})
 .tran {STEP * 1e12:g}p {deck.end * 1e9:.3f}n 0 {MAX_STEP * 1e12:g}p
 .save {vectors}
 .control
@@ -303,6 +318,12 @@ def measure(run, vdd):
                        lag_ps=float(fast_rises[case.fast_index] - slow_edge) * 1e12)
 
             # code
+            run_t, run_v = part["run"]
+            if np.interp(slot.end - 1e-9, run_t, run_v) > mid:
+                samples = waveform.crossings(*part["cnf_d"], mid, "fall")
+                decisions = {int(np.interp(sample, *part["det_d"]) > mid) for sample in samples}
+                raise ValueError(f"still running after {samples.size} fast edges, DETECT "
+                                 f"{'held at ' + str(decisions.pop()) if len(decisions) == 1 else 'changed'}")
             part["start"] = marker(float(slow_rises[0]), slot.end + 2e-9, vdd)
             part["stop"] = marker(float(fast_rises[0]), slot.end + 2e-9, vdd)
             found = conversion.conversions(part, settle=SETTLE)

@@ -45,6 +45,23 @@ Other figures of the same runs: Ts 12.44 ns, Tf 12.06 ns, Th 6.37 ns and tau 387
 
 Rows of the specification that are not met or not built yet stand in `signoff/pending`, which CI prints.
 
+## Crossing sweep
+
+`make sweep` steps the lag between an OSCF rising edge and an OSCS rising edge (the rising threshold) or falling edge (the falling threshold) in 1 ps steps from -30 to +30 ps, at the first OSCF edge of a conversion and at a later one, and checks that NC, EDGE and NF rebuild the interval within 1 LSB. The detector and the controller are the real ones, and OSCS and OSCF come from square waves through DCO-sized inverters, because the whole converter would take hours for the 244 conversions. It prints the narrowest CNC pulse against the kit flop's minimum clock pulse width, and DETECT's margins around CNC's falling edge.
+
+At tt (run of 2026-12-21 on the committed circuits, transistors, 244 conversions, 31 CPU minutes) every point rebuilds within 1 LSB, the worst at 0.51 LSB:
+
+| Case | Where the code changes | Worst error |
+|---|---|---|
+| Rising threshold, first OSCF edge | between -0.1 and +0.9 ps | 0.50 LSB |
+| Falling threshold, first OSCF edge | between -3.7 and -2.7 ps, and back and forth between +0.3 and +2.5 ps | 0.51 LSB |
+| Rising threshold, later OSCF edge | between -0.1 and +0.9 ps | 0.50 LSB |
+| Falling threshold, later OSCF edge | between -5.7 and -4.7 ps | 0.51 LSB |
+
+Near the first falling threshold the decision is not monotonic over about 6 ps, and each of the two codes that it gives rebuilds within 0.51 LSB. The narrowest CNC pulse is 6.25 ns, against a minimum clock pulse width of 0.36 ns for sky130_fd_sc_hd__dfrtp_1 in the kit's ss, 1.60 V, -40 C Liberty. DETECT settles at least 5.25 ns before CNF falls and holds at least 6.73 ns after it. The sweep has not been run at ss_cold.
+
+![crossing sweep at tt](doc/sweep.png)
+
 ## Use
 
 A few intervals converted at typical, with codes and rebuilt times (several minutes of simulation):
@@ -75,7 +92,7 @@ Required tools: ngspice 45 with d_cosim, Verilator, Python 3.11 with NumPy and p
 
 ## CPU time
 
-The whole converter runs at about 0.33 CPU seconds a simulated ns on one core (the convert bench, 920 ns in about 5 minutes at tt with nothing else running; `.tran` with a 20 ps step, which moved the period by 0.3 ps against a 5 ps step). A whole `signoff run` took 38 minutes on 8 cores shared with other simulations (its spec check 33 minutes), its longest runs being the sequence bench (about 1.7 us simulated) and the range and convert benches at each corner.
+The whole converter runs at about 0.33 CPU seconds a simulated ns on one core (the convert bench, 920 ns in about 5 minutes at tt with nothing else running; `.tran` with a 20 ps step, which moved the period by 0.3 ps against a 5 ps step). A whole `signoff run` took 38 minutes on 8 cores shared with other simulations (its spec check 33 minutes), and `.ci/run` on a clean clone about 36 minutes, its longest runs being the sequence bench (about 1.7 us simulated) and the range and convert benches at each corner.
 
 | Bench | Simulated | CPU per run |
 |---|---|---|
