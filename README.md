@@ -47,7 +47,7 @@ Rows of the specification that are not met or not built yet stand in `signoff/pe
 
 ## Crossing sweep
 
-`make sweep` steps the lag between an OSCF rising edge and an OSCS rising edge (the rising threshold) or falling edge (the falling threshold) in 1 ps steps from -30 to +30 ps, at the first OSCF edge of a conversion and at a later one, and checks that NC, EDGE and NF rebuild the interval within 1 LSB. The detector and the controller are the real ones, and OSCS and OSCF come from square waves through DCO-sized inverters, because the whole converter would take hours for the 244 conversions. It prints the narrowest CNC pulse against the kit flop's minimum clock pulse width, and DETECT's margins around CNC's falling edge.
+`make sweep` steps the lag between an OSCF rising edge and an OSCS rising edge (the rising threshold) or falling edge (the falling threshold) in 1 ps steps from -30 to +30 ps, at the first OSCF edge of a conversion and at a later one, and checks that NC, EDGE and NF rebuild the interval within 1 LSB. The detector and the controller are the real ones, and OSCS and OSCF come from square waves through DCO-sized inverters, because the whole converter would take hours for the 244 conversions. It prints the narrowest CNC pulse against the kit flop's minimum clock pulse width, and DETECT's margins around CNF's falling edge.
 
 At tt (run of 2026-12-21 on the committed circuits, transistors, 244 conversions, 31 CPU minutes) every point rebuilds within 1 LSB, the worst at 0.51 LSB:
 
