@@ -26,7 +26,7 @@ The plan was reviewed against the specification before design work, by working c
      - A decision sampled at two gate delays precedes the arbiter's resolution, and one sampled at 2 ns moves the falling threshold by the release of the grant (+4 LSB at 150.3 ns).
      - blocks convert, code_error
      - Every OSCF edge gets one decision with two thresholds. SEEN records whether the slow grant was high at any time in the window from the OSCF edge to the edge delayed by D, so a release inside the window does not move the falling threshold. DETECT latches SEEN at the delayed edge.
-     - convert and code_error rows; crossing sweep at tt (rising threshold at +0.4 ps, falling at -3 to -5 ps)
+     - convert and code_error rows; crossing sweep at tt (rising threshold at +0.4 ps, falling at -3 to -5 ps in the recorded run, but the first-edge falling decision moved by 10 to 20 ps across runs, and SEEN can be tripped by charge sharing; both open)
    * - 4
      - NF counting the edge that gives EDGE reads one count high (+1.24 LSB at 2Ts + 0.1 ns).
      - blocks code_error

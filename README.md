@@ -58,7 +58,7 @@ At tt (run of 2026-12-21 on the committed circuits, transistors, 244 conversions
 | Rising threshold, later OSCF edge | between -0.1 and +0.9 ps | 0.50 LSB |
 | Falling threshold, later OSCF edge | between -5.7 and -4.7 ps | 0.51 LSB |
 
-Near the first falling threshold the decision is not monotonic over about 6 ps, and each of the two codes that it gives rebuilds within 0.51 LSB. The narrowest CNC pulse is 6.25 ns, against a minimum clock pulse width of 0.36 ns for sky130_fd_sc_hd__dfrtp_1 in the kit's ss, 1.60 V, -40 C Liberty. DETECT settles at least 5.25 ns before CNF falls and holds at least 6.73 ns after it. The sweep has not been run at ss_cold.
+Near the first falling threshold the decision is not monotonic over about 6 ps, and each of the two codes that it gives rebuilds within 0.51 LSB. That decision is also not repeatable: in other runs of the sweep the same lag, up to 8 ps past the crossing, gave the other decision, because a short overlap of the slow grant and the window leaves the SEEN node near its trip point. The same node dips to 1.28 V by charge sharing at each OSCF edge. Both stand in `signoff/pending`. The narrowest CNC pulse is 6.25 ns, against a minimum clock pulse width of 0.36 ns for sky130_fd_sc_hd__dfrtp_1 in the kit's ss, 1.60 V, -40 C Liberty. DETECT settles at least 5.25 ns before CNF falls and holds at least 6.73 ns after it. The sweep has not been run at ss_cold.
 
 ![crossing sweep at tt](doc/sweep.png)
 
