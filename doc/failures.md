@@ -47,3 +47,19 @@ Fix: no bench resets a deck that holds the controller. The code-error bench is a
 The first trim run converted nothing, because ngspice could not open `$ROOT/build/cosim/hestoa_cosim.so`: `$ROOT` is replaced by the sign-off tool in the decks that it reads, not in those that a command bench writes. ngspice reported the failed load and carried on with RUN low.
 
 Fix: the command benches write the converter fixture with the repository's path in place of `$ROOT`, and stop on any "failed" or "cannot open" in an ngspice log.
+
+## Late slow grant counted but not decided
+
+A block sweep of the detector at ss_cold, with the slow edge about 1 ps ahead, saw the arbiter grant the slow input about 0.9 ns late. C kept and counted that CNC pulse, but the grant missed SEEN's window, so the first decision read F with one coarse count too many.
+
+Cause: SEEN looks only inside the window up to the delayed OSCF edge, while C is cleared only once that edge has passed with the grant low, so a grant resolving near the window's end is counted without being decided.
+
+Fix: open. A detector that also sets SEEN when C is still high with the grant high at the first delayed edge was simulated on the detector alone and is not committed. The case stands in `signoff/pending` (detector_late_grant).
+
+## Charge sharing into the SEEN node
+
+The crossing sweep saw seen_n dip from 1.8 to 1.28 V at tt on the committed circuits at each OSCF edge after a "seen" sample. With an earlier arbiter variant at ss_cold it tripped, DETECT stayed high and conversions ran to overflow.
+
+Cause: the nodes set1 and keep_seen_n in align_logic float, are pushed below ground by falling gates, and share charge with seen_n when OSCF rises.
+
+Fix: open. Precharging those nodes, or reordering the stacks so that they cannot reach seen_n, is the planned fix. The case stands in `signoff/pending` (detector_seen_charge).
