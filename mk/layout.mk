@@ -1,6 +1,13 @@
 BUILD ?= build
 PYTHON ?= python3
+LAYOUT_CELLS := align_dummy dco
 
+# the drawn cells are matched against their schematics less the estimated
+# wire capacitors (cw_*), which extraction replaces
 .PHONY: layout
 layout:
-	$(PYTHON) scripts/layout.py --out $(BUILD)/layout
+	$(PYTHON) scripts/layout.py --out $(BUILD)/layout --cells $(LAYOUT_CELLS)
+	mkdir -p $(BUILD)/layout/schematic
+	for cell in $(LAYOUT_CELLS); do \
+		sed '/^[cC][wW]_/d' circuits/$$cell.spice > $(BUILD)/layout/schematic/$$cell.spice || exit 1; \
+	done

@@ -545,12 +545,19 @@ def pack(tracks, mirror_nets):
 
 # placements
 
-def stage_key(device):
-    for net in (device.nets[0], device.nets[1] if len(device.nets) > 1 else ""):
-        digits = re.findall(r"\d", net)
-        if digits:
-            return int(digits[0])
-    return 9
+def stage_of(device):
+    """Ring stage that a DCO device belongs to; the trim control goes last."""
+    drain, gate = device.nets[0], device.nets[1]
+    if re.fullmatch(r"[a-z]+\d", drain) and not drain.startswith("cb"):
+        return int(drain[-1])
+    if re.fullmatch(r"n\d", gate):
+        return int(gate[-1])
+    return 6
+
+
+# stage columns of the ring, folded so that every ring node, n5 back to
+# stage 1 included, spans at most two columns
+STAGE_ORDER = [6, 3, 4, 2, 5, 1]
 
 
 def in_row(builder, devices, row, start=0.0, gap=DEVICE_GAP, mirror=False):
@@ -570,14 +577,28 @@ def row_of(device):
     return "m4" if device.l > 2 else "n"
 
 
-def leaf_placement(builder, subckt, by_stage=False):
-    devices = subckt.devices
-    if by_stage:
-        devices = sorted(devices, key=stage_key)
+def leaf_placement(builder, subckt):
     placement = []
     for row in ("p", "n", "m4"):
         gap = 1.0 if row == "m4" else DEVICE_GAP
-        placement += in_row(builder, [d for d in devices if row_of(d) == row], row, gap=gap)
+        placement += in_row(builder, [d for d in subckt.devices if row_of(d) == row], row, gap=gap)
+    return placement
+
+
+def dco_placement(builder, subckt):
+    stages = sorted({stage_of(d) for d in subckt.devices}, key=STAGE_ORDER.index)
+    placement, x = [], 0.0
+    for stage in stages:
+        members = [d for d in subckt.devices if stage_of(d) == stage]
+        width = 0.0
+        for row in ("p", "n", "m4"):
+            gap = 1.0 if row == "m4" else DEVICE_GAP
+            placed = in_row(builder, [d for d in members if row_of(d) == row], row, start=x, gap=gap)
+            placement += placed
+            if placed:
+                last = placed[-1]
+                width = max(width, last.x + builder.device_size(last.device)[0] / 2 - x + gap)
+        x += width
     return placement
 
 
@@ -648,8 +669,10 @@ def main(argv=None):
         builder = CellBuilder(name, subckt, shapes, device_cells, mirror)
         if name == "arbiter":
             placement = arbiter_placement(builder, subckt)
+        elif name == "dco":
+            placement = dco_placement(builder, subckt)
         else:
-            placement = leaf_placement(builder, subckt, by_stage=(name == "dco"))
+            placement = leaf_placement(builder, subckt)
         drawn[name] = builder.build(placement)
         write(drawn[name].cell, out / f"{name}.gds")
     return 0
