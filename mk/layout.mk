@@ -1,6 +1,6 @@
 BUILD ?= build
 PYTHON ?= python3
-LAYOUT_CELLS := align_dummy dco
+LAYOUT_CELLS := align_dummy dco arbiter
 
 # the drawn cells are matched against their schematics less the estimated
 # wire capacitors (cw_*), which extraction replaces

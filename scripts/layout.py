@@ -605,8 +605,15 @@ def dco_placement(builder, subckt):
 def arbiter_placement(builder, subckt):
     """Mirror pairs xNs_X / xNf_X, the s side mirrored left of x = 0, the
     feedback pair next to the axis."""
-    order = ["fb", "in", "filter", "inv", "out"]
     by_name = {device.name: device for device in subckt.devices}
+    order = []
+    for device in subckt.devices:
+        match = re.fullmatch(r"x[pn][sf]_(\w+)", device.name)
+        if match and match[1] not in order:
+            order.append(match[1])
+    if "fb" in order:
+        order.remove("fb")
+        order.insert(0, "fb")
     placement = []
     for kind in ("p", "n"):
         pairs = []
