@@ -1,6 +1,6 @@
 BUILD ?= build
 PYTHON ?= python3
-LAYOUT_CELLS := align_dummy dco arbiter
+LAYOUT_CELLS := align_dummy dco arbiter vernier_core
 
 # the drawn cells are matched against their schematics less the estimated
 # wire capacitors (cw_*), which extraction replaces

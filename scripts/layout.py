@@ -556,8 +556,9 @@ def stage_of(device):
 
 
 # stage columns of the ring, folded so that every ring node, n5 back to
-# stage 1 included, spans at most two columns
-STAGE_ORDER = [6, 3, 4, 2, 5, 1]
+# stage 1 included, spans at most two columns, and the last stage sits at the
+# side that faces the arbiter
+STAGE_ORDER = [6, 2, 3, 1, 4, 5]
 
 
 def in_row(builder, devices, row, start=0.0, gap=DEVICE_GAP, mirror=False):
@@ -649,6 +650,130 @@ def arbiter_mirror_nets(subckt):
     return mirror
 
 
+SHIELDED = [("VSSA", "VBN", "VSSA"), ("VDDA", "VBP", "VDDA")]
+CELL_GAP = 2.0
+
+
+def reference_map(origin, mirror):
+    ox, oy = origin
+    if mirror:
+        return lambda x, y: (snap(ox - x), snap(oy + y))
+    return lambda x, y: (snap(ox + x), snap(oy + y))
+
+
+def draw_core(subckt, cells, drawn):
+    """Place the DCO twice about the arbiter's axis, the dummy beside the slow
+    ring's output, and run the core's nets in a channel above them."""
+    instances = {}
+    for name, model, nets in subckt.instances:
+        instances.setdefault(model, []).append((name, nets))
+    if len(instances.get("dco", [])) != 2 or len(instances.get("arbiter", [])) != 1 \
+            or len(instances.get("align_dummy", [])) != 1:
+        raise ValueError("vernier_core: expected two dco, one arbiter and one align_dummy")
+    (slow_name, slow_nets), (fast_name, fast_nets) = instances["dco"]
+    arbiter_nets = instances["arbiter"][0][1]
+    dummy_nets = instances["align_dummy"][0][1]
+
+    mirror = {}
+    for a, b in zip(slow_nets, fast_nets):
+        if a != b:
+            mirror[a], mirror[b] = b, a
+    arbiter_ports = cells["arbiter"].ports
+    for a, b in arbiter_mirror_nets(cells["arbiter"]).items():
+        if a in arbiter_ports and b in arbiter_ports:
+            mirror[arbiter_nets[arbiter_ports.index(a)]] = arbiter_nets[arbiter_ports.index(b)]
+
+    top = gdstk.Cell("vernier_core")
+
+    def box(name):
+        (x0, y0), (x1, y1) = drawn[name].cell.bounding_box()
+        return x0, x1
+
+    # every cell's port stubs end at y = 0
+    ax0, ax1 = box("arbiter")
+    half = max(-ax0, ax1)
+    dx0, dx1 = box("align_dummy")
+    dummy_right = -half - CELL_GAP
+    dummy_origin = (snap(dummy_right - dx1), -drawn["align_dummy"].top)
+    sx0, sx1 = box("dco")
+    slow_right = dummy_right - (dx1 - dx0) - CELL_GAP
+    slow_origin = (snap(slow_right - sx1), -drawn["dco"].top)
+    fast_origin = (-slow_origin[0], slow_origin[1])
+
+    placements = [
+        ("dco", slow_nets, slow_origin, False),
+        ("dco", fast_nets, fast_origin, True),
+        ("arbiter", arbiter_nets, (0.0, -drawn["arbiter"].top), False),
+        ("align_dummy", dummy_nets, dummy_origin, False),
+    ]
+    stubs = {}
+    for name, nets, origin, mirrored in placements:
+        if mirrored:
+            top.add(gdstk.Reference(drawn[name].cell, origin, rotation=math.pi, x_reflection=True))
+        else:
+            top.add(gdstk.Reference(drawn[name].cell, origin))
+        place = reference_map(origin, mirrored)
+        for port, net in zip(cells[name].ports, nets):
+            x, y = place(*drawn[name].ports[port])
+            stubs.setdefault(net, []).append(x)
+
+    # OSCF leaves the core where the dummy sits on OSCS
+    oscs = arbiter_nets[0]
+    oscf = mirror[oscs]
+    dummy_x = [x for x in stubs[oscs] if dx0 + dummy_origin[0] <= x <= dx1 + dummy_origin[0]]
+    exits = {oscf: -dummy_x[0]}
+
+    # shielded bias rows first, then the rest packed above them
+    shield_nets = {net for row in SHIELDED for net in row}
+    xs = [x for net in shield_nets for x in stubs[net]]
+    low, high = snap(min(xs) - 0.5), snap(max(xs) + 0.5)
+    tracks = []
+    row = 0
+    for group in SHIELDED:
+        for net in group:
+            tracks.append(Track(net, low, high, row))
+            row += 1
+    others = []
+    for net, positions in stubs.items():
+        if net in shield_nets:
+            continue
+        points = positions + ([exits[net]] if net in exits else [])
+        x0, x1 = min(points), max(points)
+        if x1 - x0 < 0.8:
+            x0, x1 = (x0 + x1) / 2 - 0.4, (x0 + x1) / 2 + 0.4
+        others.append(Track(net, snap(x0 - 0.3), snap(x1 + 0.3)))
+    for track in pack(others, mirror):
+        track.y += row
+        tracks.append(track)
+
+    first = 0.8
+    for track in tracks:
+        track.y = snap(first + track.y * TRACK_PITCH)
+        rect(top, MET3, track.x0, track.y - TRACK / 2, track.x1, track.y + TRACK / 2)
+
+    by_net = {}
+    for track in tracks:
+        by_net.setdefault(track.net, []).append(track.y)
+    for net, positions in stubs.items():
+        rows = by_net[net]
+        for x in positions:
+            rect(top, MET4, x - STUB4 / 2, -0.2, x + STUB4 / 2, max(rows) + 0.2)
+            for y in rows:
+                square(top, VIA3, x, y, 0.2)
+
+    # port labels at the ends that face outward
+    for net in subckt.ports:
+        track = next(t for t in tracks if t.net == net)
+        if net in exits:
+            x = exits[net]
+        elif (track.x0 + track.x1) / 2 > 0.5:
+            x = track.x1 - 0.2
+        else:
+            x = track.x0 + 0.2
+        top.add(gdstk.Label(net, (snap(x), track.y), layer=TEXT[MET3][0], texttype=TEXT[MET3][1]))
+    return top
+
+
 def write(cell, path):
     library = gdstk.Library(cell.name, unit=1e-6, precision=1e-9)
     library.add(cell, *cell.dependencies(True))
@@ -659,11 +784,16 @@ def write(cell, path):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=str(ROOT / "build" / "layout"))
-    parser.add_argument("--cells", nargs="*", default=["align_dummy"])
+    parser.add_argument("--cells", nargs="*",
+                        default=["align_dummy", "dco", "arbiter", "vernier_core"])
     args = parser.parse_args(argv)
     out = Path(args.out)
 
-    subckts = {name: read_subckt(name) for name in args.cells if name != "vernier_core"}
+    names = list(args.cells)
+    core = read_subckt("vernier_core") if "vernier_core" in names else None
+    if core:
+        names += [model for _, model, _ in core.instances if model not in names]
+    subckts = {name: read_subckt(name) for name in names if name != "vernier_core"}
     devices = [device for subckt in subckts.values() for device in subckt.devices]
     with tempfile.TemporaryDirectory(prefix="layout-") as workdir:
         device_cells = generate(devices, Path(workdir))
@@ -681,7 +811,10 @@ def main(argv=None):
         else:
             placement = leaf_placement(builder, subckt)
         drawn[name] = builder.build(placement)
-        write(drawn[name].cell, out / f"{name}.gds")
+        if name in args.cells:
+            write(drawn[name].cell, out / f"{name}.gds")
+    if core:
+        write(draw_core(core, subckts, drawn), out / "vernier_core.gds")
     return 0
 
 
