@@ -717,13 +717,16 @@ def draw_core(subckt, cells, drawn):
             x, y = place(*drawn[name].ports[port])
             stubs.setdefault(net, []).append(x)
 
-    # OSCF leaves the core where the dummy sits on OSCS
+    # OSCF leaves the core through a stub that mirrors the dummy's on OSCS,
+    # into the slot where align_logic's input stage sits
     oscs = arbiter_nets[0]
     oscf = mirror[oscs]
     dummy_x = [x for x in stubs[oscs] if dx0 + dummy_origin[0] <= x <= dx1 + dummy_origin[0]]
-    exits = {oscf: -dummy_x[0]}
+    stubs[oscf].append(-dummy_x[0])
 
-    # shielded bias rows first, then the rest packed above them
+    # nets with one stub leave straight up through the channel; the rest get
+    # rows, the shielded bias rows first
+    straight = [net for net, positions in stubs.items() if len(positions) == 1]
     shield_nets = {net for row in SHIELDED for net in row}
     xs = [x for net in shield_nets for x in stubs[net]]
     low, high = snap(min(xs) - 0.5), snap(max(xs) + 0.5)
@@ -735,13 +738,9 @@ def draw_core(subckt, cells, drawn):
             row += 1
     others = []
     for net, positions in stubs.items():
-        if net in shield_nets:
+        if net in shield_nets or net in straight:
             continue
-        points = positions + ([exits[net]] if net in exits else [])
-        x0, x1 = min(points), max(points)
-        if x1 - x0 < 0.8:
-            x0, x1 = (x0 + x1) / 2 - 0.4, (x0 + x1) / 2 + 0.4
-        others.append(Track(net, snap(x0 - 0.3), snap(x1 + 0.3)))
+        others.append(Track(net, snap(min(positions) - 0.3), snap(max(positions) + 0.3)))
     for track in pack(others, mirror):
         track.y += row
         tracks.append(track)
@@ -750,27 +749,28 @@ def draw_core(subckt, cells, drawn):
     for track in tracks:
         track.y = snap(first + track.y * TRACK_PITCH)
         rect(top, MET3, track.x0, track.y - TRACK / 2, track.x1, track.y + TRACK / 2)
+    ceiling = snap(max(track.y for track in tracks) + 1.0)
 
-    by_net = {}
+    rows = {}
     for track in tracks:
-        by_net.setdefault(track.net, []).append(track.y)
+        rows.setdefault(track.net, []).append(track.y)
+    labels = {}
     for net, positions in stubs.items():
-        rows = by_net[net]
         for x in positions:
-            rect(top, MET4, x - STUB4 / 2, -0.2, x + STUB4 / 2, max(rows) + 0.2)
-            for y in rows:
+            if net in straight:
+                rect(top, MET4, x - STUB4 / 2, -0.2, x + STUB4 / 2, ceiling)
+                labels[net] = (MET4, x, snap(ceiling - 0.2))
+                continue
+            rect(top, MET4, x - STUB4 / 2, -0.2, x + STUB4 / 2, max(rows[net]) + 0.2)
+            for y in rows[net]:
                 square(top, VIA3, x, y, 0.2)
-
-    # port labels at the ends that face outward
+    labels[oscf] = (MET4, -dummy_x[0], 0.0)
     for net in subckt.ports:
-        track = next(t for t in tracks if t.net == net)
-        if net in exits:
-            x = exits[net]
-        elif (track.x0 + track.x1) / 2 > 0.5:
-            x = track.x1 - 0.2
-        else:
-            x = track.x0 + 0.2
-        top.add(gdstk.Label(net, (snap(x), track.y), layer=TEXT[MET3][0], texttype=TEXT[MET3][1]))
+        if net not in labels:
+            track = next(t for t in tracks if t.net == net)
+            labels[net] = (MET3, snap(track.x0 + 0.2), track.y)
+        layer, x, y = labels[net]
+        top.add(gdstk.Label(net, (x, y), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
     return top
 
 
