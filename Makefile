@@ -10,6 +10,7 @@ include mk/cosim.mk
 include mk/tables.mk
 include mk/sweep.mk
 include mk/layout.mk
+include mk/checks.mk
 
 test: unit signoff
 

@@ -1,20 +1,35 @@
 """Code error at Ts and 2Ts, and 0.1 ns either side of each."""
 
-from figures import errors, report
-from runs import convert, pair, show
+import argparse
 
-CTL_S, CTL_F = 13, 2
+from figures import errors, report
+from runs import DEFAULT_CODES, convert, pair, show
+
+CTL_S, CTL_F = DEFAULT_CODES
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--near-ps", type=float,
+                        help="convert only Ts less and more this many ps, for the mismatch samples")
+    arguments = parser.parse_args()
+
     # the intervals follow Ts timed from the slow dco's first edge; the codes
     # are rebuilt from periods of their own run, since d_cosim loses its
     # state across an ngspice reset
     ts, tf, th = pair(CTL_S, CTL_F)
     show("ts_first_ns", ts * 1e9)
-    intervals = [ts - 0.1e-9, ts, ts + 0.1e-9, 2 * ts - 0.1e-9, 2 * ts, 2 * ts + 0.1e-9]
+    if arguments.near_ps is None:
+        intervals = [ts - 0.1e-9, ts, ts + 0.1e-9, 2 * ts - 0.1e-9, 2 * ts, 2 * ts + 0.1e-9]
+    else:
+        intervals = [ts - arguments.near_ps * 1e-12, ts + arguments.near_ps * 1e-12]
     found = convert("conversions", intervals, CTL_S, CTL_F, ts, tf, th)
-    errors(found, report(found), len(intervals))
+    periods = report(found)
+
+    # a mismatch sample must draw the same devices in both runs, or the
+    # intervals miss the crossing that they aim at
+    show("ts_shift_ps", (periods.ts - ts) * 1e12)
+    errors(found, periods, len(intervals))
 
 
 if __name__ == "__main__":

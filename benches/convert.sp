@@ -3,7 +3,6 @@ hestoa convert: one mid-range conversion
 .include converter.inc
 
 .param vddd=1.8
-.param ctl_s=13 ctl_f=2
 * one conversion at 150.3 ns, then the reference conversion whose long fine
 * step gives Ts, Tf and Th for the rebuild
 .param t1=10n interval=150.3n
@@ -17,13 +16,7 @@ vstop stop_src 0 pwl(0 0 {t1+interval} 0 {t1+interval+100p} {vdd} {t1+interval+3
 + {t2+reference} 0 {t2+reference+100p} {vdd} {t2+reference+30n} {vdd} {t2+reference+30.1n} 0)
 
 .tran 20p 920n
-.save v(vdda) v(run) v(start) v(stop) v(xcore.oscs) v(xcore.oscf) v(done) v(ovf)
-+ v(dout12) v(dout11) v(dout10) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 
-.control
-set numdgt=12
-run
-wrdata conversions.txt v(vdda) v(run) v(start) v(stop) v(xcore.oscs) v(xcore.oscf) v(done) v(ovf) v(dout12) v(dout11) v(dout10) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
-.endc
+.include record.inc
 
 .end

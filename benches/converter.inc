@@ -1,44 +1,6 @@
-* converter under test: core, controller and the bench around them
+* converter under test: the core fixture with the controller
 
-.include ../circuits/align_detector.spice
-.include ../circuits/hestoa_core.spice
-
-* supplies
-vdda_src vdda_in 0 {vdd}
-rdda vdda_in vdda 0.5
-vddd_src vddd_in 0 {vddd}
-rddd vddd_in vddd 0.5
-
-* references
-iref vdda iref 10u
-vtune_src vtune_in 0 {vdd/2}
-rtune_s vtune_in vtune_s 10k
-rtune_f vtune_in vtune_f 10k
-
-* trim codes, static
-vctl_s0 ctl_s0 0 {vddd*(floor(ctl_s/1)-2*floor(ctl_s/2))}
-vctl_s1 ctl_s1 0 {vddd*(floor(ctl_s/2)-2*floor(ctl_s/4))}
-vctl_s2 ctl_s2 0 {vddd*(floor(ctl_s/4)-2*floor(ctl_s/8))}
-vctl_s3 ctl_s3 0 {vddd*(floor(ctl_s/8)-2*floor(ctl_s/16))}
-vctl_f0 ctl_f0 0 {vddd*(floor(ctl_f/1)-2*floor(ctl_f/2))}
-vctl_f1 ctl_f1 0 {vddd*(floor(ctl_f/2)-2*floor(ctl_f/4))}
-vctl_f2 ctl_f2 0 {vddd*(floor(ctl_f/4)-2*floor(ctl_f/8))}
-vctl_f3 ctl_f3 0 {vddd*(floor(ctl_f/8)-2*floor(ctl_f/16))}
-
-* start and stop through 200 ohm; the bench gives start_src and stop_src
-rstart start_src start 200
-rstop stop_src stop 200
-
-xcore start stop run iref vtune_s vtune_f ctl_s0 ctl_s1 ctl_s2 ctl_s3
-+ ctl_f0 ctl_f1 ctl_f2 ctl_f3 cnc cnf detect vdda 0 hestoa_core
-
-* detector outputs into the controller's input cells
-xcncbuf cnc 0 0 vddd vddd cnc_d sky130_fd_sc_hd__buf_2
-xcnfbuf cnf 0 0 vddd vddd cnf_d sky130_fd_sc_hd__buf_2
-xdetbuf detect 0 0 vddd vddd det_d sky130_fd_sc_hd__buf_2
-cw_cnc cnc_d 0 2f
-cw_cnf cnf_d 0 2f
-cw_det det_d 0 2f
+.include core.inc
 
 * controller; the bench gives rst_n and arm
 * d_cosim ties the first node of a list to the vector's msb
@@ -55,3 +17,6 @@ cw_run run 0 4f
 .model to_logic adc_bridge(in_low={0.3*vddd} in_high={0.7*vddd} rise_delay=10p fall_delay=10p)
 .model to_analog dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=50p t_fall=50p)
 .model hestoa_cosim d_cosim(simulation="$ROOT/build/cosim/hestoa_cosim.so" delay=10p)
+
+.save v(run) v(done) v(ovf)
++ v(dout12) v(dout11) v(dout10) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)

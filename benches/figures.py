@@ -42,8 +42,7 @@ def errors(found, periods, count):
 def main(bench):
     count = MEASURED.get(bench)
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    extra = ("idda",) if bench == "range" else ()
-    signals = conversion.read(folder / "conversions.txt", extra)
+    signals = conversion.read(folder / "conversions.txt")
     found = conversion.conversions(signals)
     periods = report(found)
     if bench == "convert":

@@ -11,12 +11,6 @@ sys.path.insert(0, str(ROOT))
 
 from hestoa import conversion  # noqa: E402
 
-PARENTS = f"""
-.include "{ROOT}/circuits/align_detector.spice"
-.include "{ROOT}/circuits/hestoa_core.spice"
-"""
-
-
 def signoff_setup():
     """Models, corner and cells as the sign-off tool gives them to a command bench."""
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -24,36 +18,14 @@ def signoff_setup():
 
 PAIR = """hestoa dco pair from a common enable
 {setup}
-{parents}
+{core}
 {conditions}
 .param ctl_s={ctl_s} ctl_f={ctl_f}
-vdda vdda 0 {{vdd}}
-vddd vddd 0 {{vddd}}
-iref vdda iref 10u
-vtune_src vtune_in 0 {{vdd/2}}
-rtune_s vtune_in vtune_s 10k
-rtune_f vtune_in vtune_f 10k
-vctl_s0 ctl_s0 0 {{vddd*(floor(ctl_s/1)-2*floor(ctl_s/2))}}
-vctl_s1 ctl_s1 0 {{vddd*(floor(ctl_s/2)-2*floor(ctl_s/4))}}
-vctl_s2 ctl_s2 0 {{vddd*(floor(ctl_s/4)-2*floor(ctl_s/8))}}
-vctl_s3 ctl_s3 0 {{vddd*(floor(ctl_s/8)-2*floor(ctl_s/16))}}
-vctl_f0 ctl_f0 0 {{vddd*(floor(ctl_f/1)-2*floor(ctl_f/2))}}
-vctl_f1 ctl_f1 0 {{vddd*(floor(ctl_f/2)-2*floor(ctl_f/4))}}
-vctl_f2 ctl_f2 0 {{vddd*(floor(ctl_f/4)-2*floor(ctl_f/8))}}
-vctl_f3 ctl_f3 0 {{vddd*(floor(ctl_f/8)-2*floor(ctl_f/16))}}
 vstart start_src 0 pwl(0 0 5n 0 5.1n {{vdd}})
-rstart start_src start 200
 vstop stop_src 0 pwl(0 0 5n 0 5.1n {{vdd}})
-rstop stop_src stop 200
 vrun run_src 0 pwl(0 0 1n 0 1.1n {{vddd}})
 xrunbuf run_src 0 0 vddd vddd run sky130_fd_sc_hd__buf_2
-xcore start stop run iref vtune_s vtune_f ctl_s0 ctl_s1 ctl_s2 ctl_s3
-+ ctl_f0 ctl_f1 ctl_f2 ctl_f3 cnc cnf detect vdda 0 hestoa_core
-xcncbuf cnc 0 0 vddd vddd cnc_d sky130_fd_sc_hd__buf_2
-xcnfbuf cnf 0 0 vddd vddd cnf_d sky130_fd_sc_hd__buf_2
-xdetbuf detect 0 0 vddd vddd det_d sky130_fd_sc_hd__buf_2
 .tran 20p {stop}n
-.save v(vdda) v(xcore.oscs) v(xcore.oscf)
 .control
 set num_threads=1
 set numdgt=12
@@ -82,22 +54,20 @@ varm arm 0 pwl({arm})
 vstart start_src 0 pwl({start})
 vstop stop_src 0 pwl({stop})
 .tran 20p {end}n
-.save v(vdda) v(run) v(start) v(stop) v(xcore.oscs) v(xcore.oscf) v(done) v(ovf)
-+ v(dout12) v(dout11) v(dout10) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
-.control
-set num_threads=1
-set numdgt=12
-run
-wrdata {waves} v(vdda) v(run) v(start) v(stop) v(xcore.oscs) v(xcore.oscf) v(done) v(ovf) v(dout12) v(dout11) v(dout10) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
-.endc
+{record}
 .end
 """
 
 
-def converter():
-    """The converter fixture with the paths that a deck in its run folder needs."""
-    text = (ROOT / "benches" / "converter.inc").read_text()
-    return text.replace("$ROOT", str(ROOT)).replace(".include ../", f".include {ROOT}/")
+def fixture(name):
+    """A fixture of benches/ as one text, with the paths that a deck in its run folder needs."""
+    text = (ROOT / "benches" / name).read_text().replace("$ROOT", str(ROOT))
+    text = text.replace(".include ../", f".include {ROOT}/")
+    return re.sub(r"(?m)^\.include (\w+\.inc)$", lambda found: fixture(found.group(1)), text)
+
+
+DEFAULT_CODES = tuple(int(code) for code in re.search(
+    r"(?m)^\.param ctl_s=(\d+) ctl_f=(\d+)$", fixture("core.inc")).groups())
 
 
 FAILED = re.compile(r"(?mi)^\s*error|failed|cannot open|^message:|timestep too small|no such|not found|undefined")
@@ -128,7 +98,7 @@ def pair(ctl_s, ctl_f, vdd=None, temp=None, tag=""):
         conditions = f".temp {temp}\n.param vdd={vdd}\n.param vddd={vdd}"
     setup, folder = signoff_setup()
     text = simulate(f"pair{tag}_{ctl_s}_{ctl_f}", PAIR.format(
-        setup=setup, parents=PARENTS, conditions=conditions, ctl_s=ctl_s, ctl_f=ctl_f, stop=75), folder)
+        setup=setup, core=fixture("core.inc"), conditions=conditions, ctl_s=ctl_s, ctl_f=ctl_f, stop=75), folder)
     return tuple(printed(text, name) * 1e-9 for name in ("ts_ns", "tf_ns", "th_ns"))
 
 
@@ -162,11 +132,11 @@ def convert(name, intervals, ctl_s, ctl_f, ts, tf, th, setup=None, folder=None):
     for begin in starts[1:]:
         arm.append(f"{begin * 1e9 - 10:.4f}n {{vddd}} {begin * 1e9 - 9.9:.4f}n 0 "
                    f"{begin * 1e9 - 6:.4f}n 0 {begin * 1e9 - 5.9:.4f}n {{vddd}}")
-    waves = folder / f"{name}.txt"
     simulate(name, CONVERSIONS.format(
-        setup=setup, converter=converter(), ctl_s=ctl_s, ctl_f=ctl_f, arm=" ".join(arm),
-        start=pulses(starts, "{vdd}"), stop=pulses([a + b for a, b in zip(starts, intervals)], "{vdd}"),
-        end=f"{time * 1e9:.1f}", waves=waves), folder)
+        setup=setup, converter=fixture("converter.inc"), record=fixture("record.inc"), ctl_s=ctl_s, ctl_f=ctl_f,
+        arm=" ".join(arm), start=pulses(starts, "{vdd}"), stop=pulses([a + b for a, b in zip(starts, intervals)], "{vdd}"),
+        end=f"{time * 1e9:.1f}"), folder)
+    waves = (folder / "conversions.txt").rename(folder / f"{name}.txt")
     found = conversion.conversions(conversion.read(waves))
     if len(found) != len(intervals):
         raise SystemExit(f"{len(found)} conversions for {len(intervals)} intervals")

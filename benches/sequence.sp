@@ -3,7 +3,6 @@ hestoa sequence: four back-to-back conversions re-armed by ARM alone
 .include converter.inc
 
 .param vddd=1.8
-.param ctl_s=13 ctl_f=2
 .param interval1=7.1n interval2=99.9n interval3=188.8n interval4=290.4n reference=5.4n
 * each conversion gets its interval plus room for sixteen fine periods
 .param t1=10n
@@ -33,13 +32,7 @@ vstop stop_src 0 pwl(0 0
 + {t5+reference} 0 {t5+reference+100p} {vdd} {t5+reference+30n} {vdd} {t5+reference+30.1n} 0)
 
 .tran 20p {tend}
-.save v(vdda) v(run) v(start) v(stop) v(xcore.oscs) v(xcore.oscf) v(done) v(ovf)
-+ v(dout12) v(dout11) v(dout10) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 
-.control
-set numdgt=12
-run
-wrdata conversions.txt v(vdda) v(run) v(start) v(stop) v(xcore.oscs) v(xcore.oscf) v(done) v(ovf) v(dout12) v(dout11) v(dout10) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
-.endc
+.include record.inc
 
 .end

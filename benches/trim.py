@@ -1,6 +1,6 @@
 """Trim procedure on transistors, then the DCO pair at the supply and temperature ends."""
 
-from runs import convert, pair, show
+from runs import DEFAULT_CODES, convert, pair, show
 
 from hestoa import conversion, trim
 
@@ -17,7 +17,7 @@ def main():
         ts, tf, _ = periods[ctl_s, ctl_f]
         return ts - tf
 
-    chosen = trim.pick_ctl(evaluate)
+    chosen = trim.pick_ctl(evaluate, ctl_s=DEFAULT_CODES[0])
     for ctl_s, ctl_f, tau in chosen.evaluations:
         show(f"search_s{ctl_s}_f{ctl_f}_tau_ps", tau * 1e12)
     show("ctl_s", chosen.ctl_s)

@@ -67,8 +67,11 @@ def _mean_period(rises, name):
     return float((rises[-1] - rises[0]) / (rises.size - 1))
 
 
-def read(path, extra=()):
-    return waveform.read_wrdata(path, (*SIGNALS, *extra))
+RECORDED = (*SIGNALS, "idda")
+
+
+def read(path, names=RECORDED):
+    return waveform.read_wrdata(path, names)
 
 
 def average_power(signals, supply, current, begin, end):

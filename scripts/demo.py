@@ -7,7 +7,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-from runs import convert  # noqa: E402
+from runs import DEFAULT_CODES, convert  # noqa: E402
 
 from hestoa import conversion, rebuild  # noqa: E402
 
@@ -32,7 +32,7 @@ def main():
     folder = ROOT / "build" / "demo"
     folder.mkdir(parents=True, exist_ok=True)
     print(f"simulating {len(INTERVALS)} conversions at tt, which takes several minutes; decks and logs in {folder}")
-    found = convert("demo", INTERVALS, 13, 2, TS, TF, TH, setup(), folder)
+    found = convert("demo", INTERVALS, *DEFAULT_CODES, TS, TF, TH, setup(), folder)
     periods = conversion.reference(found)
     print(f"Ts {periods.ts * 1e9:.3f} ns, Tf {periods.tf * 1e9:.3f} ns, Th {periods.th * 1e9:.3f} ns, "
           f"tau {periods.tau * 1e12:.1f} ps (from the conversion with the longest fine step)")

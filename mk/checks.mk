@@ -1,0 +1,8 @@
+.PHONY: crossings mismatch
+
+# corners that the lock does not hold: outside CI, results in the README
+crossings: cosim
+	signoff run benches/crossings.toml
+
+mismatch: cosim
+	signoff run benches/mismatch.toml

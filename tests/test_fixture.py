@@ -1,0 +1,30 @@
+import pathlib
+import re
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import runs  # noqa: E402
+
+
+def test_converter_fixture_is_one_text_with_absolute_paths():
+    text = runs.fixture("converter.inc")
+    assert not re.search(r"(?m)^\.include \w+\.inc$", text)
+    assert "$ROOT" not in text
+    assert f".include {ROOT}/circuits/hestoa_core.spice" in text
+    assert text.count("xcore ") == 1
+    assert f'simulation="{ROOT}/build/cosim/hestoa_cosim.so"' in text
+
+
+def test_default_codes_come_from_the_core_fixture():
+    found = re.search(r"(?m)^\.param ctl_s=(\d+) ctl_f=(\d+)$", (ROOT / "benches" / "core.inc").read_text())
+    assert runs.DEFAULT_CODES == (int(found.group(1)), int(found.group(2)))
+    assert all(0 <= code <= 15 for code in runs.DEFAULT_CODES)
+
+
+def test_missing_fixture_fails():
+    with pytest.raises(FileNotFoundError):
+        runs.fixture("nothing.inc")
