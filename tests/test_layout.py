@@ -1,0 +1,91 @@
+import importlib.util
+import pathlib
+
+import pytest
+
+pytest.importorskip("gdstk")
+
+PATH = pathlib.Path(__file__).resolve().parent.parent / "scripts" / "layout.py"
+SPEC = importlib.util.spec_from_file_location("layout", PATH)
+layout = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(layout)
+
+CELL = """* two devices and a cap
+.subckt other A B
+xz A B sky130_fd_pr__nfet_01v8 w=9 l=9
+.ends
+.subckt stage IN OUT
++ VDDA VSSA
+* comment between devices
+xn OUT IN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xp OUT IN VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5
++ l=0.25 as=1.3 ad=1.3 ps=9.58 pd=9.58
+xc OUT VSSA sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xsub IN OUT VDDA VSSA other_cell
+.ends
+"""
+
+
+def write(tmp_path, text):
+    path = tmp_path / "stage.spice"
+    path.write_text(text)
+    return path
+
+
+def test_reader_takes_the_named_subcircuit_only(tmp_path):
+    subckt = layout.read_subckt("stage", write(tmp_path, CELL))
+    assert subckt.ports == ["IN", "OUT", "VDDA", "VSSA"]
+    assert [d.name for d in subckt.devices] == ["xn", "xp", "xc"]
+    xp = subckt.devices[1]
+    assert (xp.w, xp.l) == (4.5, 0.25)
+    assert xp.nets == ["OUT", "IN", "VDDA", "VDDA"]
+    assert subckt.devices[2].nets == ["OUT", "VSSA"]
+    assert subckt.instances == [("xsub", "other_cell", ["IN", "OUT", "VDDA", "VSSA"])]
+
+
+def test_reader_refuses_a_missing_cell_or_size(tmp_path):
+    with pytest.raises(ValueError, match="no subcircuit"):
+        layout.read_subckt("absent", write(tmp_path, CELL))
+    with pytest.raises(ValueError, match="numeric"):
+        layout.read_subckt("stage", write(tmp_path, CELL.replace("w=0.84", "w={wn}")))
+    with pytest.raises(ValueError, match="not drawn"):
+        layout.read_subckt("stage", write(tmp_path, CELL.replace("w=0.84", "w=0.84 m=2")))
+
+
+def test_wide_devices_get_two_fingers():
+    wide = layout.Device("xa", "sky130_fd_pr__pfet_01v8", ["d", "g", "s", "b"], 4.5, 0.25)
+    narrow = layout.Device("xb", "sky130_fd_pr__nfet_01v8", ["d", "g", "s", "b"], 0.84, 0.15)
+    cap = layout.Device("xc", "sky130_fd_pr__cap_mim_m3_1", ["t", "b"], 3.4, 3.4)
+    assert [layout.fingers(d) for d in (wide, narrow, cap)] == [2, 1, 1]
+    assert layout.device_cell_name(wide) == "pfet_01v8_w4p5_l0p25_nf2"
+
+
+def test_stage_of_ring_devices():
+    def device(drain, gate):
+        return layout.Device("x", "sky130_fd_pr__nfet_01v8", [drain, gate, "s", "b"], 1, 0.15)
+    assert layout.stage_of(device("n3", "n2")) == 3
+    assert layout.stage_of(device("cb1", "n4")) == 4
+    assert layout.stage_of(device("OUT", "n5")) == 5
+    assert layout.stage_of(device("cb0", "CTL0")) == 6
+
+
+def test_pack_shares_rows_only_without_overlap():
+    tracks = [layout.Track("a", 0, 10), layout.Track("b", 5, 15), layout.Track("c", 11, 20)]
+    layout.pack(tracks, {})
+    rows = {t.net: t.y for t in tracks}
+    assert rows["a"] != rows["b"]
+    assert rows["a"] == rows["c"] == 0
+
+
+def test_pack_keeps_a_mirror_pair_on_one_row():
+    tracks = [layout.Track("x", -30, 30), layout.Track("s", -20, -2), layout.Track("f", 2, 20)]
+    layout.pack(tracks, {"s": "f", "f": "s"})
+    rows = {t.net: t.y for t in tracks}
+    assert rows["s"] == rows["f"] == 1
+
+
+def test_free_x_keeps_the_pitch():
+    assert layout.free_x([0.0], 0.3) == pytest.approx(0.8)
+    assert layout.free_x([0.0], -0.2) == pytest.approx(-0.8)
+    assert layout.free_x([0.0, 0.8], 0.4) == pytest.approx(1.6)
+    assert layout.free_x([], 1.234) == pytest.approx(1.235)
