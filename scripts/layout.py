@@ -263,7 +263,7 @@ class Drawn:
 
 
 class CellBuilder:
-    def __init__(self, name, subckt, shapes, device_cells, mirror_nets=None):
+    def __init__(self, name, subckt, shapes, device_cells, mirror_nets=None, quiet=()):
         self.name = name
         self.subckt = subckt
         self.shapes = shapes
@@ -271,6 +271,7 @@ class CellBuilder:
         self.cell = gdstk.Cell(name)
         self.pins = []
         self.mirror_nets = mirror_nets or {}
+        self.quiet = set(quiet)
 
     # devices
 
@@ -424,8 +425,8 @@ class CellBuilder:
         extra_upper = {net: [jumpers[net]] for net in jumpers}
         for net, x in port_x.items():
             (extra_upper if net in upper else extra_lower).setdefault(net, []).append(x)
-        lower_tracks = pack(spans(lower, extra_lower), self.mirror_nets)
-        upper_tracks = pack(spans(upper, extra_upper), self.mirror_nets)
+        lower_tracks = pack(spans(lower, extra_lower), self.mirror_nets, self.quiet)
+        upper_tracks = pack(spans(upper, extra_upper), self.mirror_nets, self.quiet)
         n_lower = 1 + max((t.y for t in lower_tracks), default=-1)
         n_upper = 1 + max((t.y for t in upper_tracks), default=-1)
 
@@ -509,9 +510,10 @@ def free_x(used, want, pitch=MET4_PITCH):
     raise RuntimeError("no free met4 column")
 
 
-def pack(tracks, mirror_nets):
-    """Left-edge packing into rows; a net and its mirror image share a row or
-    take neighbouring rows."""
+def pack(tracks, mirror_nets, quiet=()):
+    """Left-edge packing into rows, switching nets first so that they take the
+    rows nearest the devices; a net and its mirror image share a row or take
+    neighbouring rows."""
     rows = []   # list of lists of (x0, x1)
 
     def fits(row, track):
@@ -519,7 +521,7 @@ def pack(tracks, mirror_nets):
 
     by_net = {track.net: track for track in tracks}
     done = set()
-    for track in sorted(tracks, key=lambda t: (t.x0, t.net)):
+    for track in sorted(tracks, key=lambda t: (t.net in quiet, t.x0, t.net)):
         if track.net in done:
             continue
         partner = by_net.get(mirror_nets.get(track.net))
@@ -774,6 +776,13 @@ def draw_core(subckt, cells, drawn):
     return top
 
 
+def quiet_nets(subckt):
+    """Supplies, bias, tuning and trim nets, which hold still while a ring runs."""
+    quiet = {"VDDA", "VSSA", "VBN", "VBP"}
+    nets = set(subckt.ports) | {net for device in subckt.devices for net in device.nets}
+    return quiet | {net for net in nets if re.fullmatch(r"VTUNE|CTL\d|cb\d", net)}
+
+
 def write(cell, path):
     library = gdstk.Library(cell.name, unit=1e-6, precision=1e-9)
     library.add(cell, *cell.dependencies(True))
@@ -803,7 +812,7 @@ def main(argv=None):
     drawn = {}
     for name, subckt in subckts.items():
         mirror = arbiter_mirror_nets(subckt) if name == "arbiter" else {}
-        builder = CellBuilder(name, subckt, shapes, device_cells, mirror)
+        builder = CellBuilder(name, subckt, shapes, device_cells, mirror, quiet_nets(subckt))
         if name == "arbiter":
             placement = arbiter_placement(builder, subckt)
         elif name == "dco":
