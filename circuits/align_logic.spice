@@ -14,55 +14,49 @@ xna y a mid vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={wn*0.29} ad={wn*0.29} 
 xnb mid b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={wn*0.29} ad={wn*0.29} ps={2*(wn+0.29)} pd={2*(wn+0.29)}
 .ends
 
-.subckt align_logic OSCF GS GF RUN CNC CNF DETECT VDDA VSSA
+.subckt align_nand3 a b c y vdd vss wn=0.63 wp=0.42
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={wp*0.29} ad={wp*0.29} ps={2*(wp+0.29)} pd={2*(wp+0.29)}
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={wp*0.29} ad={wp*0.29} ps={2*(wp+0.29)} pd={2*(wp+0.29)}
+xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={wp*0.29} ad={wp*0.29} ps={2*(wp+0.29)} pd={2*(wp+0.29)}
+xna y a mid1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={wn*0.29} ad={wn*0.29} ps={2*(wn+0.29)} pd={2*(wn+0.29)}
+xnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={wn*0.29} ad={wn*0.29} ps={2*(wn+0.29)} pd={2*(wn+0.29)}
+xnc mid2 c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={wn*0.29} ad={wn*0.29} ps={2*(wn+0.29)} pd={2*(wn+0.29)}
+.ends
+
+.subckt align_logic OSCF OSCS_N GS GF FALL_S FALL_F RUN OSCF_R CNC CNF DETECT VDDA VSSA
 
 * oscf buffers
-* align_dummy copies this input stage onto OSCS
+* align_dummy copies xin and its loads onto OSCS
 xin OSCF oscf_n VDDA VSSA align_inv wn=0.42 wp=0.84
-xbuf oscf_n oscf_b VDDA VSSA align_inv wn=0.42 wp=0.42
+xbuf oscf_n oscf_b VDDA VSSA align_inv wn=0.42 wp=0.84
 xcnf oscf_n CNF VDDA VSSA align_inv wn=0.42 wp=0.84
+* input of the falling element; its edge and that of xin together match the rise
+* of OSCS_N after OSCS falls, which sets the falling threshold
+xrise oscf_n OSCF_R VDDA VSSA align_inv wn=0.42 wp=0.84
 
 * delay d
+* one long stage with a weak pmos, so the rising edge of oscf_d is the slow one
 xdelay1 oscf_b delay1 VDDA VSSA align_inv wn=0.42 wp=0.42
-xdelay2 delay1 delay2 VDDA VSSA align_inv wn=0.42 wp=0.84 l=1.3
+xdelay2 delay1 delay2 VDDA VSSA align_inv wn=0.42 wp=0.42 l=1.5
 xdelay3 delay2 oscf_dn VDDA VSSA align_inv wn=0.42 wp=0.42
 xdelay4 oscf_dn oscf_d VDDA VSSA align_inv wn=0.42 wp=0.42
 
-* seen, set by GS inside the window from oscf_b rising to oscf_d rising
-* seen_n is pulled low straight from the stack, so a short overlap of GS and the
-* window is enough to set it
-* its keeper is clocked off while the window is open and while the reset pulls up, so
-* it never fights either
-xpr1 seen_n oscf_b reset_p VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xpr2 reset_p oscf_d VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xprun seen_n RUN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xns1 seen_n oscf_b set1 VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xns2 set1 GS set2 VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xns3 set2 oscf_dn VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xseen seen_n seen VDDA VSSA align_inv wn=0.42 wp=0.42
-xpk_seen1 keep_seen_p seen VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xpk_seen2 seen_n oscf_dn keep_seen_p VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xnk_seen2 seen_n oscf_b keep_seen_n VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xnk_seen1 keep_seen_n seen VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-
-* decision latch
-* transparent from oscf_d rising to oscf_b falling, while seen is settled
-* it closes a delay d before seen is reset
-xopen_n oscf_b oscf_d open_n VDDA VSSA align_nand2 wn=0.42 wp=0.42
-xopen open_n open VDDA VSSA align_inv wn=0.42 wp=0.42
-xnpass seen open latch VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xppass seen open_n latch VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xlatch latch RUN detect_n VDDA VSSA align_nand2 wn=0.42 wp=0.42
-xpk1 keep_p detect_n VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xpk2 latch open keep_p VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xnk2 latch open_n keep_n VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xnk1 keep_n detect_n VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xdetect detect_n DETECT VDDA VSSA align_inv wn=0.42 wp=0.84
+* end of the decision window, a second delay d after oscf_d rises
+xclose1 oscf_d close1 VDDA VSSA align_inv wn=0.42 wp=0.42
+xclose2 close1 close2 VDDA VSSA align_inv wn=0.42 wp=0.42 l=1.5
+xclose3 close2 close_n VDDA VSSA align_inv wn=0.42 wp=0.42
 
 * first delayed edge
 * while RUN is low this follows oscf_d, which is low with the oscillator stopped
 xfirst oscf_dn first_n first VDDA VSSA align_nand2 wn=0.42 wp=0.42
 xfirst_n RUN first first_n VDDA VSSA align_nand2 wn=0.42 wp=0.42
+
+* second oscf edge onward
+* set when oscf_b rises with first set and oscf_dn still high, which the first
+* edge never gives because first rises only after oscf_dn has fallen
+xsecond_set first oscf_dn oscf_b second_set_n VDDA VSSA align_nand3 wn=0.63 wp=0.42
+xsecond second_set_n second_n second VDDA VSSA align_nand2 wn=0.42 wp=0.42
+xsecond_n RUN second second_n VDDA VSSA align_nand2 wn=0.42 wp=0.42
 
 * node c, cleared once the first delayed edge finds GS low
 xc RUN c_n c VDDA VSSA align_nand2 wn=0.42 wp=0.42
@@ -77,18 +71,43 @@ xnc3 clear_n GS VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1
 xgate GS c cnc_n VDDA VSSA align_nand2 wn=0.42 wp=0.42
 xcnc cnc_n CNC VDDA VSSA align_inv wn=0.42 wp=0.84
 
-* GF carries the same gate load as GS
-xpspare1 spare_n oscf_b spare_p VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xpspare2 spare_p oscf_d VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xnspare1 spare_n oscf_b spare1 VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xnspare2 spare1 GF spare2 VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xnspare3 spare2 oscf_dn VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xpspare3 spare_c c VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xpspare4 spare_c first_n spare_clear_p VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xpspare5 spare_clear_p GF VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xnspare4 spare_c c spare_clear_n VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xnspare5 spare_clear_n first_n VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xnspare6 spare_clear_n GF VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xspare_gate GF c spare_gate VDDA VSSA align_nand2 wn=0.42 wp=0.42
+* decision, static: GS and (c or second), or FALL_F and OSCS_N
+* at the first edge c stands for GS, so a grant that C counts is decided as S and
+* a grant after the first delayed edge, which C does not count, is not
+* OSCS_N rises one inverter after OSCS falls, before GS follows it down, so the
+* decision does not dip when OSCS falls after an OSCF edge that found it high
+xnd_gs decide_n GS pull_gs VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnd_c pull_gs c VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnd_second pull_gs second VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnd_fall decide_n FALL_F pull_fall VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnd_oscs pull_fall OSCS_N VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpd_gs push_gs GS VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xpd_c push_c c VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xpd_second push_gs second push_c VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xpd_fall decide_n FALL_F push_gs VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xpd_oscs decide_n OSCS_N push_gs VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xdecide decide_n decide VDDA VSSA align_inv wn=0.42 wp=0.84
+
+* decision latch
+* transparent for a delay d from oscf_d rising, or less if OSCF falls first, and
+* holding until the next edge, so OSCS moving again late in the OSCF high phase
+* cannot reach DETECT
+xopen_n oscf_d close_n oscf_b open_n VDDA VSSA align_nand3 wn=0.63 wp=0.42
+xopen open_n open VDDA VSSA align_inv wn=0.42 wp=0.42
+xnpass decide open latch VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xppass decide open_n latch VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xlatch latch RUN detect_n VDDA VSSA align_nand2 wn=0.42 wp=0.42
+xpk1 keep_p detect_n VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpk2 latch open keep_p VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnk2 latch open_n keep_n VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnk1 keep_n detect_n VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xdetect detect_n DETECT VDDA VSSA align_inv wn=0.42 wp=0.84
+
+* GF carries the gate load of GS (xgate, xpc3 with xnc3, and the decision gate)
+xspare_gf1 GF spare_gf1 VDDA VSSA align_inv wn=0.42 wp=0.42
+xspare_gf2 GF spare_gf2 VDDA VSSA align_inv wn=0.42 wp=0.42
+xspare_gf3 GF spare_gf3 VDDA VSSA align_inv wn=0.42 wp=0.84
+* FALL_S carries the gate load of FALL_F
+xspare_fall FALL_S spare_fall VDDA VSSA align_inv wn=0.42 wp=0.84
 
 .ends

@@ -1,7 +1,7 @@
 BUILD ?= build
 PYTHON ?= python3
-SWEEP_CORNERS ?= tt
+SWEEP_STEP ?= 1
 
 .PHONY: sweep
 sweep: cosim
-	$(PYTHON) scripts/sweep.py --corners $(SWEEP_CORNERS) --out $(BUILD)/sweep --plot doc/sweep.png
+	$(PYTHON) scripts/sweep.py --step $(SWEEP_STEP) --out $(BUILD)/sweep --plot doc/sweep.png

@@ -1,0 +1,94 @@
+hestoa arbiter regeneration time constant and supply current
+
+.include ../circuits/align_detector.spice
+
+* lag of the OSCF source behind the OSCS source in the edge runs
+.param lag_ps=0 edge=1n
+* source periods while both oscillators run
+.param ts=12.44n tf=12.05n
+.csparam vdd={vdd} edge={edge}
+
+* supplies, the arbiter on its own
+vdda vdda 0 {vdd}
+varb varb 0 {vdd}
+
+* oscillators, each through a copy of the dco output inverter
+vosc_s drive_s 0 pulse({vdd} 0 {edge} 100p 100p {ts/2-100p} {ts})
+vosc_f drive_f 0 pulse({vdd} 0 {edge+lag_ps*1p} 100p 100p {tf/2-100p} {tf})
+xdrive_sp oscs drive_s vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xdrive_sn oscs drive_s 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdrive_fp oscf drive_f vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xdrive_fn oscf drive_f 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+cw_oscs oscs 0 4f
+cw_oscf oscf 0 4f
+
+* the rising element with the input stages of the detector on both inputs
+xarbiter oscs oscf gs gf varb 0 arbiter
+xstage_s oscs oscs_n vdda 0 align_dummy
+xstage_f oscf oscf_n vdda 0 align_dummy
+
+* grant loads as in align_logic, with the estimated wires
+xload_s1 gs load_s1 vdda 0 align_inv wn=0.42 wp=0.42
+xload_s2 gs load_s2 vdda 0 align_inv wn=0.42 wp=0.42
+xload_s3 gs load_s3 vdda 0 align_inv wn=0.42 wp=0.84
+xload_f1 gf load_f1 vdda 0 align_inv wn=0.42 wp=0.42
+xload_f2 gf load_f2 vdda 0 align_inv wn=0.42 wp=0.42
+xload_f3 gf load_f3 vdda 0 align_inv wn=0.42 wp=0.84
+cw_gs gs 0 2f
+cw_gf gf 0 2f
+
+.options reltol=1e-5
+.save v(oscs) v(oscf) v(gs) v(gf) i(varb)
+
+.control
+let half = vdd / 2
+let stop = edge + 3e-9
+
+* threshold of the lag, GS granted above it
+let lag_low = -50
+let lag_high = 50
+while lag_high - lag_low > 0.002
+  let lag = (lag_low + lag_high) / 2
+  alterparam lag_ps = $&lag
+  reset
+  tran 1p $&stop
+  meas tran gs_final find v(gs) at=$&stop
+  if gs_final > half
+    let lag_high = lag
+  else
+    let lag_low = lag
+  end
+end
+let threshold = lag_high
+
+* resolution time from the later input to GS, at 2 ps and 0.1 ps past the threshold
+let lag = threshold + 2
+alterparam lag_ps = $&lag
+reset
+tran 1p $&stop
+meas tran far_in when v(oscf)=$&half rise=1
+meas tran far_out when v(gs)=$&half rise=1
+let lag = threshold + 0.1
+alterparam lag_ps = $&lag
+reset
+tran 1p $&stop
+meas tran near_in when v(oscf)=$&half rise=1
+meas tran near_out when v(gs)=$&half rise=1
+let far_ps = (far_out - far_in) * 1e12
+let near_ps = (near_out - near_in) * 1e12
+let regeneration_ps = (near_ps - far_ps) / ln(20)
+
+* average current with both oscillators running, over sixteen slow periods
+alterparam lag_ps = 3000
+reset
+tran 10p 205n
+meas tran arbiter_current avg i(varb) from=5n to=204n
+let arbiter_current_ua = -arbiter_current * 1e6
+
+echo "regeneration_ps = $&regeneration_ps"
+echo "resolution_2ps_ps = $&far_ps"
+echo "resolution_0p1ps_ps = $&near_ps"
+echo "arbiter_current_ua = $&arbiter_current_ua"
+.endc
+
+.end
