@@ -63,3 +63,47 @@ The crossing sweep saw seen_n dip from 1.8 to 1.28 V at tt on the committed circ
 Cause: the nodes set1 and keep_seen_n in align_logic float, are pushed below ground by falling gates, and share charge with seen_n when OSCF rises.
 
 Fix: open. Precharging those nodes, or reordering the stacks so that they cannot reach seen_n, is the planned fix. The case stands in `signoff/pending` (detector_seen_charge).
+
+## Drawn core: gate pads under the met1 minimum area
+
+The first align_dummy layout failed DRC on met1.6 (KLayout and Magic) at every one-finger device.
+
+Cause: Magic's generator contacts the gate at both ends of the finger. The script wires only the pad that faces the routing channel, and the far pad alone (0.29 by 0.23 um) is under the 0.083 um² minimum.
+
+Fix: scripts/layout.py draws a 0.36 by 0.26 um met1 patch over every unused pad.
+
+## Drawn core: bodies left on an untied substrate
+
+The first LVS of align_dummy reported every nfet body on `untied_substrate` and every pfet body on a well of its own.
+
+Cause: the body strap took the guard ring's "left side" as the li shape with the smallest x, which is tied between the left side and the top side. The strap's mcon landed on the top side's middle, away from the ring.
+
+Fix: only tall li shapes count as ring sides.
+
+## Drawn core: estimated wire capacitors in the DCO schematic
+
+LVS of the drawn DCO failed in `signoff run` because circuits/dco.spice holds ideal capacitors (`cw_n1` to `cw_out`) for the wires that the layout now draws.
+
+Fix: `make layout` writes copies of the drawn cells' schematics without their `cw_` lines to build/layout/schematic/, and signoff/vernier_core.toml matches the layout against those. The copies go once the leaf schematics drop their estimated wire loads.
+
+## Drawn core: first-edge skew from the dummy's wiring
+
+The first core_startup run on the extracted core (tt) read -10.9 ps between the first OSCF and OSCS edges, against 0 ps on the schematic.
+
+Cause: OSCS carried about 1.3 fF more than OSCF. The dummy's output row ran beside the OSCS row in the core's channel (0.52 fF, doubled by the Miller effect of an inverting node), and the dummy's stub up to the OSCS row had no counterpart on OSCF. The output inverter of a ring is driven by the slowly rising starved node n5, so its first edge moves by about 11 ps per fF of output load (1 fF added on OSCF at tt moved the figure by 11.5 ps).
+
+Fix: nets with one stub leave the core straight up through the channel with no row, and OSCF leaves through a stub that mirrors the dummy's, in the slot where align_logic's input stage sits. `signoff run signoff/vernier_core.toml` then read -1.76, -1.95 and -1.32 ps at tt, ss_cold and ff_hot (extracted). The same sensitivity applies to whatever the converter's top level hangs on OSCF and OSCS outside the core.
+
+## Drawn core: arbiter decision in the skew measurement
+
+With START and STOP at the same instant the skew bench put the arbiter at its metastable point. Its decision kicks back into the winning input through the input devices' gate-drain capacitance and delays that input's edge by about 7 ps (schematic, tt), so the figure followed the decision rather than the wiring.
+
+Fix: core_startup.sp runs twice, STOP 200 ps after START and START 200 ps after STOP, and averages the two path skews, so the kickback cancels (schematic: -7.42 and +7.42 ps, mean 0).
+
+## Drawn core: ring nodes load far more than their estimate
+
+The extracted DCO carries 19 to 31 fF of wiring on each ring node (n1 28.2, n2 20.6, n3 29.7, n4 19.2, n5 31.2 fF, `signoff extract signoff/vernier_core.toml dco`), against the 2 fF estimates in circuits/dco.spice. `signoff sim signoff/vernier_core.toml core_period` (code 8 on both rings) reads a slow period of 17.7 ns on the extracted core against 11.6 ns on the schematic less its estimates at tt, 22.3 against 14.8 ns at ss_cold and 16.8 against 10.6 ns at ff_hot. The first edge after enable is 2.41, 3.25 and 1.84 ns extracted against 1.41, 1.84 and 1.11 ns.
+
+Cause: each device is drawn by the generator with its own guard ring, and every terminal reaches a met3 row in a channel through a met2 stub. A ring node has about nine such connections and rows that span two stage columns (about 16 um each, set by the 8 um VTUNE devices and the trim units) in both the pmos and the nmos half of the channel. A single trim unit's gate costs about 1.7 fF of wiring against 0.38 fF inside the generated device. Packing the switching nets into the rows nearest the devices and wider row pitch changed the totals by less than 3 fF.
+
+Fix: open. The DCO's MIM loads (about 26 fF each) have to shrink by about the extracted wiring to bring the period back near 12 ns, or the ring has to be drawn with shared diffusion and local li and met1 wiring. At ss_cold the extracted first edge (3.25 ns) is above the 2.5 ns of the startup row.
