@@ -1,6 +1,6 @@
 BUILD ?= build
 PYTHON ?= python3
-CONFIG := signoff/hestoa.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all test unit signoff demo tables sweep clean
 
@@ -17,8 +17,9 @@ test: unit signoff
 unit: cosim
 	$(PYTHON) -m pytest -q
 
-signoff: cosim
-	signoff run $(CONFIG)
+# every configuration in signoff/, whole; a failing one fails the target after the rest have run
+signoff: cosim layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 demo: cosim
 	$(PYTHON) scripts/demo.py
