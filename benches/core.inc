@@ -4,7 +4,7 @@
 .include ../circuits/hestoa_core.spice
 
 * default trim codes; a deck or command bench sets others after this file
-.param ctl_s=13 ctl_f=2
+.param ctl_s=14 ctl_f=3
 
 * supplies
 vdda_src vdda_in 0 {vdd}

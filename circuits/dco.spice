@@ -3,51 +3,53 @@
 .subckt dco EN VBN VBP VTUNE CTL0 CTL1 CTL2 CTL3 OUT VDDA VSSA
 
 * stage 1
-* starve pair mirrors the 30 uA bias diodes one to one; l=0.25 keeps small the
-* gate charge that a starting ring pulls off VBN and VBP
+* starve pair mirrors the 30 uA bias diodes one to one; at l=0.25 each
+* device's current spread by 5 to 8 % over local mismatch, and at l=0.5 (pmos)
+* and l=1 (nmos) by about 2 %, for twice the gate charge that a starting ring
+* pulls off VBN and VBP
 * switches wide enough to keep the pmos starve device saturated at ss_cold
 * vtune device long and narrow, a few percent of the nmos current
 * mim load sets Ts near 12.4 ns at tt
-xmp1s p1 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=0.25 as=1.3 ad=1.3 ps=9.58 pd=9.58
+xmp1s p1 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=0.5 as=1.3 ad=1.3 ps=9.58 pd=9.58
 xmp1 n1 n5 p1 VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xmn1 n1 n5 s1 VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
-xmn1s s1 VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xmn1s s1 VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmn1t s1 VTUNE VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xcl1 n1 VSSA sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 
 * stage 2, as stage 1
-xmp2s p2 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=0.25 as=1.3 ad=1.3 ps=9.58 pd=9.58
+xmp2s p2 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=0.5 as=1.3 ad=1.3 ps=9.58 pd=9.58
 xmp2 n2 n1 p2 VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xmn2 n2 n1 s2 VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
-xmn2s s2 VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xmn2s s2 VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmn2t s2 VTUNE VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xcl2 n2 VSSA sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 
 * stage 3, as stage 1
-xmp3s p3 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=0.25 as=1.3 ad=1.3 ps=9.58 pd=9.58
+xmp3s p3 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=0.5 as=1.3 ad=1.3 ps=9.58 pd=9.58
 xmp3 n3 n2 p3 VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xmn3 n3 n2 s3 VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
-xmn3s s3 VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xmn3s s3 VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmn3t s3 VTUNE VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xcl3 n3 VSSA sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 
 * stage 4, as stage 1
-xmp4s p4 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=0.25 as=1.3 ad=1.3 ps=9.58 pd=9.58
+xmp4s p4 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=0.5 as=1.3 ad=1.3 ps=9.58 pd=9.58
 xmp4 n4 n3 p4 VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xmn4 n4 n3 s4 VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
-xmn4s s4 VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xmn4s s4 VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmn4t s4 VTUNE VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xcl4 n4 VSSA sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 
 * stage 5, starved nand; EN low holds n5 high and the ring static
 * series pair at twice a switch's width, so the pull-down matches stages 1 to 4
 * no trim units here, so both dcos start alike whatever their codes
-xmp5s p5 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=0.25 as=1.3 ad=1.3 ps=9.58 pd=9.58
+xmp5s p5 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=0.5 as=1.3 ad=1.3 ps=9.58 pd=9.58
 xmp5 n5 n4 p5 VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xmp5e n5 EN p5 VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xmn5 n5 n4 m5 VSSA sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xmn5e m5 EN s5 VSSA sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xmn5s s5 VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xmn5s s5 VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmn5t s5 VTUNE VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xcl5 n5 VSSA sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 

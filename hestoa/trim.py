@@ -6,7 +6,7 @@ from hestoa.rebuild import _finite, _integer, _positive, decode, encode, to_fixe
 
 MIN_INTERVALS = 8
 CTL_CODES = range(16)
-CTL_S_DEFAULT = 0b1101
+CTL_S_DEFAULT = 0b1110
 
 
 class Fit(NamedTuple):

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from hestoa.rebuild import encode, rebuild_lsb
-from hestoa.trim import dithered_intervals, fit, pick_ctl, ratio_words, search
+from hestoa.trim import CTL_CODES, CTL_S_DEFAULT, dithered_intervals, fit, pick_ctl, ratio_words, search
 
 TS = 12.1e-9
 TH = 5.93e-9
@@ -158,7 +158,7 @@ def test_search_budget():
 
 def test_pick_ctl_in_range_keeps_ctl_s():
     evaluate = Table(lambda slow, fast: 460e-12 + 35e-12 * (slow - 13) - 35e-12 * fast)
-    result = pick_ctl(evaluate)
+    result = pick_ctl(evaluate, ctl_s=13)
     assert (result.ctl_s, result.ctl_f) == (13, 2)
     assert result.tau == pytest.approx(390e-12)
     assert len(evaluate.calls) <= 5
@@ -167,7 +167,7 @@ def test_pick_ctl_in_range_keeps_ctl_s():
 
 def test_pick_ctl_moves_ctl_s_up():
     evaluate = Table(lambda slow, fast: 360e-12 + 35e-12 * (slow - 13) - 35e-12 * fast)
-    result = pick_ctl(evaluate)
+    result = pick_ctl(evaluate, ctl_s=13)
     assert (result.ctl_s, result.ctl_f) == (14, 0)
     assert result.tau == pytest.approx(395e-12)
     assert len(evaluate.calls) <= 10
@@ -177,7 +177,7 @@ def test_pick_ctl_moves_ctl_s_up():
 
 def test_pick_ctl_moves_ctl_s_down():
     evaluate = Table(lambda slow, fast: 950e-12 + 35e-12 * (slow - 13) - 35e-12 * fast)
-    result = pick_ctl(evaluate)
+    result = pick_ctl(evaluate, ctl_s=13)
     assert (result.ctl_s, result.ctl_f) == (12, 15)
     assert result.tau == pytest.approx(390e-12)
     assert len(evaluate.calls) <= 10
@@ -185,9 +185,18 @@ def test_pick_ctl_moves_ctl_s_down():
 
 def test_pick_ctl_stays_within_tolerance_or_at_the_end():
     evaluate = Table(lambda slow, fast: 405e-12 + 35e-12 * (slow - 13) - 35e-12 * fast)
-    assert pick_ctl(evaluate)[:2] == (13, 0)
+    assert pick_ctl(evaluate, ctl_s=13)[:2] == (13, 0)
     assert len(evaluate.calls) <= 5
 
     evaluate = Table(lambda slow, fast: 350e-12 + 35e-12 * (slow - 15) - 10e-12 * fast)
     assert pick_ctl(evaluate, ctl_s=15)[:2] == (15, 0)
     assert len(evaluate.calls) <= 5
+
+
+def test_pick_ctl_default_reaches_the_top_code():
+    # a slow die needs CTL_S at 15 and CTL_F at 0, one step up from the default
+    assert CTL_S_DEFAULT + 1 == CTL_CODES[-1]
+    evaluate = Table(lambda slow, fast: 300e-12 + 35e-12 * (slow - CTL_S_DEFAULT) - 35e-12 * fast)
+    result = pick_ctl(evaluate)
+    assert (result.ctl_s, result.ctl_f) == (15, 0)
+    assert result.tau == pytest.approx(335e-12)
