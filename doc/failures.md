@@ -107,3 +107,27 @@ The extracted DCO carries 19 to 31 fF of wiring on each ring node (n1 28.2, n2 2
 Cause: each device is drawn by the generator with its own guard ring, and every terminal reaches a met3 row in a channel through a met2 stub. A ring node has about nine such connections and rows that span two stage columns (about 16 um each, set by the 8 um VTUNE devices and the trim units) in both the pmos and the nmos half of the channel. A single trim unit's gate costs about 1.7 fF of wiring against 0.38 fF inside the generated device. Packing the switching nets into the rows nearest the devices and wider row pitch changed the totals by less than 3 fF.
 
 Fix: open. The DCO's MIM loads (about 26 fF each) have to shrink by about the extracted wiring to bring the period back near 12 ns, or the ring has to be drawn with shared diffusion and local li and met1 wiring. At ss_cold the extracted first edge (3.25 ns) is above the 2.5 ns of the startup row.
+
+## Short starve devices and small mirror units over local mismatch
+
+Thirty fixed-seed samples of the DCO pair at tt on the first-cut sizes (`signoff sim signoff/hestoa.toml dco_pair --corner tt --samples 30`, schematic, default codes 1101 and 0010) gave Ts of 11.79 ns mean with a sigma over mean of 16.6 %, tau of 400 ps mean with a sigma of 320 ps (-409 to 1061 ps), a startup mismatch sigma of 126 ps (-366 to +210 ps), and 23 of 30 samples that CTL_S and CTL_F could bring into 350 to 430 ps. One sample ran its first slow period at 17.9 ns, so its fifth edge fell outside the bench's 75 ns window.
+
+Cause: the x3 mirror of the replica bias was built from 0.5/0.25 um units, whose drain current spreads by about 13 % a device, and the starve devices at L = 0.25 um spread by 5 % (PMOS, 4.5/0.25 um) and 8 % (NMOS, 1.5/0.25 um). At L of 0.5 to 1 um the spread is 1.2 to 2.6 % for a gate charge only about twice as large (scratch runs of 40 copies at 30 uA, tt with the kit's mismatch).
+
+Fix: a x6 mirror of 4/2 um units, starve devices of 4.5/0.5 um (PMOS) and 1/1 um (NMOS) in both rings and in their replicas, and two replicas in parallel on each bias line, which halves the dip that a starting ring leaves on the line. The bench window is 85 ns.
+
+## Starve devices at L = 0.35 and 0.5 um
+
+A first resizing, with PMOS starve devices of 3/0.35 um, NMOS ones of 0.75/0.5 um and the same bias as the committed one, gave a tau sigma of 108 ps and a Ts sigma over mean of 3.8 % over nine samples (scratch run, tt, codes 1101 and 0010).
+
+Cause: at L = 0.35 um the PMOS current still spreads by 2.5 to 3 %, and 0.75 um is too narrow for the NMOS device at L = 0.5 um (3.5 %).
+
+Fix: the longer devices above.
+
+## Starve devices at L = 0.75 and 1 um with three replicas
+
+A further step, with PMOS starve devices of 6/0.75 um, NMOS ones of 1.5/1 um and three replicas on each bias line, gave a sigma of 96 ps for the offset between the rings (tau at CTL_S 15 and CTL_F 0 and at the reverse codes, averaged) over 16 samples, against 119 ps over 30 samples for the committed sizes, and a Ts sigma over mean of 1.95 % against 2.27 % (scratch runs, tt). At nominal matching it lowered Ts at tt by 4 % to 11.96 ns, left the slow period across STOP 51 ps short of the settled one, and drew 108 uW more in the bias.
+
+Cause: the offset fell far less than the devices' own spread (about 1.3 % against 2 %), so the starve devices no longer set most of the spread between the rings. The switches and trim units are the likely remainder and have not been isolated.
+
+Fix: not kept. The sizes of the previous section are committed.
