@@ -28,12 +28,18 @@ xstage_s oscs oscs_n vdda 0 align_dummy
 xstage_f oscf oscf_n vdda 0 align_dummy
 
 * grant loads as in align_logic, with the estimated wires
-xload_s1 gs load_s1 vdda 0 align_inv wn=0.42 wp=0.42
-xload_s2 gs load_s2 vdda 0 align_inv wn=0.42 wp=0.42
-xload_s3 gs load_s3 vdda 0 align_inv wn=0.42 wp=0.84
-xload_f1 gf load_f1 vdda 0 align_inv wn=0.42 wp=0.42
-xload_f2 gf load_f2 vdda 0 align_inv wn=0.42 wp=0.42
-xload_f3 gf load_f3 vdda 0 align_inv wn=0.42 wp=0.84
+xload_s1_n load_s1 gs 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xload_s1_p load_s1 gs vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xload_s2_n load_s2 gs 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xload_s2_p load_s2 gs vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xload_s3_n load_s3 gs 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xload_s3_p load_s3 gs vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xload_f1_n load_f1 gf 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xload_f1_p load_f1 gf vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xload_f2_n load_f2 gf 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xload_f2_p load_f2 gf vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xload_f3_n load_f3 gf 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xload_f3_p load_f3 gf vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 cw_gs gs 0 2f
 cw_gf gf 0 2f
 
@@ -41,8 +47,16 @@ cw_gf gf 0 2f
 .save v(oscs) v(oscf) v(gs) v(gf) i(varb)
 
 .control
+* vectors that outlive each run are made before the first one
 let half = vdd / 2
+let threshold = 0
+let far_ps = 0
+let near_ps = 0
+let arbiter_current_ua = 0
+let regeneration_ps = 0
+let lag = 0
 let stop = edge + 3e-9
+let sample = stop - 20e-12
 
 * threshold of the lag, GS granted above it
 let lag_low = -50
@@ -52,7 +66,7 @@ while lag_high - lag_low > 0.002
   alterparam lag_ps = $&lag
   reset
   tran 1p $&stop
-  meas tran gs_final find v(gs) at=$&stop
+  meas tran gs_final find v(gs) at=$&sample
   if gs_final > half
     let lag_high = lag
   else
@@ -68,13 +82,13 @@ reset
 tran 1p $&stop
 meas tran far_in when v(oscf)=$&half rise=1
 meas tran far_out when v(gs)=$&half rise=1
+let far_ps = (far_out - far_in) * 1e12
 let lag = threshold + 0.1
 alterparam lag_ps = $&lag
 reset
 tran 1p $&stop
 meas tran near_in when v(oscf)=$&half rise=1
 meas tran near_out when v(gs)=$&half rise=1
-let far_ps = (far_out - far_in) * 1e12
 let near_ps = (near_out - near_in) * 1e12
 let regeneration_ps = (near_ps - far_ps) / ln(20)
 

@@ -25,8 +25,8 @@ The plan was reviewed against the specification before design work, by working c
    * - 3
      - A decision sampled at two gate delays precedes the arbiter's resolution, and one sampled at 2 ns moves the falling threshold by the release of the grant (+4 LSB at 150.3 ns).
      - blocks convert, code_error
-     - Every OSCF edge gets one decision with two thresholds. SEEN records whether the slow grant was high at any time in the window from the OSCF edge to the edge delayed by D, so a release inside the window does not move the falling threshold. DETECT latches SEEN at the delayed edge.
-     - convert and code_error rows; crossing sweep at tt (rising threshold at +0.4 ps, falling at -3 to -5 ps in the recorded run, but the first-edge falling decision moved by 10 to 20 ps across runs, and SEEN can be tripped by charge sharing; both open)
+     - Every OSCF edge gets one decision with two thresholds, each from its own mutual-exclusion element: OSCS against OSCF for the rising one, inverted OSCS against OSCF through matched inverters for the falling one (rows 17 and 18). A static gate combines them, and DETECT latches it from the edge delayed by D for a further D.
+     - convert and code_error rows; rows ``rising_threshold``, ``falling_threshold`` and ``falling_threshold_mismatch``; crossing sweep (row 19)
    * - 4
      - NF counting the edge that gives EDGE reads one count high (+1.24 LSB at 2Ts + 0.1 ns).
      - blocks code_error
@@ -82,3 +82,28 @@ The plan was reviewed against the specification before design work, by working c
      - blocks code_error after the flow
      - The controller samples DETECT on CNF's falling edge, in the middle of its valid window. The input delays of DETECT after CNF go into the flow's constraints.
      - smoke deck; crossing sweep at tt (DETECT settles 5.25 ns before CNF falls and holds 6.73 ns after); flow constraints (open)
+   * - 15
+     - Late slow grant. At ss_cold with the slow edge about 1 ps ahead the arbiter granted OSCS about 0.9 ns late. C kept and counted that CNC pulse, but SEEN had closed its window, so the first decision read F with one coarse count too many.
+     - wrong codes at multiples of Ts
+     - The first decision takes C in place of the slow grant (the decision gate passes GS only with C or with the second edge onward), so a grant that C counts is decided as S and one that arrives after the first delayed edge is neither counted nor decided. C alone is not the decision, because the falling element decides the case where OSCS falls within D of the first OSCF edge. The NAND pair of the arbiter is low-vt.
+     - crossing sweep (``make sweep``, schematic): rising threshold at the first OSCF edge in 1 ps steps around the change at every corner (at ss_cold a lag of +0.98 ps gives a grant 0.34 ns late, counted and decided S, 0.50 LSB), and OSCS falling up to D + 0.3 ns after the first OSCF edge
+   * - 16
+     - Charge sharing into SEEN. The floating nodes set1 and keep_seen_n dipped seen_n from 1.8 to 1.28 V at tt, and with an earlier arbiter it tripped at ss_cold and held DETECT high.
+     - hangs a conversion
+     - SEEN and every dynamic node are removed. The decision is a static gate, and the DETECT latch is a static latch with a clocked keeper.
+     - crossing sweep prints the lowest level of the latched decision while it holds a one: 1.63 V at tt, 1.47 V at ss_cold (1.62 V supply), 1.79 V at ff_hot
+   * - 17
+     - The first falling decision was not repeatable within 10 to 20 ps, and at ss_cold conversions read EDGE = 1, NF = 1 with OSCS still high 30 ps after the first OSCF edge, because the window scheme compared the release of the grant with an unmatched buffer delay and had no regeneration.
+     - blocks the falling threshold budget (25 ps)
+     - A second ``arbiter`` (the falling element) between OSCS_N, one inverter from OSCS in ``align_dummy``, and OSCF_R, two inverters from OSCF in ``align_logic``. Two gate loads on OSCS_N match the second inverter.
+     - ``skew_fall`` bench with rows ``falling_threshold`` (nominal, +1.0, +7.6 and -0.9 ps at tt, ss_cold and ff_hot) and ``falling_threshold_mismatch`` (30 samples at tt); crossing sweep, falling threshold at -0.2, +6.7 and -1.3 ps at the first and a later OSCF edge, each a single change of decision
+   * - 18
+     - The arbiter's file did not show the current reuse that the specification asks for.
+     - specification not shown
+     - The file names the path of the regenerating current: with both inputs high each half is an inverter whose cross-coupled PMOS (``xps_fb``, ``xpf_fb``) and NMOS (``xns_fb``, ``xnf_fb``, under ``xns_in``, ``xnf_in``) carry the same current, as in the current-reuse arbiter of "A Cyclic Vernier Two-Step TDC for High Input Range Time-of-Flight Sensor Using Startup Time Correction Technique", section 2.B.
+     - ``arbiter_regen`` bench of ``benches/sweep.toml`` prints the regeneration time constant and the average current with both DCOs running
+   * - 19
+     - The crossing sweep kept its own corners, model paths and tt periods in a 700-line script, and was run at tt only.
+     - a check that could not follow the corners
+     - The sweep is a plain deck (``benches/detector.sp`` in ``benches/sweep.toml``) stepped by ``signoff sim --at lag_ps=...``, with its periods as deck parameters, and ``scripts/sweep.py`` runs it at tt, ss_cold and ff_hot and reads the codes (``make sweep``).
+     - ``make sweep`` at tt, ss_cold and ff_hot (5 ps steps refined to 1 ps around each change, 253 conversions, all within 0.51 LSB); ``tests/test_sweep.py``

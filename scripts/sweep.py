@@ -17,9 +17,10 @@ CASES = {
     "rising_later": {"fall": 0, "later": 1},
     "falling_later": {"fall": 1, "later": 1},
 }
-# the first-edge falling case also runs out to D + 0.3 ns
+# lags at the pins, and the first-edge falling case out to D + 0.3 ns
+SPAN_PS = 30
 BEYOND_D_PS = 300
-BEYOND_STEP_PS = 50
+BEYOND_STEP_PS = 100
 
 
 def parse(line):
@@ -52,6 +53,17 @@ def crossings(points):
     return [(a[0] + b[0]) / 2 for a, b in zip(points, points[1:]) if a[1] != b[1]]
 
 
+def in_span(row):
+    return abs(row["lag_pins_ps"]) <= SPAN_PS + 5 and abs(row["lag_set_ps"]) < BEYOND_STEP_PS
+
+
+def brackets(case, rows):
+    """Neighbouring set lags, within the sweep, between which the decision changes."""
+    points = sorted((row["lag_set_ps"], stepped_high(case, row)) for row in rows
+                    if row["case"] == case and in_span(row))
+    return [(a[0], b[0]) for a, b in zip(points, points[1:]) if a[1] != b[1]]
+
+
 def worst(values):
     return max(values, key=abs)
 
@@ -78,8 +90,7 @@ def summary(corner, rows):
     lines = [f"{corner}:"]
     for case in CASES:
         chosen = [row for row in rows if row["case"] == case]
-        found = crossings((row["lag_pins_ps"], stepped_high(case, row)) for row in chosen
-                          if row["lag_set_ps"] <= 30)
+        found = crossings((row["lag_pins_ps"], stepped_high(case, row)) for row in chosen if in_span(row))
         where = ", ".join(f"{lag:+.1f}" for lag in found) or "none in the sweep"
         lines.append(f"  {case}: threshold at {where} ps, worst error {worst([r['error_lsb'] for r in chosen]):+.2f} LSB "
                      f"over {len(chosen)} conversions")
@@ -90,7 +101,7 @@ def summary(corner, rows):
     return lines
 
 
-def plot(rows, path):
+def plot(rows, path, title):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -99,7 +110,7 @@ def plot(rows, path):
     for axis, case in zip(axes.flat, CASES):
         for corner in dict.fromkeys(row["corner"] for row in rows):
             chosen = sorted((row["lag_pins_ps"], row["error_lsb"]) for row in rows
-                            if row["corner"] == corner and row["case"] == case and row["lag_set_ps"] <= 30)
+                            if row["corner"] == corner and row["case"] == case and in_span(row))
             axis.plot(*zip(*chosen), ".-", markersize=3, linewidth=0.8, label=corner)
         axis.axhspan(-1, 1, color="0.92", zorder=0)
         axis.set_title(case.replace("_", " threshold, ") + " OSCF edge", fontsize=9)
@@ -108,6 +119,7 @@ def plot(rows, path):
     for axis in axes[:, 0]:
         axis.set_ylabel("code error (LSB)")
     axes[0, 0].legend(fontsize=7)
+    figure.suptitle(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
 
@@ -115,19 +127,35 @@ def plot(rows, path):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corners", nargs="+", default=["tt", "ss_cold", "ff_hot"])
-    parser.add_argument("--step", type=int, default=1, help="lag step in ps")
+    parser.add_argument("--step", type=int, default=1, help="lag step in ps, refined to 1 ps around each change")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--out", type=pathlib.Path, default=pathlib.Path("build/sweep"))
     parser.add_argument("--plot", type=pathlib.Path)
     args = parser.parse_args()
 
-    lags = range(-30, 31, args.step)
+    lags = range(-SPAN_PS, SPAN_PS + 1, args.step)
     rows, failed = [], False
     for corner in args.corners:
         plan = [(case, lag) for case in CASES for lag in lags]
         found = run_all(args.jobs, corner, plan, args.out)
+
+        # the drive inverters put the falling cases' pin lags off the set ones, so
+        # the span is extended until the pin lags cover it
+        plan = []
+        for case in CASES:
+            offset = sorted(row["lag_pins_ps"] - row["lag_set_ps"] for row in found if row["case"] == case)[len(lags) // 2]
+            low, high = -SPAN_PS - offset + 2, SPAN_PS - offset - 2
+            plan += [(case, lag) for lag in range(-SPAN_PS - args.step, math.floor(low) - args.step, -args.step)]
+            plan += [(case, lag) for lag in range(SPAN_PS + args.step, math.ceil(high) + args.step, args.step)]
+        found += run_all(args.jobs, corner, plan, args.out)
+
+        # every ps between the coarse points around each change of decision
+        plan = [(case, lag) for case in CASES for low, high in brackets(case, found) for lag in range(low + 1, high)]
+        found += run_all(args.jobs, corner, plan, args.out)
+
         delay = found[0]["delay_d_ps"]
-        beyond = range(30 + BEYOND_STEP_PS, math.ceil(delay) + BEYOND_D_PS + 1, BEYOND_STEP_PS)
+        # OSCS falling up to D + 0.3 ns after the first OSCF edge
+        beyond = range(-SPAN_PS - BEYOND_STEP_PS, -math.ceil(delay) - BEYOND_D_PS - 1, -BEYOND_STEP_PS)
         found += run_all(args.jobs, corner, [("falling_first", lag) for lag in beyond], args.out)
         print("\n".join(summary(corner, found)), flush=True)
         failed |= any(abs(row["error_lsb"]) > 1 or row["overflow"] or not row["done"] for row in found)
@@ -135,11 +163,12 @@ def main():
 
     args.out.mkdir(parents=True, exist_ok=True)
     with open(args.out / "points.csv", "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        names = list(dict.fromkeys(name for row in rows for name in row))
+        writer = csv.DictWriter(handle, fieldnames=names, restval="")
         writer.writeheader()
         writer.writerows(rows)
     if args.plot:
-        plot(rows, args.plot)
+        plot(rows, args.plot, f"crossing sweep on the schematic, {args.step} ps steps refined to 1 ps (make sweep)")
     if failed:
         sys.exit("a conversion did not rebuild within 1 LSB or did not end")
 

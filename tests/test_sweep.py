@@ -62,3 +62,12 @@ def test_worst_keeps_the_sign_in_both_orders():
     assert sweep.worst([0.2, -0.7, 0.5]) == -0.7
     assert sweep.worst([0.5, -0.7, 0.2]) == -0.7
     assert sweep.worst([0.9, -0.1]) == 0.9
+
+
+def test_brackets_around_each_change():
+    rows = [{"case": "rising_first", "lag_set_ps": lag, "lag_pins_ps": lag + 0.4, "edge": int(lag < 3), "nf": 1}
+            for lag in (-5, 0, 5, 10, 400, -400)]
+    rows.append({"case": "falling_first", "lag_set_ps": 0, "lag_pins_ps": 9.0, "edge": 0, "nf": 1})
+    assert sweep.brackets("rising_first", rows) == [(0, 5)]
+    assert sweep.brackets("rising_first", rows[::-1]) == [(0, 5)]
+    assert sweep.brackets("falling_first", rows) == []

@@ -131,3 +131,17 @@ A further step, with PMOS starve devices of 6/0.75 um, NMOS ones of 1.5/1 um and
 Cause: the offset fell far less than the devices' own spread (about 1.3 % against 2 %), so the starve devices no longer set most of the spread between the rings. The switches and trim units are the likely remainder and have not been isolated.
 
 Fix: not kept. The sizes of the previous section are committed.
+
+## Window decision at the falling threshold
+
+The first detector set a dynamic node SEEN whenever the slow grant GS was high inside a window from the buffered OSCF edge to the edge delayed by D, and latched SEEN at the delayed edge. A later variant also set SEEN when C was still high with GS high at the first delayed edge, and made the arbiter's NAND pair low-vt. It was simulated on the detector alone and never run through the benches, and it kept the faults that follow.
+
+Cause: the falling threshold came from a race between the release of GS (the arbiter's lock nodes, filter and two output inverters after OSCS falls) and the rise of oscf_b (two inverters after OSCF rises). The two paths are not matched and nothing regenerates between them, so a short overlap left seen_n near its trip point and the decision moved by 10 to 20 ps between runs of the same lag, and by more than 30 ps at ss_cold. The dynamic seen_n also shared charge with the floating nodes of its stacks.
+
+Fix: SEEN and its window are removed. The falling threshold is decided by a second copy of `arbiter` (the falling element, in `align_detector`) between OSCS_N and OSCF_R, and a static gate gives the decision from both elements, GS and (C or the second edge onward), or FALL_F and OSCS_N. The DETECT latch is open for a delay D from the delayed edge (less if OSCF falls first) and holds until the next edge. C in place of GS at the first edge makes a late slow grant counted and decided alike. The crossing sweep (`make sweep`, 5 ps steps refined to 1 ps around each change, schematic) then finds each threshold within 7 ps of its crossing at tt, ss_cold and ff_hot, every decision changing once, and every conversion within 0.51 LSB.
+
+## Falling element 22 ps early
+
+With OSCS_N loaded by the copies of xbuf and xcnf alone, the falling element put the falling threshold at -22.0 ps at tt (`signoff sim benches/sweep.toml skew_fall --corner tt`, schematic), because the one inverter on OSCS is faster than xin and xrise together on OSCF.
+
+Fix: two more gate loads (0.42/0.84 um inverters) on OSCS_N in `align_dummy`. The threshold is then +1.0 ps at tt, +7.6 ps at ss_cold and -0.9 ps at ff_hot (same bench, nominal matching). Three loads gave +12.2 ps at tt.
