@@ -26,7 +26,7 @@ The plan was reviewed against the specification before design work, by working c
      - A decision sampled at two gate delays precedes the arbiter's resolution, and one sampled at 2 ns moves the falling threshold by the release of the grant (+4 LSB at 150.3 ns).
      - blocks convert, code_error
      - Every OSCF edge gets one decision with two thresholds, each from its own mutual-exclusion element: OSCS against OSCF for the rising one, inverted OSCS against OSCF through matched inverters for the falling one (rows 17 and 18). A static gate combines them, and DETECT latches it from the edge delayed by D for a further D.
-     - convert and code_error rows; rows ``rising_threshold``, ``falling_threshold`` and ``falling_threshold_mismatch``; crossing sweep (row 19)
+     - convert and code_error rows; rows ``rising_threshold`` (-0.2, +0.1 and -0.2 ps at tt, ss_cold and ff_hot, nominal), ``falling_threshold`` and ``falling_threshold_mismatch``; crossing sweep (row 19)
    * - 4
      - NF counting the edge that gives EDGE reads one count high (+1.24 LSB at 2Ts + 0.1 ns).
      - blocks code_error
@@ -96,14 +96,14 @@ The plan was reviewed against the specification before design work, by working c
      - The first falling decision was not repeatable within 10 to 20 ps, and at ss_cold conversions read EDGE = 1, NF = 1 with OSCS still high 30 ps after the first OSCF edge, because the window scheme compared the release of the grant with an unmatched buffer delay and had no regeneration.
      - blocks the falling threshold budget (25 ps)
      - A second ``arbiter`` (the falling element) between OSCS_N, one inverter from OSCS in ``align_dummy``, and OSCF_R, two inverters from OSCF in ``align_logic``. Two gate loads on OSCS_N match the second inverter.
-     - ``skew_fall`` bench with rows ``falling_threshold`` (nominal, +1.0, +7.6 and -0.9 ps at tt, ss_cold and ff_hot) and ``falling_threshold_mismatch`` (30 samples at tt); crossing sweep, falling threshold at -0.2, +6.7 and -1.3 ps at the first and a later OSCF edge, each a single change of decision
+     - ``skew_fall`` bench with rows ``falling_threshold`` (nominal, +1.0, +7.6 and -0.9 ps at tt, ss_cold and ff_hot) and ``falling_threshold_mismatch`` (30 fixed-seed samples at tt: mean +2.3 ps, sigma 6.0 ps, mean plus three sigma 20.3 ps); crossing sweep, falling threshold at -0.2, +6.7 and -1.3 ps at the first and a later OSCF edge, each a single change of decision
    * - 18
      - The arbiter's file did not show the current reuse that the specification asks for.
      - specification not shown
      - The file names the path of the regenerating current: with both inputs high each half is an inverter whose cross-coupled PMOS (``xps_fb``, ``xpf_fb``) and NMOS (``xns_fb``, ``xnf_fb``, under ``xns_in``, ``xnf_in``) carry the same current, as in the current-reuse arbiter of "A Cyclic Vernier Two-Step TDC for High Input Range Time-of-Flight Sensor Using Startup Time Correction Technique", section 2.B.
-     - ``arbiter_regen`` bench of ``benches/sweep.toml`` prints the regeneration time constant and the average current with both DCOs running
+     - ``arbiter_regen`` bench of ``benches/sweep.toml`` (schematic): regeneration time constant 28, 138 and 21 ps and average current of one element 6.2, 5.3 and 7.8 uA with both DCOs running, at tt, ss_cold and ff_hot
    * - 19
      - The crossing sweep kept its own corners, model paths and tt periods in a 700-line script, and was run at tt only.
      - a check that could not follow the corners
      - The sweep is a plain deck (``benches/detector.sp`` in ``benches/sweep.toml``) stepped by ``signoff sim --at lag_ps=...``, with its periods as deck parameters, and ``scripts/sweep.py`` runs it at tt, ss_cold and ff_hot and reads the codes (``make sweep``).
-     - ``make sweep`` at tt, ss_cold and ff_hot (5 ps steps refined to 1 ps around each change, 253 conversions, all within 0.51 LSB); ``tests/test_sweep.py``
+     - ``make sweep`` at tt, ss_cold and ff_hot (5 ps steps refined to 1 ps around each change, 253 conversions, all within 0.54 LSB); ``tests/test_sweep.py``

@@ -138,7 +138,7 @@ The first detector set a dynamic node SEEN whenever the slow grant GS was high i
 
 Cause: the falling threshold came from a race between the release of GS (the arbiter's lock nodes, filter and two output inverters after OSCS falls) and the rise of oscf_b (two inverters after OSCF rises). The two paths are not matched and nothing regenerates between them, so a short overlap left seen_n near its trip point and the decision moved by 10 to 20 ps between runs of the same lag, and by more than 30 ps at ss_cold. The dynamic seen_n also shared charge with the floating nodes of its stacks.
 
-Fix: SEEN and its window are removed. The falling threshold is decided by a second copy of `arbiter` (the falling element, in `align_detector`) between OSCS_N and OSCF_R, and a static gate gives the decision from both elements, GS and (C or the second edge onward), or FALL_F and OSCS_N. The DETECT latch is open for a delay D from the delayed edge (less if OSCF falls first) and holds until the next edge. C in place of GS at the first edge makes a late slow grant counted and decided alike. The crossing sweep (`make sweep`, 5 ps steps refined to 1 ps around each change, schematic) then finds each threshold within 7 ps of its crossing at tt, ss_cold and ff_hot, every decision changing once, and every conversion within 0.51 LSB.
+Fix: SEEN and its window are removed. The falling threshold is decided by a second copy of `arbiter` (the falling element, in `align_detector`) between OSCS_N and OSCF_R, and a static gate gives the decision from both elements, GS and (C or the second edge onward), or FALL_F and OSCS_N. The DETECT latch is open for a delay D from the delayed edge (less if OSCF falls first) and holds until the next edge. C in place of GS at the first edge makes a late slow grant counted and decided alike. The crossing sweep (`make sweep`, 5 ps steps refined to 1 ps around each change, schematic) then finds each threshold within 7 ps of its crossing at tt, ss_cold and ff_hot, every decision changing once, and every conversion within 0.54 LSB, OSCS falling up to D + 0.2 ns after the first OSCF edge included.
 
 ## Falling element 22 ps early
 
