@@ -86,7 +86,7 @@ The plan was reviewed against the specification before design work, by working c
      - Late slow grant. At ss_cold with the slow edge about 1 ps ahead the arbiter granted OSCS about 0.9 ns late. C kept and counted that CNC pulse, but SEEN had closed its window, so the first decision read F with one coarse count too many.
      - wrong codes at multiples of Ts
      - The first decision takes C in place of the slow grant (the decision gate passes GS only with C or with the second edge onward), so a grant that C counts is decided as S and one that arrives after the first delayed edge is neither counted nor decided. C alone is not the decision, because the falling element decides the case where OSCS falls within D of the first OSCF edge. The NAND pair of the arbiter is low-vt.
-     - crossing sweep (``make sweep``, schematic): rising threshold at the first OSCF edge in 1 ps steps around the change at every corner (at ss_cold a lag of +0.98 ps gives a grant 0.34 ns late, counted and decided S, 0.50 LSB), and OSCS falling up to D + 0.3 ns after the first OSCF edge
+     - crossing sweep (``make sweep``, schematic): rising threshold at the first OSCF edge in 1 ps steps around the change at every corner (at ss_cold a lag of +0.98 ps gives a grant 0.34 ns late, counted and decided S, 0.50 LSB), and OSCS falling up to D + 0.2 ns after the first OSCF edge, all decided S and counted (the script now steps one point past D + 0.3 ns)
    * - 16
      - Charge sharing into SEEN. The floating nodes set1 and keep_seen_n dipped seen_n from 1.8 to 1.28 V at tt, and with an earlier arbiter it tripped at ss_cold and held DETECT high.
      - hangs a conversion

@@ -155,7 +155,7 @@ def main():
 
         delay = found[0]["delay_d_ps"]
         # OSCS falling up to D + 0.3 ns after the first OSCF edge
-        beyond = range(-SPAN_PS - BEYOND_STEP_PS, -math.ceil(delay) - BEYOND_D_PS - 1, -BEYOND_STEP_PS)
+        beyond = range(-SPAN_PS - BEYOND_STEP_PS, -math.ceil(delay) - BEYOND_D_PS - BEYOND_STEP_PS, -BEYOND_STEP_PS)
         found += run_all(args.jobs, corner, [("falling_first", lag) for lag in beyond], args.out)
         print("\n".join(summary(corner, found)), flush=True)
         failed |= any(abs(row["error_lsb"]) > 1 or row["overflow"] or not row["done"] for row in found)
