@@ -145,3 +145,17 @@ Fix: SEEN and its window are removed. The falling threshold is decided by a seco
 With OSCS_N loaded by the copies of xbuf and xcnf alone, the falling element put the falling threshold at -22.0 ps at tt (`signoff sim benches/sweep.toml skew_fall --corner tt`, schematic), because the one inverter on OSCS is faster than xin and xrise together on OSCF.
 
 Fix: two more gate loads (0.42/0.84 um inverters) on OSCS_N in `align_dummy`. The threshold is then +1.0 ps at tt, +7.6 ps at ss_cold and -0.9 ps at ff_hot (same bench, nominal matching). Three loads gave +12.2 ps at tt.
+
+## Trim reach over local mismatch with the committed sizes
+
+With the committed sizes and the default codes 1110 and 0011, thirty samples of the DCO pair at tt (`signoff sim signoff/hestoa.toml dco_pair --corner tt --samples 30`, schematic) give Ts of 12.52 ns mean with a sigma over mean of 2.14 %, tau of 398 ps mean with a sigma of 126 ps (83 to 665 ps), and a startup mismatch sigma of 42 ps (-74 to +123 ps). Three samples cannot be trimmed into 350 to 430 ps, because their tau at CTL_S 15 and CTL_F 0 is only 222, 323 and 330 ps. Every sample reaches 430 ps from above.
+
+Cause: the step is about 36 ps at tt, so the top codes raise tau by at most 15 steps (about 540 ps) over the rings' own offset, whose sigma is about 120 ps. Reaching three sigma needs an offset sigma near 55 ps, or a step near 45 ps at tt, which would pass 50 ps at ss_cold. Larger starve devices (see above) cut the offset by less than their own spread.
+
+Fix: open. The row pair_trim_margin is not met.
+
+## Slow period across STOP
+
+The startup bench now times the slow period that spans the fast ring's enable against the settled slow period (fifth to seventh edge). On the committed sizes (schematic, default codes) it reads -44, 0 and -57 ps at tt, ss_cold and ff_hot, and the first periods lie -37, +17 and -49 ps from the settled ones, against the budget's 20 ps. The first-cut sizes read -42 and -29 ps at tt on the same bench, so the larger starve devices and the doubled replicas leave the kick about where it was.
+
+Fix: open. The convert row holds at every corner (0.13, 0.01 and 0.46 LSB), and the residual is left in the code-error budget.
