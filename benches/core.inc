@@ -3,8 +3,10 @@
 .include ../circuits/align_detector.spice
 .include ../circuits/hestoa_core.spice
 
-* default trim codes; a deck or command bench sets others after this file
+* default trim codes and tune level (a share of VDDA); a deck or command
+* bench sets others after this file
 .param ctl_s=14 ctl_f=3
+.param vtune=0.5
 
 * supplies
 vdda_src vdda_in 0 {vdd}
@@ -14,7 +16,7 @@ rddd vddd_in vddd 0.5
 
 * references
 iref vdda iref 10u
-vtune_src vtune_in 0 {vdd/2}
+vtune_src vtune_in 0 {vtune*vdd}
 rtune_s vtune_in vtune_s 10k
 rtune_f vtune_in vtune_f 10k
 

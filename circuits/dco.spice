@@ -9,13 +9,14 @@
 * pulls off VBN and VBP
 * switches wide enough to keep the pmos starve device saturated at ss_cold
 * vtune device long and narrow, a few percent of the nmos current
-* mim load sets Ts near 12.4 ns at tt
+* the drawn ring's wiring puts 18 to 29 fF on each node, so the mim load
+* is only what sets Ts near 12.5 ns at tt on the extracted core
 xmp1s p1 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=0.5 as=1.3 ad=1.3 ps=9.58 pd=9.58
 xmp1 n1 n5 p1 VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xmn1 n1 n5 s1 VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
 xmn1s s1 VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmn1t s1 VTUNE VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xcl1 n1 VSSA sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcl1 n1 VSSA sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 
 * stage 2, as stage 1
 xmp2s p2 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=0.5 as=1.3 ad=1.3 ps=9.58 pd=9.58
@@ -23,7 +24,7 @@ xmp2 n2 n1 p2 VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd
 xmn2 n2 n1 s2 VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
 xmn2s s2 VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmn2t s2 VTUNE VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xcl2 n2 VSSA sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcl2 n2 VSSA sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 
 * stage 3, as stage 1
 xmp3s p3 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=0.5 as=1.3 ad=1.3 ps=9.58 pd=9.58
@@ -31,7 +32,7 @@ xmp3 n3 n2 p3 VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd
 xmn3 n3 n2 s3 VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
 xmn3s s3 VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmn3t s3 VTUNE VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xcl3 n3 VSSA sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcl3 n3 VSSA sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 
 * stage 4, as stage 1
 xmp4s p4 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=0.5 as=1.3 ad=1.3 ps=9.58 pd=9.58
@@ -39,7 +40,7 @@ xmp4 n4 n3 p4 VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd
 xmn4 n4 n3 s4 VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
 xmn4s s4 VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmn4t s4 VTUNE VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xcl4 n4 VSSA sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcl4 n4 VSSA sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 
 * stage 5, starved nand; EN low holds n5 high and the ring static
 * series pair at twice a switch's width, so the pull-down matches stages 1 to 4
@@ -51,7 +52,7 @@ xmn5 n5 n4 m5 VSSA sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd
 xmn5e m5 EN s5 VSSA sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xmn5s s5 VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmn5t s5 VTUNE VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xcl5 n5 VSSA sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcl5 n5 VSSA sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 
 * output buffer, drives the arbiter and the detector's input load
 xmpo OUT n5 VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -85,13 +86,5 @@ xmu3_4 cb3 n3 cb3 VSSA sky130_fd_pr__nfet_01v8 w=0.88 l=0.18 as=0.255 ad=0.255 p
 xmu3_5 cb3 n3 cb3 VSSA sky130_fd_pr__nfet_01v8 w=0.88 l=0.18 as=0.255 ad=0.255 ps=2.34 pd=2.34
 xmu3_6 cb3 n4 cb3 VSSA sky130_fd_pr__nfet_01v8 w=0.88 l=0.18 as=0.255 ad=0.255 ps=2.34 pd=2.34
 xmu3_7 cb3 n4 cb3 VSSA sky130_fd_pr__nfet_01v8 w=0.88 l=0.18 as=0.255 ad=0.255 ps=2.34 pd=2.34
-
-* wire estimates
-cw_n1 n1 VSSA 2f
-cw_n2 n2 VSSA 2f
-cw_n3 n3 VSSA 2f
-cw_n4 n4 VSSA 2f
-cw_n5 n5 VSSA 2f
-cw_out OUT VSSA 4f
 
 .ends dco

@@ -9,13 +9,22 @@ xbias IREF VBN VBP VDDA VSSA replica_bias
 xstart START RUN ENS VDDA VSSA edge_pulse
 xstop STOP RUN ENF VDDA VSSA edge_pulse
 
-xslow ENS VBN VBP VTUNE_S CTL_S0 CTL_S1 CTL_S2 CTL_S3 OSCS VDDA VSSA dco
-xfast ENF VBN VBP VTUNE_F CTL_F0 CTL_F1 CTL_F2 CTL_F3 OSCF VDDA VSSA dco
+* both rings, the rising element and the dummy on OSCS, drawn as one cell
+xvernier ENS ENF VBN VBP VTUNE_S VTUNE_F CTL_S0 CTL_S1 CTL_S2 CTL_S3 CTL_F0 CTL_F1 CTL_F2 CTL_F3
++ OSCS OSCF OSCS_N GS GF VDDA VSSA vernier_core
 
-xdetector OSCS OSCF RUN CNC CNF DETECT VDDA VSSA align_detector
+* falling element and decision logic beside the core
+xfall OSCS_N OSCF_R FALL_S FALL_F VDDA VSSA arbiter
+xlogic OSCF OSCS_N GS GF FALL_S FALL_F RUN OSCF_R CNC CNF DETECT VDDA VSSA align_logic
 
-* bias lines across the core, until it is drawn
-cw_vbn VBN VSSA 10f
-cw_vbp VBP VSSA 10f
+* estimated wires from the core to the logic; OSCF's matches the wire that
+* the core draws from OSCS to the dummy, 3 fF more than OSCF's own exit
+cw_oscf OSCF VSSA 3f
+cw_gs GS VSSA 2f
+cw_gf GF VSSA 2f
+cw_fall_s FALL_S VSSA 2f
+cw_fall_f FALL_F VSSA 2f
+cw_oscs_n OSCS_N VSSA 2f
+cw_oscf_r OSCF_R VSSA 2f
 
 .ends hestoa_core
