@@ -33,6 +33,9 @@ xcnf oscf_n CNF VDDA VSSA align_inv wn=0.42 wp=0.84
 * input of the falling element; its edge and that of xin together match the rise
 * of OSCS_N after OSCS falls, which sets the falling threshold
 xrise oscf_n OSCF_R VDDA VSSA align_inv wn=0.42 wp=0.84
+* estimated wire of oscf_n, the 16 fF that the drawn core puts on OSCS_N at the
+* dummy (15.7 fF extracted), so that both inputs of the falling element carry it
+cw_oscf_n oscf_n VSSA 16f
 
 * delay d
 * one long stage with a weak pmos, so the rising edge of oscf_d is the slow one
