@@ -21,7 +21,8 @@ unit: cosim
 signoff: cosim layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-demo: cosim
+demo: cosim layout
+	signoff extract signoff/vernier_core.toml vernier_core arbiter
 	$(PYTHON) scripts/demo.py
 
 clean:

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work, by working concrete cases through it, and corrected. A second reading of the plan found four more cases (rows 12 to 15). The table keeps each finding with the case that fails, its severity, the fix, and the test or run that covers it. "Open" means the covering run is not built or not run yet; such items stand in ``signoff/pending``.
+The plan was reviewed against the specification before design work, by working concrete cases through it, and corrected. A second reading of the plan found more cases (rows 12 to 14), and the work on matching, the detector and the drawn core added rows 15 to 24. The table keeps each finding with the case that fails, its severity, the fix, and the test or run that covers it. "Open" means the covering run is not built or not run yet; such items stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was reviewed against the specification before design work, by working c
      - C cleared straight from OSCF while the arbiter can take up to 1 ns at ss_cold gives a runt CNC at Ts + 0.1 ns, NC one short and a code about -31 LSB off.
      - blocks code_error
      - C is cleared by the OSCF edge delayed by D, the same edge that latches the first decision (``align_logic``).
-     - code_error row; crossing sweep at tt (ss_cold not run yet)
+     - code_error row; crossing sweep at tt, ss_cold and ff_hot (row 19)
    * - 3
      - A decision sampled at two gate delays precedes the arbiter's resolution, and one sampled at 2 ns moves the falling threshold by the release of the grant (+4 LSB at 150.3 ns).
      - blocks convert, code_error
@@ -107,3 +107,28 @@ The plan was reviewed against the specification before design work, by working c
      - a check that could not follow the corners
      - The sweep is a plain deck (``benches/detector.sp`` in ``benches/sweep.toml``) stepped by ``signoff sim --at lag_ps=...``, with its periods as deck parameters, and ``scripts/sweep.py`` runs it at tt, ss_cold and ff_hot and reads the codes (``make sweep``).
      - ``make sweep`` at tt, ss_cold and ff_hot (5 ps steps refined to 1 ps around each change, 253 conversions, all within 0.54 LSB); ``tests/test_sweep.py``
+   * - 20
+     - Local mismatch alone (twelve samples at tt) spread tau from 25 to 736 ps and Ts by about 15 %, mostly from the replica bias, so about a quarter of dies could not be trimmed into 350 to 430 ps and the lowest Ts left 303 ns of range.
+     - product fails on a quarter of dies
+     - Bias mirrors of long 4/2 um units, starve devices at 4.5/0.5 and 1/1 um, default codes CTL_S 1110 and CTL_F 0011.
+     - ``dco_pair`` bench, 30 samples at tt (schematic rings): Ts spread 2.14 % (row ``pair_ts_spread``), 27 of 30 samples trimmable (row ``pair_trim_margin``, open in ``signoff/pending``)
+   * - 21
+     - A bias branch for each DCO would turn the start-up kick, common to both rings on shared lines, into a difference between them and add the mirror's mismatch.
+     - product fails
+     - VBN and VBP stay shared, and the kick is measured: the first period and the slow period across STOP lie 40 to 50 ps from the settled one at tt (extracted core).
+     - ``startup`` bench, ``startup_kick`` in ``signoff/pending``
+   * - 22
+     - The three drawn leaves listed apart would leave the wires between them unchecked and unextracted, so code_error and arbiter_skew could not run on the extracted core.
+     - a check cannot run
+     - One drawn cell, ``vernier_core``, with its own schematic and analog configuration, placed by ``hestoa_core`` and listed with its layout for every bench; the arbiter and the dummy are listed with cells of the same layout for the falling element and the detector benches.
+     - ``signoff/vernier_core.toml`` (DRC, LVS, row ``core_skew``, layout fault); every bench of ``signoff/hestoa.toml`` on the extracted core
+   * - 23
+     - The drawn ring nodes carry 18 to 29 fF of wiring against the 2 fF estimate, which put Ts at 17.7 ns and the first edge at 3.25 ns at ss_cold on the extracted core.
+     - blocks startup at ss_cold, moves every period
+     - MIM loads cut from 3.4 by 3.4 um to 1.6 by 1.6 um.
+     - ``startup`` bench on the extracted core: Ts 12.55 and 15.05 ns, first edge 1.88 and 2.30 ns at tt and ss_cold
+   * - 24
+     - The drawn dummy puts about 16 fF on OSCS_N, which moved the falling threshold to +103 ps at tt on the extracted cells.
+     - blocks the falling threshold
+     - An estimated 16 fF on align_logic's inverted OSCF node, as the drawn dummy has; at ss_cold the threshold still lies at +27 ps, because the two wired nodes switch through devices of opposite type.
+     - ``skew_fall`` bench (extracted arbiter and dummy): +0.4, +27.1 and -1.2 ps at tt, ss_cold and ff_hot; ``falling_threshold`` in ``signoff/pending``

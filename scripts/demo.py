@@ -12,15 +12,18 @@ from runs import DEFAULT_CODES, convert  # noqa: E402
 from hestoa import conversion, rebuild  # noqa: E402
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-CELLS = ["replica_bias", "dco", "arbiter", "align_logic", "align_dummy", "edge_pulse"]
+CELLS = ["replica_bias", "align_logic", "align_dummy", "edge_pulse"]
+# the drawn cells as `signoff extract` writes them
+EXTRACTED = ["vernier_core", "arbiter"]
 # the last one is just short of Th, so its fine step gives Ts, Tf and Th
 INTERVALS = [7.1e-9, 55.5e-9, 99.9e-9, 5.4e-9]
 # nominal periods at tt, which only size the room left for each conversion
-TS, TF, TH = 12.45e-9, 12.06e-9, 6.37e-9
+TS, TF, TH = 12.55e-9, 12.16e-9, 6.27e-9
 
 
 def setup():
-    cells = "\n".join(f".include {ROOT}/circuits/{cell}.spice" for cell in CELLS)
+    cells = "\n".join([f".include {ROOT}/circuits/{cell}.spice" for cell in CELLS]
+                      + [f".include {ROOT}/build/extracted/{cell}.spice" for cell in EXTRACTED])
     return f""".lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include {PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 {cells}

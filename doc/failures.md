@@ -54,7 +54,7 @@ A block sweep of the detector at ss_cold, with the slow edge about 1 ps ahead, s
 
 Cause: SEEN looks only inside the window up to the delayed OSCF edge, while C is cleared only once that edge has passed with the grant low, so a grant resolving near the window's end is counted without being decided.
 
-Fix: open. A detector that also sets SEEN when C is still high with the grant high at the first delayed edge was simulated on the detector alone and is not committed. The case stands in `signoff/pending` (detector_late_grant).
+Fix: SEEN is gone. The first decision passes C in place of the slow grant, so a grant that C counts is also decided as S, and one that arrives after the delayed edge is neither counted nor decided (design review row 15, crossing sweep at three corners).
 
 ## Charge sharing into the SEEN node
 
@@ -62,7 +62,7 @@ The crossing sweep saw seen_n dip from 1.8 to 1.28 V at tt on the committed circ
 
 Cause: the nodes set1 and keep_seen_n in align_logic float, are pushed below ground by falling gates, and share charge with seen_n when OSCF rises.
 
-Fix: open. Precharging those nodes, or reordering the stacks so that they cannot reach seen_n, is the planned fix. The case stands in `signoff/pending` (detector_seen_charge).
+Fix: the decision is a static gate and the DETECT latch a static latch with a clocked keeper, so no dynamic node is left (design review row 16).
 
 ## Drawn core: gate pads under the met1 minimum area
 
@@ -84,7 +84,7 @@ Fix: only tall li shapes count as ring sides.
 
 LVS of the drawn DCO failed in `signoff run` because circuits/dco.spice holds ideal capacitors (`cw_n1` to `cw_out`) for the wires that the layout now draws.
 
-Fix: `make layout` writes copies of the drawn cells' schematics without their `cw_` lines to build/layout/schematic/, and signoff/vernier_core.toml matches the layout against those. The copies go once the leaf schematics drop their estimated wire loads.
+Fix: the drawn cells' schematics hold no estimated wire loads, since every configuration now simulates their extracted layout. Until then `make layout` wrote copies without the `cw_` lines.
 
 ## Drawn core: first-edge skew from the dummy's wiring
 
@@ -106,7 +106,7 @@ The extracted DCO carries 19 to 31 fF of wiring on each ring node (n1 28.2, n2 2
 
 Cause: each device is drawn by the generator with its own guard ring, and every terminal reaches a met3 row in a channel through a met2 stub. A ring node has about nine such connections and rows that span two stage columns (about 16 um each, set by the 8 um VTUNE devices and the trim units) in both the pmos and the nmos half of the channel. A single trim unit's gate costs about 1.7 fF of wiring against 0.38 fF inside the generated device. Packing the switching nets into the rows nearest the devices and wider row pitch changed the totals by less than 3 fF.
 
-Fix: open. The DCO's MIM loads (about 26 fF each) have to shrink by about the extracted wiring to bring the period back near 12 ns, or the ring has to be drawn with shared diffusion and local li and met1 wiring. At ss_cold the extracted first edge (3.25 ns) is above the 2.5 ns of the startup row.
+Fix: the MIM loads went from 3.4 by 3.4 um to 1.6 by 1.6 um (2.0 by 2.0 um gave 12.7 ns and 1.2 by 1.2 um 11.7 ns at tt with the earlier starve devices), and the converter simulates the extracted core. With the starve devices sized for matching the nodes carry 18 to 29 fF of wiring, and `signoff sim signoff/hestoa.toml startup` on the extracted core reads Ts 12.55 and 15.05 ns and a first edge of 1.88 and 2.30 ns at tt and ss_cold. Drawing the ring with shared diffusion and local wiring would put the load back under the designer's control, and is not done.
 
 ## Short starve devices and small mirror units over local mismatch
 
@@ -159,3 +159,16 @@ Fix: open. The row pair_trim_margin is not met.
 The startup bench now times the slow period that spans the fast ring's enable against the settled slow period (fifth to seventh edge). On the committed sizes (schematic, default codes) it reads -44, 0 and -57 ps at tt, ss_cold and ff_hot, and the first periods lie -37, +17 and -49 ps from the settled ones, against the budget's 20 ps. The first-cut sizes read -42 and -29 ps at tt on the same bench, so the larger starve devices and the doubled replicas leave the kick about where it was.
 
 Fix: open. The convert row holds at every corner (0.13, 0.01 and 0.46 LSB), and the residual is left in the code-error budget.
+
+## Falling element on the drawn dummy
+
+On the extracted arbiter and dummy the falling threshold moved from +1.0 ps (schematic) to +102.7 ps at tt (`signoff sim signoff/hestoa.toml skew_fall --samples 0`).
+
+Cause: the drawn dummy puts 14.8 fF of wiring on OSCS_N (15.7 fF inside the core), which feeds the falling element, while OSCF_R comes from align_logic, still a schematic without that wire.
+
+Attempts, each at tt, ss_cold and ff_hot on the extracted cells:
+1. An estimated wire of 15 fF on align_logic's oscf_n, as the dummy has on OSCS_N: +8.2, +39.2 and +4.7 ps.
+2. The dummy's two extra gate loads removed as well, with the same 15 fF: -60.3, -75.0 and -47.6 ps, because the dummy's own wiring fell to 8.6 fF with them.
+3. The estimate set to the 16 fF that the core draws on OSCS_N, gate loads kept: +0.4, +27.1 and -1.2 ps.
+
+The third is kept. At ss_cold the threshold is still 7 ps outside the 20 ps row, because the slow path's wired node rises through a PMOS while the fast path's falls through an NMOS, and their ratio moves at the slow corner. Drawing align_logic's input stage as a mirror of the dummy, with both wired nodes switching the same way, is the fix that remains. The row stands in `signoff/pending`.
