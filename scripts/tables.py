@@ -12,6 +12,10 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+from runs import DEFAULT_CODES  # noqa: E402
+
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / "sky130A/libs.tech/combined/sky130.lib.spice"
 DCO = ROOT / "circuits/dco.spice"
@@ -22,7 +26,7 @@ TEMPERATURES = (-40, 27, 125)
 CORNERS = (("tt", "tt", 27), ("ss_cold", "ss", -40), ("ff_hot", "ff", 125))
 REFERENCES = (6e-6, 8e-6, 10e-6, 12e-6, 15e-6, 18e-6)
 NOMINAL_REFERENCE = 10e-6
-CTL = "1101"
+CTL = format(DEFAULT_CODES[0], "04b")
 STAGE = 2
 
 NFET = "sky130_fd_pr__nfet_01v8"
