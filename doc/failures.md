@@ -172,3 +172,5 @@ Attempts, each at tt, ss_cold and ff_hot on the extracted cells:
 3. The estimate set to the 16 fF that the core draws on OSCS_N, gate loads kept: +0.4, +27.1 and -1.2 ps.
 
 The third is kept. At ss_cold the threshold is still 7 ps outside the 20 ps row, because the slow path's wired node rises through a PMOS while the fast path's falls through an NMOS, and their ratio moves at the slow corner. Drawing align_logic's input stage as a mirror of the dummy, with both wired nodes switching the same way, is the fix that remains. The row stands in `signoff/pending`.
+
+A fourth attempt made the falling element's input stages three times stronger (align_logic's xin and the dummy's input inverter at 1.26/2.52 um) to sharpen the edge on the wired node. With the 16 fF estimate kept, the threshold moved to -41.2, -60.4 and -32.8 ps at tt, ss_cold and ff_hot, because the drawn dummy's wiring changed with it, and it was not kept. Over 30 fixed-seed samples at tt the kept version reads -49 to +54 ps for the mean and three sigma (row `falling_threshold_mismatch`, against 20 ps on the schematic), because the slow edge on the wired OSCS_N lets the offsets of the element's input devices move the threshold further. Both rows stand in `signoff/pending`.
