@@ -9,97 +9,156 @@ START starts a slow DCO and STOP a fast one. Both are five-stage current-starved
 with Ts and Tf the periods timed from each DCO's first edge and Th the slow DCO's high time.
 
 ```
-           +-------------+  ENS  +-----------+ OSCS  +----------------------------+  CNC
- START --->| edge_pulse  |------>| dco (slow)|------>| arbiter  align_logic       |------> +------------+
-           +-------------+       +-----------+       |          align_dummy       |  CNF   | controller | --> DOUT<12:0>
-           +-------------+  ENF  +-----------+ OSCF  |     (align_detector)       |------> | (Verilog,  | --> DONE, OVF
- STOP  --->| edge_pulse  |------>| dco (fast)|------>|                            | DETECT |  d_cosim)  |
-           +-------------+       +-----------+       +----------------------------+------> +------------+
-                  ^                 ^     ^                        ^                             |
-                  |           VBN, VBP from replica_bias (IREF)    |                             |
-                  +------------------------------------------------+------------- RUN -----------+
+                          vernier_core (drawn)
+           +-------------+  ENS  +-------------------------------+ GS, GF   +----------------+  CNC
+ START --->| edge_pulse  |------>| dco (slow) --OSCS--+--> arbiter |--------->| align_logic    |------> +------------+
+           +-------------+       |                   +-> dummy --|-OSCS_N-->|  + arbiter     |  CNF   | controller | --> DOUT<12:0>
+           +-------------+  ENF  |                               |          |  (falling      |------> | (Verilog,  | --> DONE, OVF
+ STOP  --->| edge_pulse  |------>| dco (fast) --OSCF-----> arbiter |--OSCF--->|   element)     | DETECT |  d_cosim)  |
+           +-------------+       +-------------------------------+          +----------------+------> +------------+
+                  ^                 ^     ^                                         ^                       |
+                  |           VBN, VBP from replica_bias (IREF)                     |                       |
+                  +-------------------------------------------------------------------+------- RUN ---------+
 ```
+
+The rising threshold (OSCS rising against OSCF rising) is decided by the arbiter inside the drawn core, the falling one (OSCS falling against OSCF rising) by a second copy of the same arbiter between the inverted OSCS and a matched copy of OSCF beside align_logic.
 
 ## Results
 
-Every figure below is from transistor-level schematic runs (estimated wire loads, no layout yet) of one `signoff run signoff/hestoa.toml` made on 2026-12-21, unless it names another run. The trim rows are at 1.8 V and 27 C with each corner's process, and their drift figures over 1.62 and 1.98 V and -40 and 125 C with the code chosen there (CTL_S 1101 and CTL_F 0010 at every process corner). The columns ss_cold and ff_hot are the sign-off corners (ss, 1.62 V, -40 C and ff, 1.98 V, 125 C).
+Every figure below is from `.ci/run` on a clean clone of 8c59810 (one whole `signoff run` of each configuration in `signoff/`, 2026-12-22), unless it names another run. The converter benches simulate the drawn core extracted (both DCOs, the rising arbiter and the dummy, with their wiring) and the falling element from the arbiter's own extracted cell; the replica bias, the edge pulse generators and align_logic are schematics with estimated wire loads. The trim rows are at 1.8 V and 27 C with each corner's process, and their drift figures over 1.62 and 1.98 V and -40 and 125 C with the code chosen there. The columns ss_cold and ff_hot are the sign-off corners (ss, 1.62 V, -40 C and ff, 1.98 V, 125 C).
 
-| Row | Limit | tt | ss_cold | ff_hot | Source |
-|---|---|---|---|---|---|
-| Conversion, four back-to-back inputs (`convert_typical`) | 1 LSB | 0.40 LSB | | | transistors, sequence bench |
-| Conversion at 150.3 ns (`convert`) | 1 LSB | 0.001 LSB | 0.33 LSB | 0.27 LSB | transistors, convert bench |
-| Range, 31 Ts from the first edges | 300 ns min | 386 ns | 486 ns | 356 ns | transistors, range bench |
-| Overflow after a 300 ns input | 0 | 0 | 0 | 0 | transistors, range bench |
-| Code error at Ts and 2Ts, 0 and 0.1 ns either side | 1 LSB | 0.55 LSB | 0.54 LSB | 0.55 LSB | transistors, code_error bench (specified on the extracted core) |
-| Trimmed LSB at 1.8 V and 27 C | 350 to 430 ps | 387 ps | 393 ps | 382 ps | transistors, trim bench |
-| Lowest LSB over supply and temperature with that code | 300 ps min | 348 ps | 348 ps | 349 ps | transistors, trim bench |
-| Highest LSB over supply and temperature with that code | 500 ps max | 432 ps | 432 ps | 433 ps | transistors, trim bench |
-| Smallest full scale over supply and temperature (project row `range_ends`) | 300 ns min | 355 ns | 406 ns | 313 ns | transistors, trim bench |
-| Arbiter decision threshold, mean and 3 sigma of 30 mismatch samples | 40 ps | -5.9 to +5.4 ps | | | transistors, skew bench (specified extracted) |
-| Average analog power, 300 ns input | 0.55 mW | 0.207 mW | | | transistors, range bench |
-| Enable to first output edge, worse DCO | 2.5 ns | 1.54 ns | 2.03 ns | 1.21 ns | transistors, startup bench |
-| INL, spread, agreement, DNL | | not built | | | model |
-| Logic bench, reset test, flow | | not built | | | logic |
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Conversion, four back-to-back inputs (`convert_typical`) | 1 LSB | 0.46 LSB | | |
+| Conversion at 150.3 ns (`convert`) | 1 LSB | 0.34 LSB | 0.21 LSB | 0.04 LSB |
+| Range, 31 Ts from the first edges | 300 ns min | 390 ns | 467 ns | 407 ns |
+| Overflow after a 300 ns input | 0 | 0 | 0 | 0 |
+| Code error at Ts and 2Ts, 0 and 0.1 ns either side | 1 LSB | 0.57 LSB | 0.52 LSB | 0.60 LSB |
+| Trimmed LSB at 1.8 V and 27 C | 350 to 430 ps | 391 ps | 408 ps | 376 ps |
+| Lowest LSB over supply and temperature with that code | 300 ps min | 366 ps | 383 ps | 346 ps |
+| Highest LSB over supply and temperature with that code | 500 ps max | 449 ps | 453 ps | 450 ps |
+| Smallest full scale over supply and temperature (project row `range_ends`) | 300 ns min | 379 ns | 418 ns | 350 ns |
+| Arbiter rising threshold, mean and 3 sigma of 30 mismatch samples | 40 ps | -4.6 to +11.7 ps | | |
+| Average analog power, 300 ns input | 0.55 mW | 0.381 mW | | |
+| Enable to first output edge, worse DCO | 2.5 ns | 1.88 ns | 2.30 ns | 1.76 ns |
+| Rising threshold, nominal (project row) | 20 ps | +4.1 ps | +8.2 ps | +2.7 ps |
+| Falling threshold, nominal (project row) | 20 ps | +0.4 ps | **+27.1 ps** | -1.2 ps |
+| Falling threshold, mean and 3 sigma of 30 samples (project row) | 25 ps | **-49 to +54 ps** | | |
+| DCO pair, trim margin of the worst of 30 samples (project row) | 0 ps min | **-85 ps** (29 of 30 trimmable) | | |
+| DCO pair, sigma/mean of Ts over 30 samples (project row) | 2.32 % | 2.02 % | | |
+| First edges of the two rings at the arbiter, drawn core (`signoff/vernier_core.toml`) | 5 ps | +1.7 ps | +3.1 ps | +0.8 ps |
+| INL, spread, agreement, DNL | | not built | | |
+| Logic bench, reset test, flow | | not built | | |
 
-Other figures of the same runs: Ts 12.44 ns, Tf 12.06 ns, Th 6.37 ns and tau 387 ps at tt with the default codes (convert bench). The startup mismatch of the two DCOs is under 5 ps at every corner, and the first period lies 18 to 26 ps from the settled one (startup bench).
+Figures in bold miss their limit and stand in `signoff/pending`, which CI prints, with every other row or part of the specification that is not met or not built yet. The planted faults are caught: the DCO enabled at its first stage fails `startup` (6.7 to 8.3 ns), and the ring output rows drawn from the channel's end fail `core_skew`.
 
-Rows of the specification that are not met or not built yet stand in `signoff/pending`, which CI prints.
+## Matching of the DCO pair
 
-## Crossing sweep
+Both rings take their starve currents from one replica bias over shared VBN and VBP lines, so the gate charge that a starting ring pulls off the lines shortens the concurrent periods of both rings alike. The bias mirrors are long 4/2 um units (x6), and the starve devices are 4.5/0.5 um (PMOS) and 1/1 um (NMOS), which brought the spread of a starve current over local mismatch from 5 to 8 % to about 2 %. The default codes are CTL_S 1110 and CTL_F 0011, so that the trim can still raise CTL_S.
 
-`make sweep` steps the lag between an OSCF rising edge and an OSCS rising edge (the rising threshold) or falling edge (the falling threshold) in 1 ps steps from -30 to +30 ps, at the first OSCF edge of a conversion and at a later one, and checks that NC, EDGE and NF rebuild the interval within 1 LSB. The detector and the controller are the real ones, and OSCS and OSCF come from square waves through DCO-sized inverters, because the whole converter would take hours for the 244 conversions. It prints the narrowest CNC pulse against the kit flop's minimum clock pulse width, and DETECT's margins around CNF's falling edge.
+The `dco_pair` bench starts both rings together and prints Ts, Tf, Th, tau and the startup mismatch at the default codes, then tau at the highest (CTL_S 15, CTL_F 0) and lowest (0, 15) codes, in one ngspice run a sample. Its rows hold every one of 30 fixed-seed samples at tt trimmable into 350 to 430 ps (`pair_trim_margin`), and the spread of Ts under (1 - 300/range_ends)/3, so that 31 Ts three sigma below the mean stays above 300 ns at the worst supply and temperature end (`pair_ts_spread`).
 
-At tt (run of 2026-12-21 on the committed circuits, transistors, 244 conversions, 31 CPU minutes) every point rebuilds within 1 LSB, the worst at 0.51 LSB:
-
-| Case | Where the code changes | Worst error |
+| 30 samples at tt (schematic rings, before the drawn core) | First cut | Now |
 |---|---|---|
-| Rising threshold, first OSCF edge | between -0.1 and +0.9 ps | 0.50 LSB |
-| Falling threshold, first OSCF edge | between -3.7 and -2.7 ps, and back and forth between +0.3 and +2.5 ps | 0.51 LSB |
-| Rising threshold, later OSCF edge | between -0.1 and +0.9 ps | 0.50 LSB |
-| Falling threshold, later OSCF edge | between -5.7 and -4.7 ps | 0.51 LSB |
+| Ts mean, sigma | 11.79 ns, 16.6 % | 12.52 ns, 2.14 % |
+| tau mean, sigma | 400 ps, 320 ps | 398 ps, 126 ps |
+| tau lowest, highest | -409 ps, 1061 ps | 83 ps, 665 ps |
+| Trimmable into 350 to 430 ps | 23 of 30 | 27 of 30 |
+| Startup mismatch, sigma | 126 ps | 42 ps |
 
-Near the first falling threshold the decision is not monotonic over about 6 ps, and each of the two codes that it gives rebuilds within 0.51 LSB. That decision is also not repeatable: in other runs of the sweep the same lag, up to 8 ps past the crossing, gave the other decision, because a short overlap of the slow grant and the window leaves the SEEN node near its trip point. The same node dips to 1.28 V by charge sharing at each OSCF edge. Both stand in `signoff/pending`. The narrowest CNC pulse is 6.25 ns, against a minimum clock pulse width of 0.36 ns for sky130_fd_sc_hd__dfrtp_1 in the kit's ss, 1.60 V, -40 C Liberty. DETECT settles at least 5.25 ns before CNF falls and holds at least 6.73 ns after it. The sweep has not been run at ss_cold.
+On the extracted core, the same 30 samples (`.ci/run`, 8c59810) read Ts 12.58 ns with a sigma of 2.02 %, tau 387 ps with a sigma of 113 ps (123 to 610 ps), and a startup mismatch with a sigma of 43 ps (-90 to +86 ps). tau reaches 265 to 752 ps at the highest codes and -783 to -286 ps at the lowest, so 29 of 30 samples can be trimmed into 350 to 430 ps. The one that cannot reaches only 265 ps (margin -85 ps), and the row stands in `signoff/pending`. Three sigma of the offset between the rings needs a sigma near 55 ps, and its attempts are in `doc/failures.md`.
 
-![crossing sweep at tt](doc/sweep.png)
+The first period of each ring, and the slow period that spans STOP, lie 40 to 50 ps short of the settled period at tt on the extracted core (startup bench), over the architecture's 20 ps budget line. The error is common to both rings and cancels in the code to first order, and the code-error rows include it. It stands in `signoff/pending` (startup_kick).
+
+VTUNE moves Ts by about +6 and -6 % from its nominal VDDA/2 over 0 to VDDA. Over that range the duty cycle of OSCS stays within 48.5 and 51.5 % at every sign-off corner (`signoff sim signoff/hestoa.toml startup --corner C --at vtune=0` and `=1`, extracted core: 49.4 and 51.3 % at tt, 48.5 and 49.9 % at ss_cold, 49.4 and 51.5 % at ff_hot), inside the 48 to 52 % that the fine range needs, so the NMOS-only tune is kept.
+
+## Alignment detector
+
+The first decision is S when C is still high at the delayed OSCF edge, so a slow grant that C counts is always decided as S, and one that arrives later is neither counted nor decided. The decision is a static gate and DETECT a static latch with a clocked keeper, so no dynamic node can lose its level between two OSCF edges. The falling threshold is decided by a second mutual-exclusion element between the inverted OSCS and OSCF, each through matched inverters. Both elements are the same cell, a NAND pair whose regenerating current runs through one cross-coupled PMOS and one cross-coupled NMOS in series (current reuse, after the reference paper, section 2.B). `benches/arbiter_regen.sp` reads a regeneration time constant of 28, 138 and 21 ps and an average current of 6.2, 5.3 and 7.8 uA for each element with both DCOs running, at tt, ss_cold and ff_hot (schematic).
+
+`make sweep` steps the lag between an OSCF rising edge and an OSCS rising edge (rising threshold) or falling edge (falling threshold) from -30 to +30 ps, at the first OSCF edge of a conversion and at a later one, and the late falling case out past D + 0.3 ns. It runs the plain deck `benches/detector.sp` of `benches/sweep.toml` through `signoff sim --at lag_ps=...` at tt, ss_cold and ff_hot, with the real detector and controller fed by square waves through DCO-sized inverters, and checks that NC, EDGE and NF rebuild the interval within 1 LSB. The last run (schematic cells, before the arbiter and dummy were drawn, 5 ps steps refined to 1 ps around each change, 253 conversions) rebuilt every point within 0.54 LSB, and every decision changed exactly once:
+
+| Corner | Rising threshold, first and later edge | Falling threshold, first and later edge | D | Lowest held decision level | Narrowest CNC pulse | DETECT before and after CNF falls |
+|---|---|---|---|---|---|---|
+| tt | -0.5, +0.4 ps | -0.2, -0.2 ps | 874 ps | 1.63 V | 6.04 ns | 5.15, 6.89 ns |
+| ss_cold | +0.5, +0.4 ps | +6.7, +6.7 ps | 1398 ps | 1.47 V | 5.95 ns | 4.51, 7.50 ns |
+| ff_hot | -0.5, -0.5 ps | -1.3, -1.3 ps | 605 ps | 1.79 V | 6.19 ns | 5.46, 6.57 ns |
+
+At ss_cold a lag of +0.98 ps gives a slow grant 0.34 ns late, which is counted and decided S (0.50 LSB). The narrowest CNC pulse compares with a minimum clock pulse width of 0.36 ns for sky130_fd_sc_hd__dfrtp_1 in the kit's ss, 1.60 V, -40 C Liberty. The sweep has not been run on the drawn arbiter and dummy.
+
+On the drawn arbiter and dummy (extracted) the rising threshold lies at +4.1, +8.2 and +2.7 ps and the falling threshold at +0.4, +27.1 and -1.2 ps at tt, ss_cold and ff_hot (`skew` and `skew_fall` benches, nominal, in the CI run of the results). The falling threshold at ss_cold misses the 20 ps row, and over 30 mismatch samples it spreads to -49 to +54 ps, against 20 ps on the schematic, because the wired OSCS_N node slows the edge into the falling element. Both rows stand in `signoff/pending`, with four attempts in `doc/failures.md`.
+
+![crossing sweep](doc/sweep.png)
+
+## Layout
+
+`make layout` draws `vernier_core` (both DCOs, the rising arbiter and the dummy) with `scripts/layout.py`: devices come from Magic's sky130 generators with their sizes read from the schematics, and the script places them and draws the wires. One DCO cell is placed twice, mirrored about the arbiter's axis, the arbiter is drawn device by device in mirror pairs with its cross-coupled devices side by side, and the dummy sits on OSCS where align_logic's input stage sits on OSCF. Enable, trim and output wires leave at mirrored positions, and VBN and VBP run between VSSA and VDDA shield rows across the core. The core is 250 by 32.5 um.
+
+Every converter bench simulates the extracted core (`benches/cells.toml`, shared by the configurations). `signoff/vernier_core.toml` holds the drawn cells' DRC (KLayout and Magic), LVS (netgen) and extraction, and one row on the core: the skew of the two rings' first edges at the arbiter inputs, at most 5 ps. The planted layout fault `tests/faults/output_row_from_edge.patch` draws the ring output rows from the channel's left end, which DRC and LVS pass, and the row catches it.
+
+The drawn ring nodes carry 18 to 29 fF of wiring each, against 2 fF that the schematic estimated, so the MIM load of each stage went from 3.4 by 3.4 um to 1.6 by 1.6 um to keep Ts near 12.5 ns at tt. OSCS carries 3 fF more wire than OSCF inside the core (the dummy's branch), so hestoa_core puts an estimated 3 fF on OSCF towards align_logic, and align_logic an estimated 16 fF on its inverted OSCF node, as the drawn dummy has on OSCS_N.
+
+![vernier core](doc/core_layout.png)
+
+## Crossings
+
+`make crossings` runs the startup, convert and code_error benches of `benches/crossings.toml` at ff with 1.62 V at -40 and 125 C, ss with 1.98 V at 125 C, and the passives at the other extreme (ff_hot with res and cap high, ss_cold with low), each with vddd equal to vdd. The startup bench was run at each of them on the extracted core (`signoff sim benches/crossings.toml startup --corner C`), and every one holds the 2.5 ns row:
+
+| Crossing | First edge | Ts | tau | Duty | Startup mismatch | First against settled period |
+|---|---|---|---|---|---|---|
+| ff, 1.62 V, -40 C | 1.89 ns | 12.17 ns | 358 ps | 48.9 % | 0.1 ps | 36 ps |
+| ff, 1.62 V, 125 C | 1.61 ns | 11.61 ns | 364 ps | 50.7 % | 0.0 ps | 41 ps |
+| ss, 1.98 V, 125 C | 1.90 ns | 13.76 ns | 460 ps | 50.5 % | -5.5 ps | 72 ps |
+| ff, 1.98 V, 125 C, passives high | 1.85 ns | 13.95 ns | 453 ps | 49.9 % | -10.6 ps | 73 ps |
+| ss, 1.62 V, -40 C, passives low | 2.19 ns | 14.07 ns | 402 ps | 48.6 % | -4.1 ps | 43 ps |
+
+The convert and code_error benches have not been run at the crossings, and stand in `signoff/pending` (crossings).
+
+`make mismatch` converts Ts less and more 20 ps on ten fixed-seed mismatch samples of the whole converter at tt (`benches/mismatch.toml`), so that a mismatch that separates the last coarse count from the first decision shows as a code error. It has not been run, and stands in `signoff/pending` (mismatch_near_ts).
 
 ## Use
 
-A few intervals converted at typical, with codes and rebuilt times (several minutes of simulation):
+A few intervals converted at typical on the extracted core, with codes and rebuilt times (several minutes of simulation):
 
     make demo
 
-The test command, which CI runs (unit tests, then the sign-off of every configuration in `signoff/`):
+The test command, which CI runs (unit tests, the layout, then the sign-off of every configuration in `signoff/`):
 
     make test
 
 `signoff` is a required tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-Other targets: `make tables` (gm/ID and delay tables of the starve devices at -40 and 125 C, in `build/tables/`, plot in `doc/starve_tables.png`), `make cosim` (the controller for ngspice's d_cosim).
+Other targets: `make layout` (the drawn core in `build/layout/`), `make layout-plot` (`doc/core_layout.png`), `make sweep`, `make crossings`, `make mismatch`, `make tables` (gm/ID and delay tables of the starve devices at -40 and 125 C, in `build/tables/`, plot in `doc/starve_tables.png`), `make cosim` (the controller for ngspice's d_cosim).
 
-Required tools: ngspice 45 with d_cosim, Verilator, Python 3.11 with NumPy and pytest, the SKY130 PDK under `PDK_ROOT` (sky130A), and `signoff`.
+Required tools: ngspice 45 with d_cosim, Verilator, Magic, netgen and KLayout, Python 3.11 with NumPy, pytest, gdstk and matplotlib (the extras `test`, `layout` and `plot`), the SKY130 PDK under `PDK_ROOT` (sky130A), and `signoff`.
 
 ## Layout of the repository
 
 | Folder | Content |
 |---|---|
-| `circuits/` | One leaf cell a file (hand-written SPICE on sky130_fd_pr), and the parents `align_detector` and `hestoa_core` |
+| `circuits/` | One cell a file (hand-written SPICE on sky130_fd_pr), the drawn core `vernier_core`, and the parents `align_detector` and `hestoa_core` |
 | `rtl/` | The controller and its d_cosim top |
-| `benches/` | ngspice decks, the trim command bench and the figures script |
+| `benches/` | ngspice decks, the fixtures `core.inc`, `converter.inc` and `record.inc`, the command benches, and the configurations that CI does not run |
 | `hestoa/` | Python: waveform measurement, rebuild formula, conversions read from a run, trim procedure |
-| `signoff/` | The configuration, the locked limits and the pending list |
+| `scripts/` | Layout, core picture, crossing sweep, tables, demo |
+| `signoff/` | The configurations, the locked limits and the pending list |
 | `tests/` | Unit tests, `cases/` (decks written here) and `faults/` (planted bugs) |
 | `doc/` | Design review, design failures, plots |
 
 ## CPU time
 
-The whole converter runs at about 0.33 CPU seconds a simulated ns on one core (the convert bench, 920 ns in about 5 minutes at tt with nothing else running; `.tran` with a 20 ps step, which moved the period by 0.3 ps against a 5 ps step). A whole `signoff run` took 38 minutes on 8 cores shared with other simulations (its spec check 33 minutes), and `.ci/run` on a clean clone about 36 minutes, its longest runs being the sequence bench (about 1.7 us simulated) and the range and convert benches at each corner.
+`.ci/run` on a clean clone of 8c59810 took 41 minutes on 8 cores (its spec check 38 minutes), over the 30 minutes that CI aims at, and stands in `signoff/pending` (ci_time). The extracted core simulates more slowly than the schematic rings did, and the 30 samples of `dco_pair` and `skew_fall` came with this stage. No bench was timed alone on the extracted core. The longest runs are the trim bench at each corner and the sequence bench. The table gives the wall time of one run in that CI run, with up to eight simulations sharing the cores, so a run alone is faster.
 
-| Bench | Simulated | CPU per run |
-|---|---|---|
-| startup | 110 ns | about 1 min |
-| convert | 920 ns | about 5 min |
-| sequence | about 1.7 us | about 10 min |
-| range | 1060 ns | about 6 min |
-| code_error | DCO pair and six conversions, about 1.6 us | about 9 min |
-| trim | four to ten pair runs of 75 ns, eight conversions, four pair runs | about 10 min |
-| skew | nine 10.5 ns runs a sample, 30 samples | about 50 s a sample |
+| Bench | Simulated | Runs | Wall time a run |
+|---|---|---|---|
+| startup | 110 ns | 3 corners | 1.1 min |
+| convert | 920 ns | 3 corners | 8.5 min |
+| sequence | about 1.7 us | tt | 16.8 min |
+| range | 1060 ns | 3 corners | 10 min |
+| code_error | DCO pair and six conversions, about 1.6 us | 3 corners | 10 to 12 min |
+| trim | four to ten pair runs, eight conversions, four pair runs | 3 corners | 17 to 19 min |
+| skew | nine 10.5 ns runs a sample | 30 samples and 3 corners | 0.8 min |
+| skew_fall | bisection of the falling threshold | 30 samples and 3 corners | 1.6 min |
+| dco_pair | three 85 ns runs a sample | 30 samples | 2.2 min |
+| startup with the planted fault | 110 ns | 3 corners | 53 s for the three |
+| `signoff/vernier_core.toml` | DRC, LVS, extraction, core_skew at 3 corners, layout fault | | about 1.5 min |
