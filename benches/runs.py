@@ -117,17 +117,20 @@ def fine_count(interval, ts, tf, th):
     return int((x - th if x >= th else x) // tau) + 2
 
 
-def convert(name, intervals, ctl_s, ctl_f, ts, tf, th, setup=None, folder=None):
+def convert(name, intervals, ctl_s, ctl_f, ts, tf, th, setup=None, folder=None, spread=0.0):
     """Convert each interval in one transient, re-armed by ARM, with room for its fine step.
 
-    Ts, Tf and Th only size the room; the codes are read from the run.
+    Ts, Tf and Th only size the room; the codes are read from the run. Each
+    conversion gets room for any interval within `spread` of its own, for
+    mismatch samples whose rings start apart.
     """
     if setup is None:
         setup, folder = signoff_setup()
     starts, time = [], 10e-9
     for interval in intervals:
         starts.append(time)
-        time += interval + (fine_count(interval, ts, tf, th) + 3) * tf + 20e-9
+        fine = max(fine_count(interval + shift, ts, tf, th) for shift in (-spread, 0.0, spread))
+        time += interval + (fine + 3) * tf + 20e-9
     arm = ["0 0 4n 0 4.1n {vddd}"]
     for begin in starts[1:]:
         arm.append(f"{begin * 1e9 - 10:.4f}n {{vddd}} {begin * 1e9 - 9.9:.4f}n 0 "
