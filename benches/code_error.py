@@ -19,15 +19,17 @@ def main():
     # state across an ngspice reset
     ts, tf, th = pair(CTL_S, CTL_F)
     show("ts_first_ns", ts * 1e9)
-    spread = 0.0
+    spread, reference = 0.0, []
     if arguments.near_ps is None:
         intervals = [ts - 0.1e-9, ts, ts + 0.1e-9, 2 * ts - 0.1e-9, 2 * ts, 2 * ts + 0.1e-9]
     else:
         # the rings of a mismatch sample start up to about 0.2 ns apart, which
-        # can move an interval just past Ts to the far end of the fine step
+        # can move an interval just past Ts to the far end of the fine step,
+        # so each gets room for that, and a last interval short of Th gives a
+        # long fine step to measure the periods on
         intervals = [ts - arguments.near_ps * 1e-12, ts + arguments.near_ps * 1e-12]
-        spread = 0.2e-9
-    found = convert("conversions", intervals, CTL_S, CTL_F, ts, tf, th, spread=spread)
+        spread, reference = 0.2e-9, [th - 0.5e-9]
+    found = convert("conversions", intervals + reference, CTL_S, CTL_F, ts, tf, th, spread=spread)
     periods = report(found)
 
     # a mismatch sample must draw the same devices in both runs, or the
