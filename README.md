@@ -102,17 +102,17 @@ The drawn ring nodes carry 18 to 29 fF of wiring each, against 2 fF that the sch
 
 ## Crossings
 
-`make crossings` runs the startup, convert and code_error benches of `benches/crossings.toml` at ff with 1.62 V at -40 and 125 C, ss with 1.98 V at 125 C, and the passives at the other extreme (ff_hot with res and cap high, ss_cold with low), each with vddd equal to vdd. The startup bench was run at each of them on the extracted core (`signoff sim benches/crossings.toml startup --corner C`), and every one holds the 2.5 ns row:
+`make crossings` runs the startup, convert and code_error benches of `benches/crossings.toml` at ff with 1.62 V at -40 and 125 C, ss with 1.98 V at 125 C, and the passives at the other extreme (ff_hot with res and cap high, ss_cold with low), each with vddd equal to vdd. Its run on the extracted core (`signoff run benches/crossings.toml` from the working tree at 754aabf, with the circuits and benches of the results above) ended SIGNOFF PASS, with every row met at every crossing:
 
-| Crossing | First edge | Ts | tau | Duty | Startup mismatch | First against settled period |
-|---|---|---|---|---|---|---|
-| ff, 1.62 V, -40 C | 1.89 ns | 12.17 ns | 358 ps | 48.9 % | 0.1 ps | 36 ps |
-| ff, 1.62 V, 125 C | 1.61 ns | 11.61 ns | 364 ps | 50.7 % | 0.0 ps | 41 ps |
-| ss, 1.98 V, 125 C | 1.90 ns | 13.76 ns | 460 ps | 50.5 % | -5.5 ps | 72 ps |
-| ff, 1.98 V, 125 C, passives high | 1.85 ns | 13.95 ns | 453 ps | 49.9 % | -10.6 ps | 73 ps |
-| ss, 1.62 V, -40 C, passives low | 2.19 ns | 14.07 ns | 402 ps | 48.6 % | -4.1 ps | 43 ps |
+| Crossing | First edge | Conversion at 150.3 ns | Code error at Ts and 2Ts | Ts | tau | Duty | Startup mismatch | First against settled period |
+|---|---|---|---|---|---|---|---|---|
+| ff, 1.62 V, -40 C | 1.89 ns | 0.07 LSB | 0.56 LSB | 12.17 ns | 358 ps | 48.9 % | 0.1 ps | 36 ps |
+| ff, 1.62 V, 125 C | 1.61 ns | 0.41 LSB | 0.57 LSB | 11.61 ns | 364 ps | 50.7 % | 0.0 ps | 41 ps |
+| ss, 1.98 V, 125 C | 1.90 ns | 0.61 LSB | 0.59 LSB | 13.76 ns | 460 ps | 50.5 % | -5.5 ps | 72 ps |
+| ff, 1.98 V, 125 C, passives high | 1.85 ns | 0.45 LSB | 0.61 LSB | 13.95 ns | 453 ps | 49.9 % | -10.6 ps | 73 ps |
+| ss, 1.62 V, -40 C, passives low | 2.19 ns | 0.14 LSB | 0.52 LSB | 14.07 ns | 402 ps | 48.6 % | -4.1 ps | 43 ps |
 
-The convert and code_error benches have not been run at the crossings, and stand in `signoff/pending` (crossings).
+The limits are those of the sign-off rows (2.5 ns, 1 LSB and 1 LSB).
 
 `make mismatch` converts Ts less and more 20 ps on ten fixed-seed mismatch samples of the whole converter at tt (`benches/mismatch.toml`), so that a mismatch that separates the last coarse count from the first decision shows as a code error. It has not been run, and stands in `signoff/pending` (mismatch_near_ts).
 
