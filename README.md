@@ -114,7 +114,7 @@ The drawn ring nodes carry 18 to 29 fF of wiring each, against 2 fF that the sch
 
 The limits are those of the sign-off rows (2.5 ns, 1 LSB and 1 LSB).
 
-`make mismatch` converts Ts less and more 20 ps on ten fixed-seed mismatch samples of the whole converter at tt (`benches/mismatch.toml`), so that a mismatch that separates the last coarse count from the first decision shows as a code error. It has not been run, and stands in `signoff/pending` (mismatch_near_ts).
+`make mismatch` converts Ts less and more 20 ps on ten fixed-seed mismatch samples of the whole converter at tt (`benches/mismatch.toml`), so that a mismatch that separates the last coarse count from the first decision shows as a code error. Each sample times its own DCO pair first, and the conversions are rebuilt from periods of their own run. Its run on the extracted core (`signoff run benches/mismatch.toml` from the working tree at 0647012) ended SIGNOFF PASS: the worse of the two codes of each sample lies between 0.48 and 0.80 LSB, against 1 LSB, and the slow period of the conversion run lies 11 to 17 ps from that of the pair run of the same sample.
 
 ## Use
 
