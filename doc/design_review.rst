@@ -111,7 +111,7 @@ The plan was reviewed against the specification before design work, by working c
      - Local mismatch alone (twelve samples at tt) spread tau from 25 to 736 ps and Ts by about 15 %, mostly from the replica bias, so about a quarter of dies could not be trimmed into 350 to 430 ps and the lowest Ts left 303 ns of range.
      - product fails on a quarter of dies
      - Bias mirrors of long 4/2 um units, starve devices at 4.5/0.5 and 1/1 um, default codes CTL_S 1110 and CTL_F 0011.
-     - ``dco_pair`` bench, 30 samples at tt (schematic rings): Ts spread 2.14 % (row ``pair_ts_spread``), 27 of 30 samples trimmable (row ``pair_trim_margin``, open in ``signoff/pending``)
+     - ``dco_pair`` bench, 30 samples at tt: Ts spread 2.14 % and 27 of 30 samples trimmable on the schematic rings, 2.02 % and 29 of 30 on the extracted core (rows ``pair_ts_spread`` and ``pair_trim_margin``, the latter open in ``signoff/pending``); ``make mismatch``, ten samples of the whole converter at Ts less and more 20 ps, every code within 0.80 LSB
    * - 21
      - A bias branch for each DCO would turn the start-up kick, common to both rings on shared lines, into a difference between them and add the mirror's mismatch.
      - product fails
