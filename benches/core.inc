@@ -1,6 +1,5 @@
 * analog core and the bench around it
 
-.include ../circuits/align_detector.spice
 .include ../circuits/hestoa_core.spice
 
 * default trim codes and tune level (a share of VDDA); a deck or command
