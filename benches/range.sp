@@ -13,7 +13,9 @@ vstart start_src 0 pwl(0 0 {t1} 0 {t1+100p} {vdd} {t1+30n} {vdd} {t1+30.1n} 0
 vstop stop_src 0 pwl(0 0 {t1+interval} 0 {t1+interval+100p} {vdd} {t1+interval+30n} {vdd} {t1+interval+30.1n} 0
 + {t2+reference} 0 {t2+reference+100p} {vdd} {t2+reference+30n} {vdd} {t2+reference+30.1n} 0)
 
-.tran 20p 1060n
+* steps up to 40 ps keep each period within 1.3 ps of a 5 ps run at half the
+* time of a 20 ps limit
+.tran 20p 1060n 0 40p
 
 .include record.inc
 

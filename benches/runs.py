@@ -16,6 +16,7 @@ def signoff_setup():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     return f'.include "{header}"\n.include "{netlist}"', pathlib.Path(os.environ["SIGNOFF_DIR"])
 
+# the decks step up to 40 ps, as benches/convert.sp does
 PAIR = """hestoa dco pair from a common enable
 {setup}
 {core}
@@ -25,7 +26,7 @@ vstart start_src 0 pwl(0 0 5n 0 5.1n {{vdd}})
 vstop stop_src 0 pwl(0 0 5n 0 5.1n {{vdd}})
 vrun run_src 0 pwl(0 0 1n 0 1.1n {{vddd}})
 xrunbuf run_src 0 0 vddd vddd run sky130_fd_sc_hd__buf_2
-.tran 20p {stop}n
+.tran 20p {stop}n 0 40p
 .control
 set num_threads=1
 set numdgt=12
@@ -53,7 +54,7 @@ vrst_n rst_n 0 pwl(0 0 2n 0 2.1n {{vddd}})
 varm arm 0 pwl({arm})
 vstart start_src 0 pwl({start})
 vstop stop_src 0 pwl({stop})
-.tran 20p {end}n
+.tran 20p {end}n 0 40p
 {record}
 .end
 """

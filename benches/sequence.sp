@@ -31,7 +31,9 @@ vstop stop_src 0 pwl(0 0
 + {t4+interval4} 0 {t4+interval4+100p} {vdd} {t4+interval4+30n} {vdd} {t4+interval4+30.1n} 0
 + {t5+reference} 0 {t5+reference+100p} {vdd} {t5+reference+30n} {vdd} {t5+reference+30.1n} 0)
 
-.tran 20p {tend}
+* steps up to 40 ps keep each period within 1.3 ps of a 5 ps run at half the
+* time of a 20 ps limit
+.tran 20p {tend} 0 40p
 
 .include record.inc
 
