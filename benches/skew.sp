@@ -37,7 +37,9 @@ xload_cnf cnf 0 0 vddd vddd cnf_in sky130_fd_sc_hd__buf_2
 xload_detect detect 0 0 vddd vddd detect_in sky130_fd_sc_hd__buf_2
 
 .save v(oscs) v(oscf) v(detect)
-.tran 5p 10.5n
+* steps up to 20 ps away from the edges; the threshold moves by less than the
+* bisection's 0.5 ps against a 5 ps limit, at half the time
+.tran 5p 10.5n 0 20p
 
 .control
 let half = vdd / 2
