@@ -4,7 +4,7 @@
 
 * default trim codes and tune level (a share of VDDA); a deck or command
 * bench sets others after this file
-.param ctl_s=14 ctl_f=3
+.param ctl_s=14 ctl_f=5
 .param vtune=0.5
 
 * supplies

@@ -69,22 +69,23 @@ xmpc3 cb3 CTL3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122
 xmnc3 cb3 CTL3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
 * trim units, gate on the ring node, channel tied to cb; a unit moves the
-* period by about 37 ps at tt, its off-state overlap included
+* period by about 44 ps at tt and 46 ps at ss (1.8 V, 27 C), its off-state
+* overlap included, so the top codes reach the rings' offset over mismatch
 * 8:4:2:1 spread over stages one to four so no stage carries a whole bit
-xmu0_0 cb0 n2 cb0 VSSA sky130_fd_pr__nfet_01v8 w=0.88 l=0.18 as=0.255 ad=0.255 ps=2.34 pd=2.34
-xmu1_0 cb1 n1 cb1 VSSA sky130_fd_pr__nfet_01v8 w=0.88 l=0.18 as=0.255 ad=0.255 ps=2.34 pd=2.34
-xmu1_1 cb1 n3 cb1 VSSA sky130_fd_pr__nfet_01v8 w=0.88 l=0.18 as=0.255 ad=0.255 ps=2.34 pd=2.34
-xmu2_0 cb2 n1 cb2 VSSA sky130_fd_pr__nfet_01v8 w=0.88 l=0.18 as=0.255 ad=0.255 ps=2.34 pd=2.34
-xmu2_1 cb2 n2 cb2 VSSA sky130_fd_pr__nfet_01v8 w=0.88 l=0.18 as=0.255 ad=0.255 ps=2.34 pd=2.34
-xmu2_2 cb2 n3 cb2 VSSA sky130_fd_pr__nfet_01v8 w=0.88 l=0.18 as=0.255 ad=0.255 ps=2.34 pd=2.34
-xmu2_3 cb2 n4 cb2 VSSA sky130_fd_pr__nfet_01v8 w=0.88 l=0.18 as=0.255 ad=0.255 ps=2.34 pd=2.34
-xmu3_0 cb3 n1 cb3 VSSA sky130_fd_pr__nfet_01v8 w=0.88 l=0.18 as=0.255 ad=0.255 ps=2.34 pd=2.34
-xmu3_1 cb3 n1 cb3 VSSA sky130_fd_pr__nfet_01v8 w=0.88 l=0.18 as=0.255 ad=0.255 ps=2.34 pd=2.34
-xmu3_2 cb3 n2 cb3 VSSA sky130_fd_pr__nfet_01v8 w=0.88 l=0.18 as=0.255 ad=0.255 ps=2.34 pd=2.34
-xmu3_3 cb3 n2 cb3 VSSA sky130_fd_pr__nfet_01v8 w=0.88 l=0.18 as=0.255 ad=0.255 ps=2.34 pd=2.34
-xmu3_4 cb3 n3 cb3 VSSA sky130_fd_pr__nfet_01v8 w=0.88 l=0.18 as=0.255 ad=0.255 ps=2.34 pd=2.34
-xmu3_5 cb3 n3 cb3 VSSA sky130_fd_pr__nfet_01v8 w=0.88 l=0.18 as=0.255 ad=0.255 ps=2.34 pd=2.34
-xmu3_6 cb3 n4 cb3 VSSA sky130_fd_pr__nfet_01v8 w=0.88 l=0.18 as=0.255 ad=0.255 ps=2.34 pd=2.34
-xmu3_7 cb3 n4 cb3 VSSA sky130_fd_pr__nfet_01v8 w=0.88 l=0.18 as=0.255 ad=0.255 ps=2.34 pd=2.34
+xmu0_0 cb0 n2 cb0 VSSA sky130_fd_pr__nfet_01v8 w=1.1 l=0.18 as=0.319 ad=0.319 ps=2.78 pd=2.78
+xmu1_0 cb1 n1 cb1 VSSA sky130_fd_pr__nfet_01v8 w=1.1 l=0.18 as=0.319 ad=0.319 ps=2.78 pd=2.78
+xmu1_1 cb1 n3 cb1 VSSA sky130_fd_pr__nfet_01v8 w=1.1 l=0.18 as=0.319 ad=0.319 ps=2.78 pd=2.78
+xmu2_0 cb2 n1 cb2 VSSA sky130_fd_pr__nfet_01v8 w=1.1 l=0.18 as=0.319 ad=0.319 ps=2.78 pd=2.78
+xmu2_1 cb2 n2 cb2 VSSA sky130_fd_pr__nfet_01v8 w=1.1 l=0.18 as=0.319 ad=0.319 ps=2.78 pd=2.78
+xmu2_2 cb2 n3 cb2 VSSA sky130_fd_pr__nfet_01v8 w=1.1 l=0.18 as=0.319 ad=0.319 ps=2.78 pd=2.78
+xmu2_3 cb2 n4 cb2 VSSA sky130_fd_pr__nfet_01v8 w=1.1 l=0.18 as=0.319 ad=0.319 ps=2.78 pd=2.78
+xmu3_0 cb3 n1 cb3 VSSA sky130_fd_pr__nfet_01v8 w=1.1 l=0.18 as=0.319 ad=0.319 ps=2.78 pd=2.78
+xmu3_1 cb3 n1 cb3 VSSA sky130_fd_pr__nfet_01v8 w=1.1 l=0.18 as=0.319 ad=0.319 ps=2.78 pd=2.78
+xmu3_2 cb3 n2 cb3 VSSA sky130_fd_pr__nfet_01v8 w=1.1 l=0.18 as=0.319 ad=0.319 ps=2.78 pd=2.78
+xmu3_3 cb3 n2 cb3 VSSA sky130_fd_pr__nfet_01v8 w=1.1 l=0.18 as=0.319 ad=0.319 ps=2.78 pd=2.78
+xmu3_4 cb3 n3 cb3 VSSA sky130_fd_pr__nfet_01v8 w=1.1 l=0.18 as=0.319 ad=0.319 ps=2.78 pd=2.78
+xmu3_5 cb3 n3 cb3 VSSA sky130_fd_pr__nfet_01v8 w=1.1 l=0.18 as=0.319 ad=0.319 ps=2.78 pd=2.78
+xmu3_6 cb3 n4 cb3 VSSA sky130_fd_pr__nfet_01v8 w=1.1 l=0.18 as=0.319 ad=0.319 ps=2.78 pd=2.78
+xmu3_7 cb3 n4 cb3 VSSA sky130_fd_pr__nfet_01v8 w=1.1 l=0.18 as=0.319 ad=0.319 ps=2.78 pd=2.78
 
 .ends dco
