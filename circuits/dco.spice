@@ -7,10 +7,11 @@
 * device's current spread by 5 to 8 % over local mismatch, and at l=0.5 (pmos)
 * and l=1 (nmos) by about 2 %, for twice the gate charge that a starting ring
 * pulls off VBN and VBP
-* switches wide enough to keep the pmos starve device saturated at ss_cold
+* switches sized with the node load; at mid-swing they leave the starve devices
+* up to 90 mV below their knee at ss_cold, a loss common to both rings
 * vtune device long and narrow, a few percent of the nmos current
 * the drawn ring's wiring puts 18 to 29 fF on each node, so the mim load
-* is only what sets Ts near 12.5 ns at tt on the extracted core
+* is only what sets Ts near 12.9 ns at tt on the extracted core
 xmp1s p1 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=0.5 as=1.3 ad=1.3 ps=9.58 pd=9.58
 xmp1 n1 n5 p1 VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xmn1 n1 n5 s1 VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
@@ -43,6 +44,9 @@ xmn4t s4 VTUNE VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.122 ad=0.122 ps
 xcl4 n4 VSSA sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 
 * stage 5, starved nand; EN low holds n5 high and the ring static
+* while static, xmn5 leaves m5 charged near 1.6 V, so the first fall of n5 is
+* slower and the first OUT edge about 20 ps late, alike in both rings; a device
+* that clears m5 would discharge n5 through xmn5 and start the ring
 * series pair at twice a switch's width, so the pull-down matches stages 1 to 4
 * no trim units here, so both dcos start alike whatever their codes
 xmp5s p5 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=0.5 as=1.3 ad=1.3 ps=9.58 pd=9.58

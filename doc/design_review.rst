@@ -110,13 +110,13 @@ The plan was reviewed against the specification before design work, by working c
    * - 20
      - Local mismatch alone (twelve samples at tt) spread tau from 25 to 736 ps and Ts by about 15 %, mostly from the replica bias, so about a quarter of dies could not be trimmed into 350 to 430 ps and the lowest Ts left 303 ns of range.
      - product fails on a quarter of dies
-     - Bias mirrors of long 4/2 um units, starve devices at 4.5/0.5 and 1/1 um, default codes CTL_S 1110 and CTL_F 0011.
-     - ``dco_pair`` bench, 30 samples at tt: Ts spread 2.14 % and 27 of 30 samples trimmable on the schematic rings, 2.02 % and 29 of 30 on the extracted core (rows ``pair_ts_spread`` and ``pair_trim_margin``, the latter open in ``signoff/pending``); ``make mismatch``, ten samples of the whole converter at Ts less and more 20 ps, every code within 0.80 LSB
+     - Bias mirrors of long 4/2 um units, starve devices at 4.5/0.5 and 1/1 um, trim units of 1.1/0.18 um for a step of 44.5 ps at tt (at most 49.3 ps at ss, 1.8 V and 27 C), default codes CTL_S 1110 and CTL_F 0101.
+     - ``dco_pair`` bench, 30 samples at tt: Ts spread 2.14 % and 27 of 30 samples trimmable on the schematic rings with the first trim units; on the extracted core with the present ones (``signoff sim signoff/hestoa.toml dco_pair --corner tt --samples 30``, b7656fa) Ts spread 2.05 % and all 30 trimmable, worst margin +117 ps (rows ``pair_ts_spread`` and ``pair_trim_margin``); the top codes reach about 2.8 sigma of the offset between the rings; ``make mismatch``, ten samples of the whole converter at Ts less and more 20 ps, every code within 0.80 LSB
    * - 21
      - A bias branch for each DCO would turn the start-up kick, common to both rings on shared lines, into a difference between them and add the mirror's mismatch.
      - product fails
-     - VBN and VBP stay shared, and the kick is measured: the first period and the slow period across STOP lie 40 to 50 ps from the settled one at tt (extracted core).
-     - ``startup`` bench, ``startup_kick`` in ``signoff/pending``
+     - VBN and VBP stay shared, and the kick is measured: the first slow and fast periods lie 52 and 48 ps short of the settled ones and the slow period across STOP 37 ps short at tt (extracted core). About half is the starve devices' channel charge on the lines, mostly VBP, and the rest a late first output edge from the charge that the static ring leaves inside stage five, common to both rings.
+     - ``startup`` bench (b7656fa); scratch runs with ideal bias lines and four attempts in ``doc/failures.md``; ``startup_kick`` in ``signoff/pending``
    * - 22
      - The three drawn leaves listed apart would leave the wires between them unchecked and unextracted, so code_error and arbiter_skew could not run on the extracted core.
      - a check cannot run

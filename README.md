@@ -54,7 +54,7 @@ Figures in bold miss their limit and stand in `signoff/pending`, which CI prints
 
 ## Matching of the DCO pair
 
-Both rings take their starve currents from one replica bias over shared VBN and VBP lines, so the gate charge that a starting ring pulls off the lines shortens the concurrent periods of both rings alike. The bias mirrors are long 4/2 um units (x6), and the starve devices are 4.5/0.5 um (PMOS) and 1/1 um (NMOS), which brought the spread of a starve current over local mismatch from 5 to 8 % to about 2 %. The default codes are CTL_S 1110 and CTL_F 0011, so that the trim can still raise CTL_S.
+Both rings take their starve currents from one replica bias over shared VBN and VBP lines, so the gate charge that a starting ring pulls off the lines shortens the concurrent periods of both rings alike. The bias mirrors are long 4/2 um units (x6), and the starve devices are 4.5/0.5 um (PMOS) and 1/1 um (NMOS), which brought the spread of a starve current over local mismatch from 5 to 8 % to about 2 %. The trim units are 1.1/0.18 um, for a step of 44.5, 46.1 and 42.8 ps at 1.8 V and 27 C at tt, ss and ff (mean over the codes, extracted core). Every CTL_F step at ss lies between 41.8 and 49.3 ps, and the steps are monotonic. The default codes are CTL_S 1110 and CTL_F 0101 (tau 392 ps at tt), so that the trim can still raise CTL_S.
 
 The `dco_pair` bench starts both rings together and prints Ts, Tf, Th, tau and the startup mismatch at the default codes, then tau at the highest (CTL_S 15, CTL_F 0) and lowest (0, 15) codes, in one ngspice run a sample. Its rows hold every one of 30 fixed-seed samples at tt trimmable into 350 to 430 ps (`pair_trim_margin`), and the spread of Ts under (1 - 300/range_ends)/3, so that 31 Ts three sigma below the mean stays above 300 ns at the worst supply and temperature end (`pair_ts_spread`).
 
@@ -66,11 +66,25 @@ The `dco_pair` bench starts both rings together and prints Ts, Tf, Th, tau and t
 | Trimmable into 350 to 430 ps | 23 of 30 | 27 of 30 |
 | Startup mismatch, sigma | 126 ps | 42 ps |
 
-On the extracted core, the same 30 samples (`.ci/run`, 8c59810) read Ts 12.58 ns with a sigma of 2.02 %, tau 387 ps with a sigma of 113 ps (123 to 610 ps), and a startup mismatch with a sigma of 43 ps (-90 to +86 ps). tau reaches 265 to 752 ps at the highest codes and -783 to -286 ps at the lowest, so 29 of 30 samples can be trimmed into 350 to 430 ps. The one that cannot reaches only 265 ps (margin -85 ps), and the row stands in `signoff/pending`. Three sigma of the offset between the rings needs a sigma near 55 ps, and its attempts are in `doc/failures.md`.
+On the extracted core the 30 samples give the figures below (`signoff sim signoff/hestoa.toml dco_pair --corner tt --samples 30`). With the earlier 0.88/0.18 um trim units (at 6de23ac, the sizes of the CI run in the results) one sample reached only 265 ps at the highest codes. The extracted netlist lists its devices in another order once the units change, so the same seeds draw other dies and the two columns compare spreads, not samples.
 
-The first period of each ring, and the slow period that spans STOP, lie 40 to 50 ps short of the settled period at tt on the extracted core (startup bench), over the architecture's 20 ps budget line. The error is common to both rings and cancels in the code to first order, and the code-error rows include it. It stands in `signoff/pending` (startup_kick).
+| 30 samples at tt, extracted core | Trim units 0.88/0.18 um, CTL_F 0011 | Trim units 1.1/0.18 um, CTL_F 0101 (b7656fa) |
+|---|---|---|
+| Ts mean, sigma | 12.58 ns, 2.02 % | 12.91 ns, 2.05 % |
+| tau mean, sigma | 387 ps, 115 ps | 405 ps, 119 ps |
+| tau lowest, highest | 123 ps, 610 ps | 202 ps, 669 ps |
+| tau at the highest codes, lowest | 265 ps | 467 ps |
+| tau at the lowest codes, highest | -286 ps | -387 ps |
+| Worst trim margin | -85 ps (29 of 30 trimmable) | +117 ps (30 of 30) |
+| Startup mismatch, sigma | 44 ps | 57 ps |
 
-VTUNE moves Ts by about +6 and -6 % from its nominal VDDA/2 over 0 to VDDA. Over that range the duty cycle of OSCS stays within 48.5 and 51.5 % at every sign-off corner (`signoff sim signoff/hestoa.toml startup --corner C --at vtune=0` and `=1`, extracted core: 49.4 and 51.3 % at tt, 48.5 and 49.9 % at ss_cold, 49.4 and 51.5 % at ff_hot), inside the 48 to 52 % that the fine range needs, so the NMOS-only tune is kept.
+The offset between the rings has a sigma of 118 ps in both runs, about as much as the kit's threshold mismatch gives from the starve devices and the switches' trip points. The top codes now reach about 2.8 sigma of it below 350 ps. A step large enough for three sigma would pass 50 ps at ss, and longer PMOS starve devices miss the startup row at ss_cold (`doc/failures.md`).
+
+On the extracted core the first slow and fast periods lie 52 and 48 ps short of the settled ones at tt, and the slow period that spans STOP 37 ps short (`signoff sim signoff/hestoa.toml startup --corner tt,ss_cold,ff_hot`, b7656fa; -3, +11 and +7 ps at ss_cold, -69, -94 and -40 ps at ff_hot), over the architecture's 20 ps budget line. About half is the channel charge that the starve devices give to the bias lines when the ring starts, mostly on VBP. The rest is stage five's internal node, which the static ring leaves charged, so the first output edge comes about 22 ps late while every period after it is the same. The error is common to both rings and cancels in the code to first order, and the code-error rows include it. Four attempts are in `doc/failures.md`, and the item stands in `signoff/pending` (startup_kick).
+
+At the stage's mid-swing the starve devices sit up to 60 mV (NMOS) and 89 mV (PMOS) below the knee of saturation at ss_cold (`make tables`, schematic stage), where their current lies 2.2 and 5.2 % under its saturated value. The loss is common to both rings, and the rows that its spread and drift could move are met. Three resizings are in `doc/failures.md`, and the item stands in `signoff/pending` (starve_headroom).
+
+VTUNE moves Ts at tt from 13.34 to 11.85 ns (+3 and -8 % from its nominal VDDA/2) over 0 to VDDA. Over that range the duty cycle of OSCS stays within 48.5 and 51.5 % at every sign-off corner (`signoff sim signoff/hestoa.toml startup --corner tt,ss_cold,ff_hot --at vtune=0,1`, extracted core, b7656fa: 49.4 and 51.2 % at tt, 48.5 and 49.9 % at ss_cold, 49.4 and 51.5 % at ff_hot), inside the 48 to 52 % that the fine range needs, so the NMOS-only tune is kept. The first edge stays within 2.37 ns there.
 
 ## Alignment detector
 

@@ -174,3 +174,42 @@ Attempts, each at tt, ss_cold and ff_hot on the extracted cells:
 The third is kept. At ss_cold the threshold is still 7 ps outside the 20 ps row, because the slow path's wired node rises through a PMOS while the fast path's falls through an NMOS, and their ratio moves at the slow corner. Drawing align_logic's input stage as a mirror of the dummy, with both wired nodes switching the same way, is the fix that remains. The row stands in `signoff/pending`.
 
 A fourth attempt made the falling element's input stages three times stronger (align_logic's xin and the dummy's input inverter at 1.26/2.52 um) to sharpen the edge on the wired node. With the 16 fF estimate kept, the threshold moved to -41.2, -60.4 and -32.8 ps at tt, ss_cold and ff_hot, because the drawn dummy's wiring changed with it, and it was not kept. Over 30 fixed-seed samples at tt the kept version reads -49 to +54 ps for the mean and three sigma (row `falling_threshold_mismatch`, against 20 ps on the schematic), because the slow edge on the wired OSCS_N lets the offsets of the element's input devices move the threshold further. Both rows stand in `signoff/pending`.
+
+## Trim reach on the extracted core
+
+On the extracted core, thirty samples of the DCO pair at tt (`signoff sim signoff/hestoa.toml dco_pair --corner tt --samples 30`, at 6de23ac) read Ts of 12.58 ns with a sigma over mean of 2.02 %, tau of 387 ps with a sigma of 115 ps (123 to 610 ps), and a trim margin from -85 to +402 ps. One sample reached only 265 ps at CTL_S 15 and CTL_F 0.
+
+Cause: the offset between the rings (tau at the top codes less fifteen steps) has a sigma of 118 ps, and the step was 35.9 ps at tt, so fifteen steps (539 ps) covered only 1.6 sigma below 350 ps. A budget of the offset from the kit's threshold mismatch (5.9 mV um for the PMOS and 3.4 mV um for the NMOS) gives about 83 ps from the PMOS starve devices, 60 ps from the NMOS ones and 50 ps from the trip points of the 0.15 um switches, 114 ps together, which matches the measured sigma.
+
+Fix: trim units of 1.1/0.18 um in place of 0.88/0.18 um, and a fast default code of 0101. The mean step at 1.8 V and 27 C is then 44.5, 46.1 and 42.8 ps at tt, ss and ff (`signoff sim signoff/hestoa.toml dco_pair --corner tt,ss_cold,ff_hot --samples 0 --at vdd=1.8 --at vddd=1.8 --at temp=27`, extracted), and a scratch run of every CTL_F code at ss, 1.8 V and 27 C found steps of 41.8 to 49.3 ps, monotonic. The larger step is set by bit 0, whose unit sits on n2. Ts rose to 12.89 ns at tt. The same thirty samples then read Ts of 12.91 ns with a sigma over mean of 2.05 %, tau of 405 ps with a sigma of 119 ps (202 to 669 ps), and a worst trim margin of +117 ps (extracted, run of the pair bench at b7656fa). The samples draw different devices than before, because the extracted netlist lists its devices in another order, so the same seeds do not give the same dies. The offset sigma is still 118 ps, so the top codes reach about 2.8 sigma below 350 ps, not three. A step large enough for three sigma would pass 50 ps at ss.
+
+## Longer PMOS starve devices on the extracted core
+
+To reach three sigma of the offset, the PMOS starve devices and their replicas went to 7/0.75 um (the same W/L, 1.5 times the length) and the NMOS ones and their replicas to 1.5/1 um, with the 1.1/0.18 um trim units. The step at 1.8 V and 27 C became 45.5, 48.5 and 42.7 ps at tt, ss and ff, so the top step at ss would pass 50 ps. The startup bench on the extracted core read a first edge of 2.61 ns at ss_cold, which misses the 2.5 ns row, a first period 84 ps short of the settled one at tt (155 ps at ff_hot), and the PMOS starve device 140 mV below its knee at ss_cold (`make tables`). These sizes were not kept.
+
+## Start-up kick on the extracted core
+
+With the 1.1/0.18 um trim units the startup bench reads the first slow and fast periods 52 and 48 ps short of the settled ones at tt, and the slow period across STOP 37 ps short (`signoff sim signoff/hestoa.toml startup --corner tt`, extracted, b7656fa). At ss_cold the figures are -3, +11 and +7 ps, and at ff_hot -69, -94 and -40 ps.
+
+Cause: two effects of about the same size, separated by scratch runs of the startup deck on the extracted core at tt.
+1. The bias lines. With VBN and VBP driven by ideal buffers of the replica's own levels, the first periods lie 27 and 31 ps short and the slow period across STOP 9 ps short. An ideal VBP alone gives -30, -28 and -22 ps, and an ideal VBN alone -40, -45 and -15 ps, so the PMOS starve devices, whose gate area is twice the NMOS ones', carry most of the first-period kick. While the ring is static every starve device sits at VDS = 0, and each device that starts to conduct gives off part of its channel charge to the line, which the replica's diodes take back within the first half period. The charge taken back is the same for any bypass capacitance.
+2. Stage five. With ideal lines and the slow ring alone, the periods of n5 itself differ by 2 ps from the first to the second, but the first OSCS edge comes 404 ps after the mid-swing of n5 against 382 ps for every later edge. While EN is low, n4 is high and the upper NMOS of the NAND charges the node m5 between the two series devices to 1.57 V; when the ring runs, EN holds m5 at about 0 V before each fall. The first fall of n5 must also discharge m5, so it is slower above mid-swing (646 against 569 ps from 1.3 to 0.9 V), and the output inverter switches late. This is a delay of the first edge and not of any period, it is the same in both rings, and it cancels in the startup-time correction.
+
+Attempts, each in the startup deck at tt on the extracted core (first slow period, first fast period and slow period across STOP against the settled ones; -50, -42 and -37 ps with the earlier 0.88/0.18 um trim units):
+1. A 0.42/0.15 um NMOS that clears m5 while EN is low, driven by an inverter of EN. It discharged n5 through the upper NMOS, which n4 holds on in the static state, and started the ring without an enable.
+2. Four replicas on each bias line in place of two, with a x12 mirror: -37, -30 and -23 ps. The bias current doubles to 250 uA, about 0.22 mW more, which would take the analog power past the 0.55 mW row.
+3. Four times the bypass capacitance on each line (four 4/4 um MOS capacitors): -52, -47 and -35 ps, as expected from a charge that the diodes must take back.
+4. A MIM capacitor of 0.5 or 2 pF between VBN and VBP, so that the rise of VBN and the fall of VBP cancel: -51, -47 and -26 ps with 0.5 pF, and -36, -35 and -13 ps with 2 pF, with the periods settling over three periods instead of one.
+
+None is kept. The error common to both rings cancels in the code to first order, and the code-error rows include it. A smaller kick needs either less channel charge (shorter starve devices, which loses matching, or narrower ones, which loses headroom) or more diode current, and the NAND's stored charge needs a stage five whose internal node holds the same level while static and while running.
+
+## Starve devices below their knee
+
+`make tables` (schematic stage, 1.1/0.18 um trim units, CTL 1110) puts the NMOS starve device 13 and 60 mV below the knee of saturation (the drain voltage at which gds has doubled from its value at VDD/2) at the stage's mid-swing at tt and ss_cold, and the PMOS one 89 mV below it at ss_cold (72 mV above at tt). Both are above it at ff_hot. At mid-swing the switch that the input is still turning on drops 0.29 V (NMOS, tt), so 0.61 V is left for the starve device against a knee of 0.62 V. At ss_cold, 1.62 V leaves 0.49 and 0.33 V against knees of 0.55 and 0.42 V.
+
+Attempts (`scripts/tables.py` on copies of the circuits, schematic stage):
+1. Starve devices at 1.5 times their W/L with the same L (PMOS 6.75/0.5 um, NMOS 1.5/1 um, replicas alike): NMOS -9 and -38 mV, PMOS +97 and -60 mV at tt and ss_cold. The lower overdrive drops the knee, and the VDS left at mid-swing drops with it. The gate charge that the lines take at start-up grows by about a fifth.
+2. Switches at 1.5 times their width (PMOS 4.5/0.15 um, NMOS 2.25/0.15 um): NMOS +21 and -30 mV, PMOS +118 and -57 mV, but the stage delay rises from 593 to 722 ps at tt, which the 1.6 by 1.6 um MIM load cannot give back.
+3. The longer devices of "Longer PMOS starve devices on the extracted core": NMOS -7 and -47 mV, PMOS -10 and -140 mV.
+
+None is kept. The shortfall does not move a row. At the stage's mid-swing the starve current lies 0.6 % (NMOS) and 2.1 % (PMOS) below its saturated value at VDS = VDD/2 at tt, 2.2 and 5.2 % below at ss_cold, and 2.0 and 0.5 % above at ff_hot (`make tables`, `stage_delay.csv`). Both rings have the same stages on the same lines, so the loss is common to them and cancels in tau. What remains is its dependence on the switches' thresholds, supply and temperature, and the rows that hold those are met on the transistor runs that contain it: `pair_ts_spread` and `pair_trim_margin` over mismatch and `startup` at every corner with the present sizes, and the drift and range rows of the trim bench in the CI run at 8c59810, before the trim units were widened.
