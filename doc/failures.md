@@ -183,6 +183,8 @@ Cause: the offset between the rings (tau at the top codes less fifteen steps) ha
 
 Fix: trim units of 1.1/0.18 um in place of 0.88/0.18 um, and a fast default code of 0101. The mean step at 1.8 V and 27 C is then 44.5, 46.1 and 42.8 ps at tt, ss and ff (`signoff sim signoff/hestoa.toml dco_pair --corner tt,ss_cold,ff_hot --samples 0 --at vdd=1.8 --at vddd=1.8 --at temp=27`, extracted), and a scratch run of every CTL_F code at ss, 1.8 V and 27 C found steps of 41.8 to 49.3 ps, monotonic. The larger step is set by bit 0, whose unit sits on n2. Ts rose to 12.89 ns at tt. The same thirty samples then read Ts of 12.91 ns with a sigma over mean of 2.05 %, tau of 405 ps with a sigma of 119 ps (202 to 669 ps), and a worst trim margin of +117 ps (extracted, run of the pair bench at b7656fa). The samples draw different devices than before, because the extracted netlist lists its devices in another order, so the same seeds do not give the same dies. The offset sigma is still 118 ps, so the top codes reach about 2.8 sigma below 350 ps, not three. A step large enough for three sigma would pass 50 ps at ss.
 
+A further attempt moved bit 0's unit from n2 to n4 and widened the units to 1.15/0.18 um. The mean step became 46.3, 48.1 and 44.5 ps at tt, ss and ff, which would reach three sigma, but the step from code 3 to 4 at ss, 1.8 V and 27 C read 50.8 ps (scratch run of every CTL_F code, extracted). That step, like the one from 7 to 8, is n2's unit alone once bit 0 sits elsewhere, and a unit on n2 moves the period about 6 % more than one on the other nodes. It was not kept.
+
 ## Longer PMOS starve devices on the extracted core
 
 To reach three sigma of the offset, the PMOS starve devices and their replicas went to 7/0.75 um (the same W/L, 1.5 times the length) and the NMOS ones and their replicas to 1.5/1 um, with the 1.1/0.18 um trim units. The step at 1.8 V and 27 C became 45.5, 48.5 and 42.7 ps at tt, ss and ff, so the top step at ss would pass 50 ps. The startup bench on the extracted core read a first edge of 2.61 ns at ss_cold, which misses the 2.5 ns row, a first period 84 ps short of the settled one at tt (155 ps at ff_hot), and the PMOS starve device 140 mV below its knee at ss_cold (`make tables`). These sizes were not kept.
