@@ -54,7 +54,7 @@ Figures in bold miss their limit and stand in `signoff/pending`, which CI prints
 
 ## Matching of the DCO pair
 
-Both rings take their starve currents from one replica bias over shared VBN and VBP lines, so the gate charge that a starting ring pulls off the lines shortens the concurrent periods of both rings alike. The bias mirrors are long 4/2 um units (x6), and the starve devices are 4.5/0.5 um (PMOS) and 1/1 um (NMOS), which brought the spread of a starve current over local mismatch from 5 to 8 % to about 2 %. The trim units are 1.1/0.18 um, for a step of 44.5, 46.1 and 42.8 ps at 1.8 V and 27 C at tt, ss and ff (mean over the codes, extracted core). Every CTL_F step at ss lies between 41.8 and 49.3 ps, and the steps are monotonic. The default codes are CTL_S 1110 and CTL_F 0101 (tau 392 ps at tt), so that the trim can still raise CTL_S.
+Both rings take their starve currents from one replica bias over shared VBN and VBP lines, so the gate charge that a starting ring pulls off the lines shortens the concurrent periods of both rings alike. The bias mirrors are long 4/2 um units (x6), and the starve devices are 4.5/0.5 um (PMOS) and 1/1 um (NMOS), which brought the spread of a starve current over local mismatch from 5 to 8 % to about 2 %. The trim units are 1.1/0.18 um, for a step of 44.5, 46.1 and 42.8 ps at 1.8 V and 27 C at tt, ss and ff (mean over the codes, `signoff sim signoff/hestoa.toml dco_pair --corner tt,ss_cold,ff_hot --samples 0 --at vdd=1.8 --at vddd=1.8 --at temp=27`, extracted core, b7656fa). Every CTL_F step at ss lies between 41.8 and 49.3 ps and the steps are monotonic (the pair deck stepped through every CTL_F code at the same conditions, extracted core). The default codes are CTL_S 1110 and CTL_F 0101 (tau 392 ps at tt), so that the trim can still raise CTL_S. The larger units raise Ts by about 2.6 %, and the range bench reads a full scale of 400, 477 and 418 ns at tt, ss_cold and ff_hot and an analog power of 0.373 mW at tt (`signoff sim signoff/hestoa.toml range --corner tt,ss_cold,ff_hot`, extracted core, b7656fa).
 
 The `dco_pair` bench starts both rings together and prints Ts, Tf, Th, tau and the startup mismatch at the default codes, then tau at the highest (CTL_S 15, CTL_F 0) and lowest (0, 15) codes, in one ngspice run a sample. Its rows hold every one of 30 fixed-seed samples at tt trimmable into 350 to 430 ps (`pair_trim_margin`), and the spread of Ts under (1 - 300/range_ends)/3, so that 31 Ts three sigma below the mean stays above 300 ns at the worst supply and temperature end (`pair_ts_spread`).
 
