@@ -12,7 +12,9 @@ vstop stop_src 0 pwl(0 0 {tenable} 0 {tenable+100p} {vdd})
 vrun run_src 0 pwl(0 0 1n 0 1.1n {vddd})
 xrunbuf run_src 0 0 vddd vddd run sky130_fd_sc_hd__buf_2
 
-.tran 20p 85n
+* steps up to 40 ps keep each period within 1.3 ps of a 5 ps run at half the
+* time of a 20 ps limit
+.tran 20p 75n 0 40p
 .save v(xcore.ens) v(xcore.enf)
 
 .control
