@@ -25,7 +25,7 @@ cw_oscf oscf 0 4f
 * the rising element with the input stages of the detector on both inputs
 xarbiter oscs oscf gs gf varb 0 arbiter
 xstage_s oscs oscs_n vdda 0 align_dummy
-xstage_f oscf oscf_n vdda 0 align_dummy
+xstage_f oscf oscf_r oscf_b cnf vdda 0 align_input
 
 * grant loads as in align_logic, with the estimated wires
 xload_s1_n load_s1 gs 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42

@@ -35,14 +35,16 @@ xstart start run ens vdda 0 edge_pulse
 xstop stop run enf vdda 0 edge_pulse
 
 xcore ens enf vbn vbp vtune_s vtune_f ctl0 ctl1 ctl2 ctl3 ctl0 ctl1 ctl2 ctl3
-+ oscs oscf oscs_n gs gf vdda 0 vernier_core
++ oscs oscf oscs_n oscf_b cnf gs gf fall_s fall_f vdda 0 vernier_core
 
 * loads as in core_startup.sp
-xload_f oscf oscf_n vdda 0 align_dummy
 xload_sn oscs_n oscs_nn vdda 0 align_dummy
-xload_fn oscf_n oscf_nn vdda 0 align_dummy
+xload_fb oscf_b oscf_bn vdda 0 align_dummy
+xload_cnf cnf cnf_n vdda 0 align_dummy
 xload_gs gs gs_n vdda 0 align_dummy
 xload_gf gf gf_n vdda 0 align_dummy
+xload_fall_s fall_s fall_sn vdda 0 align_dummy
+xload_fall_f fall_f fall_fn vdda 0 align_dummy
 
 .tran 10p {tedge+80n}
 .save v(vdda) v(ens) v(oscs)

@@ -5,18 +5,17 @@
 * rising element, OSCS against OSCF
 xarbiter OSCS OSCF GS GF VDDA VSSA arbiter
 
-* falling element, inverted OSCS against OSCF through matched inverters
-xfall oscs_n oscf_r FALL_S FALL_F VDDA VSSA arbiter
+* falling element, inverted OSCS against OSCF, with the input stages of both
+xfront OSCS OSCF OSCS_N OSCF_B CNF FALL_S FALL_F VDDA VSSA align_fall
 
-xlogic OSCF oscs_n GS GF FALL_S FALL_F RUN oscf_r CNC CNF DETECT VDDA VSSA align_logic
-xdummy OSCS oscs_n VDDA VSSA align_dummy
+xlogic OSCF_B OSCS_N GS GF FALL_S FALL_F RUN CNC DETECT VDDA VSSA align_logic
 
-* estimated wires between the elements and the logic, until the core is drawn
+* estimated wires between the elements and the logic
 cw_gs GS VSSA 2f
 cw_gf GF VSSA 2f
 cw_fall_s FALL_S VSSA 2f
 cw_fall_f FALL_F VSSA 2f
-cw_oscs_n oscs_n VSSA 2f
-cw_oscf_r oscf_r VSSA 2f
+cw_oscs_n OSCS_N VSSA 2f
+cw_oscf_b OSCF_B VSSA 2f
 
 .ends

@@ -23,23 +23,11 @@ xnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={wn*0.29} ad={wn*0.
 xnc mid2 c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={wn*0.29} ad={wn*0.29} ps={2*(wn+0.29)} pd={2*(wn+0.29)}
 .ends
 
-.subckt align_logic OSCF OSCS_N GS GF FALL_S FALL_F RUN OSCF_R CNC CNF DETECT VDDA VSSA
-
-* oscf buffers
-* align_dummy copies xin and its loads onto OSCS
-xin OSCF oscf_n VDDA VSSA align_inv wn=0.42 wp=0.84
-xbuf oscf_n oscf_b VDDA VSSA align_inv wn=0.42 wp=0.84
-xcnf oscf_n CNF VDDA VSSA align_inv wn=0.42 wp=0.84
-* input of the falling element; its edge and that of xin together match the rise
-* of OSCS_N after OSCS falls, which sets the falling threshold
-xrise oscf_n OSCF_R VDDA VSSA align_inv wn=0.42 wp=0.84
-* estimated wire of oscf_n, the 16 fF that the drawn core puts on OSCS_N at the
-* dummy (15.7 fF extracted), so that both inputs of the falling element carry it
-cw_oscf_n oscf_n VSSA 16f
+.subckt align_logic OSCF_B OSCS_N GS GF FALL_S FALL_F RUN CNC DETECT VDDA VSSA
 
 * delay d
 * one long stage with a weak pmos, so the rising edge of oscf_d is the slow one
-xdelay1 oscf_b delay1 VDDA VSSA align_inv wn=0.42 wp=0.42
+xdelay1 OSCF_B delay1 VDDA VSSA align_inv wn=0.42 wp=0.42
 xdelay2 delay1 delay2 VDDA VSSA align_inv wn=0.42 wp=0.42 l=1.5
 xdelay3 delay2 oscf_dn VDDA VSSA align_inv wn=0.42 wp=0.42
 xdelay4 oscf_dn oscf_d VDDA VSSA align_inv wn=0.42 wp=0.42
@@ -55,9 +43,9 @@ xfirst oscf_dn first_n first VDDA VSSA align_nand2 wn=0.42 wp=0.42
 xfirst_n RUN first first_n VDDA VSSA align_nand2 wn=0.42 wp=0.42
 
 * second oscf edge onward
-* set when oscf_b rises with first set and oscf_dn still high, which the first
+* set when OSCF_B rises with first set and oscf_dn still high, which the first
 * edge never gives because first rises only after oscf_dn has fallen
-xsecond_set first oscf_dn oscf_b second_set_n VDDA VSSA align_nand3 wn=0.63 wp=0.42
+xsecond_set first oscf_dn OSCF_B second_set_n VDDA VSSA align_nand3 wn=0.63 wp=0.42
 xsecond second_set_n second_n second VDDA VSSA align_nand2 wn=0.42 wp=0.42
 xsecond_n RUN second second_n VDDA VSSA align_nand2 wn=0.42 wp=0.42
 
@@ -95,7 +83,7 @@ xdecide decide_n decide VDDA VSSA align_inv wn=0.42 wp=0.84
 * transparent for a delay d from oscf_d rising, or less if OSCF falls first, and
 * holding until the next edge, so OSCS moving again late in the OSCF high phase
 * cannot reach DETECT
-xopen_n oscf_d close_n oscf_b open_n VDDA VSSA align_nand3 wn=0.63 wp=0.42
+xopen_n oscf_d close_n OSCF_B open_n VDDA VSSA align_nand3 wn=0.63 wp=0.42
 xopen open_n open VDDA VSSA align_inv wn=0.42 wp=0.42
 xnpass decide open latch VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xppass decide open_n latch VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42

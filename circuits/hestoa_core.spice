@@ -9,22 +9,20 @@ xbias IREF VBN VBP VDDA VSSA replica_bias
 xstart START RUN ENS VDDA VSSA edge_pulse
 xstop STOP RUN ENF VDDA VSSA edge_pulse
 
-* both rings, the rising element and the dummy on OSCS, drawn as one cell
+* both rings, both elements and their input stages, drawn as one cell
 xvernier ENS ENF VBN VBP VTUNE_S VTUNE_F CTL_S0 CTL_S1 CTL_S2 CTL_S3 CTL_F0 CTL_F1 CTL_F2 CTL_F3
-+ OSCS OSCF OSCS_N GS GF VDDA VSSA vernier_core
++ OSCS OSCF OSCS_N OSCF_B CNF GS GF FALL_S FALL_F VDDA VSSA vernier_core
 
-* falling element and decision logic beside the core
-xfall OSCS_N OSCF_R FALL_S FALL_F VDDA VSSA arbiter
-xlogic OSCF OSCS_N GS GF FALL_S FALL_F RUN OSCF_R CNC CNF DETECT VDDA VSSA align_logic
+* decision logic beside the core
+xlogic OSCF_B OSCS_N GS GF FALL_S FALL_F RUN CNC DETECT VDDA VSSA align_logic
 
-* estimated wires from the core to the logic; OSCF's matches the wire that
-* the core draws from OSCS to the dummy, 3 fF more than OSCF's own exit
-cw_oscf OSCF VSSA 3f
+* estimated wires from the core to the logic
 cw_gs GS VSSA 2f
 cw_gf GF VSSA 2f
 cw_fall_s FALL_S VSSA 2f
 cw_fall_f FALL_F VSSA 2f
 cw_oscs_n OSCS_N VSSA 2f
-cw_oscf_r OSCF_R VSSA 2f
+cw_oscf_b OSCF_B VSSA 2f
+cw_cnf CNF VSSA 2f
 
 .ends hestoa_core

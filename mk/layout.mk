@@ -1,6 +1,6 @@
 BUILD ?= build
 PYTHON ?= python3
-LAYOUT_CELLS := align_dummy dco arbiter vernier_core
+LAYOUT_CELLS := align_dummy align_input dco arbiter align_fall vernier_core
 
 .PHONY: layout
 layout:

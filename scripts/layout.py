@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draw the Vernier core (both DCOs, the arbiter and the align dummy) as GDS.
+"""Draw the Vernier core (both DCOs, the arbiters and their input stages) as GDS.
 
 Devices come from Magic's sky130 generators; W, L and device lists are read
 from the schematics in circuits/ at every run.
@@ -654,6 +654,7 @@ def arbiter_mirror_nets(subckt):
 
 SHIELDED = [("VSSA", "VBN", "VSSA"), ("VDDA", "VBP", "VDDA")]
 CELL_GAP = 2.0
+OSCF_SPUR = 7.5      # um of met3 on OSCF in align_fall
 
 
 def reference_map(origin, mirror):
@@ -663,51 +664,35 @@ def reference_map(origin, mirror):
     return lambda x, y: (snap(ox + x), snap(oy + y))
 
 
-def draw_core(subckt, cells, drawn):
-    """Place the DCO twice about the arbiter's axis, the dummy beside the slow
-    ring's output, and run the core's nets in a channel above them."""
+def instances_of(subckt, counts):
     instances = {}
     for name, model, nets in subckt.instances:
         instances.setdefault(model, []).append((name, nets))
-    if len(instances.get("dco", [])) != 2 or len(instances.get("arbiter", [])) != 1 \
-            or len(instances.get("align_dummy", [])) != 1:
-        raise ValueError("vernier_core: expected two dco, one arbiter and one align_dummy")
-    (slow_name, slow_nets), (fast_name, fast_nets) = instances["dco"]
-    arbiter_nets = instances["arbiter"][0][1]
-    dummy_nets = instances["align_dummy"][0][1]
+    for model, count in counts.items():
+        if len(instances.get(model, [])) != count:
+            wanted = ", ".join(f"{n} {m}" for m, n in counts.items())
+            raise ValueError(f"{subckt.name}: expected {wanted}")
+    return instances
 
+
+def port_mirror(cells, name, nets):
+    """Nets on mirrored ports of an arbiter instance."""
+    ports = cells[name].ports
     mirror = {}
-    for a, b in zip(slow_nets, fast_nets):
-        if a != b:
-            mirror[a], mirror[b] = b, a
-    arbiter_ports = cells["arbiter"].ports
-    for a, b in arbiter_mirror_nets(cells["arbiter"]).items():
-        if a in arbiter_ports and b in arbiter_ports:
-            mirror[arbiter_nets[arbiter_ports.index(a)]] = arbiter_nets[arbiter_ports.index(b)]
+    for a, b in arbiter_mirror_nets(cells[name]).items():
+        if a in ports and b in ports:
+            mirror[nets[ports.index(a)]] = nets[ports.index(b)]
+    return mirror
 
-    top = gdstk.Cell("vernier_core")
 
-    def box(name):
-        (x0, y0), (x1, y1) = drawn[name].cell.bounding_box()
-        return x0, x1
+def bounds(drawn, name):
+    (x0, y0), (x1, y1) = drawn[name].cell.bounding_box()
+    return x0, x1
 
-    # every cell's port stubs end at y = 0
-    ax0, ax1 = box("arbiter")
-    half = max(-ax0, ax1)
-    dx0, dx1 = box("align_dummy")
-    dummy_right = -half - CELL_GAP
-    dummy_origin = (snap(dummy_right - dx1), -drawn["align_dummy"].top)
-    sx0, sx1 = box("dco")
-    slow_right = dummy_right - (dx1 - dx0) - CELL_GAP
-    slow_origin = (snap(slow_right - sx1), -drawn["dco"].top)
-    fast_origin = (-slow_origin[0], slow_origin[1])
 
-    placements = [
-        ("dco", slow_nets, slow_origin, False),
-        ("dco", fast_nets, fast_origin, True),
-        ("arbiter", arbiter_nets, (0.0, -drawn["arbiter"].top), False),
-        ("align_dummy", dummy_nets, dummy_origin, False),
-    ]
+def place_cells(top, placements, cells, drawn):
+    """Add each (cell, nets, origin, mirrored) and collect the x of every port
+    stub by net; every cell's port stubs end at y = 0."""
     stubs = {}
     for name, nets, origin, mirrored in placements:
         if mirrored:
@@ -718,13 +703,111 @@ def draw_core(subckt, cells, drawn):
         for port, net in zip(cells[name].ports, nets):
             x, y = place(*drawn[name].ports[port])
             stubs.setdefault(net, []).append(x)
+    return stubs
 
-    # OSCF leaves the core through a stub that mirrors the dummy's on OSCS,
-    # into the slot where align_logic's input stage sits
-    oscs = arbiter_nets[0]
-    oscf = mirror[oscs]
-    dummy_x = [x for x in stubs[oscs] if dx0 + dummy_origin[0] <= x <= dx1 + dummy_origin[0]]
-    stubs[oscf].append(-dummy_x[0])
+
+def draw_fall(subckt, cells, drawn):
+    """The falling element on the axis, the oscs stage left of it and the oscf
+    stage mirrored on the right, with their input ports at mirrored x."""
+    instances = instances_of(subckt, {"align_dummy": 1, "align_input": 1, "arbiter": 1})
+    dummy_nets = instances["align_dummy"][0][1]
+    input_nets = instances["align_input"][0][1]
+    arbiter_nets = instances["arbiter"][0][1]
+    mirror = port_mirror(cells, "arbiter", arbiter_nets)
+    mirror[dummy_nets[0]], mirror[input_nets[0]] = input_nets[0], dummy_nets[0]
+
+    ax0, ax1 = bounds(drawn, "arbiter")
+    half = max(-ax0, ax1)
+    dx0, dx1 = bounds(drawn, "align_dummy")
+    ix0, ix1 = bounds(drawn, "align_input")
+    dummy_in = drawn["align_dummy"].ports[cells["align_dummy"].ports[0]][0]
+    input_in = drawn["align_input"].ports[cells["align_input"].ports[0]][0]
+
+    # input ports at -x and +x, both cells clear of the arbiter
+    dummy_x = snap(-half - CELL_GAP - dx1)
+    input_x = snap(input_in - (dummy_x + dummy_in))
+    shift = max(0.0, half + CELL_GAP - (input_x - ix1))
+    dummy_x, input_x = snap(dummy_x - shift), snap(input_x + shift)
+
+    top = gdstk.Cell(subckt.name)
+    stubs = place_cells(top, [
+        ("align_dummy", dummy_nets, (dummy_x, -drawn["align_dummy"].top), False),
+        ("arbiter", arbiter_nets, (0.0, -drawn["arbiter"].top), False),
+        ("align_input", input_nets, (input_x, -drawn["align_input"].top), True),
+    ], cells, drawn)
+
+    tracks = pack([Track(net, snap(min(xs) - 0.3), snap(max(xs) + 0.3))
+                   for net, xs in stubs.items() if len(xs) > 1], mirror, {"VDDA", "VSSA"})
+    first = 0.8
+    for track in tracks:
+        track.y = snap(first + track.y * TRACK_PITCH)
+        rect(top, MET3, track.x0, track.y - TRACK / 2, track.x1, track.y + TRACK / 2)
+    rows = {track.net: track.y for track in tracks}
+
+    # the dummy's input wire couples to its inverted output more than the
+    # oscf stage's does, so OSCF gets a spur of met3 above the rows to match
+    # the two rings' output loads
+    oscf = input_nets[0]
+    spur_y = snap(max(rows.values(), default=first - TRACK_PITCH) + TRACK_PITCH)
+    spur_x = stubs[oscf][0]
+    rect(top, MET3, spur_x - 0.3, spur_y - TRACK / 2, spur_x + OSCF_SPUR, spur_y + TRACK / 2)
+    square(top, VIA3, spur_x, spur_y, 0.2)
+    ceiling = snap(spur_y + 1.0)
+
+    for net, positions in stubs.items():
+        for x in positions:
+            if net in rows:
+                rect(top, MET4, x - STUB4 / 2, -0.2, x + STUB4 / 2, rows[net] + 0.2)
+                square(top, VIA3, x, rows[net], 0.2)
+
+    # every port leaves upwards: single-stub nets straight from the cell, the
+    # others from their row at a free column
+    used = [x for positions in stubs.values() for x in positions]
+    ports = {}
+    for net in subckt.ports:
+        if net in rows:
+            track = next(t for t in tracks if t.net == net)
+            x = free_x(used, (track.x0 + track.x1) / 2)
+            used.append(x)
+            rect(top, MET4, x - STUB4 / 2, rows[net] - 0.2, x + STUB4 / 2, ceiling)
+            square(top, VIA3, x, rows[net], 0.2)
+        else:
+            x = stubs[net][0]
+            rect(top, MET4, x - STUB4 / 2, -0.2, x + STUB4 / 2, ceiling)
+        top.add(gdstk.Label(net, (x, snap(ceiling - 0.2)), layer=TEXT[MET4][0], texttype=TEXT[MET4][1]))
+        ports[net] = (x, ceiling)
+
+    (x0, y0), (x1, y1) = top.bounding_box()
+    return Drawn(top, ports, x1 - x0, ceiling, y0)
+
+
+def draw_core(subckt, cells, drawn):
+    """Place the DCO twice about the arbiter's axis, run the core's nets in a
+    channel above them, and set the falling element upside down over the
+    channel on the same axis."""
+    instances = instances_of(subckt, {"dco": 2, "arbiter": 1, "align_fall": 1})
+    (slow_name, slow_nets), (fast_name, fast_nets) = instances["dco"]
+    arbiter_nets = instances["arbiter"][0][1]
+    fall_nets = instances["align_fall"][0][1]
+
+    mirror = {}
+    for a, b in zip(slow_nets, fast_nets):
+        if a != b:
+            mirror[a], mirror[b] = b, a
+    mirror.update(port_mirror(cells, "arbiter", arbiter_nets))
+
+    top = gdstk.Cell("vernier_core")
+
+    ax0, ax1 = bounds(drawn, "arbiter")
+    half = max(-ax0, ax1)
+    sx0, sx1 = bounds(drawn, "dco")
+    slow_origin = (snap(-half - CELL_GAP - sx1), -drawn["dco"].top)
+    fast_origin = (-slow_origin[0], slow_origin[1])
+    stubs = place_cells(top, [
+        ("dco", slow_nets, slow_origin, False),
+        ("dco", fast_nets, fast_origin, True),
+        ("arbiter", arbiter_nets, (0.0, -drawn["arbiter"].top), False),
+    ], cells, drawn)
 
     # nets with one stub leave straight up through the channel; the rest get
     # rows, the shielded bias rows first
@@ -756,17 +839,56 @@ def draw_core(subckt, cells, drawn):
     rows = {}
     for track in tracks:
         rows.setdefault(track.net, []).append(track.y)
+
+    # links to the falling element: its ports that are core nets reach the
+    # nearest stub of the same net through rows above the ceiling, and that
+    # stub is carried up to them
+    fall_ports = dict(zip(cells["align_fall"].ports, fall_nets))
+    fall_x = {net: drawn["align_fall"].ports[port][0] for port, net in fall_ports.items()}
+    links, raised = [], {}
+    for net, x in fall_x.items():
+        if net not in stubs:
+            continue
+        near = min(stubs[net], key=lambda s: abs(s - x))
+        raised[net] = near
+        links.append(Track(net, snap(min(x, near) - 0.3), snap(max(x, near) + 0.3)))
+    pack(links, mirror)
+    for track in links:
+        track.y = snap(ceiling + 0.8 + track.y * TRACK_PITCH)
+        rect(top, MET3, track.x0, track.y - TRACK / 2, track.x1, track.y + TRACK / 2)
+    link_y = {track.net: track.y for track in links}
+    base = snap(max(link_y.values(), default=ceiling) + 0.8)
+
     labels = {}
     for net, positions in stubs.items():
         for x in positions:
-            if net in straight:
+            if net in straight and net not in raised:
                 rect(top, MET4, x - STUB4 / 2, -0.2, x + STUB4 / 2, ceiling)
                 labels[net] = (MET4, x, snap(ceiling - 0.2))
                 continue
-            rect(top, MET4, x - STUB4 / 2, -0.2, x + STUB4 / 2, max(rows[net]) + 0.2)
-            for y in rows[net]:
+            high = link_y[net] if raised.get(net) == x else max(rows[net])
+            rect(top, MET4, x - STUB4 / 2, -0.2, x + STUB4 / 2, high + 0.2)
+            for y in rows.get(net, []):
                 square(top, VIA3, x, y, 0.2)
-    labels[oscf] = (MET4, -dummy_x[0], 0.0)
+            if raised.get(net) == x:
+                square(top, VIA3, x, link_y[net], 0.2)
+
+    # the falling element, flipped so that its port stubs end at base
+    top.add(gdstk.Reference(drawn["align_fall"].cell, (0.0, snap(base + drawn["align_fall"].top)),
+                            x_reflection=True))
+    columns = [(x, link_y[net] - 0.2) for net, x in fall_x.items() if net in link_y]
+    columns += [(x, 0.0) for net, x in raised.items()]
+    for net, x in fall_x.items():
+        if net in link_y:
+            rect(top, MET4, x - STUB4 / 2, link_y[net] - 0.2, x + STUB4 / 2, base + 0.2)
+            square(top, VIA3, x, link_y[net], 0.2)
+        else:
+            labels[net] = (MET4, x, snap(base + 0.2))
+    for index, (x, y) in enumerate(columns):
+        for other, other_y in columns[index + 1:]:
+            if abs(x - other) < MET4_PITCH - 1e-6:
+                raise RuntimeError(f"vernier_core: met4 columns at x = {x} and {other} collide")
+
     for net in subckt.ports:
         if net not in labels:
             track = next(t for t in tracks if t.net == net)
@@ -790,27 +912,40 @@ def write(cell, path):
     library.write_gds(str(path))
 
 
+ASSEMBLED = {"align_fall": draw_fall, "vernier_core": draw_core}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=str(ROOT / "build" / "layout"))
     parser.add_argument("--cells", nargs="*",
-                        default=["align_dummy", "dco", "arbiter", "vernier_core"])
+                        default=["align_dummy", "align_input", "dco", "arbiter", "align_fall",
+                                 "vernier_core"])
     args = parser.parse_args(argv)
     out = Path(args.out)
 
-    names = list(args.cells)
-    core = read_subckt("vernier_core") if "vernier_core" in names else None
-    if core:
-        names += [model for _, model, _ in core.instances if model not in names]
-    subckts = {name: read_subckt(name) for name in names if name != "vernier_core"}
-    devices = [device for subckt in subckts.values() for device in subckt.devices]
+    # assembled cells after their children, leaves first
+    order, pending = [], list(args.cells)
+    subckts = {}
+    while pending:
+        name = pending.pop(0)
+        if name in subckts:
+            continue
+        subckts[name] = read_subckt(name)
+        if name in ASSEMBLED:
+            pending += [model for _, model, _ in subckts[name].instances]
+    leaves = [name for name in subckts if name not in ASSEMBLED]
+    assembled = [name for name in ("align_fall", "vernier_core") if name in subckts]
+
+    devices = [device for name in leaves for device in subckts[name].devices]
     with tempfile.TemporaryDirectory(prefix="layout-") as workdir:
         device_cells = generate(devices, Path(workdir))
     shapes = {name: mos_shape(cell) for name, cell in device_cells.items()
               if not name.startswith("cap_mim")}
 
     drawn = {}
-    for name, subckt in subckts.items():
+    for name in leaves:
+        subckt = subckts[name]
         mirror = arbiter_mirror_nets(subckt) if name == "arbiter" else {}
         builder = CellBuilder(name, subckt, shapes, device_cells, mirror, quiet_nets(subckt))
         if name == "arbiter":
@@ -820,10 +955,14 @@ def main(argv=None):
         else:
             placement = leaf_placement(builder, subckt)
         drawn[name] = builder.build(placement)
-        if name in args.cells:
-            write(drawn[name].cell, out / f"{name}.gds")
-    if core:
-        write(draw_core(core, subckts, drawn), out / "vernier_core.gds")
+    for name in assembled:
+        cell = ASSEMBLED[name](subckts[name], subckts, drawn)
+        if isinstance(cell, Drawn):
+            drawn[name] = cell
+        else:
+            drawn[name] = Drawn(cell)
+    for name in args.cells:
+        write(drawn[name].cell, out / f"{name}.gds")
     return 0
 
 
