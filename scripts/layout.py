@@ -654,7 +654,7 @@ def arbiter_mirror_nets(subckt):
 
 SHIELDED = [("VSSA", "VBN", "VSSA"), ("VDDA", "VBP", "VDDA")]
 CELL_GAP = 2.0
-OSCF_SPUR = 7.5      # um of met3 on OSCF in align_fall
+OSCF_SPUR = 2.0      # um of met3 on OSCF in align_fall
 
 
 def reference_map(origin, mirror):
@@ -749,9 +749,10 @@ def draw_fall(subckt, cells, drawn):
     # the two rings' output loads
     oscf = input_nets[0]
     spur_y = snap(max(rows.values(), default=first - TRACK_PITCH) + TRACK_PITCH)
-    spur_x = stubs[oscf][0]
-    rect(top, MET3, spur_x - 0.3, spur_y - TRACK / 2, spur_x + OSCF_SPUR, spur_y + TRACK / 2)
-    square(top, VIA3, spur_x, spur_y, 0.2)
+    if OSCF_SPUR > 0:
+        spur_x = stubs[oscf][0]
+        rect(top, MET3, spur_x - 0.3, spur_y - TRACK / 2, spur_x + OSCF_SPUR, spur_y + TRACK / 2)
+        square(top, VIA3, spur_x, spur_y, 0.2)
     ceiling = snap(spur_y + 1.0)
 
     for net, positions in stubs.items():
