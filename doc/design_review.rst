@@ -95,8 +95,8 @@ The plan was reviewed against the specification before design work, by working c
    * - 17
      - The first falling decision was not repeatable within 10 to 20 ps, and at ss_cold conversions read EDGE = 1, NF = 1 with OSCS still high 30 ps after the first OSCF edge, because the window scheme compared the release of the grant with an unmatched buffer delay and had no regeneration.
      - blocks the falling threshold budget (25 ps)
-     - A second ``arbiter`` (the falling element) between OSCS_N, one inverter from OSCS in ``align_dummy``, and OSCF_R, two inverters from OSCF in ``align_logic``. Two gate loads on OSCS_N match the second inverter.
-     - ``skew_fall`` bench with rows ``falling_threshold`` (nominal, +1.0, +7.6 and -0.9 ps at tt, ss_cold and ff_hot) and ``falling_threshold_mismatch`` (30 fixed-seed samples at tt: mean +2.3 ps, sigma 6.0 ps, mean plus three sigma 20.3 ps); crossing sweep, falling threshold at -0.2, +6.7 and -1.3 ps at the first and a later OSCF edge, each a single change of decision
+     - A second ``arbiter`` (the falling element) between OSCS_N, one inverter from OSCS in ``align_dummy``, and OSCF_R, two inverters from OSCF in ``align_input``, drawn with both stages as ``align_fall`` inside the core (row 24). Three gate loads on OSCS_N match the second inverter.
+     - ``skew_fall`` bench with rows ``falling_threshold`` and ``falling_threshold_mismatch`` (extracted figures in row 24; on the first schematic +1.0, +7.6 and -0.9 ps nominal, and a mean plus three sigma of 20.3 ps over 30 samples at tt); crossing sweep (schematic cells), falling threshold at -0.2, +6.7 and -1.3 ps at the first and a later OSCF edge, each a single change of decision
    * - 18
      - The arbiter's file did not show the current reuse that the specification asks for.
      - specification not shown
@@ -120,7 +120,7 @@ The plan was reviewed against the specification before design work, by working c
    * - 22
      - The three drawn leaves listed apart would leave the wires between them unchecked and unextracted, so code_error and arbiter_skew could not run on the extracted core.
      - a check cannot run
-     - One drawn cell, ``vernier_core``, with its own schematic and analog configuration, placed by ``hestoa_core`` and listed with its layout for every bench; the arbiter and the dummy are listed with cells of the same layout for the falling element and the detector benches.
+     - One drawn cell, ``vernier_core``, with its own schematic and analog configuration, placed by ``hestoa_core`` and listed with its layout for every bench; the arbiter and ``align_fall`` are listed with cells of the same layout for the detector benches.
      - ``signoff/vernier_core.toml`` (DRC, LVS, row ``core_skew``, layout fault); every bench of ``signoff/hestoa.toml`` on the extracted core
    * - 23
      - The drawn ring nodes carry 18 to 29 fF of wiring against the 2 fF estimate, which put Ts at 17.7 ns and the first edge at 3.25 ns at ss_cold on the extracted core.
@@ -128,7 +128,7 @@ The plan was reviewed against the specification before design work, by working c
      - MIM loads cut from 3.4 by 3.4 um to 1.6 by 1.6 um.
      - ``startup`` bench on the extracted core: Ts 12.55 and 15.05 ns, first edge 1.88 and 2.30 ns at tt and ss_cold
    * - 24
-     - The drawn dummy puts about 16 fF on OSCS_N, which moved the falling threshold to +103 ps at tt on the extracted cells.
+     - The drawn dummy puts about 16 fF on OSCS_N, which moved the falling threshold to +103 ps at tt on the extracted cells. An estimated 16 fF on align_logic's inverted OSCF node still left +27 ps at ss_cold and -49 to +54 ps over 30 samples at tt, because the two wired nodes switched through devices of opposite type with slow edges.
      - blocks the falling threshold
-     - An estimated 16 fF on align_logic's inverted OSCF node, as the drawn dummy has; at ss_cold the threshold still lies at +27 ps, because the two wired nodes switch through devices of opposite type.
-     - ``skew_fall`` bench (extracted arbiter and dummy): +0.4, +27.1 and -1.2 ps at tt, ss_cold and ff_hot; ``falling_threshold`` in ``signoff/pending``
+     - The falling element is drawn inside the core with its two input stages (``align_fall``): ``align_dummy`` on OSCS and ``align_input`` on OSCF, input inverters and xrise at 0.84/1.68 um, three delay loads on OSCS_N. align_logic takes OSCF_B and the counter takes CNF from the core, so both wired nodes rise through a PMOS and the inverted OSCF node carries xrise alone.
+     - ``skew_fall`` bench (extracted ``align_fall``): +2.9, +13.9 and -1.9 ps at tt, ss_cold and ff_hot (``signoff sim signoff/hestoa.toml skew_fall --samples 0``), mean +3.9 ps and sigma 5.4 ps over 30 fixed-seed samples at tt, -12.5 to +20.2 ps for three sigma (``--corner tt --samples 30``); ``core_skew`` +0.7, -1.1 and +1.7 ps (``signoff run signoff/vernier_core.toml``, extracted); attempts in ``doc/failures.md``

@@ -10,27 +10,27 @@ with Ts and Tf the periods timed from each DCO's first edge and Th the slow DCO'
 
 ```
                           vernier_core (drawn)
-           +-------------+  ENS  +-------------------------------+ GS, GF   +----------------+  CNC
- START --->| edge_pulse  |------>| dco (slow) --OSCS--+--> arbiter |--------->| align_logic    |------> +------------+
-           +-------------+       |                   +-> dummy --|-OSCS_N-->|  + arbiter     |  CNF   | controller | --> DOUT<12:0>
-           +-------------+  ENF  |                               |          |  (falling      |------> | (Verilog,  | --> DONE, OVF
- STOP  --->| edge_pulse  |------>| dco (fast) --OSCF-----> arbiter |--OSCF--->|   element)     | DETECT |  d_cosim)  |
-           +-------------+       +-------------------------------+          +----------------+------> +------------+
-                  ^                 ^     ^                                         ^                       |
-                  |           VBN, VBP from replica_bias (IREF)                     |                       |
-                  +-------------------------------------------------------------------+------- RUN ---------+
+           +-------------+  ENS  +--------------------------------------+ GS, GF, FALL_S, FALL_F  +-------------+  CNC
+ START --->| edge_pulse  |------>| dco (slow) --OSCS--+--> arbiter      |------------------------>| align_logic |------> +------------+
+           +-------------+       |                   +--> align_fall    | OSCS_N, OSCF_B          |             | DETECT | controller | --> DOUT<12:0>
+           +-------------+  ENF  |                   +--> (input stages |------------------------>|             |------> | (Verilog,  | --> DONE, OVF
+ STOP  --->| edge_pulse  |------>| dco (fast) --OSCF-+     and falling  |                         +-------------+  CNF   |  d_cosim)  |
+           +-------------+       |                         element)     |------------------------------------------------> +------------+
+                  ^              +--------------------------------------+                                 ^                    |
+                  |           VBN, VBP from replica_bias (IREF)                                          |                    |
+                  +--------------------------------------------------------------------------------------+------- RUN ------+
 ```
 
-The rising threshold (OSCS rising against OSCF rising) is decided by the arbiter inside the drawn core, the falling one (OSCS falling against OSCF rising) by a second copy of the same arbiter between the inverted OSCS and a matched copy of OSCF beside align_logic.
+The rising threshold (OSCS rising against OSCF rising) is decided by the arbiter inside the drawn core, the falling one (OSCS falling against OSCF rising) by a second copy of the same arbiter in `align_fall`, also inside the core, between OSCS_N (one inverter from OSCS in `align_dummy`) and OSCF_R (two inverters from OSCF in `align_input`). `align_input` also buffers OSCF for align_logic (OSCF_B) and the counter (CNF).
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone of 8c59810 (one whole `signoff run` of each configuration in `signoff/`, 2026-12-22), unless it names another run. The converter benches simulate the drawn core extracted (both DCOs, the rising arbiter and the dummy, with their wiring) and the falling element from the arbiter's own extracted cell; the replica bias, the edge pulse generators and align_logic are schematics with estimated wire loads. The trim rows are at 1.8 V and 27 C with each corner's process, and their drift figures over 1.62 and 1.98 V and -40 and 125 C with the code chosen there. The columns ss_cold and ff_hot are the sign-off corners (ss, 1.62 V, -40 C and ff, 1.98 V, 125 C).
+Every figure below is from `.ci/run` on a clean clone of 8c59810 (one whole `signoff run` of each configuration in `signoff/`, 2026-12-22), unless it names another run. In that run the converter benches simulated the drawn core extracted (both DCOs, the rising arbiter and the dummy, with their wiring) and the falling element from the arbiter's own extracted cell; the replica bias, the edge pulse generators and align_logic are schematics with estimated wire loads. The falling element and its input stages have since been drawn inside the core, and the rows run again on that core name their runs below the table. The trim rows are at 1.8 V and 27 C with each corner's process, and their drift figures over 1.62 and 1.98 V and -40 and 125 C with the code chosen there. The columns ss_cold and ff_hot are the sign-off corners (ss, 1.62 V, -40 C and ff, 1.98 V, 125 C).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Conversion, four back-to-back inputs (`convert_typical`) | 1 LSB | 0.46 LSB | | |
-| Conversion at 150.3 ns (`convert`) | 1 LSB | 0.34 LSB | 0.21 LSB | 0.04 LSB |
+| Conversion at 150.3 ns (`convert`) | 1 LSB | 0.35 LSB (1) | 0.21 LSB | 0.04 LSB |
 | Range, 31 Ts from the first edges | 300 ns min | 390 ns | 467 ns | 407 ns |
 | Overflow after a 300 ns input | 0 | 0 | 0 | 0 |
 | Code error at Ts and 2Ts, 0 and 0.1 ns either side | 1 LSB | 0.57 LSB | 0.52 LSB | 0.60 LSB |
@@ -42,13 +42,15 @@ Every figure below is from `.ci/run` on a clean clone of 8c59810 (one whole `sig
 | Average analog power, 300 ns input | 0.55 mW | 0.381 mW | | |
 | Enable to first output edge, worse DCO | 2.5 ns | 1.88 ns | 2.30 ns | 1.76 ns |
 | Rising threshold, nominal (project row) | 20 ps | +4.1 ps | +8.2 ps | +2.7 ps |
-| Falling threshold, nominal (project row) | 20 ps | +0.4 ps | **+27.1 ps** | -1.2 ps |
-| Falling threshold, mean and 3 sigma of 30 samples (project row) | 25 ps | **-49 to +54 ps** | | |
+| Falling threshold, nominal (project row) (1) | 20 ps | +2.9 ps | +13.9 ps | -1.9 ps |
+| Falling threshold, mean and 3 sigma of 30 samples (project row) (1) | 25 ps | -12.5 to +20.2 ps | | |
 | DCO pair, trim margin of the worst of 30 samples (project row) | 0 ps min | **-85 ps** (29 of 30 trimmable) | | |
 | DCO pair, sigma/mean of Ts over 30 samples (project row) | 2.32 % | 2.02 % | | |
-| First edges of the two rings at the arbiter, drawn core (`signoff/vernier_core.toml`) | 5 ps | +1.7 ps | +3.1 ps | +0.8 ps |
+| First edges of the two rings at the arbiter, drawn core (`signoff/vernier_core.toml`) (1) | 5 ps | +0.7 ps | -1.1 ps | +1.7 ps |
 | INL, spread, agreement, DNL | | not built | | |
 | Logic bench, reset test, flow | | not built | | |
+
+(1) Run again on the core with the falling element drawn inside it (9dda143), extracted: `signoff sim signoff/hestoa.toml skew_fall --corner tt,ss_cold,ff_hot --samples 0` and `--corner tt --samples 30`, @SKEWRUNS@`signoff sim signoff/hestoa.toml convert --corner tt`, and `signoff run signoff/vernier_core.toml` (SIGNOFF PASS). On the same core the startup bench reads a first edge of 2.31 ns at ss_cold (`signoff sim signoff/hestoa.toml startup --corner ss_cold`). The other rows were not run again.
 
 Figures in bold miss their limit and stand in `signoff/pending`, which CI prints, with every other row or part of the specification that is not met or not built yet. The planted faults are caught: the DCO enabled at its first stage fails `startup` (6.7 to 8.3 ns), and the ring output rows drawn from the channel's end fail `core_skew`.
 
@@ -74,7 +76,7 @@ VTUNE moves Ts by about +6 and -6 % from its nominal VDDA/2 over 0 to VDDA. Over
 
 ## Alignment detector
 
-The first decision is S when C is still high at the delayed OSCF edge, so a slow grant that C counts is always decided as S, and one that arrives later is neither counted nor decided. The decision is a static gate and DETECT a static latch with a clocked keeper, so no dynamic node can lose its level between two OSCF edges. The falling threshold is decided by a second mutual-exclusion element between the inverted OSCS and OSCF, each through matched inverters. Both elements are the same cell, a NAND pair whose regenerating current runs through one cross-coupled PMOS and one cross-coupled NMOS in series (current reuse, after the reference paper, section 2.B). `benches/arbiter_regen.sp` reads a regeneration time constant of 28, 138 and 21 ps and an average current of 6.2, 5.3 and 7.8 uA for each element with both DCOs running, at tt, ss_cold and ff_hot (schematic).
+The first decision is S when C is still high at the delayed OSCF edge, so a slow grant that C counts is always decided as S, and one that arrives later is neither counted nor decided. The decision is a static gate and DETECT a static latch with a clocked keeper, so no dynamic node can lose its level between two OSCF edges. The falling threshold is decided by a second mutual-exclusion element between the inverted OSCS and OSCF, each through its own input stage drawn beside it. Both elements are the same cell, a NAND pair whose regenerating current runs through one cross-coupled PMOS and one cross-coupled NMOS in series (current reuse, after the reference paper, section 2.B). `benches/arbiter_regen.sp` reads a regeneration time constant of 28, 138 and 21 ps and an average current of 6.2, 5.3 and 7.8 uA for each element with both DCOs running, at tt, ss_cold and ff_hot (schematic).
 
 `make sweep` steps the lag between an OSCF rising edge and an OSCS rising edge (rising threshold) or falling edge (falling threshold) from -30 to +30 ps, at the first OSCF edge of a conversion and at a later one, and the late falling case out past D + 0.3 ns. It runs the plain deck `benches/detector.sp` of `benches/sweep.toml` through `signoff sim --at lag_ps=...` at tt, ss_cold and ff_hot, with the real detector and controller fed by square waves through DCO-sized inverters, and checks that NC, EDGE and NF rebuild the interval within 1 LSB. The last run (schematic cells, before the arbiter and dummy were drawn, 5 ps steps refined to 1 ps around each change, 253 conversions) rebuilt every point within 0.54 LSB, and every decision changed exactly once:
 
@@ -84,19 +86,19 @@ The first decision is S when C is still high at the delayed OSCF edge, so a slow
 | ss_cold | +0.5, +0.4 ps | +6.7, +6.7 ps | 1398 ps | 1.47 V | 5.95 ns | 4.51, 7.50 ns |
 | ff_hot | -0.5, -0.5 ps | -1.3, -1.3 ps | 605 ps | 1.79 V | 6.19 ns | 5.46, 6.57 ns |
 
-At ss_cold a lag of +0.98 ps gives a slow grant 0.34 ns late, which is counted and decided S (0.50 LSB). The narrowest CNC pulse compares with a minimum clock pulse width of 0.36 ns for sky130_fd_sc_hd__dfrtp_1 in the kit's ss, 1.60 V, -40 C Liberty. The sweep has not been run on the drawn arbiter and dummy.
+At ss_cold a lag of +0.98 ps gives a slow grant 0.34 ns late, which is counted and decided S (0.50 LSB). The narrowest CNC pulse compares with a minimum clock pulse width of 0.36 ns for sky130_fd_sc_hd__dfrtp_1 in the kit's ss, 1.60 V, -40 C Liberty. The sweep has not been run on the drawn core.
 
-On the drawn arbiter and dummy (extracted) the rising threshold lies at +4.1, +8.2 and +2.7 ps and the falling threshold at +0.4, +27.1 and -1.2 ps at tt, ss_cold and ff_hot (`skew` and `skew_fall` benches, nominal, in the CI run of the results). The falling threshold at ss_cold misses the 20 ps row, and over 30 mismatch samples it spreads to -49 to +54 ps, against 20 ps on the schematic, because the wired OSCS_N node slows the edge into the falling element. Both rows stand in `signoff/pending`, with four attempts in `doc/failures.md`.
+The falling element and its input stages are drawn together as `align_fall`. OSCS reaches the element as OSCS_N through one inverter (`align_dummy`), and OSCF as OSCF_R through xin and xrise (`align_input`). The buffers that give OSCF_B to align_logic and CNF to the counter hang behind xrise on OSCF_R, so the inverted OSCF node carries xrise alone, and both wired nodes (OSCS_N and OSCF_R) rise through a PMOS. The input inverters and xrise are 0.84/1.68 um, which sharpens the edges into the element and cuts the weight of its offsets. Three gate loads on OSCS_N (two 0.42/0.84 um and one 0.42/0.42 um inverter) stand for the delay of xin. On the extracted cells the falling threshold lies at +2.9, +13.9 and -1.9 ps at tt, ss_cold and ff_hot (`signoff sim signoff/hestoa.toml skew_fall --corner tt,ss_cold,ff_hot --samples 0`, at 9dda143), and over 30 fixed-seed samples at tt its mean and three sigma span -12.5 to +20.2 ps (mean +3.9 ps, sigma 5.4 ps, `signoff sim signoff/hestoa.toml skew_fall --corner tt --samples 30`). @SKEWREADME@ Eight attempts are recorded in `doc/failures.md`.
 
 ![crossing sweep](doc/sweep.png)
 
 ## Layout
 
-`make layout` draws `vernier_core` (both DCOs, the rising arbiter and the dummy) with `scripts/layout.py`: devices come from Magic's sky130 generators with their sizes read from the schematics, and the script places them and draws the wires. One DCO cell is placed twice, mirrored about the arbiter's axis, the arbiter is drawn device by device in mirror pairs with its cross-coupled devices side by side, and the dummy sits on OSCS where align_logic's input stage sits on OSCF. Enable, trim and output wires leave at mirrored positions, and VBN and VBP run between VSSA and VDDA shield rows across the core. The core is 250 by 32.5 um.
+`make layout` draws `vernier_core` (both DCOs, the rising arbiter and `align_fall`) with `scripts/layout.py`: devices come from Magic's sky130 generators with their sizes read from the schematics, and the script places them and draws the wires. One DCO cell is placed twice, mirrored about the arbiter's axis, and the arbiter is drawn device by device in mirror pairs with its cross-coupled devices side by side. Enable, trim and output wires leave at mirrored positions, and VBN and VBP run between VSSA and VDDA shield rows across the core. `align_fall` is drawn as a cell of its own, with the falling element on the same axis, `align_dummy` on its left and `align_input` mirrored on its right, their input ports at mirrored positions. The core places it upside down above its channel, and OSCS, OSCF, VDDA and VSSA reach it through rows above the channel's ports. The core is 207 by 52 um.
 
 Every converter bench simulates the extracted core (`benches/cells.toml`, shared by the configurations). `signoff/vernier_core.toml` holds the drawn cells' DRC (KLayout and Magic), LVS (netgen) and extraction, and one row on the core: the skew of the two rings' first edges at the arbiter inputs, at most 5 ps. The planted layout fault `tests/faults/output_row_from_edge.patch` draws the ring output rows from the channel's left end, which DRC and LVS pass, and the row catches it.
 
-The drawn ring nodes carry 18 to 29 fF of wiring each, against 2 fF that the schematic estimated, so the MIM load of each stage went from 3.4 by 3.4 um to 1.6 by 1.6 um to keep Ts near 12.5 ns at tt. OSCS carries 3 fF more wire than OSCF inside the core (the dummy's branch), so hestoa_core puts an estimated 3 fF on OSCF towards align_logic, and align_logic an estimated 16 fF on its inverted OSCF node, as the drawn dummy has on OSCS_N.
+The drawn ring nodes carry 18 to 29 fF of wiring each, against 2 fF that the schematic estimated, so the MIM load of each stage went from 3.4 by 3.4 um to 1.6 by 1.6 um to keep Ts near 12.5 ns at tt. Inside the core OSCS and OSCF carry 16.5 fF of wiring each (`signoff extract signoff/vernier_core.toml vernier_core`). The input wire of `align_dummy` couples more strongly to its inverted output than that of `align_input`, so OSCF has a 2 um spur of met3 in `align_fall` that brings the rings' first edges within 2 ps at the arbiter. OSCS_N and OSCF_R carry 19.8 and 12.3 fF, the inverted OSCF node 5.8 fF.
 
 ![vernier core](doc/core_layout.png)
 
