@@ -131,4 +131,4 @@ The plan was reviewed against the specification before design work, by working c
      - The drawn dummy puts about 16 fF on OSCS_N, which moved the falling threshold to +103 ps at tt on the extracted cells. An estimated 16 fF on align_logic's inverted OSCF node still left +27 ps at ss_cold and -49 to +54 ps over 30 samples at tt, because the two wired nodes switched through devices of opposite type with slow edges.
      - blocks the falling threshold
      - The falling element is drawn inside the core with its two input stages (``align_fall``): ``align_dummy`` on OSCS and ``align_input`` on OSCF, input inverters and xrise at 0.84/1.68 um, three delay loads on OSCS_N. align_logic takes OSCF_B and the counter takes CNF from the core, so both wired nodes rise through a PMOS and the inverted OSCF node carries xrise alone.
-     - ``skew_fall`` bench (extracted ``align_fall``): +2.9, +13.9 and -1.9 ps at tt, ss_cold and ff_hot (``signoff sim signoff/hestoa.toml skew_fall --samples 0``), mean +3.9 ps and sigma 5.4 ps over 30 fixed-seed samples at tt, -12.5 to +20.2 ps for three sigma (``--corner tt --samples 30``); ``core_skew`` +0.7, -1.1 and +1.7 ps (``signoff run signoff/vernier_core.toml``, extracted); attempts in ``doc/failures.md``
+     - ``skew_fall`` bench (extracted ``align_fall``): +2.9, +13.9 and -1.9 ps at tt, ss_cold and ff_hot (``signoff sim signoff/hestoa.toml skew_fall --samples 0``), mean +3.9 ps and sigma 5.4 ps over 30 fixed-seed samples at tt, -12.5 to +20.2 ps for three sigma (``--corner tt --samples 30``); ``core_skew`` +0.7, -1.1 and +1.7 ps (``signoff run signoff/vernier_core.toml``, extracted); ``rising_threshold`` and ``arbiter_skew`` fail at ss_cold on this core (-101.4 ps nominal), because OSCF_B arrives late enough that the decision latch closes after OSCS falls (open, ``doc/failures.md``)

@@ -38,10 +38,10 @@ Every figure below is from `.ci/run` on a clean clone of 8c59810 (one whole `sig
 | Lowest LSB over supply and temperature with that code | 300 ps min | 366 ps | 383 ps | 346 ps |
 | Highest LSB over supply and temperature with that code | 500 ps max | 449 ps | 453 ps | 450 ps |
 | Smallest full scale over supply and temperature (project row `range_ends`) | 300 ns min | 379 ns | 418 ns | 350 ns |
-| Arbiter rising threshold, mean and 3 sigma of 30 mismatch samples | 40 ps | -4.6 to +11.7 ps | | |
+| Arbiter rising threshold, mean and 3 sigma of 30 mismatch samples (1) | 40 ps | -10.1 to +8.1 ps | **-125.5 to -71.9 ps** | -7.0 to +6.2 ps |
 | Average analog power, 300 ns input | 0.55 mW | 0.381 mW | | |
 | Enable to first output edge, worse DCO | 2.5 ns | 1.88 ns | 2.30 ns | 1.76 ns |
-| Rising threshold, nominal (project row) | 20 ps | +4.1 ps | +8.2 ps | +2.7 ps |
+| Rising threshold, nominal (project row) (1) | 20 ps | -0.7 ps | **-101.4 ps** | -0.2 ps |
 | Falling threshold, nominal (project row) (1) | 20 ps | +2.9 ps | +13.9 ps | -1.9 ps |
 | Falling threshold, mean and 3 sigma of 30 samples (project row) (1) | 25 ps | -12.5 to +20.2 ps | | |
 | DCO pair, trim margin of the worst of 30 samples (project row) | 0 ps min | **-85 ps** (29 of 30 trimmable) | | |
@@ -50,7 +50,7 @@ Every figure below is from `.ci/run` on a clean clone of 8c59810 (one whole `sig
 | INL, spread, agreement, DNL | | not built | | |
 | Logic bench, reset test, flow | | not built | | |
 
-(1) Run again on the core with the falling element drawn inside it (9dda143), extracted: `signoff sim signoff/hestoa.toml skew_fall --corner tt,ss_cold,ff_hot --samples 0` and `--corner tt --samples 30`, @SKEWRUNS@`signoff sim signoff/hestoa.toml convert --corner tt`, and `signoff run signoff/vernier_core.toml` (SIGNOFF PASS). On the same core the startup bench reads a first edge of 2.31 ns at ss_cold (`signoff sim signoff/hestoa.toml startup --corner ss_cold`). The other rows were not run again.
+(1) Run again on the core with the falling element drawn inside it (9dda143), extracted: `signoff sim signoff/hestoa.toml skew_fall --corner tt,ss_cold,ff_hot --samples 0` and `--corner tt --samples 30`, `signoff sim signoff/hestoa.toml skew --corner tt --samples 30` and `--corner ss_cold,ff_hot --samples 30`, `signoff sim signoff/hestoa.toml convert --corner tt`, and `signoff run signoff/vernier_core.toml` (SIGNOFF PASS). On the same core the startup bench reads a first edge of 2.31 ns at ss_cold (`signoff sim signoff/hestoa.toml startup --corner ss_cold`). The other rows were not run again.
 
 Figures in bold miss their limit and stand in `signoff/pending`, which CI prints, with every other row or part of the specification that is not met or not built yet. The planted faults are caught: the DCO enabled at its first stage fails `startup` (6.7 to 8.3 ns), and the ring output rows drawn from the channel's end fail `core_skew`.
 
@@ -88,7 +88,7 @@ The first decision is S when C is still high at the delayed OSCF edge, so a slow
 
 At ss_cold a lag of +0.98 ps gives a slow grant 0.34 ns late, which is counted and decided S (0.50 LSB). The narrowest CNC pulse compares with a minimum clock pulse width of 0.36 ns for sky130_fd_sc_hd__dfrtp_1 in the kit's ss, 1.60 V, -40 C Liberty. The sweep has not been run on the drawn core.
 
-The falling element and its input stages are drawn together as `align_fall`. OSCS reaches the element as OSCS_N through one inverter (`align_dummy`), and OSCF as OSCF_R through xin and xrise (`align_input`). The buffers that give OSCF_B to align_logic and CNF to the counter hang behind xrise on OSCF_R, so the inverted OSCF node carries xrise alone, and both wired nodes (OSCS_N and OSCF_R) rise through a PMOS. The input inverters and xrise are 0.84/1.68 um, which sharpens the edges into the element and cuts the weight of its offsets. Three gate loads on OSCS_N (two 0.42/0.84 um and one 0.42/0.42 um inverter) stand for the delay of xin. On the extracted cells the falling threshold lies at +2.9, +13.9 and -1.9 ps at tt, ss_cold and ff_hot (`signoff sim signoff/hestoa.toml skew_fall --corner tt,ss_cold,ff_hot --samples 0`, at 9dda143), and over 30 fixed-seed samples at tt its mean and three sigma span -12.5 to +20.2 ps (mean +3.9 ps, sigma 5.4 ps, `signoff sim signoff/hestoa.toml skew_fall --corner tt --samples 30`). @SKEWREADME@ Eight attempts are recorded in `doc/failures.md`.
+The falling element and its input stages are drawn together as `align_fall`. OSCS reaches the element as OSCS_N through one inverter (`align_dummy`), and OSCF as OSCF_R through xin and xrise (`align_input`). The buffers that give OSCF_B to align_logic and CNF to the counter hang behind xrise on OSCF_R, so the inverted OSCF node carries xrise alone, and both wired nodes (OSCS_N and OSCF_R) rise through a PMOS. The input inverters and xrise are 0.84/1.68 um, which sharpens the edges into the element and cuts the weight of its offsets. Three gate loads on OSCS_N (two 0.42/0.84 um and one 0.42/0.42 um inverter) stand for the delay of xin. On the extracted cells the falling threshold lies at +2.9, +13.9 and -1.9 ps at tt, ss_cold and ff_hot (`signoff sim signoff/hestoa.toml skew_fall --corner tt,ss_cold,ff_hot --samples 0`, at 9dda143), and over 30 fixed-seed samples at tt its mean and three sigma span -12.5 to +20.2 ps (mean +3.9 ps, sigma 5.4 ps, `signoff sim signoff/hestoa.toml skew_fall --corner tt --samples 30`). The rising threshold on the same core reads -0.7 and -0.2 ps at tt and ff_hot, but at ss_cold DETECT reads S at every lag of the `skew` bench (figure -101.4 ps, `signoff sim signoff/hestoa.toml skew --corner ss_cold,ff_hot --samples 30`). OSCF_B now reaches align_logic four inverters after OSCF, about 0.75 ns at ss_cold, so the decision latch still stands open when OSCS falls 2 ns after its rising edge, and the falling term sets the decision. The latch must close on an earlier copy of OSCF before this core can replace the previous one. Eight attempts are recorded in `doc/failures.md`.
 
 ![crossing sweep](doc/sweep.png)
 
@@ -138,7 +138,7 @@ Required tools: ngspice 45 with d_cosim, Verilator, Magic, netgen and KLayout, P
 
 | Folder | Content |
 |---|---|
-| `circuits/` | One cell a file (hand-written SPICE on sky130_fd_pr), the drawn core `vernier_core`, and the parents `align_detector` and `hestoa_core` |
+| `circuits/` | One cell a file (hand-written SPICE on sky130_fd_pr), the drawn core `vernier_core` with its falling element `align_fall`, and the parents `align_detector` and `hestoa_core` |
 | `rtl/` | The controller and its d_cosim top |
 | `benches/` | ngspice decks, the fixtures `core.inc`, `converter.inc` and `record.inc`, the command benches, and the configurations that CI does not run |
 | `hestoa/` | Python: waveform measurement, rebuild formula, conversions read from a run, trim procedure |

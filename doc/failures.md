@@ -185,3 +185,9 @@ The falling element was then drawn inside the core with both of its input stages
 The first drawing of attempt 7 also failed core_skew (`signoff run signoff/vernier_core.toml`, extracted) at -3.8, -11.2 and -7.2 ps, because OSCS carried about 0.6 fF more than OSCF inside `align_fall`, mostly the coupling of the dummy's input wire to the inverting OSCS_N. A 1 fF capacitor added on OSCF in the same deck moved the figure by +7.5, +15.9 and +10.2 ps. A 7.5 um spur of met3 on OSCF gave -0.7, -1.7 and +0.3 ps. The larger input stages of attempt 8 changed that coupling, and the spur was cut to 2 um.
 
 Fix: attempt 8 with a third delay load (0.42/0.84 um) on OSCS_N. Both wired nodes, OSCS_N and OSCF_R, now rise through a PMOS, and the only load on the inverted OSCF node is xrise, so the ratio that moved at ss_cold acts on one light node only. The falling threshold reads +2.9, +13.9 and -1.9 ps (`signoff sim signoff/hestoa.toml skew_fall --corner tt,ss_cold,ff_hot --samples 0`, extracted `align_fall`), and over 30 fixed-seed samples at tt its mean of +3.9 ps and sigma of 5.4 ps give -12.5 to +20.2 ps (`signoff sim signoff/hestoa.toml skew_fall --corner tt --samples 30`, samples from -14.2 to +13.4 ps), and core_skew reads +0.7, -1.1 and +1.7 ps (`signoff run signoff/vernier_core.toml`, SIGNOFF PASS).
+
+This fix breaks the rising threshold at ss_cold. On the same core the `skew` bench reads -0.7, -101.4 and -0.2 ps at tt, ss_cold and ff_hot, and over 30 samples a mean and three sigma of -10.1 to +8.1, -125.5 to -71.9 and -7.0 to +6.2 ps (`signoff sim signoff/hestoa.toml skew --corner tt --samples 30` and `--corner ss_cold,ff_hot --samples 30`, extracted). At ss_cold DETECT reads S at every lag from -100 to +100 ps.
+
+Cause: OSCF_B now comes from OSCF through four inverters, behind the wired OSCF_R, and at ss_cold it rises and falls about 0.75 ns after OSCF. The decision latch opens 2.05 ns after the OSCF edge and closes only when OSCF_B falls, so in the `skew` bench, where OSCS falls 2 ns after its rising edge and 0.1 ns after OSCF, the latch is still open when OSCS_N rises, and FALL_F and OSCS_N set the decision. A shorter delay stage (xdelay2 at L = 1.0 um instead of 1.5 um) left the figure at -101.4 ps (`signoff sim signoff/hestoa.toml skew --corner ss_cold --samples 0`) and was not kept, because the latch's closing edge is the late one.
+
+Fix: open. The latch must close on a copy of OSCF that is no later than OSCS_N, for example a second output of `align_input` taken from oscf_n, and the falling threshold must then be balanced again. Until then the falling rows are met and the rising rows are not, at ss_cold.
