@@ -8,13 +8,12 @@ xpin oscf_n OSCF VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.
 xnrise OSCF_R oscf_n VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xprise OSCF_R oscf_n VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 
-* buffers behind the element's input
-* they hang on OSCF_R rather than on oscf_n, so oscf_n carries xrise alone and the
-* wired input of the element rises through a pmos, as OSCS_N does
+* OSCF_B sets the decision latch's window, so it is taken from oscf_n and keeps two
+* inverters from OSCF; the counter's CNF hangs behind xrise on OSCF_R
+xnout OSCF_B oscf_n VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xpout OSCF_B oscf_n VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xnbuf oscf_bn OSCF_R VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xpbuf oscf_bn OSCF_R VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-xnout OSCF_B oscf_bn VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xpout OSCF_B oscf_bn VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xncnf CNF oscf_bn VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xpcnf CNF oscf_bn VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 
