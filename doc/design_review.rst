@@ -130,5 +130,5 @@ The plan was reviewed against the specification before design work, by working c
    * - 24
      - The drawn dummy puts about 16 fF on OSCS_N, which moved the falling threshold to +103 ps at tt on the extracted cells. An estimated 16 fF on align_logic's inverted OSCF node still left +27 ps at ss_cold and -49 to +54 ps over 30 samples at tt, because the two wired nodes switched through devices of opposite type with slow edges.
      - blocks the falling threshold
-     - The falling element is drawn inside the core with its two input stages (``align_fall``): ``align_dummy`` on OSCS and ``align_input`` on OSCF, input inverters and xrise at 0.84/1.68 um, three delay loads on OSCS_N. align_logic takes OSCF_B and the counter takes CNF from the core, so both wired nodes rise through a PMOS and the inverted OSCF node carries xrise alone.
-     - ``skew_fall`` bench (extracted ``align_fall``): +2.9, +13.9 and -1.9 ps at tt, ss_cold and ff_hot (``signoff sim signoff/hestoa.toml skew_fall --samples 0``), mean +3.9 ps and sigma 5.4 ps over 30 fixed-seed samples at tt, -12.5 to +20.2 ps for three sigma (``--corner tt --samples 30``); ``core_skew`` +0.7, -1.1 and +1.7 ps (``signoff run signoff/vernier_core.toml``, extracted); ``rising_threshold`` and ``arbiter_skew`` fail at ss_cold on this core (-101.4 ps nominal), because OSCF_B arrives late enough that the decision latch closes after OSCS falls (open, ``doc/failures.md``)
+     - The falling element is drawn inside the core with its two input stages (``align_fall``): ``align_dummy`` on OSCS and ``align_input`` on OSCF, input inverters and xrise at 0.84/1.68 um, four delay loads on OSCS_N. Both wired inputs of the element rise through a PMOS. OSCF_B stays two inverters from OSCF so that the decision latch closes before OSCS falls, and CNF comes from behind xrise.
+     - ``skew_fall`` bench (extracted ``align_fall``, c3e8bcd): -1.4, +13.8 and -6.7 ps at tt, ss_cold and ff_hot; ``skew``: -0.3, +0.6 and +0.1 ps; ``core_skew`` +1.7, +1.2 and +2.1 ps (``signoff run signoff/vernier_core.toml``); the mismatch rows are open until their runs are repeated on this version (``doc/failures.md``)

@@ -30,7 +30,7 @@ Every figure below is from `.ci/run` on a clean clone of 8c59810 (one whole `sig
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Conversion, four back-to-back inputs (`convert_typical`) | 1 LSB | 0.46 LSB | | |
-| Conversion at 150.3 ns (`convert`) | 1 LSB | 0.35 LSB (1) | 0.21 LSB | 0.04 LSB |
+| Conversion at 150.3 ns (`convert`) | 1 LSB | 0.34 LSB | 0.21 LSB | 0.04 LSB |
 | Range, 31 Ts from the first edges | 300 ns min | 390 ns | 467 ns | 407 ns |
 | Overflow after a 300 ns input | 0 | 0 | 0 | 0 |
 | Code error at Ts and 2Ts, 0 and 0.1 ns either side | 1 LSB | 0.57 LSB | 0.52 LSB | 0.60 LSB |
@@ -38,19 +38,19 @@ Every figure below is from `.ci/run` on a clean clone of 8c59810 (one whole `sig
 | Lowest LSB over supply and temperature with that code | 300 ps min | 366 ps | 383 ps | 346 ps |
 | Highest LSB over supply and temperature with that code | 500 ps max | 449 ps | 453 ps | 450 ps |
 | Smallest full scale over supply and temperature (project row `range_ends`) | 300 ns min | 379 ns | 418 ns | 350 ns |
-| Arbiter rising threshold, mean and 3 sigma of 30 mismatch samples (1) | 40 ps | -10.1 to +8.1 ps | **-125.5 to -71.9 ps** | -7.0 to +6.2 ps |
+| Arbiter rising threshold, mean and 3 sigma of 30 mismatch samples | 40 ps | **not run** (2) | | |
 | Average analog power, 300 ns input | 0.55 mW | 0.381 mW | | |
 | Enable to first output edge, worse DCO | 2.5 ns | 1.88 ns | 2.30 ns | 1.76 ns |
-| Rising threshold, nominal (project row) (1) | 20 ps | -0.7 ps | **-101.4 ps** | -0.2 ps |
-| Falling threshold, nominal (project row) (1) | 20 ps | +2.9 ps | +13.9 ps | -1.9 ps |
-| Falling threshold, mean and 3 sigma of 30 samples (project row) (1) | 25 ps | -12.5 to +20.2 ps | | |
+| Rising threshold, nominal (project row) (1) | 20 ps | -0.3 ps | +0.6 ps | +0.1 ps |
+| Falling threshold, nominal (project row) (1) | 20 ps | -1.4 ps | +13.8 ps | -6.7 ps |
+| Falling threshold, mean and 3 sigma of 30 samples (project row) | 25 ps | **not run** (2) | | |
 | DCO pair, trim margin of the worst of 30 samples (project row) | 0 ps min | **-85 ps** (29 of 30 trimmable) | | |
 | DCO pair, sigma/mean of Ts over 30 samples (project row) | 2.32 % | 2.02 % | | |
-| First edges of the two rings at the arbiter, drawn core (`signoff/vernier_core.toml`) (1) | 5 ps | +0.7 ps | -1.1 ps | +1.7 ps |
+| First edges of the two rings at the arbiter, drawn core (`signoff/vernier_core.toml`) (1) | 5 ps | +1.7 ps | +1.2 ps | +2.1 ps |
 | INL, spread, agreement, DNL | | not built | | |
 | Logic bench, reset test, flow | | not built | | |
 
-(1) Run again on the core with the falling element drawn inside it (9dda143), extracted: `signoff sim signoff/hestoa.toml skew_fall --corner tt,ss_cold,ff_hot --samples 0` and `--corner tt --samples 30`, `signoff sim signoff/hestoa.toml skew --corner tt --samples 30` and `--corner ss_cold,ff_hot --samples 30`, `signoff sim signoff/hestoa.toml convert --corner tt`, and `signoff run signoff/vernier_core.toml` (SIGNOFF PASS). On the same core the startup bench reads a first edge of 2.31 ns at ss_cold (`signoff sim signoff/hestoa.toml startup --corner ss_cold`). The other rows were not run again.
+(1) Run again on the core with the falling element drawn inside it (c3e8bcd), extracted: `signoff sim signoff/hestoa.toml skew_fall --corner tt,ss_cold,ff_hot --samples 0`, the same for `skew`, and `signoff run signoff/vernier_core.toml` (SIGNOFF PASS). (2) Not run on that core yet. The other rows were not run again; on 9dda143, a previous version of the drawn falling element, `convert` read 0.35 LSB at tt and the startup bench a first edge of 2.31 ns at ss_cold.
 
 Figures in bold miss their limit and stand in `signoff/pending`, which CI prints, with every other row or part of the specification that is not met or not built yet. The planted faults are caught: the DCO enabled at its first stage fails `startup` (6.7 to 8.3 ns), and the ring output rows drawn from the channel's end fail `core_skew`.
 
@@ -88,7 +88,7 @@ The first decision is S when C is still high at the delayed OSCF edge, so a slow
 
 At ss_cold a lag of +0.98 ps gives a slow grant 0.34 ns late, which is counted and decided S (0.50 LSB). The narrowest CNC pulse compares with a minimum clock pulse width of 0.36 ns for sky130_fd_sc_hd__dfrtp_1 in the kit's ss, 1.60 V, -40 C Liberty. The sweep has not been run on the drawn core.
 
-The falling element and its input stages are drawn together as `align_fall`. OSCS reaches the element as OSCS_N through one inverter (`align_dummy`), and OSCF as OSCF_R through xin and xrise (`align_input`). The buffers that give OSCF_B to align_logic and CNF to the counter hang behind xrise on OSCF_R, so the inverted OSCF node carries xrise alone, and both wired nodes (OSCS_N and OSCF_R) rise through a PMOS. The input inverters and xrise are 0.84/1.68 um, which sharpens the edges into the element and cuts the weight of its offsets. Three gate loads on OSCS_N (two 0.42/0.84 um and one 0.42/0.42 um inverter) stand for the delay of xin. On the extracted cells the falling threshold lies at +2.9, +13.9 and -1.9 ps at tt, ss_cold and ff_hot (`signoff sim signoff/hestoa.toml skew_fall --corner tt,ss_cold,ff_hot --samples 0`, at 9dda143), and over 30 fixed-seed samples at tt its mean and three sigma span -12.5 to +20.2 ps (mean +3.9 ps, sigma 5.4 ps, `signoff sim signoff/hestoa.toml skew_fall --corner tt --samples 30`). The rising threshold on the same core reads -0.7 and -0.2 ps at tt and ff_hot, but at ss_cold DETECT reads S at every lag of the `skew` bench (figure -101.4 ps, `signoff sim signoff/hestoa.toml skew --corner ss_cold,ff_hot --samples 30`). OSCF_B now reaches align_logic four inverters after OSCF, about 0.75 ns at ss_cold, so the decision latch still stands open when OSCS falls 2 ns after its rising edge, and the falling term sets the decision. The latch must close on an earlier copy of OSCF before this core can replace the previous one. Eight attempts are recorded in `doc/failures.md`.
+The falling element and its input stages are drawn together as `align_fall`. OSCS reaches the element as OSCS_N through one inverter (`align_dummy`), and OSCF as OSCF_R through xin and xrise (`align_input`). Both wired inputs of the element (OSCS_N and OSCF_R) rise through a PMOS, and the inverted OSCF node carries only xrise and the inverter that gives OSCF_B to align_logic, which keeps OSCF_B two inverters from OSCF so that the decision latch closes before OSCS_N rises. CNF hangs behind xrise on OSCF_R. The input inverters and xrise are 0.84/1.68 um, which sharpens the edges into the element and cuts the weight of its offsets, and four 0.42/0.84 um gate loads on OSCS_N stand for the delay of xin. On the extracted cells the falling threshold lies at -1.4, +13.8 and -6.7 ps and the rising threshold at -0.3, +0.6 and +0.1 ps at tt, ss_cold and ff_hot (`signoff sim signoff/hestoa.toml skew_fall --corner tt,ss_cold,ff_hot --samples 0` and the same for `skew`, at c3e8bcd). The mismatch runs have not been repeated on this version. On the previous one (9dda143, OSCF_B four inverters from OSCF) 30 fixed-seed samples at tt put the falling threshold's mean and three sigma at -12.5 to +20.2 ps (mean +3.9 ps, sigma 5.4 ps), but there the latch closed after OSCS fell at ss_cold and the rising threshold failed. The attempts are recorded in `doc/failures.md`.
 
 ![crossing sweep](doc/sweep.png)
 
@@ -98,7 +98,7 @@ The falling element and its input stages are drawn together as `align_fall`. OSC
 
 Every converter bench simulates the extracted core (`benches/cells.toml`, shared by the configurations). `signoff/vernier_core.toml` holds the drawn cells' DRC (KLayout and Magic), LVS (netgen) and extraction, and one row on the core: the skew of the two rings' first edges at the arbiter inputs, at most 5 ps. The planted layout fault `tests/faults/output_row_from_edge.patch` draws the ring output rows from the channel's left end, which DRC and LVS pass, and the row catches it.
 
-The drawn ring nodes carry 18 to 29 fF of wiring each, against 2 fF that the schematic estimated, so the MIM load of each stage went from 3.4 by 3.4 um to 1.6 by 1.6 um to keep Ts near 12.5 ns at tt. Inside the core OSCS and OSCF carry 16.5 fF of wiring each (`signoff extract signoff/vernier_core.toml vernier_core`). The input wire of `align_dummy` couples more strongly to its inverted output than that of `align_input`, so OSCF has a 2 um spur of met3 in `align_fall` that brings the rings' first edges within 2 ps at the arbiter. OSCS_N and OSCF_R carry 19.8 and 12.3 fF, the inverted OSCF node 5.8 fF.
+The drawn ring nodes carry 18 to 29 fF of wiring each, against 2 fF that the schematic estimated, so the MIM load of each stage went from 3.4 by 3.4 um to 1.6 by 1.6 um to keep Ts near 12.5 ns at tt. Inside the core OSCS and OSCF carry 16.4 and 16.6 fF of wiring (`signoff extract signoff/vernier_core.toml vernier_core`). The input wire of `align_dummy` couples more strongly to its inverted output than that of `align_input`, so OSCF has a 2 um spur of met3 in `align_fall` that brings the rings' first edges within 2 ps at the arbiter. OSCS_N and OSCF_R carry 22.6 and 13.7 fF, the inverted OSCF node 9.1 fF.
 
 ![vernier core](doc/core_layout.png)
 

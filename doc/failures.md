@@ -190,4 +190,4 @@ This fix breaks the rising threshold at ss_cold. On the same core the `skew` ben
 
 Cause: OSCF_B now comes from OSCF through four inverters, behind the wired OSCF_R, and at ss_cold it rises and falls about 0.75 ns after OSCF. The decision latch opens 2.05 ns after the OSCF edge and closes only when OSCF_B falls, so in the `skew` bench, where OSCS falls 2 ns after its rising edge and 0.1 ns after OSCF, the latch is still open when OSCS_N rises, and FALL_F and OSCS_N set the decision. A shorter delay stage (xdelay2 at L = 1.0 um instead of 1.5 um) left the figure at -101.4 ps (`signoff sim signoff/hestoa.toml skew --corner ss_cold --samples 0`) and was not kept, because the latch's closing edge is the late one.
 
-Fix: open. The latch must close on a copy of OSCF that is no later than OSCS_N, for example a second output of `align_input` taken from oscf_n, and the falling threshold must then be balanced again. Until then the falling rows are met and the rising rows are not, at ss_cold.
+Fix: OSCF_B is taken from oscf_n again through one inverter (xout in `align_input`), so it keeps its two inverters from OSCF and the latch closes before OSCS_N rises. CNF stays behind xrise on OSCF_R. The added gate on oscf_n moved the falling threshold to -22.2, -20.8 and -22.0 ps, and a fourth delay load on OSCS_N (all four at 0.42/0.84 um) brings it to -1.4, +13.8 and -6.7 ps (`signoff sim signoff/hestoa.toml skew_fall --corner tt,ss_cold,ff_hot --samples 0`, extracted, c3e8bcd). The rising threshold reads -0.3, +0.6 and +0.1 ps (`signoff sim signoff/hestoa.toml skew --corner tt,ss_cold,ff_hot --samples 0`) and core_skew +1.7, +1.2 and +2.1 ps (`signoff run signoff/vernier_core.toml`, SIGNOFF PASS). The mismatch runs of both thresholds have not been repeated on this version.
