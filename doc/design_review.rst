@@ -95,7 +95,7 @@ The plan was reviewed against the specification before design work, by working c
    * - 17
      - The first falling decision was not repeatable within 10 to 20 ps, and at ss_cold conversions read EDGE = 1, NF = 1 with OSCS still high 30 ps after the first OSCF edge, because the window scheme compared the release of the grant with an unmatched buffer delay and had no regeneration.
      - blocks the falling threshold budget (25 ps)
-     - A second ``arbiter`` (the falling element) between OSCS_N, one inverter from OSCS in ``align_dummy``, and OSCF_R, two inverters from OSCF in ``align_input``, drawn with both stages as ``align_fall`` inside the core (row 24). Three gate loads on OSCS_N match the second inverter.
+     - A second ``arbiter`` (the falling element) between OSCS_N, one inverter from OSCS in ``align_dummy``, and OSCF_R, two inverters from OSCF in ``align_input``, drawn with both stages as ``align_fall`` inside the core (row 24). Four gate loads on OSCS_N match the second inverter.
      - ``skew_fall`` bench with rows ``falling_threshold`` and ``falling_threshold_mismatch`` (extracted figures in row 24; on the first schematic +1.0, +7.6 and -0.9 ps nominal, and a mean plus three sigma of 20.3 ps over 30 samples at tt); crossing sweep (schematic cells), falling threshold at -0.2, +6.7 and -1.3 ps at the first and a later OSCF edge, each a single change of decision
    * - 18
      - The arbiter's file did not show the current reuse that the specification asks for.

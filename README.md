@@ -98,7 +98,7 @@ The falling element and its input stages are drawn together as `align_fall`. OSC
 
 Every converter bench simulates the extracted core (`benches/cells.toml`, shared by the configurations). `signoff/vernier_core.toml` holds the drawn cells' DRC (KLayout and Magic), LVS (netgen) and extraction, and one row on the core: the skew of the two rings' first edges at the arbiter inputs, at most 5 ps. The planted layout fault `tests/faults/output_row_from_edge.patch` draws the ring output rows from the channel's left end, which DRC and LVS pass, and the row catches it.
 
-The drawn ring nodes carry 18 to 29 fF of wiring each, against 2 fF that the schematic estimated, so the MIM load of each stage went from 3.4 by 3.4 um to 1.6 by 1.6 um to keep Ts near 12.5 ns at tt. Inside the core OSCS and OSCF carry 16.4 and 16.6 fF of wiring (`signoff extract signoff/vernier_core.toml vernier_core`). The input wire of `align_dummy` couples more strongly to its inverted output than that of `align_input`, so OSCF has a 2 um spur of met3 in `align_fall` that brings the rings' first edges within 2 ps at the arbiter. OSCS_N and OSCF_R carry 22.6 and 13.7 fF, the inverted OSCF node 9.1 fF.
+The drawn ring nodes carry 18 to 29 fF of wiring each, against 2 fF that the schematic estimated, so the MIM load of each stage went from 3.4 by 3.4 um to 1.6 by 1.6 um to keep Ts near 12.5 ns at tt. Inside the core OSCS and OSCF carry 16.4 and 16.6 fF of wiring (`signoff extract signoff/vernier_core.toml vernier_core`). The input wire of `align_dummy` couples more strongly to its inverted output than that of `align_input`, so OSCF has a 2 um spur of met3 in `align_fall` that brings the rings' first edges within 2.1 ps of each other at the arbiter. OSCS_N and OSCF_R carry 22.6 and 13.7 fF, the inverted OSCF node 9.1 fF.
 
 ![vernier core](doc/core_layout.png)
 
