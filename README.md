@@ -30,7 +30,7 @@ Every figure below is from `.ci/run` on a clean clone of 8c59810 (one whole `sig
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Conversion, four back-to-back inputs (`convert_typical`) | 1 LSB | 0.46 LSB | | |
-| Conversion at 150.3 ns (`convert`) | 1 LSB | 0.34 LSB | 0.21 LSB | 0.04 LSB |
+| Conversion at 150.3 ns (`convert`) | 1 LSB | 0.34 LSB (1) | 0.21 LSB | 0.04 LSB |
 | Range, 31 Ts from the first edges | 300 ns min | 390 ns | 467 ns | 407 ns |
 | Overflow after a 300 ns input | 0 | 0 | 0 | 0 |
 | Code error at Ts and 2Ts, 0 and 0.1 ns either side | 1 LSB | 0.57 LSB | 0.52 LSB | 0.60 LSB |
@@ -50,7 +50,7 @@ Every figure below is from `.ci/run` on a clean clone of 8c59810 (one whole `sig
 | INL, spread, agreement, DNL | | not built | | |
 | Logic bench, reset test, flow | | not built | | |
 
-(1) Run again on the core with the falling element drawn inside it (c3e8bcd), extracted: `signoff sim signoff/hestoa.toml skew_fall --corner tt,ss_cold,ff_hot --samples 0`, the same for `skew`, and `signoff run signoff/vernier_core.toml` (SIGNOFF PASS). (2) Not run on that core yet. The other rows were not run again; on 9dda143, a previous version of the drawn falling element, `convert` read 0.35 LSB at tt and the startup bench a first edge of 2.31 ns at ss_cold.
+(1) Run again on the core with the falling element drawn inside it (c3e8bcd), extracted: `signoff sim signoff/hestoa.toml skew_fall --corner tt,ss_cold,ff_hot --samples 0`, the same for `skew`, `signoff sim signoff/hestoa.toml convert --corner tt` (Ts 12.596 ns, tau 394 ps), and `signoff run signoff/vernier_core.toml` (SIGNOFF PASS). (2) Not run on that core yet. The other rows were not run again; on 9dda143, a previous version of the drawn falling element, the startup bench read a first edge of 2.31 ns at ss_cold.
 
 Figures in bold miss their limit and stand in `signoff/pending`, which CI prints, with every other row or part of the specification that is not met or not built yet. The planted faults are caught: the DCO enabled at its first stage fails `startup` (6.7 to 8.3 ns), and the ring output rows drawn from the channel's end fail `core_skew`.
 
