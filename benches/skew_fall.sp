@@ -39,7 +39,8 @@ xload_detect detect 0 0 vddd vddd detect_in sky130_fd_sc_hd__buf_2
 * without minbreak, source breakpoints a few fs apart stop some lags with timestep too small
 .options minbreak=1e-14
 .save v(oscs) v(oscf) v(detect)
-.tran 5p {start+ts+2*th+3n}
+* steps up to 20 ps away from the edges, as in benches/skew.sp
+.tran 5p {start+ts+2*th+3n} 0 20p
 
 .control
 let half = vdd / 2
