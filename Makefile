@@ -22,7 +22,7 @@ signoff: cosim layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 demo: cosim layout
-	signoff extract signoff/vernier_core.toml vernier_core arbiter
+	signoff extract signoff/vernier_core.toml vernier_core
 	$(PYTHON) scripts/demo.py
 
 clean:

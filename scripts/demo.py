@@ -12,9 +12,9 @@ from runs import DEFAULT_CODES, convert  # noqa: E402
 from hestoa import conversion, rebuild  # noqa: E402
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-CELLS = ["replica_bias", "align_logic", "align_dummy", "edge_pulse"]
+CELLS = ["replica_bias", "align_logic", "edge_pulse"]
 # the drawn cells as `signoff extract` writes them
-EXTRACTED = ["vernier_core", "arbiter"]
+EXTRACTED = ["vernier_core"]
 # the last one is just short of Th, so its fine step gives Ts, Tf and Th
 INTERVALS = [7.1e-9, 55.5e-9, 99.9e-9, 5.4e-9]
 # nominal periods at tt, which only size the room left for each conversion
