@@ -168,7 +168,7 @@ def main():
         writer.writeheader()
         writer.writerows(rows)
     if args.plot:
-        plot(rows, args.plot, f"crossing sweep on the schematic, {args.step} ps steps refined to 1 ps (make sweep)")
+        plot(rows, args.plot, f"crossing sweep, arbiter and falling element extracted, {args.step} ps steps refined to 1 ps (make sweep)")
     if failed:
         sys.exit("a conversion did not rebuild within 1 LSB or did not end")
 
