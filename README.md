@@ -25,34 +25,34 @@ The rising threshold (OSCS rising against OSCF rising) is decided by the arbiter
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone of 8c59810 (one whole `signoff run` of each configuration in `signoff/`, 2026-12-22), unless it names another run. In that run the converter benches simulated the drawn core extracted (both DCOs, the rising arbiter and the dummy, with their wiring) and the falling element from the arbiter's own extracted cell; the replica bias, the edge pulse generators and align_logic are schematics with estimated wire loads. The falling element and its input stages have since been drawn inside the core, and the rows run again on that core name their runs below the table. The trim rows are at 1.8 V and 27 C with each corner's process, and their drift figures over 1.62 and 1.98 V and -40 and 125 C with the code chosen there. The columns ss_cold and ff_hot are the sign-off corners (ss, 1.62 V, -40 C and ff, 1.98 V, 125 C).
+Every figure below is from `.ci/run` on a clean clone of a721d49 (one whole `signoff run` of each configuration in `signoff/`, 2026-12-22), unless it names another run. The converter benches simulate the drawn core extracted: both DCOs, the rising arbiter and `align_fall` (the falling element with its two input stages), with their wiring. The replica bias, the edge pulse generators and align_logic are schematics with estimated wire loads, which is why signoff prints "met on the schematic" for every row of `signoff/hestoa.toml`. The trim rows are at 1.8 V and 27 C with each corner's process, and their drift figures over 1.62 and 1.98 V and -40 and 125 C with the code chosen there. The columns ss_cold and ff_hot are the sign-off corners (ss, 1.62 V, -40 C and ff, 1.98 V, 125 C).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Conversion, four back-to-back inputs (`convert_typical`) | 1 LSB | 0.46 LSB | | |
-| Conversion at 150.3 ns (`convert`) | 1 LSB | 0.34 LSB (1) | 0.21 LSB | 0.04 LSB |
-| Range, 31 Ts from the first edges | 300 ns min | 390 ns | 467 ns | 407 ns |
+| Conversion, four back-to-back inputs (`convert_typical`) | 1 LSB | 0.45 LSB | | |
+| Conversion at 150.3 ns (`convert`) | 1 LSB | 0.38 LSB | 0.46 LSB | 0.06 LSB |
+| Range, 31 Ts from the first edges | 300 ns min | 400 ns | 477 ns | 418 ns |
 | Overflow after a 300 ns input | 0 | 0 | 0 | 0 |
-| Code error at Ts and 2Ts, 0 and 0.1 ns either side | 1 LSB | 0.57 LSB | 0.52 LSB | 0.60 LSB |
-| Trimmed LSB at 1.8 V and 27 C | 350 to 430 ps | 391 ps | 408 ps | 376 ps |
-| Lowest LSB over supply and temperature with that code | 300 ps min | 366 ps | 383 ps | 346 ps |
-| Highest LSB over supply and temperature with that code | 500 ps max | 449 ps | 453 ps | 450 ps |
-| Smallest full scale over supply and temperature (project row `range_ends`) | 300 ns min | 379 ns | 418 ns | 350 ns |
-| Arbiter rising threshold, mean and 3 sigma of 30 mismatch samples | 40 ps | **not run** (2) | | |
-| Average analog power, 300 ns input | 0.55 mW | 0.381 mW | | |
-| Enable to first output edge, worse DCO | 2.5 ns | 1.88 ns | 2.30 ns | 1.76 ns |
-| Rising threshold, nominal (project row) (1) | 20 ps | -0.3 ps | +0.6 ps | +0.1 ps |
-| Falling threshold, nominal (project row) (1) | 20 ps | -1.4 ps | +13.8 ps | -6.7 ps |
-| Falling threshold, mean and 3 sigma of 30 samples (project row) | 25 ps | **not run** (2) | | |
-| DCO pair, trim margin of the worst of 30 samples (project row) | 0 ps min | **-85 ps** (29 of 30 trimmable) | | |
-| DCO pair, sigma/mean of Ts over 30 samples (project row) | 2.32 % | 2.02 % | | |
-| First edges of the two rings at the arbiter, drawn core (`signoff/vernier_core.toml`) (1) | 5 ps | +1.7 ps | +1.2 ps | +2.1 ps |
+| Code error at Ts and 2Ts, 0 and 0.1 ns either side | 1 LSB | 0.57 LSB | 0.52 LSB | 0.61 LSB |
+| Trimmed LSB at 1.8 V and 27 C | 350 to 430 ps | 395 ps | 410 ps | 380 ps |
+| Lowest LSB over supply and temperature with that code | 300 ps min | 370 ps | 387 ps | 350 ps |
+| Highest LSB over supply and temperature with that code | 500 ps max | 453 ps | 455 ps | 454 ps |
+| Smallest full scale over supply and temperature (project row `range_ends`) | 300 ns min | 389 ns | 428 ns | 358 ns |
+| Arbiter rising threshold, mean and 3 sigma of 30 mismatch samples | 40 ps | -9.7 to +8.2 ps | | |
+| Average analog power, 300 ns input | 0.55 mW | 0.377 mW | | |
+| Enable to first output edge, worse DCO | 2.5 ns | 1.89 ns | 2.31 ns | 1.76 ns |
+| Rising threshold, nominal (project row) | 20 ps | -0.2 ps | +0.6 ps | +0.2 ps |
+| Falling threshold, nominal (project row) | 20 ps | -1.6 ps | +14.1 ps | -7.3 ps |
+| Falling threshold, mean and 3 sigma of 30 samples (project row) | 25 ps | -18.8 to +13.8 ps | | |
+| DCO pair, trim margin of the worst of 30 samples (project row) | 0 ps min | +11.0 ps (30 of 30 trimmable) | | |
+| DCO pair, sigma/mean of Ts over 30 samples (project row) | 2.32 % | 2.08 % | | |
+| First edges of the two rings at the arbiter, drawn core (`signoff/vernier_core.toml`) | 5 ps | +1.7 ps | +1.2 ps | +2.1 ps |
 | INL, spread, agreement, DNL | | not built | | |
 | Logic bench, reset test, flow | | not built | | |
 
-(1) Run again on the core with the falling element drawn inside it (c3e8bcd), extracted: `signoff sim signoff/hestoa.toml skew_fall --corner tt,ss_cold,ff_hot --samples 0`, the same for `skew`, `signoff sim signoff/hestoa.toml convert --corner tt` (Ts 12.596 ns, tau 394 ps), and `signoff run signoff/vernier_core.toml` (SIGNOFF PASS). (2) Not run on that core yet. The other rows were not run again; on 9dda143, a previous version of the drawn falling element, the startup bench read a first edge of 2.31 ns at ss_cold.
+`signoff/hestoa.toml` ended SIGNOFF OPEN, with 17 of 25 items met and the other eight (the model, jitter, agreement, logic and flow rows) not built and listed in `signoff/pending`, which CI prints. `signoff/vernier_core.toml` ended SIGNOFF PASS (DRC, LVS and extraction of six cells). The planted faults are caught: the DCO enabled at its first stage fails `startup` (6.9 to 8.5 ns), and the ring output rows drawn from the channel's end fail `core_skew` (38.7 to 74.6 ps).
 
-Figures in bold miss their limit and stand in `signoff/pending`, which CI prints, with every other row or part of the specification that is not met or not built yet. The planted faults are caught: the DCO enabled at its first stage fails `startup` (6.7 to 8.3 ns), and the ring output rows drawn from the channel's end fail `core_skew`.
+The worst trim margin of the DCO pair moved from +117 ps (run below, b7656fa) to +11 ps in this run. The layout of `align_fall` changed the order in which the extracted netlist lists its devices, so the same seeds drew other dies, and the margin of the worst of 30 dies is itself a spread figure.
 
 ## Matching of the DCO pair
 
@@ -102,7 +102,7 @@ The first decision is S when C is still high at the delayed OSCF edge, so a slow
 
 At ss_cold a lag of +0.98 ps gives a slow grant 0.34 ns late, which is counted and decided S (0.50 LSB). The narrowest CNC pulse compares with a minimum clock pulse width of 0.36 ns for sky130_fd_sc_hd__dfrtp_1 in the kit's ss, 1.60 V, -40 C Liberty. The sweep has not been run on the drawn core.
 
-The falling element and its input stages are drawn together as `align_fall`. OSCS reaches the element as OSCS_N through one inverter (`align_dummy`), and OSCF as OSCF_R through xin and xrise (`align_input`). Both wired inputs of the element (OSCS_N and OSCF_R) rise through a PMOS, and the inverted OSCF node carries only xrise and the inverter that gives OSCF_B to align_logic, which keeps OSCF_B two inverters from OSCF so that the decision latch closes before OSCS_N rises. CNF hangs behind xrise on OSCF_R. The input inverters and xrise are 0.84/1.68 um, which sharpens the edges into the element and cuts the weight of its offsets, and four 0.42/0.84 um gate loads on OSCS_N stand for the delay of xin. On the extracted cells the falling threshold lies at -1.4, +13.8 and -6.7 ps and the rising threshold at -0.3, +0.6 and +0.1 ps at tt, ss_cold and ff_hot (`signoff sim signoff/hestoa.toml skew_fall --corner tt,ss_cold,ff_hot --samples 0` and the same for `skew`, at c3e8bcd). The mismatch runs have not been repeated on this version. On the previous one (9dda143, OSCF_B four inverters from OSCF) 30 fixed-seed samples at tt put the falling threshold's mean and three sigma at -12.5 to +20.2 ps (mean +3.9 ps, sigma 5.4 ps), but there the latch closed after OSCS fell at ss_cold and the rising threshold failed. The attempts are recorded in `doc/failures.md`.
+The falling element and its input stages are drawn together as `align_fall`. OSCS reaches the element as OSCS_N through one inverter (`align_dummy`), and OSCF as OSCF_R through xin and xrise (`align_input`). Both wired inputs of the element (OSCS_N and OSCF_R) rise through a PMOS, and the inverted OSCF node carries only xrise and the inverter that gives OSCF_B to align_logic, which keeps OSCF_B two inverters from OSCF so that the decision latch closes before OSCS_N rises. CNF hangs behind xrise on OSCF_R. The input inverters and xrise are 0.84/1.68 um, which sharpens the edges into the element and cuts the weight of its offsets, and four 0.42/0.84 um gate loads on OSCS_N stand for the delay of xin. On the extracted cells the falling threshold lies at -1.6, +14.1 and -7.3 ps and the rising threshold at -0.2, +0.6 and +0.2 ps at tt, ss_cold and ff_hot, and over 30 fixed-seed samples at tt the mean and three sigma of the falling threshold span -18.8 to +13.8 ps and those of the rising one -9.7 to +8.2 ps (CI run of a721d49). On a previous version (9dda143, OSCF_B four inverters from OSCF) the decision latch closed after OSCS fell at ss_cold and the rising threshold failed there. The attempts are recorded in `doc/failures.md`.
 
 ![crossing sweep](doc/sweep.png)
 
@@ -163,18 +163,18 @@ Required tools: ngspice 45 with d_cosim, Verilator, Magic, netgen and KLayout, P
 
 ## CPU time
 
-`.ci/run` on a clean clone of 8c59810 took 41 minutes on 8 cores (its spec check 38 minutes), over the 30 minutes that CI aims at, and stands in `signoff/pending` (ci_time). The extracted core simulates more slowly than the schematic rings did, and the 30 samples of `dco_pair` and `skew_fall` came with this stage. No bench was timed alone on the extracted core. The longest runs are the trim bench at each corner and the sequence bench. The table gives the wall time of one run in that CI run, with up to eight simulations sharing the cores, so a run alone is faster.
+`.ci/run` on a clean clone of a721d49 took 18 minutes on 8 cores, of which the sign-off of `signoff/hestoa.toml` took 16 minutes (945 s for its spec check). The converter benches limit the time step to 40 ps and the threshold bisections to 20 ps between edges. Against a run limited to 5 ps, the startup bench at tt reads each period within 1.3 ps and tau within 0.1 ps with a 40 ps limit, and the 20 ps limit moves each threshold by less than the bisection's 0.5 ps at tt and ss_cold (scratch runs of the extracted core at 6de23ac). At tt the convert bench reads the same codes and a code error 0.03 LSB apart at half the time, and code_error reads 0.570 LSB against 0.570 LSB. The table gives the wall time of one run in the CI run, with up to eight simulations sharing the cores, so a run alone is faster.
 
-| Bench | Simulated | Runs | Wall time a run |
-|---|---|---|---|
-| startup | 110 ns | 3 corners | 1.1 min |
-| convert | 920 ns | 3 corners | 8.5 min |
-| sequence | about 1.7 us | tt | 16.8 min |
-| range | 1060 ns | 3 corners | 10 min |
-| code_error | DCO pair and six conversions, about 1.6 us | 3 corners | 10 to 12 min |
-| trim | four to ten pair runs, eight conversions, four pair runs | 3 corners | 17 to 19 min |
-| skew | nine 10.5 ns runs a sample | 30 samples and 3 corners | 0.8 min |
-| skew_fall | bisection of the falling threshold | 30 samples and 3 corners | 1.6 min |
-| dco_pair | three 85 ns runs a sample | 30 samples | 2.2 min |
-| startup with the planted fault | 110 ns | 3 corners | 53 s for the three |
-| `signoff/vernier_core.toml` | DRC, LVS, extraction, core_skew at 3 corners, layout fault | | about 1.5 min |
+| Bench | Simulated | Runs | Wall time a run | Wall time, all runs together |
+|---|---|---|---|---|
+| startup | 110 ns | 3 corners | 0.6 min | 1.7 min |
+| convert | 920 ns | 3 corners | 3.5 to 3.7 min | 10.7 min |
+| sequence | about 1.7 us | tt | 6.8 min | 6.8 min |
+| range | 1060 ns | 3 corners | 3.8 to 4.5 min | 12.4 min |
+| code_error | DCO pair and six conversions, about 1.6 us | 3 corners | 4.4 to 5.8 min | 15.0 min |
+| trim | four to ten pair runs, eight conversions, four pair runs | 3 corners | 7.5 to 8.9 min | 24.3 min |
+| skew | nine 10.5 ns runs a sample | 30 samples at tt and 3 corners | 0.2 to 0.4 min | 10.7 min |
+| skew_fall | nine 14 ns runs a sample | 30 samples at tt and 3 corners | 0.4 to 0.6 min | 17.3 min |
+| dco_pair | three 75 ns runs a sample | 30 samples | 0.6 to 1.1 min | 25.2 min |
+| startup with the planted fault | 110 ns | 3 corners | | 35 s for the three, with the layout |
+| `signoff/vernier_core.toml` | DRC, LVS, extraction, core_skew at 3 corners, layout fault | | | about 1.5 min |
