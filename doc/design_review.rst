@@ -66,7 +66,7 @@ The plan was reviewed against the specification before design work, by working c
      - The CPU table added up to 224 minutes with inconsistent per-run times.
      - costs CI time
      - Budgets scaled by simulated time. The rate measured on the first whole circuit was about 0.6 CPU seconds a simulated ns at tt.
-     - CI run time, recorded in the README
+     - CI run time, recorded in the README: 18 minutes on 8 cores for ``.ci/run`` on a clean clone of a721d49, with the converter benches stepping up to 40 ps
    * - 12
      - Ts falls with supply, so a chip that measures 10.0 ns at 1.98 V on fast silicon has about 8.2 ns at 1.62 V and a full scale of 254 ns, while no sign-off corner combines fast process with low supply.
      - blocks range at a corner that no row visits
@@ -91,7 +91,7 @@ The plan was reviewed against the specification before design work, by working c
      - Charge sharing into SEEN. The floating nodes set1 and keep_seen_n dipped seen_n from 1.8 to 1.28 V at tt, and with an earlier arbiter it tripped at ss_cold and held DETECT high.
      - hangs a conversion
      - SEEN and every dynamic node are removed. The decision is a static gate, and the DETECT latch is a static latch with a clocked keeper.
-     - crossing sweep prints the lowest level of the latched decision while it holds a one: 1.63 V at tt, 1.47 V at ss_cold (1.62 V supply), 1.79 V at ff_hot
+     - crossing sweep prints the lowest level of the latched decision while it holds a one: 1.61 V at tt, 1.26 V at ss_cold (1.62 V supply), 1.79 V at ff_hot (``make sweep`` at 18dd097, arbiter and ``align_fall`` extracted; 1.63, 1.47 and 1.79 V on the schematic cells)
    * - 17
      - The first falling decision was not repeatable within 10 to 20 ps, and at ss_cold conversions read EDGE = 1, NF = 1 with OSCS still high 30 ps after the first OSCF edge, because the window scheme compared the release of the grant with an unmatched buffer delay and had no regeneration.
      - blocks the falling threshold budget (25 ps)
@@ -106,7 +106,7 @@ The plan was reviewed against the specification before design work, by working c
      - The crossing sweep kept its own corners, model paths and tt periods in a 700-line script, and was run at tt only.
      - a check that could not follow the corners
      - The sweep is a plain deck (``benches/detector.sp`` in ``benches/sweep.toml``) stepped by ``signoff sim --at lag_ps=...``, with its periods as deck parameters, and ``scripts/sweep.py`` runs it at tt, ss_cold and ff_hot and reads the codes (``make sweep``).
-     - ``make sweep`` at tt, ss_cold and ff_hot (5 ps steps refined to 1 ps around each change, 253 conversions, all within 0.54 LSB); ``tests/test_sweep.py``
+     - ``make sweep`` at tt, ss_cold and ff_hot (5 ps steps refined to 1 ps around each change; 253 conversions on the schematic cells and 270 with the arbiter and ``align_fall`` extracted at 18dd097, all within 0.54 LSB); ``tests/test_sweep.py``
    * - 20
      - Local mismatch alone (twelve samples at tt) spread tau from 25 to 736 ps and Ts by about 15 %, mostly from the replica bias, so about a quarter of dies could not be trimmed into 350 to 430 ps and the lowest Ts left 303 ns of range.
      - product fails on a quarter of dies

@@ -92,15 +92,15 @@ VTUNE moves Ts at tt from 13.34 to 11.85 ns (+3 and -8 % from its nominal VDDA/2
 
 The first decision is S when C is still high at the delayed OSCF edge, so a slow grant that C counts is always decided as S, and one that arrives later is neither counted nor decided. The decision is a static gate and DETECT a static latch with a clocked keeper, so no dynamic node can lose its level between two OSCF edges. The falling threshold is decided by a second mutual-exclusion element between the inverted OSCS and OSCF, each through its own input stage drawn beside it. Both elements are the same cell, a NAND pair whose regenerating current runs through one cross-coupled PMOS and one cross-coupled NMOS in series (current reuse, after the reference paper, section 2.B). `benches/arbiter_regen.sp` reads a regeneration time constant of 28, 138 and 21 ps and an average current of 6.2, 5.3 and 7.8 uA for each element with both DCOs running, at tt, ss_cold and ff_hot (schematic).
 
-`make sweep` steps the lag between an OSCF rising edge and an OSCS rising edge (rising threshold) or falling edge (falling threshold) from -30 to +30 ps, at the first OSCF edge of a conversion and at a later one, and the late falling case out past D + 0.3 ns. It runs the plain deck `benches/detector.sp` of `benches/sweep.toml` through `signoff sim --at lag_ps=...` at tt, ss_cold and ff_hot, with the real detector and controller fed by square waves through DCO-sized inverters, and checks that NC, EDGE and NF rebuild the interval within 1 LSB. The last run (schematic cells, before the arbiter and dummy were drawn, 5 ps steps refined to 1 ps around each change, 253 conversions) rebuilt every point within 0.54 LSB, and every decision changed exactly once:
+`make sweep` steps the lag between an OSCF rising edge and an OSCS rising edge (rising threshold) or falling edge (falling threshold) from -30 to +30 ps, at the first OSCF edge of a conversion and at a later one, and the late falling case out past D + 0.3 ns. It runs the plain deck `benches/detector.sp` of `benches/sweep.toml` through `signoff sim --at lag_ps=...` at tt, ss_cold and ff_hot, with the real detector and controller fed by square waves through DCO-sized inverters, and checks that NC, EDGE and NF rebuild the interval within 1 LSB. The last run (`make sweep SWEEP_STEP=5 SWEEP_JOBS=8` at 18dd097, the arbiter and `align_fall` extracted and align_logic a schematic, 5 ps steps refined to 1 ps around each change, 270 conversions, 22 minutes on 8 cores) rebuilt every point within 0.54 LSB, and every decision changed exactly once:
 
 | Corner | Rising threshold, first and later edge | Falling threshold, first and later edge | D | Lowest held decision level | Narrowest CNC pulse | DETECT before and after CNF falls |
 |---|---|---|---|---|---|---|
-| tt | -0.5, +0.4 ps | -0.2, -0.2 ps | 874 ps | 1.63 V | 6.04 ns | 5.15, 6.89 ns |
-| ss_cold | +0.5, +0.4 ps | +6.7, +6.7 ps | 1398 ps | 1.47 V | 5.95 ns | 4.51, 7.50 ns |
-| ff_hot | -0.5, -0.5 ps | -1.3, -1.3 ps | 605 ps | 1.79 V | 6.19 ns | 5.46, 6.57 ns |
+| tt | -0.2, -0.2 ps | -2.6, -2.6 ps | 967 ps | 1.61 V | 5.82 ns | 5.13, 6.75 ns |
+| ss_cold | +1.1, +0.0 ps | +12.8, +12.8 ps | 1539 ps | 1.26 V | 5.21 ns | 3.83, 7.30 ns |
+| ff_hot | -0.2, -0.1 ps | -7.4, -7.4 ps | 670 ps | 1.79 V | 5.94 ns | 5.44, 6.47 ns |
 
-At ss_cold a lag of +0.98 ps gives a slow grant 0.34 ns late, which is counted and decided S (0.50 LSB). The narrowest CNC pulse compares with a minimum clock pulse width of 0.36 ns for sky130_fd_sc_hd__dfrtp_1 in the kit's ss, 1.60 V, -40 C Liberty. The sweep has not been run on the drawn core.
+The narrowest CNC pulse compares with a minimum clock pulse width of 0.36 ns for sky130_fd_sc_hd__dfrtp_1 in the kit's ss, 1.60 V, -40 C Liberty. D grew from 874, 1398 and 605 ps in the sweep on the schematic cells, because the OSCF buffer for align_logic now hangs on the drawn inverted OSCF node.
 
 The falling element and its input stages are drawn together as `align_fall`. OSCS reaches the element as OSCS_N through one inverter (`align_dummy`), and OSCF as OSCF_R through xin and xrise (`align_input`). Both wired inputs of the element (OSCS_N and OSCF_R) rise through a PMOS, and the inverted OSCF node carries only xrise and the inverter that gives OSCF_B to align_logic, which keeps OSCF_B two inverters from OSCF so that the decision latch closes before OSCS_N rises. CNF hangs behind xrise on OSCF_R. The input inverters and xrise are 0.84/1.68 um, which sharpens the edges into the element and cuts the weight of its offsets, and four 0.42/0.84 um gate loads on OSCS_N stand for the delay of xin. On the extracted cells the falling threshold lies at -1.6, +14.1 and -7.3 ps and the rising threshold at -0.2, +0.6 and +0.2 ps at tt, ss_cold and ff_hot, and over 30 fixed-seed samples at tt the mean and three sigma of the falling threshold span -18.8 to +13.8 ps and those of the rising one -9.7 to +8.2 ps (CI run of a721d49). On a previous version (9dda143, OSCF_B four inverters from OSCF) the decision latch closed after OSCS fell at ss_cold and the rising threshold failed there. The attempts are recorded in `doc/failures.md`.
 
