@@ -37,8 +37,9 @@ xload_cnf cnf 0 0 vddd vddd cnf_in sky130_fd_sc_hd__buf_2
 xload_detect detect 0 0 vddd vddd detect_in sky130_fd_sc_hd__buf_2
 
 .save v(oscs) v(oscf) v(detect)
-* steps up to 20 ps away from the edges; the threshold moves by less than the
-* bisection's 0.5 ps against a 5 ps limit, at half the time
+* steps up to 20 ps away from the edges: against 5 ps steps the threshold moved
+* by less than the bisection's 0.5 ps at tt and ss_cold, against a 40 ps limit,
+* at half the time
 .tran 5p 10.5n 0 20p
 
 .control

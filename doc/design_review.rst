@@ -131,4 +131,4 @@ The plan was reviewed against the specification before design work, by working c
      - The drawn dummy puts about 16 fF on OSCS_N, which moved the falling threshold to +103 ps at tt on the extracted cells. An estimated 16 fF on align_logic's inverted OSCF node still left +27 ps at ss_cold and -49 to +54 ps over 30 samples at tt, because the two wired nodes switched through devices of opposite type with slow edges.
      - blocks the falling threshold
      - The falling element is drawn inside the core with its two input stages (``align_fall``): ``align_dummy`` on OSCS and ``align_input`` on OSCF, input inverters and xrise at 0.84/1.68 um, four delay loads on OSCS_N. Both wired inputs of the element rise through a PMOS. OSCF_B stays two inverters from OSCF so that the decision latch closes before OSCS falls, and CNF comes from behind xrise.
-     - ``skew_fall`` bench (extracted ``align_fall``, c3e8bcd): -1.4, +13.8 and -6.7 ps at tt, ss_cold and ff_hot; ``skew``: -0.3, +0.6 and +0.1 ps; ``core_skew`` +1.7, +1.2 and +2.1 ps (``signoff run signoff/vernier_core.toml``); the mismatch rows are open until their runs are repeated on this version (``doc/failures.md``)
+     - ``skew_fall`` bench (extracted ``align_fall``, c3e8bcd): -1.4, +13.8 and -6.7 ps at tt, ss_cold and ff_hot; ``skew``: -0.3, +0.6 and +0.1 ps; ``core_skew`` +1.7, +1.2 and +2.1 ps (``signoff run signoff/vernier_core.toml``); over 30 fixed-seed samples at tt the mean and three sigma of the falling threshold span -18.8 to +13.8 ps and those of the rising one -9.7 to +8.2 ps (``.ci/run`` on a clean clone of a721d49, both rows met)

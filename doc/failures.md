@@ -190,7 +190,7 @@ This fix breaks the rising threshold at ss_cold. On the same core the `skew` ben
 
 Cause: OSCF_B now comes from OSCF through four inverters, behind the wired OSCF_R, and at ss_cold it rises and falls about 0.75 ns after OSCF. The decision latch opens 2.05 ns after the OSCF edge and closes only when OSCF_B falls, so in the `skew` bench, where OSCS falls 2 ns after its rising edge and 0.1 ns after OSCF, the latch is still open when OSCS_N rises, and FALL_F and OSCS_N set the decision. A shorter delay stage (xdelay2 at L = 1.0 um instead of 1.5 um) left the figure at -101.4 ps (`signoff sim signoff/hestoa.toml skew --corner ss_cold --samples 0`) and was not kept, because the latch's closing edge is the late one.
 
-Fix: OSCF_B is taken from oscf_n again through one inverter (xout in `align_input`), so it keeps its two inverters from OSCF and the latch closes before OSCS_N rises. CNF stays behind xrise on OSCF_R. The added gate on oscf_n moved the falling threshold to -22.2, -20.8 and -22.0 ps, and a fourth delay load on OSCS_N (all four at 0.42/0.84 um) brings it to -1.4, +13.8 and -6.7 ps (`signoff sim signoff/hestoa.toml skew_fall --corner tt,ss_cold,ff_hot --samples 0`, extracted, c3e8bcd). The rising threshold reads -0.3, +0.6 and +0.1 ps (`signoff sim signoff/hestoa.toml skew --corner tt,ss_cold,ff_hot --samples 0`) and core_skew +1.7, +1.2 and +2.1 ps (`signoff run signoff/vernier_core.toml`, SIGNOFF PASS). The mismatch runs of both thresholds have not been repeated on this version.
+Fix: OSCF_B is taken from oscf_n again through one inverter (xout in `align_input`), so it keeps its two inverters from OSCF and the latch closes before OSCS_N rises. CNF stays behind xrise on OSCF_R. The added gate on oscf_n moved the falling threshold to -22.2, -20.8 and -22.0 ps, and a fourth delay load on OSCS_N (all four at 0.42/0.84 um) brings it to -1.4, +13.8 and -6.7 ps (`signoff sim signoff/hestoa.toml skew_fall --corner tt,ss_cold,ff_hot --samples 0`, extracted, c3e8bcd). The rising threshold reads -0.3, +0.6 and +0.1 ps (`signoff sim signoff/hestoa.toml skew --corner tt,ss_cold,ff_hot --samples 0`) and core_skew +1.7, +1.2 and +2.1 ps (`signoff run signoff/vernier_core.toml`, SIGNOFF PASS). Over 30 fixed-seed samples at tt the mean and three sigma of the falling threshold then span -18.8 to +13.8 ps and those of the rising one -9.7 to +8.2 ps (`.ci/run` on a clean clone of a721d49), and both mismatch rows are met.
 
 ## Trim reach on the extracted core
 
@@ -231,4 +231,4 @@ Attempts (`scripts/tables.py` on copies of the circuits, schematic stage):
 2. Switches at 1.5 times their width (PMOS 4.5/0.15 um, NMOS 2.25/0.15 um): NMOS +21 and -30 mV, PMOS +118 and -57 mV, but the stage delay rises from 593 to 722 ps at tt, which the 1.6 by 1.6 um MIM load cannot give back.
 3. The longer devices of "Longer PMOS starve devices on the extracted core": NMOS -7 and -47 mV, PMOS -10 and -140 mV.
 
-None is kept. The shortfall does not move a row. At the stage's mid-swing the starve current lies 0.6 % (NMOS) and 2.1 % (PMOS) below its saturated value at VDS = VDD/2 at tt, 2.2 and 5.2 % below at ss_cold, and 2.0 and 0.5 % above at ff_hot (`make tables`, `stage_delay.csv`). Both rings have the same stages on the same lines, so the loss is common to them and cancels in tau. What remains is its dependence on the switches' thresholds, supply and temperature, and the rows that hold those are met on the transistor runs that contain it: `pair_ts_spread` and `pair_trim_margin` over mismatch and `startup` at every corner with the present sizes, and the drift and range rows of the trim bench in the CI run at 8c59810, before the trim units were widened.
+None is kept. The shortfall does not move a row. At the stage's mid-swing the starve current lies 0.6 % (NMOS) and 2.1 % (PMOS) below its saturated value at VDS = VDD/2 at tt, 2.2 and 5.2 % below at ss_cold, and 2.0 and 0.5 % above at ff_hot (`make tables`, `stage_delay.csv`). Both rings have the same stages on the same lines, so the loss is common to them and cancels in tau. What remains is its dependence on the switches' thresholds, supply and temperature, and the rows that hold those are met on the transistor runs that contain it: `pair_ts_spread` and `pair_trim_margin` over mismatch and `startup` at every corner with the present sizes, and the drift and range rows of the trim bench (`.ci/run` on a clean clone of a721d49, with the present trim units).
