@@ -16,7 +16,7 @@ The plan was reviewed against the specification before design work, by working c
      - An arbiter reset while both inputs are high loses the last coarse count at 2Ts + 0.1 ns (about -30 LSB), and at 2Ts - 0.1 ns the grant pulse ends before it is sampled, so EDGE reads 0.
      - blocks code_error
      - A mutual-exclusion element that keeps its grant until its own input falls (``arbiter``).
-     - code_error row; crossing sweep at tt (all 61 points of each case within 0.51 LSB)
+     - code_error row; crossing sweep (``make sweep`` at 18dd097, arbiter and ``align_fall`` extracted, 270 conversions at tt, ss_cold and ff_hot, all within 0.54 LSB)
    * - 2
      - C cleared straight from OSCF while the arbiter can take up to 1 ns at ss_cold gives a runt CNC at Ts + 0.1 ns, NC one short and a code about -31 LSB off.
      - blocks code_error
@@ -26,7 +26,7 @@ The plan was reviewed against the specification before design work, by working c
      - A decision sampled at two gate delays precedes the arbiter's resolution, and one sampled at 2 ns moves the falling threshold by the release of the grant (+4 LSB at 150.3 ns).
      - blocks convert, code_error
      - Every OSCF edge gets one decision with two thresholds, each from its own mutual-exclusion element: OSCS against OSCF for the rising one, inverted OSCS against OSCF through matched inverters for the falling one (rows 17 and 18). A static gate combines them, and DETECT latches it from the edge delayed by D for a further D.
-     - convert and code_error rows; rows ``rising_threshold`` (-0.2, +0.1 and -0.2 ps at tt, ss_cold and ff_hot, nominal), ``falling_threshold`` and ``falling_threshold_mismatch``; crossing sweep (row 19)
+     - convert and code_error rows; rows ``rising_threshold`` (-0.2, +0.6 and +0.2 ps at tt, ss_cold and ff_hot, nominal, ``.ci/run`` on a clean clone of a721d49, extracted), ``falling_threshold`` and ``falling_threshold_mismatch``; crossing sweep (row 19)
    * - 4
      - NF counting the edge that gives EDGE reads one count high (+1.24 LSB at 2Ts + 0.1 ns).
      - blocks code_error
@@ -76,12 +76,12 @@ The plan was reviewed against the specification before design work, by working c
      - The last coarse count can be a runt when the arbiter grants the slow input just before C falls, which a real flop may miss while the cosim counter counts any pulse.
      - blocks code_error at multiples of Ts
      - C is cleared only once the first delayed OSCF edge has passed and the slow grant is low, so a grant given before that edge lasts until OSCS falls and one given after it is never counted.
-     - crossing sweep at tt: narrowest CNC pulse 6.25 ns against 0.36 ns for the kit flop at ss
+     - crossing sweep (``make sweep`` at 18dd097, arbiter and ``align_fall`` extracted): narrowest CNC pulse 5.82, 5.21 and 5.94 ns at tt, ss_cold and ff_hot against 0.36 ns for the kit flop at ss
    * - 14
      - DETECT races the controller's clock edge CNF, so NF can be one off in routed logic when the clock tree is slower or faster than D.
      - blocks code_error after the flow
      - The controller samples DETECT on CNF's falling edge, in the middle of its valid window. The input delays of DETECT after CNF go into the flow's constraints.
-     - smoke deck; crossing sweep at tt (DETECT settles 5.25 ns before CNF falls and holds 6.73 ns after); flow constraints (open)
+     - smoke deck; crossing sweep (``make sweep`` at 18dd097: DETECT settles 5.13, 3.83 and 5.44 ns before CNF falls and holds 6.75, 7.30 and 6.47 ns after at tt, ss_cold and ff_hot); flow constraints (open)
    * - 15
      - Late slow grant. At ss_cold with the slow edge about 1 ps ahead the arbiter granted OSCS about 0.9 ns late. C kept and counted that CNC pulse, but SEEN had closed its window, so the first decision read F with one coarse count too many.
      - wrong codes at multiples of Ts
@@ -111,7 +111,7 @@ The plan was reviewed against the specification before design work, by working c
      - Local mismatch alone (twelve samples at tt) spread tau from 25 to 736 ps and Ts by about 15 %, mostly from the replica bias, so about a quarter of dies could not be trimmed into 350 to 430 ps and the lowest Ts left 303 ns of range.
      - product fails on a quarter of dies
      - Bias mirrors of long 4/2 um units, starve devices at 4.5/0.5 and 1/1 um, trim units of 1.1/0.18 um for a step of 44.5 ps at tt (at most 49.3 ps at ss, 1.8 V and 27 C), default codes CTL_S 1110 and CTL_F 0101.
-     - ``dco_pair`` bench, 30 samples at tt: Ts spread 2.14 % and 27 of 30 samples trimmable on the schematic rings with the first trim units; on the extracted core with the present ones (``signoff sim signoff/hestoa.toml dco_pair --corner tt --samples 30``, b7656fa) Ts spread 2.05 % and all 30 trimmable, worst margin +117 ps (rows ``pair_ts_spread`` and ``pair_trim_margin``); the top codes reach about 2.8 sigma of the offset between the rings; ``make mismatch``, ten samples of the whole converter at Ts less and more 20 ps, every code within 0.80 LSB
+     - ``dco_pair`` bench, 30 samples at tt: Ts spread 2.14 % and 27 of 30 samples trimmable on the schematic rings with the first trim units; on the extracted core with the present ones (``signoff sim signoff/hestoa.toml dco_pair --corner tt --samples 30``, b7656fa) Ts spread 2.05 % and all 30 trimmable, worst margin +117 ps (rows ``pair_ts_spread`` and ``pair_trim_margin``); the top codes reach about 2.8 sigma of the offset between the rings; ``make mismatch`` on 19ee05c, ten samples of the whole converter at Ts less and more 20 ps, every code within 0.83 LSB of the sample's own tau
    * - 21
      - A bias branch for each DCO would turn the start-up kick, common to both rings on shared lines, into a difference between them and add the mirror's mismatch.
      - product fails

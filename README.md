@@ -118,19 +118,19 @@ The drawn ring nodes carry 18 to 29 fF of wiring each, against 2 fF that the sch
 
 ## Crossings
 
-`make crossings` runs the startup, convert and code_error benches of `benches/crossings.toml` at ff with 1.62 V at -40 and 125 C, ss with 1.98 V at 125 C, and the passives at the other extreme (ff_hot with res and cap high, ss_cold with low), each with vddd equal to vdd. Its run on the extracted core (`signoff run benches/crossings.toml` from the working tree at 754aabf, with the circuits and benches of the results above) ended SIGNOFF PASS, with every row met at every crossing:
+`make crossings` runs the startup, convert and code_error benches of `benches/crossings.toml` at ff with 1.62 V at -40 and 125 C, ss with 1.98 V at 125 C, and the passives at the other extreme (ff_hot with res and cap high, ss_cold with low), each with vddd equal to vdd. Its run on the extracted core (`signoff run benches/crossings.toml -j 4` on 19ee05c, the circuits and benches of the results above, 20 minutes on 4 cores) ended SIGNOFF PASS, with every row met at every crossing. Ts and tau are timed from the first edges, and the last column is the larger of the first slow and fast periods against their settled ones:
 
 | Crossing | First edge | Conversion at 150.3 ns | Code error at Ts and 2Ts | Ts | tau | Duty | Startup mismatch | First against settled period |
 |---|---|---|---|---|---|---|---|---|
-| ff, 1.62 V, -40 C | 1.89 ns | 0.07 LSB | 0.56 LSB | 12.17 ns | 358 ps | 48.9 % | 0.1 ps | 36 ps |
-| ff, 1.62 V, 125 C | 1.61 ns | 0.41 LSB | 0.57 LSB | 11.61 ns | 364 ps | 50.7 % | 0.0 ps | 41 ps |
-| ss, 1.98 V, 125 C | 1.90 ns | 0.61 LSB | 0.59 LSB | 13.76 ns | 460 ps | 50.5 % | -5.5 ps | 72 ps |
-| ff, 1.98 V, 125 C, passives high | 1.85 ns | 0.45 LSB | 0.61 LSB | 13.95 ns | 453 ps | 49.9 % | -10.6 ps | 73 ps |
-| ss, 1.62 V, -40 C, passives low | 2.19 ns | 0.14 LSB | 0.52 LSB | 14.07 ns | 402 ps | 48.6 % | -4.1 ps | 43 ps |
+| ff, 1.62 V, -40 C | 1.91 ns | 0.08 LSB | 0.56 LSB | 12.46 ns | 360 ps | 48.8 % | +4.4 ps | 37 ps |
+| ff, 1.62 V, 125 C | 1.62 ns | 0.36 LSB | 0.58 LSB | 11.89 ns | 370 ps | 50.7 % | +2.1 ps | 41 ps |
+| ss, 1.98 V, 125 C | 1.91 ns | 0.21 LSB | 0.59 LSB | 14.10 ns | 457 ps | 50.5 % | -2.6 ps | 68 ps |
+| ff, 1.98 V, 125 C, passives high | 1.85 ns | 0.21 LSB | 0.61 LSB | 14.29 ns | 450 ps | 49.9 % | -5.8 ps | 73 ps |
+| ss, 1.62 V, -40 C, passives low | 2.21 ns | 0.39 LSB | 0.52 LSB | 14.40 ns | 400 ps | 48.6 % | -1.1 ps | 46 ps |
 
 The limits are those of the sign-off rows (2.5 ns, 1 LSB and 1 LSB).
 
-`make mismatch` converts Ts less and more 20 ps on ten fixed-seed mismatch samples of the whole converter at tt (`benches/mismatch.toml`), so that a mismatch that separates the last coarse count from the first decision shows as a code error. Each sample times its own DCO pair first, and the conversions are rebuilt from periods of their own run. Its run on the extracted core (`signoff run benches/mismatch.toml` from the working tree at 0647012) ended SIGNOFF PASS: the worse of the two codes of each sample lies between 0.48 and 0.80 LSB, against 1 LSB, and the slow period of the conversion run lies 11 to 17 ps from that of the pair run of the same sample.
+`make mismatch` converts Ts less and more 20 ps on ten fixed-seed mismatch samples of the whole converter at tt (`benches/mismatch.toml`), so that a mismatch that separates the last coarse count from the first decision shows as a code error. Each sample times its own DCO pair first, and the conversions are rebuilt from periods of their own run. Its run on the extracted core (`signoff run benches/mismatch.toml -j 4` on 19ee05c, 19 minutes on 4 cores) ended SIGNOFF PASS: the worse of the two codes of each sample lies between 0.15 and 0.83 LSB of the sample's own tau, against 1 LSB, at the default codes, where tau spreads from 105 to 456 ps, and the slow period of the conversion run lies 13.5 to 17.3 ps from that of the pair run of the same sample.
 
 ## Use
 
