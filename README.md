@@ -138,6 +138,15 @@ A few intervals converted at typical on the extracted core, with codes and rebui
 
     make demo
 
+Its output on 2c92b3f (extracted core, the rest schematic, 4 minutes on one core):
+
+    Ts 12.903 ns, Tf 12.509 ns, Th 6.439 ns, tau 394.4 ps (from the conversion with the longest fine step)
+      input ns  EDGE   NC   NF   DOUT  rebuilt ns  error LSB
+         7.100     1    1    2   1082       7.031      -0.17
+        55.500     0    5   10    28a      55.360      -0.36
+        99.900     1    8    8   1408      99.720      -0.46
+         5.400     0    1   14     8e       5.324      -0.19
+
 The test command, which CI runs (unit tests, the layout, then the sign-off of every configuration in `signoff/`):
 
     make test
