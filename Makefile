@@ -2,7 +2,7 @@ BUILD ?= build
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test unit signoff demo tables sweep clean
+.PHONY: all test unit signoff demo tables sweep clean setup
 
 all: cosim
 
@@ -14,14 +14,21 @@ include mk/checks.mk
 
 test: unit signoff
 
-unit: cosim
+# the package with the extras that the tests, the layout and the plots import
+SETUP := $(BUILD)/setup.stamp
+setup: $(SETUP)
+$(SETUP): pyproject.toml
+	$(PYTHON) -m pip install -q --disable-pip-version-check -e '.[test,layout,plot]'
+	mkdir -p $(BUILD) && touch $@
+
+unit: setup cosim
 	$(PYTHON) -m pytest -q
 
 # every configuration in signoff/, whole; a failing one fails the target after the rest have run
-signoff: cosim layout
+signoff: setup cosim layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-demo: cosim layout
+demo: setup cosim layout
 	signoff extract signoff/vernier_core.toml vernier_core
 	$(PYTHON) scripts/demo.py
 

@@ -1,21 +1,12 @@
 hestoa dco_pair: both dcos and the shared bias from a common enable
 
-.include core.inc
+.include pair.inc
 
 .param vddd=1.8
-.param tenable=5n
-
-* start and stop together, 100 ps edges
-vstart start_src 0 pwl(0 0 {tenable} 0 {tenable+100p} {vdd})
-vstop stop_src 0 pwl(0 0 {tenable} 0 {tenable+100p} {vdd})
-
-vrun run_src 0 pwl(0 0 1n 0 1.1n {vddd})
-xrunbuf run_src 0 0 vddd vddd run sky130_fd_sc_hd__buf_2
 
 * steps up to 40 ps keep each period within 1.3 ps of a 5 ps run at half the
 * time of a 20 ps limit
 .tran 20p 75n 0 40p
-.save v(xcore.ens) v(xcore.enf)
 
 .control
 set numdgt=12
@@ -49,7 +40,9 @@ meas tran hs5 when v(xcore.oscs)=mid rise=5
 meas tran hf1 when v(xcore.oscf)=mid rise=1
 meas tran hf5 when v(xcore.oscf)=mid rise=5
 let tau_high_ps = ((hs5 - hs1) - (hf5 - hf1))/4*1e12
-print tau_high_ps
+let ts_high_ns = (hs5 - hs1)/4*1e9
+let tf_high_ns = (hf5 - hf1)/4*1e9
+print tau_high_ps ts_high_ns tf_high_ns
 set tau_high = "$&tau_high_ps"
 
 * lowest tau
@@ -63,7 +56,9 @@ meas tran ls5 when v(xcore.oscs)=mid rise=5
 meas tran lf1 when v(xcore.oscf)=mid rise=1
 meas tran lf5 when v(xcore.oscf)=mid rise=5
 let tau_low_ps = ((ls5 - ls1) - (lf5 - lf1))/4*1e12
-print tau_low_ps
+let ts_low_ns = (ls5 - ls1)/4*1e9
+let tf_low_ns = (lf5 - lf1)/4*1e9
+print tau_low_ps ts_low_ns tf_low_ns
 
 * steps of at most 50 ps leave a code inside the 80 ps window whenever the
 * reachable span overlaps it, so the distance of the span's ends past the

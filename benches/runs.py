@@ -5,46 +5,43 @@ import pathlib
 import re
 import subprocess
 import sys
+from typing import NamedTuple
+
+import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from hestoa import conversion  # noqa: E402
+from hestoa import conversion, waveform  # noqa: E402
+
 
 def signoff_setup():
     """Models, corner and cells as the sign-off tool gives them to a command bench."""
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     return f'.include "{header}"\n.include "{netlist}"', pathlib.Path(os.environ["SIGNOFF_DIR"])
 
-# the decks step up to 40 ps, as benches/convert.sp does
-PAIR = """hestoa dco pair from a common enable
+# the pair fixture steps up to 40 ps, as benches/dco_pair.sp does
+PAIR = """hestoa dco pair
 {setup}
-{core}
+{pair}
 {conditions}
 .param ctl_s={ctl_s} ctl_f={ctl_f}
-vstart start_src 0 pwl(0 0 5n 0 5.1n {{vdd}})
-vstop stop_src 0 pwl(0 0 5n 0 5.1n {{vdd}})
-vrun run_src 0 pwl(0 0 1n 0 1.1n {{vddd}})
-xrunbuf run_src 0 0 vddd vddd run sky130_fd_sc_hd__buf_2
-.tran 20p {stop}n 0 40p
+.tran 20p {end}n 0 40p
 .control
 set num_threads=1
 set numdgt=12
-run
-let mid = v(vdda)[0]/2
-meas tran s1 when v(xcore.oscs)=mid rise=1
-meas tran s5 when v(xcore.oscs)=mid rise=5
-meas tran f1 when v(xcore.oscf)=mid rise=1
-meas tran f5 when v(xcore.oscf)=mid rise=5
-meas tran h1 when v(xcore.oscs)=mid fall=2
-meas tran r2 when v(xcore.oscs)=mid rise=2
-let ts_ns = (s5 - s1)/4*1e9
-let tf_ns = (f5 - f1)/4*1e9
-let th_ns = (h1 - r2)*1e9
-print ts_ns tf_ns th_ns
+{runs}
 .endc
 .end
 """
+
+PAIR_RUN = """alterparam tstop={stop}n
+reset
+run
+wrdata {name}.txt v(vdda) v(start) v(stop) v(xcore.oscs) v(xcore.oscf)
+"""
+
+EDGES = ("vdda", "start", "stop", "oscs", "oscf")
 
 CONVERSIONS = """hestoa intervals on the whole converter
 {setup}
@@ -93,14 +90,56 @@ def printed(text, name):
     return float(found[0])
 
 
-def pair(ctl_s, ctl_f, vdd=None, temp=None, tag=""):
-    conditions = ""
+class Run(NamedTuple):
+    start: float
+    stop: float | None
+    slow_rises: np.ndarray
+    slow_falls: np.ndarray
+    fast_rises: np.ndarray
+    fast_falls: np.ndarray
+
+
+def edges(path):
+    """START, STOP and both rings' edges of one pair run, at half the supply."""
+    signals = waveform.read_wrdata(path, EDGES)
+    mid = float(np.median(signals["vdda"][1])) / 2
+
+    def crossing(name, direction):
+        return waveform.crossings(*signals[name], mid, direction)
+
+    start, stop = crossing("start", "rise"), crossing("stop", "rise")
+    if start.size != 1 or stop.size > 1:
+        raise SystemExit(f"{path}: {start.size} START and {stop.size} STOP edges")
+    return Run(float(start[0]), float(stop[0]) if stop.size else None, crossing("oscs", "rise"),
+               crossing("oscs", "fall"), crossing("oscf", "rise"), crossing("oscf", "fall"))
+
+
+def conditions(vdd=None, temp=None):
+    """Lines that move a block simulation off the corner's supply and temperature."""
+    lines = [] if temp is None else [f".temp {temp}"]
     if vdd is not None:
-        conditions = f".temp {temp}\n.param vdd={vdd}\n.param vddd={vdd}"
+        lines += [f".param vdd={vdd}", f".param vddd={vdd}"]
+    return "\n".join(lines)
+
+
+def pair_runs(name, ctl_s, ctl_f, stops, end, moved=""):
+    """Pair runs at one code in one ngspice run, STOP at each of `stops` (None: no STOP)."""
     setup, folder = signoff_setup()
-    text = simulate(f"pair{tag}_{ctl_s}_{ctl_f}", PAIR.format(
-        setup=setup, core=fixture("core.inc"), conditions=conditions, ctl_s=ctl_s, ctl_f=ctl_f, stop=75), folder)
-    return tuple(printed(text, name) * 1e-9 for name in ("ts_ns", "tf_ns", "th_ns"))
+    runs = "".join(PAIR_RUN.format(stop=f"{((end + 20e-9) if stop is None else stop) * 1e9:.4f}", name=f"{name}_{number}")
+                   for number, stop in enumerate(stops))
+    simulate(name, PAIR.format(setup=setup, pair=fixture("pair.inc"), conditions=moved, ctl_s=ctl_s, ctl_f=ctl_f,
+                               end=f"{end * 1e9:.1f}", runs=runs), folder)
+    return [edges(folder / f"{name}_{number}.txt") for number in range(len(stops))]
+
+
+def pair(ctl_s, ctl_f, vdd=None, temp=None, tag=""):
+    """Ts, Tf and Th timed from the first edges of both rings started together."""
+    run, = pair_runs(f"pair{tag}_{ctl_s}_{ctl_f}", ctl_s, ctl_f, [5e-9], 75e-9, conditions(vdd, temp))
+    if run.slow_rises.size < 5 or run.fast_rises.size < 5:
+        raise SystemExit(f"pair{tag}_{ctl_s}_{ctl_f}: fewer than five edges of a ring")
+    second = run.slow_rises[1]
+    high = run.slow_falls[run.slow_falls > second][0] - second
+    return ((run.slow_rises[4] - run.slow_rises[0]) / 4, (run.fast_rises[4] - run.fast_rises[0]) / 4, float(high))
 
 
 def pulses(times, high):

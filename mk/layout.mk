@@ -3,7 +3,7 @@ PYTHON ?= python3
 LAYOUT_CELLS := align_dummy align_input dco arbiter align_fall vernier_core
 
 .PHONY: layout
-layout:
+layout: setup
 	$(PYTHON) scripts/layout.py --out $(BUILD)/layout --cells $(LAYOUT_CELLS)
 
 # the picture of the core in doc/, from KLayout's Python module

@@ -2,5 +2,5 @@ BUILD ?= build
 PYTHON ?= python3
 
 .PHONY: tables
-tables:
+tables: setup
 	$(PYTHON) scripts/tables.py --out $(BUILD)/tables --plot doc/starve_tables.png

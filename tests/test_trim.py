@@ -4,7 +4,9 @@ import numpy as np
 import pytest
 
 from hestoa.rebuild import encode, rebuild_lsb
-from hestoa.trim import CTL_CODES, CTL_S_DEFAULT, dithered_intervals, fit, pick_ctl, ratio_words, search
+from hestoa import model
+from hestoa.trim import (CTL_CODES, CTL_S_DEFAULT, TAU_SPAN, dithered_intervals, estimate_tau, fit, pick_ctl,
+                         ratio_words, search, tau_intervals)
 
 TS = 12.1e-9
 TH = 5.93e-9
@@ -143,10 +145,24 @@ def test_search_out_of_range():
     assert search(lambda code: 900e-12 - 10e-12 * code).code == 15
 
 
-@pytest.mark.parametrize("tau", [math.nan, math.inf, 0.0, -390e-12, None])
+@pytest.mark.parametrize("tau", [math.nan, math.inf, "390 ps"])
 def test_search_rejects_bad_evaluation(tau):
     with pytest.raises(ValueError):
         search(lambda code: tau)
+
+
+@pytest.mark.parametrize("tau", [0.0, -390e-12, None])
+def test_search_takes_a_missing_or_negative_estimate_as_below(tau):
+    evaluate = Table(lambda code: tau)
+    result = search(evaluate)
+    assert result.code == 0 and result.at_end
+    assert [code for (code,) in evaluate.calls] == [8, 4, 2, 1, 0]
+
+
+def test_search_says_when_it_ends_at_either_end():
+    assert search(lambda code: 300e-12 - 10e-12 * code).at_end
+    assert search(lambda code: 900e-12 - 10e-12 * code).at_end
+    assert not search(lambda code: 470e-12 - 35e-12 * code).at_end
 
 
 def test_search_budget():
@@ -200,3 +216,62 @@ def test_pick_ctl_default_reaches_the_top_code():
     result = pick_ctl(evaluate)
     assert (result.ctl_s, result.ctl_f) == (15, 0)
     assert result.tau == pytest.approx(335e-12)
+
+
+def model_codes(tau, intervals, ts=TS, th=TH):
+    parameters = model.Parameters(
+        slow=model.Ring(1.9e-9, (ts,), (th,)), fast=model.Ring(1.9e-9, (ts - tau,), ((ts - tau) / 2,)),
+        kick=model.Kick(*[model.Shift((0.0, 1e-9), (0.0, 0.0))] * 2), rising=0.0, falling=0.0, jitter=0.0)
+    return model.convert_all(parameters, intervals)
+
+
+@pytest.mark.parametrize("tau", [310e-12, 392e-12, 455e-12, 520e-12])
+def test_estimate_tau_from_short_intervals(tau):
+    intervals = tau_intervals()
+    assert np.all(intervals < TS) and intervals[0] >= TAU_SPAN[0]
+    estimate = estimate_tau(intervals, model_codes(tau, intervals))
+    # within 10 ps, far from half, twice or minus the true tau
+    assert abs(estimate - tau) < 10e-12
+
+
+def test_estimate_tau_leaves_out_overflows():
+    intervals = tau_intervals()
+    codes = model_codes(392e-12, intervals)
+    overflowed = [code._replace(nf=127, overflow=True) if number % 3 == 0 else code
+                  for number, code in enumerate(codes)]
+    assert abs(estimate_tau(intervals, overflowed) - 392e-12) < 12e-12
+    assert estimate_tau(intervals, [code._replace(overflow=True) for code in codes]) is None
+
+
+def test_estimate_tau_of_a_slower_fast_ring_is_not_positive():
+    intervals = tau_intervals()
+    estimate = estimate_tau(intervals, model_codes(-60e-12, intervals))
+    assert estimate is None or estimate <= 0
+
+
+def test_estimate_tau_rejects():
+    intervals = tau_intervals()
+    codes = model_codes(392e-12, intervals)
+    with pytest.raises(ValueError):
+        estimate_tau(intervals[:-1], codes)
+    with pytest.raises(ValueError):
+        estimate_tau(np.where(np.arange(intervals.size) == 3, np.nan, intervals), codes)
+    with pytest.raises(ValueError):
+        estimate_tau(intervals, codes[:-1] + [(0, 40, 1, False)])
+
+
+def test_low_tau_die_is_trimmed():
+    # 120 ps at the default codes; a code step moves tau by 44.5 ps, so tau is
+    # negative at CTL_F = 8 and 387 ps at CTL_S 15 and CTL_F 0
+    def die(ctl_s, ctl_f):
+        return 120e-12 + 44.5e-12 * (ctl_s - 14) - 44.5e-12 * (ctl_f - 5)
+
+    def evaluate(ctl_s, ctl_f):
+        intervals = tau_intervals()
+        return estimate_tau(intervals, model_codes(die(ctl_s, ctl_f), intervals))
+
+    result = pick_ctl(evaluate, ctl_s=14)
+    assert (result.ctl_s, result.ctl_f) == (15, 0)
+    assert abs(result.tau - 387e-12) < 10e-12
+    assert result.at_end
+    assert result.evaluations[0][:2] == (14, 8)

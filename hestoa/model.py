@@ -1,0 +1,190 @@
+"""Behavioural model of the conversion.
+
+The model gives each ring's edge times from its enabling pin, decides every
+fast edge against the slow ring with the detector's two thresholds, and counts
+as the controller does. It returns EDGE, NC and NF; rebuilding a time from them
+is left to the caller, as the baseband does.
+
+Every figure comes from block simulations of the same corner: each ring's
+startup and periods one by one from its first edge until they settle, the
+slow ring's high times, the shift of the slow ring's edges after the fast ring
+starts (the start-up kick), the two decision thresholds and the period jitter.
+"""
+
+from __future__ import annotations
+
+from typing import NamedTuple
+
+import numpy as np
+
+SETTLED_WITHIN = 1e-12
+SETTLED_FROM = 3
+NC_OVERFLOW = 32
+NF_EDGES = 128
+
+
+class Ring(NamedTuple):
+    startup: float
+    periods: tuple
+    highs: tuple
+
+
+class Shift(NamedTuple):
+    after: tuple
+    shift: tuple
+
+
+class Kick(NamedTuple):
+    rises: Shift
+    falls: Shift
+
+
+class Parameters(NamedTuple):
+    slow: Ring
+    fast: Ring
+    kick: Kick
+    rising: float
+    falling: float
+    jitter: float
+
+
+class Code(NamedTuple):
+    edge: int
+    nc: int
+    nf: int
+    overflow: bool
+
+
+SATURATED = Code(1, 31, 127, True)
+
+
+def _finite(values, name):
+    array = np.asarray(values, dtype=float)
+    if array.size == 0 or not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} is missing or not finite: {values!r}")
+    return array
+
+
+def settle(values, within=SETTLED_WITHIN):
+    """Values one by one until every later one lies within `within` of the settled one, which ends the list.
+
+    The settled value is the mean of the last SETTLED_FROM values.
+    """
+    values = _finite(values, "periods")
+    if values.ndim != 1 or values.size < SETTLED_FROM + 1:
+        raise ValueError(f"at least {SETTLED_FROM + 1} values needed to settle, got {values.size}")
+    settled = float(np.mean(values[-SETTLED_FROM:]))
+    off = np.flatnonzero(np.abs(values - settled) > within)
+    early = values[: off[-1] + 1] if off.size else values[:0]
+    return (*(float(value) for value in early), settled)
+
+
+def ring(pin, rises, falls):
+    """A ring from its enabling pin's edge, its rising edges and its falling edges."""
+    pin = float(_finite(pin, "pin edge"))
+    rises = _finite(rises, "rising edges")
+    falls = _finite(falls, "falling edges")
+    if rises[0] <= pin:
+        raise ValueError(f"first edge at {rises[0]:g} s is not after the pin edge at {pin:g} s")
+    if np.any(np.diff(rises) <= 0):
+        raise ValueError("rising edges are not in order")
+    highs = [float(falls[falls > rise][0] - rise) for rise in rises[:-1] if np.any(falls > rise)]
+    return Ring(float(rises[0] - pin), settle(np.diff(rises)), settle(highs))
+
+
+def shift(runs, alone, which):
+    """Shift of one kind of slow edge (0 rising, 1 falling) after STOP, on the time after STOP."""
+    reference = _finite(alone[which], "edges of the ring alone")
+    after, moved = [0.0], [0.0]
+    for stop, *edges in runs:
+        stop = float(_finite(stop, "STOP edge"))
+        edges = _finite(edges[which], "slow edges")
+        count = min(edges.size, reference.size)
+        later = edges[:count] > stop
+        after.extend(edges[:count][later] - stop)
+        moved.extend(edges[:count][later] - reference[:count][later])
+    if len(after) < 4:
+        raise ValueError("too few slow edges after STOP to take the kick")
+    order = np.argsort(after, kind="stable")
+    return Shift(tuple(np.asarray(after)[order]), tuple(np.asarray(moved)[order]))
+
+
+def kick(runs, alone):
+    """Shift of the slow ring's edges after STOP against the ring run alone.
+
+    `runs` holds (stop, rises, falls) of runs with STOP at several phases of
+    the slow period, `alone` (rises, falls) of a run without STOP, all from
+    START at the same time. The points of every run are merged on the time
+    after STOP, so the phases sample the shift densely where it changes.
+    Rising and falling edges are kept apart, because a running fast ring also
+    moves the slow ring's high time.
+    """
+    runs = list(runs)
+    return Kick(shift(runs, alone, 0), shift(runs, alone, 1))
+
+
+def period(values, index):
+    """Period (or high time) `index` from the first edge, counted from 0."""
+    return values[min(index, len(values) - 1)]
+
+
+def rising_edges(ring, enable, count):
+    """The first `count` rising edges of a ring enabled at `enable`."""
+    steps = [period(ring.periods, index) for index in range(count - 1)]
+    return enable + ring.startup + np.concatenate(([0.0], np.cumsum(steps)))
+
+
+def falling_edges(ring, rises):
+    return rises + np.array([period(ring.highs, index) for index in range(rises.size)])
+
+
+def kicked(edges, stop, moved):
+    """Slow edges moved by the start-up kick of a fast ring started at `stop`."""
+    after = edges - stop
+    shift = np.interp(after, moved.after, moved.shift, left=0.0, right=moved.shift[-1])
+    return edges + np.where(after > 0, shift, 0.0)
+
+
+def random_walk(count, sigma, rng):
+    """Accumulated jitter of `count` edges from the first, each period adding `sigma` rms."""
+    if rng is None or sigma == 0:
+        return np.zeros(count)
+    return np.concatenate(([0.0], np.cumsum(rng.normal(0.0, sigma, count - 1))))
+
+
+def seen_high(fast, rises, falls, rising, falling):
+    """The decision at each fast edge: OSCS high when its last rise, delayed by the
+    rising threshold, came after its last fall, delayed by the falling threshold."""
+    return np.searchsorted(rises + rising, fast) > np.searchsorted(falls + falling, fast)
+
+
+def count(fast, rises, falls, rising, falling):
+    """EDGE, NC and NF as the controller counts them from the decisions."""
+    nc = int(np.searchsorted(rises + rising, fast[0]))
+    if nc >= NC_OVERFLOW:
+        return SATURATED
+    high = seen_high(fast, rises, falls, rising, falling)
+    differs = np.flatnonzero(high[1:NF_EDGES] != high[0])
+    if differs.size == 0:
+        return SATURATED
+    return Code(0 if high[0] else 1, nc, int(differs[0]) + 1, False)
+
+
+def convert(parameters, interval, rng=None):
+    """The code of one interval from START at 0 to STOP, with jitter when `rng` is given."""
+    slow, fast = parameters.slow, parameters.fast
+    # slow edges past the last fast edge that the fine count can reach
+    span = max(interval, 0.0) + fast.startup + NF_EDGES * max(fast.periods)
+    slow_count = int(span // min(slow.periods)) + 3
+    rises = rising_edges(slow, 0.0, slow_count)
+    falls = falling_edges(slow, rises)
+    walk = random_walk(slow_count, parameters.jitter, rng)
+    rises = kicked(rises, interval, parameters.kick.rises) + walk
+    falls = kicked(falls, interval, parameters.kick.falls) + walk
+    edges = rising_edges(fast, interval, NF_EDGES) + random_walk(NF_EDGES, parameters.jitter, rng)
+    return count(edges, rises, falls, parameters.rising, parameters.falling)
+
+
+def convert_all(parameters, intervals, seed=None):
+    rng = None if seed is None else np.random.default_rng(seed)
+    return [convert(parameters, float(interval), rng) for interval in intervals]

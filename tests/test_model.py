@@ -1,0 +1,166 @@
+import math
+
+import numpy as np
+import pytest
+
+from hestoa import model
+from hestoa.linearity import dnl_rms, inl_rms
+from hestoa.model import Kick, Parameters, Ring, Shift
+
+TS = 12.9e-9
+TH = 6.42e-9
+TAU = 0.39e-9
+STARTUP = 1.9e-9
+
+
+def ideal(ts=TS, tau=TAU, th=TH, slow_startup=STARTUP, fast_startup=STARTUP, kick=None, jitter=0.0):
+    return Parameters(
+        slow=Ring(slow_startup, (ts,), (th,)),
+        fast=Ring(fast_startup, (ts - tau,), ((ts - tau) / 2,)),
+        kick=kick or Kick(Shift((0.0, 1e-9), (0.0, 0.0)), Shift((0.0, 1e-9), (0.0, 0.0))),
+        rising=0.0, falling=0.0, jitter=jitter)
+
+
+def quantise(interval, ts=TS, th=TH, tau=TAU):
+    nc = math.floor(interval / ts) + 1
+    phase = interval - (nc - 1) * ts
+    edge = 0 if phase < th else 1
+    nf = math.floor((phase - edge * th) / tau) + 1
+    return edge, nc, nf
+
+
+def rebuilt_lsb(code, ts=TS, th=TH, tau=TAU):
+    return (code.nc - 1) * ts / tau + code.edge * th / tau + code.nf - 0.5
+
+
+INTERVALS = [0.2e-9, 3.3e-9, 6.3e-9, 6.6e-9, 12.7e-9, 13.1e-9, 47.1e-9, 133.3e-9, 251.7e-9, 299.0e-9]
+
+
+@pytest.mark.parametrize("interval", INTERVALS)
+def test_ideal_pair_quantises_as_the_equation(interval):
+    code = model.convert(ideal(), interval)
+    assert not code.overflow
+    assert (code.edge, code.nc, code.nf) == quantise(interval)
+
+
+# periods that are whole numbers of tau leave every bin exactly one tau wide;
+# inputs tau/7.3 apart place each bin centre within tau/14.6, which leaves
+# about 0.02 LSB rms against the true centres
+WHOLE = dict(ts=33 * TAU, th=16 * TAU)
+GRID = 0.04
+
+
+def test_ideal_pair_has_no_inl():
+    intervals = np.arange(0.5e-9, 300e-9, TAU / 7.3)
+    codes = model.convert_all(ideal(**WHOLE), intervals)
+    values = [rebuilt_lsb(code, **WHOLE) for code in codes]
+    assert model_inl(intervals, values) < GRID
+    assert dnl_rms(intervals, values) < 0.1
+
+
+def model_inl(intervals, values):
+    return inl_rms(intervals, values)
+
+
+def test_startup_mismatch_is_an_offset_without_inl():
+    offset = 100e-12
+    intervals = np.arange(0.5e-9, 300e-9, TAU / 7.3)
+    codes = model.convert_all(ideal(fast_startup=STARTUP + offset, **WHOLE), intervals)
+    values = np.array([rebuilt_lsb(code, **WHOLE) for code in codes])
+    error = values - intervals / TAU
+    assert abs(np.mean(error) - offset / TAU) < 0.03
+    assert model_inl(intervals, values) < GRID
+
+
+def test_doubled_tau_halves_nf():
+    interval = 5.1e-9
+    one = model.convert(ideal(), interval)
+    two = model.convert(ideal(tau=2 * TAU), interval)
+    assert one.nf == 14 and two.nf == 7
+    assert (one.edge, one.nc) == (two.edge, two.nc) == (0, 1)
+
+
+@pytest.mark.parametrize("interval", [3.3e-9, 47.1e-9, 133.3e-9])
+def test_kick_moves_codes_as_the_equation(interval):
+    # every slow edge after STOP early by 200 ps is STOP 200 ps later
+    early = Shift((0.0, 0.5e-9, 1.0), (0.0, -200e-12, -200e-12))
+    shortened = Kick(early, early)
+    moved = model.convert(ideal(kick=shortened), interval)
+    assert moved == model.convert(ideal(), interval + 200e-12)
+    assert (moved.edge, moved.nc, moved.nf) == quantise(interval + 200e-12)
+
+
+def test_first_periods_then_settled():
+    slow = Ring(STARTUP, (TS - 50e-12, TS - 20e-12, TS), (TH,))
+    rises = model.rising_edges(slow, 0.0, 5)
+    assert np.allclose(np.diff(rises), [TS - 50e-12, TS - 20e-12, TS, TS])
+    assert rises[0] == STARTUP
+
+
+def test_thresholds_move_the_decision():
+    # a late rising threshold leaves an OSCS edge 20 ps ahead of the fast edge unseen
+    parameters = ideal()._replace(rising=30e-12)
+    assert model.convert(parameters, 20e-12).edge == 1
+    assert model.convert(ideal(), 20e-12).edge == 0
+    parameters = ideal()._replace(falling=-30e-12)
+    assert model.convert(parameters, TH - 20e-12).edge == 1
+    assert model.convert(ideal(), TH - 20e-12).edge == 0
+
+
+def test_overflows():
+    assert model.convert(ideal(), 31.5 * TS).overflow
+    assert not model.convert(ideal(), 30.5 * TS).overflow
+    # a fast ring slower than the slow one never catches up
+    assert model.convert(ideal(tau=-20e-12), 3e-9).overflow
+
+
+def test_jitter_is_seeded():
+    parameters = ideal(jitter=20e-12)
+    intervals = [250e-9 + 0.17e-9] * 50
+    first = model.convert_all(parameters, intervals, seed=4)
+    assert first == model.convert_all(parameters, intervals, seed=4)
+    assert len(set(first)) > 1
+    assert model.convert_all(ideal(), intervals[:3]) == [model.convert(ideal(), intervals[0])] * 3
+
+
+def test_settle():
+    values = [10.0e-9 - 50e-12, 10.0e-9 - 5e-12, 10.0e-9 + 0.5e-12, 10.0e-9, 10.0e-9 - 0.3e-12, 10.0e-9 + 0.2e-12]
+    settled = model.settle(values)
+    assert len(settled) == 3
+    assert settled[:2] == tuple(values[:2])
+    assert abs(settled[-1] - 10.0e-9) < 0.5e-12
+
+
+def test_ring_from_edges():
+    rises = 2e-9 + np.arange(8) * TS
+    falls = rises + TH
+    result = model.ring(0.1e-9, rises, falls)
+    assert abs(result.startup - 1.9e-9) < 1e-15
+    assert len(result.periods) == 1 and abs(result.periods[0] - TS) < 1e-15
+    assert abs(result.highs[-1] - TH) < 1e-15
+
+
+def test_kick_from_runs():
+    rises = STARTUP + np.arange(10) * TS
+    falls = rises + TH
+    stop = 1.4 * TS
+    late = np.where(rises > stop + 1e-9, -40e-12, 0.0)
+    result = model.kick([(stop, rises + late, falls + np.where(falls > stop + 1e-9, -40e-12, 0.0))], (rises, falls))
+    for moved in result:
+        assert moved.after[0] == 0.0
+        assert abs(moved.shift[-1] + 40e-12) < 1e-18
+        assert np.all(np.diff(moved.after) >= 0)
+
+
+@pytest.mark.parametrize("garbled", [
+    lambda: model.settle([1e-9, 2e-9]),
+    lambda: model.settle([1e-9, float("nan"), 1e-9, 1e-9]),
+    lambda: model.ring(3e-9, [2e-9, 3e-9, 4e-9, 5e-9, 6e-9], [2.5e-9, 3.5e-9, 4.5e-9, 5.5e-9]),
+    lambda: model.ring(0.0, [], []),
+    lambda: model.ring(0.0, [2e-9, 1e-9, 4e-9, 5e-9, 6e-9], [2.5e-9, 3.5e-9, 4.5e-9, 5.5e-9]),
+    lambda: model.kick([], ([1e-9, 2e-9], [1.5e-9, 2.5e-9])),
+    lambda: model.kick([(None, [1e-9], [2e-9])], ([1e-9], [2e-9])),
+])
+def test_missing_or_garbled_block_figures_fail(garbled):
+    with pytest.raises(ValueError):
+        garbled()
