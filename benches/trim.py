@@ -1,41 +1,45 @@
-"""Trim procedure on transistors, then the DCO pair at the supply and temperature ends."""
+"""Trim procedure on model codes, the trimmed LSB on transistors, then the DCO pair at the supply and temperature ends."""
 
-from runs import DEFAULT_CODES, convert, pair, show
+from blocks import settled, thresholds, trimmed
+from runs import convert, pair, show
 
 from hestoa import conversion, trim
 
 ENDS = [(1.62, -40), (1.62, 125), (1.98, -40), (1.98, 125)]
+# tester intervals converted on transistors at the chosen code
 INTERVALS = 8
 SEED = 1
 
 
 def main():
-    periods = {}
-
-    def evaluate(ctl_s, ctl_f):
-        periods[ctl_s, ctl_f] = pair(ctl_s, ctl_f)
-        ts, tf, _ = periods[ctl_s, ctl_f]
-        return ts - tf
-
-    chosen = trim.pick_ctl(evaluate, ctl_s=DEFAULT_CODES[0])
-    for ctl_s, ctl_f, tau in chosen.evaluations:
-        show(f"search_s{ctl_s}_f{ctl_f}_tau_ps", tau * 1e12)
+    lags = thresholds()
+    result = trimmed(lags["rising_lag_ps"], lags["falling_lag_ps"])
+    for ctl_s, ctl_f, tau in result.search.evaluations:
+        if tau is None:
+            show(f"search_s{ctl_s}_f{ctl_f}_no_estimate", 1)
+        else:
+            show(f"search_s{ctl_s}_f{ctl_f}_tau_ps", tau * 1e12)
+    chosen = result.search
     show("ctl_s", chosen.ctl_s)
     show("ctl_f", chosen.ctl_f)
     show("evaluations", len(chosen.evaluations))
+    show("search_at_end", int(chosen.at_end))
+    show("ratio_word", result.r_word)
+    show("edge_word", result.h_word)
 
-    ts, tf, th = periods[chosen.ctl_s, chosen.ctl_f]
-    intervals = trim.dithered_intervals(INTERVALS, 0.5e-9, 2 * ts, SEED)
+    # the trimmed LSB from the periods of the conversions' own run; the model's
+    # periods only size the room for each conversion
+    ts, th, tau = settled(result.parameters)
+    tf = ts - tau
+    intervals = trim.dithered_intervals(INTERVALS, *trim.TAU_SPAN, SEED)
     found = convert("tester", intervals, chosen.ctl_s, chosen.ctl_f, ts, tf, th)
-    estimate = trim.fit([one.interval for one in found], [(one.edge, one.nc, one.nf) for one in found])
     measured = conversion.reference(found)
-    r_word, h_word = trim.ratio_words(estimate.ts, estimate.th, estimate.tau)
     show("lsb_ps", measured.tau * 1e12)
-    show("lsb_fit_ps", estimate.tau * 1e12)
-    show("ts_fit_ns", estimate.ts * 1e9)
-    show("th_fit_ns", estimate.th * 1e9)
-    show("ratio_word", r_word)
-    show("edge_word", h_word)
+    estimate = trim.estimate_tau([one.interval for one in found],
+                                 [(one.edge, one.nc, one.nf, one.overflow) for one in found])
+    if estimate is not None:
+        show("lsb_estimate_ps", estimate * 1e12)
+    show("lsb_model_ps", chosen.tau * 1e12)
 
     taus, slows = [], []
     for vdd, temp in ENDS:

@@ -1,0 +1,33 @@
+"""Single-shot spread of the model at 250 ns, with the period jitter estimated from .noise."""
+
+import numpy as np
+from blocks import jitter, parameters, settled, thresholds
+from runs import DEFAULT_CODES, show
+
+from hestoa import model
+
+INTERVAL = 250e-9
+CONVERSIONS = 200
+SEED = 11
+
+
+def main():
+    lags = thresholds()
+    found, _ = parameters(*DEFAULT_CODES, lags["rising_lag_ps"], lags["falling_lag_ps"])
+    ts, th, tau = settled(found)
+    sigma = jitter(ts)
+    show("period_jitter_ps", sigma * 1e12)
+    show("jitter_250ns_ps", sigma * np.sqrt(INTERVAL / ts) * 1e12)
+
+    # rebuilt with the model's settled periods
+    codes = model.convert_all(found._replace(jitter=sigma), [INTERVAL] * CONVERSIONS, seed=SEED)
+    if any(code.overflow for code in codes):
+        raise SystemExit("a conversion of 250 ns overflowed")
+    values = np.array([(code.nc - 1) * ts / tau + code.edge * th / tau + code.nf - 0.5 for code in codes])
+    show("codes_seen", len(set(codes)))
+    show("mean_error_lsb", np.mean(values) - INTERVAL / tau)
+    show("spread_rms_lsb", np.std(values))
+
+
+if __name__ == "__main__":
+    main()
