@@ -4,7 +4,9 @@ hestoa arbiter skew, rising-edge decision threshold at the first OSCF edge
 
 .param vddd=1.8
 
-* lag of the OSCF source behind the second OSCS source edge
+* edges from pulse sources through one DCO-sized inverter each, with 4 fF
+* wires, not from the drawn rings, and the OSCF source lag_ps behind the
+* second OSCS source edge
 .param lag_ps=0
 .param ts=4n th=2n start=3n
 .csparam vdd={vdd} ts={ts} th={th} start={start}

@@ -4,7 +4,9 @@ hestoa falling threshold, OSCF rising edge against OSCS falling edge at the firs
 
 .param vddd=1.8
 
-* lag of the OSCF source behind the second OSCS falling source edge
+* edges from pulse sources through one DCO-sized inverter each, with 4 fF
+* wires, not from the drawn rings, and the OSCF source lag_ps behind the
+* second OSCS falling source edge
 .param lag_ps=0
 .param ts=8n th=4n start=3n
 .csparam vdd={vdd} ts={ts} th={th} start={start}
