@@ -44,6 +44,8 @@ Every figure below is from `.ci/run` on a clean clone of a721d49 (one whole `sig
 | Rising threshold, nominal (project row) | 20 ps | -0.2 ps | +0.6 ps | +0.2 ps |
 | Falling threshold, nominal (project row) | 20 ps | -1.6 ps | +14.1 ps | -7.3 ps |
 | Falling threshold, mean and 3 sigma of 30 samples (project row) | 25 ps | -18.8 to +13.8 ps | | |
+| Rising threshold at OSCS and OSCF with the drawn rings' edges (project row `rising_lag`, run in the alignment detector section) | 20 ps | +1.5 ps | +2.3 ps | +2.3 ps |
+| Falling threshold at OSCS and OSCF with the drawn rings' edges (project row `falling_lag`, same run) | 25 ps | +3.0 ps | -16.3 ps | +2.4 ps |
 | DCO pair, trim margin of the worst of 30 samples (project row) | 0 ps min | +11.0 ps (30 of 30 trimmable) | | |
 | DCO pair, sigma/mean of Ts over 30 samples (project row) | 2.32 % | 2.08 % | | |
 | First edges of the two rings at the arbiter, drawn core (`signoff/vernier_core.toml`) | 5 ps | +1.7 ps | +1.2 ps | +2.1 ps |
@@ -103,6 +105,16 @@ The first decision is S when C is still high at the delayed OSCF edge, so a slow
 The narrowest CNC pulse compares with a minimum clock pulse width of 0.36 ns for sky130_fd_sc_hd__dfrtp_1 in the kit's ss, 1.60 V, -40 C Liberty. D grew from 874, 1398 and 605 ps in the sweep on the schematic cells, because the OSCF buffer for align_logic now hangs on the drawn inverted OSCF node.
 
 The falling element and its input stages are drawn together as `align_fall`. OSCS reaches the element as OSCS_N through one inverter (`align_dummy`), and OSCF as OSCF_R through xin and xrise (`align_input`). Both wired inputs of the element (OSCS_N and OSCF_R) rise through a PMOS, and the inverted OSCF node carries only xrise and the inverter that gives OSCF_B to align_logic, which keeps OSCF_B two inverters from OSCF so that the decision latch closes before OSCS_N rises. CNF hangs behind xrise on OSCF_R. The input inverters and xrise are 0.84/1.68 um, which sharpens the edges into the element and cuts the weight of its offsets, and four 0.42/0.84 um gate loads on OSCS_N stand for the delay of xin. On the extracted cells the falling threshold lies at -1.6, +14.1 and -7.3 ps and the rising threshold at -0.2, +0.6 and +0.2 ps at tt, ss_cold and ff_hot, and over 30 fixed-seed samples at tt the mean and three sigma of the falling threshold span -18.8 to +13.8 ps and those of the rising one -9.7 to +8.2 ps (CI run of a721d49). On a previous version (9dda143, OSCF_B four inverters from OSCF) the decision latch closed after OSCS fell at ss_cold and the rising threshold failed there. The attempts are recorded in `doc/failures.md`.
+
+The `skew` and `skew_fall` benches drive the detector from pulse sources through one DCO-sized inverter each, with 4 fF wires. `benches/thresholds.sp` measures both thresholds with the drawn rings' own edges on the core fixture, both rings started by START and STOP through the edge pulse generators. In one ngspice run it first times Ts (first-edge timed) and Th with the slow ring alone, then bisects STOP to 0.4 ps within 100 ps either side of Ts and of Ts + Th, reading DETECT 5 ns after the first OSCF edge. At each flip it prints the lag between the two edges at OSCS and OSCF of the core (mid-supply crossings), which the rows `rising_lag` and `falling_lag` hold and which a behavioural model takes, and the offset of the STOP delay against the same run's Ts and Ts + Th. The offset also holds the start-up kick and the first periods, which the model carries in its edge times, so it is compared with the model's prediction and not fed to it. The falling element's own inputs are read as OSCF_R against OSCS_N.
+
+| Corner | Ts, Th | Rising lag, offset | Falling lag, offset | OSCF_R against OSCS_N at the falling flip |
+|---|---|---|---|---|
+| tt | 12.896, 6.445 ns | +1.5, -47.3 ps | +3.0, -42.7 ps | +21.2 ps |
+| ss_cold | 15.390, 7.497 ns | +2.3, -21.4 ps | -16.3, -46.6 ps | +39.5 ps |
+| ff_hot | 13.467, 6.775 ns | +2.3, -73.3 ps | +2.4, -66.0 ps | +12.7 ps |
+
+The figures are from `signoff sim signoff/hestoa.toml thresholds --corner tt` and likewise at ss_cold and ff_hot (extracted core, 1717670). At ss_cold the falling threshold lies 30 ps from the +14.1 ps of `skew_fall`, because the drawn rings' edges are about five times slower than the pulse-source edges. At the falling flip OSCS falls in 431 ps and the first OSCF edge rises in 787 ps from 10 to 90 % of the supply, against 82 and 160 ps in `skew_fall` (scratch runs of both decks within 40 ps of their flips, ss_cold). A threshold read at mid-supply therefore depends on the edges that drive the detector, and the rows read it with the drawn rings' edges.
 
 ![crossing sweep](doc/sweep.png)
 
@@ -185,5 +197,8 @@ Required tools: ngspice 45 with d_cosim, Verilator, Magic, netgen and KLayout, P
 | skew | nine 10.5 ns runs a sample | 30 samples at tt and 3 corners | 0.2 to 0.4 min | 10.7 min |
 | skew_fall | nine 14 ns runs a sample | 30 samples at tt and 3 corners | 0.4 to 0.6 min | 17.3 min |
 | dco_pair | three 75 ns runs a sample | 30 samples | 0.6 to 1.1 min | 25.2 min |
+| thresholds | one 85 ns run, then eighteen runs of 27 to 38 ns | 3 corners | 1.8 to 2.0 min | 5.7 min |
 | startup with the planted fault | 110 ns | 3 corners | | 35 s for the three, with the layout |
 | `signoff/vernier_core.toml` | DRC, LVS, extraction, core_skew at 3 corners, layout fault | | | about 1.5 min |
+
+The thresholds row is from `signoff sim` runs of 1717670, two at a time, on a machine shared with other simulations.
