@@ -22,7 +22,7 @@ def flip(found, low, high, changed, steps=40):
 def main():
     lags = thresholds()
     for name, value in lags.items():
-        show(name, value)
+        show(f"deck_{name}", value)
     found, _ = parameters(CTL_S, CTL_F, lags["rising_lag_ps"], lags["falling_lag_ps"])
     ts, th, tau = settled(found)
     show("ts_ns", ts * 1e9)
@@ -33,7 +33,7 @@ def main():
     # in its edge times, so they are compared with its prediction here
     deck_ts, deck_th = lags["ts_ns"] * 1e-9, lags["th_ns"] * 1e-9
     rising = flip(found, deck_ts - 0.5e-9, deck_ts + 0.5e-9, lambda code: code.nc == 2)
-    falling = flip(found, deck_ts + deck_th - 0.5e-9, deck_ts + deck_th + 0.5e-9, lambda code: code.edge == 0)
+    falling = flip(found, deck_ts + deck_th - 0.5e-9, deck_ts + deck_th + 0.5e-9, lambda code: code.edge == 1)
     show("model_rising_offset_ps", (rising - deck_ts) * 1e12)
     show("model_falling_offset_ps", (falling - deck_ts - deck_th) * 1e12)
     show("rising_offset_diff_ps", (rising - deck_ts) * 1e12 - lags["rising_offset_ps"])

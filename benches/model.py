@@ -22,7 +22,7 @@ def linearity(found, r_word, h_word):
 def main():
     lags = thresholds()
     for name, value in lags.items():
-        show(name, value)
+        show(f"deck_{name}", value)
     rising, falling = lags["rising_lag_ps"], lags["falling_lag_ps"]
 
     result = trimmed(rising, falling)

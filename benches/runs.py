@@ -71,6 +71,10 @@ DEFAULT_CODES = tuple(int(code) for code in re.search(
 FAILED = re.compile(r"(?mi)^\s*error|failed|cannot open|^message:|timestep too small|no such|not found|undefined")
 
 
+class Failed(SystemExit):
+    pass
+
+
 def simulate(name, text, folder):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
@@ -79,8 +83,18 @@ def simulate(name, text, folder):
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     if done.returncode != 0 or FAILED.search(text):
-        raise SystemExit(f"ngspice failed on {deck}, see {log}")
+        raise Failed(f"ngspice failed on {deck}, see {log}")
     return text
+
+
+LAST_STEP = re.compile(r"Timestep too small; time = (\S+),")
+
+
+def stopped_at_end(folder, name, end):
+    """ngspice can give up on the last step before the end time, which a slightly
+    longer run avoids; any other failure stands."""
+    found = LAST_STEP.findall((folder / f"{name}.log").read_text(errors="replace"))
+    return len(found) == 1 and abs(float(found[0].rstrip(",")) - end) < 1e-12
 
 
 def printed(text, name):
@@ -127,8 +141,15 @@ def pair_runs(name, ctl_s, ctl_f, stops, end, moved=""):
     setup, folder = signoff_setup()
     runs = "".join(PAIR_RUN.format(stop=f"{((end + 20e-9) if stop is None else stop) * 1e9:.4f}", name=f"{name}_{number}")
                    for number, stop in enumerate(stops))
-    simulate(name, PAIR.format(setup=setup, pair=fixture("pair.inc"), conditions=moved, ctl_s=ctl_s, ctl_f=ctl_f,
-                               end=f"{end * 1e9:.1f}", runs=runs), folder)
+    for length in (end, end + 0.13e-9):
+        text = PAIR.format(setup=setup, pair=fixture("pair.inc"), conditions=moved, ctl_s=ctl_s, ctl_f=ctl_f,
+                           end=f"{length * 1e9:.2f}", runs=runs)
+        try:
+            simulate(name, text, folder)
+            break
+        except Failed:
+            if length != end or not stopped_at_end(folder, name, length):
+                raise
     return [edges(folder / f"{name}_{number}.txt") for number in range(len(stops))]
 
 

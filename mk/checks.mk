@@ -6,3 +6,7 @@ crossings: cosim layout
 
 mismatch: cosim layout
 	signoff run benches/mismatch.toml
+
+.PHONY: trim-codes
+trim-codes: setup cosim layout
+	signoff run benches/trim_codes.toml
