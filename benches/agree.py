@@ -19,6 +19,16 @@ def flip(found, low, high, changed, steps=40):
     return (low + high) / 2
 
 
+def nearest_edge(found, interval, span, step=1e-12):
+    """Distance from `interval` to the nearest interval where the model's code changes."""
+    code = model.convert(found, interval)
+    for count in range(1, int(span / step) + 1):
+        for sign in (-1, 1):
+            if model.convert(found, interval + sign * count * step) != code:
+                return sign * count * step
+    return span
+
+
 def main():
     lags = thresholds()
     for name, value in lags.items():
@@ -56,6 +66,7 @@ def main():
             show(f"interval{number}_{name}", value)
             show(f"interval{number}_{name}_model", other)
         show(f"interval{number}_diff_lsb", difference)
+        show(f"interval{number}_model_edge_ps", nearest_edge(found, one.interval, tau) * 1e12)
         worst = max(worst, abs(difference))
     show("max_diff_lsb", worst)
 

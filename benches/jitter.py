@@ -15,6 +15,8 @@ def main():
     lags = thresholds()
     found, _ = parameters(*DEFAULT_CODES, lags["rising_lag_ps"], lags["falling_lag_ps"])
     ts, th, tau = settled(found)
+    show("ts_ns", ts * 1e9)
+    show("tau_ps", tau * 1e12)
     sigma = jitter(ts)
     show("period_jitter_ps", sigma * 1e12)
     show("jitter_250ns_ps", sigma * np.sqrt(INTERVAL / ts) * 1e12)
@@ -26,7 +28,7 @@ def main():
     values = np.array([(code.nc - 1) * ts / tau + code.edge * th / tau + code.nf - 0.5 for code in codes])
     show("codes_seen", len(set(codes)))
     show("mean_error_lsb", np.mean(values) - INTERVAL / tau)
-    show("spread_rms_lsb", np.std(values))
+    show("spread_rms_lsb", np.std(values - values[0]))
 
 
 if __name__ == "__main__":
