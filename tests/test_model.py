@@ -1,11 +1,11 @@
-import math
-
 import numpy as np
 import pytest
 
 from hestoa import model
 from hestoa.linearity import dnl_rms, inl_rms
-from hestoa.model import Kick, Parameters, Ring, Shift
+from hestoa.model import Kick, Ring, Shift
+from tests.ideal import parameters as ideal_parameters
+from tests.ideal import quantise as ideal_quantise
 
 TS = 12.9e-9
 TH = 6.42e-9
@@ -13,20 +13,12 @@ TAU = 0.39e-9
 STARTUP = 1.9e-9
 
 
-def ideal(ts=TS, tau=TAU, th=TH, slow_startup=STARTUP, fast_startup=STARTUP, kick=None, jitter=0.0):
-    return Parameters(
-        slow=Ring(slow_startup, (ts,), (th,)),
-        fast=Ring(fast_startup, (ts - tau,), ((ts - tau) / 2,)),
-        kick=kick or Kick(Shift((0.0, 1e-9), (0.0, 0.0)), Shift((0.0, 1e-9), (0.0, 0.0))),
-        rising=0.0, falling=0.0, jitter=jitter)
+def ideal(ts=TS, tau=TAU, th=TH, **others):
+    return ideal_parameters(ts, tau, th, **others)
 
 
 def quantise(interval, ts=TS, th=TH, tau=TAU):
-    nc = math.floor(interval / ts) + 1
-    phase = interval - (nc - 1) * ts
-    edge = 0 if phase < th else 1
-    nf = math.floor((phase - edge * th) / tau) + 1
-    return edge, nc, nf
+    return ideal_quantise(interval, ts, th, tau)
 
 
 def rebuilt_lsb(code, ts=TS, th=TH, tau=TAU):

@@ -5,6 +5,7 @@ import pytest
 
 from hestoa.rebuild import encode, rebuild_lsb
 from hestoa import model
+from tests import ideal
 from hestoa.trim import (CTL_CODES, CTL_S_DEFAULT, TAU_SPAN, dithered_intervals, estimate_tau, fit, pick_ctl,
                          ratio_words, search, tau_intervals)
 
@@ -14,11 +15,7 @@ TAU = 0.392e-9
 
 
 def quantise(interval, ts=TS, th=TH, tau=TAU):
-    nc = math.floor(interval / ts) + 1
-    phase = interval - (nc - 1) * ts
-    edge = 0 if phase < th else 1
-    nf = math.floor((phase - edge * th) / tau) + 1
-    return edge, nc, nf
+    return ideal.quantise(interval, ts, th, tau)
 
 
 def test_quantiser_near_zero_and_crossings():
@@ -219,10 +216,7 @@ def test_pick_ctl_default_reaches_the_top_code():
 
 
 def model_codes(tau, intervals, ts=TS, th=TH):
-    parameters = model.Parameters(
-        slow=model.Ring(1.9e-9, (ts,), (th,)), fast=model.Ring(1.9e-9, (ts - tau,), ((ts - tau) / 2,)),
-        kick=model.Kick(*[model.Shift((0.0, 1e-9), (0.0, 0.0))] * 2), rising=0.0, falling=0.0, jitter=0.0)
-    return model.convert_all(parameters, intervals)
+    return model.convert_all(ideal.parameters(ts, tau, th), intervals)
 
 
 @pytest.mark.parametrize("tau", [310e-12, 392e-12, 455e-12, 520e-12])
