@@ -1,5 +1,6 @@
 """Model codes against transistor codes at four intervals, and the thresholds seen from the pins."""
 
+import numpy as np
 from blocks import parameters, settled, thresholds
 from runs import DEFAULT_CODES, convert, show
 
@@ -38,6 +39,14 @@ def main():
     show("ts_ns", ts * 1e9)
     show("th_ns", th * 1e9)
     show("tau_ps", tau * 1e12)
+    for name, ring in (("slow", found.slow), ("fast", found.fast)):
+        show(f"{name}_startup_ns", ring.startup * 1e9)
+        show(f"{name}_early_periods", len(ring.periods) - 1)
+        show(f"{name}_first_vs_settled_ps", (ring.periods[0] - ring.periods[-1]) * 1e12)
+    # the kick once the bias lines have recovered, three slow periods after STOP
+    for name, moved in (("rising", found.kick.rises), ("falling", found.kick.falls)):
+        late = np.asarray(moved.after) > 3 * ts
+        show(f"kick_{name}_ps", np.mean(np.asarray(moved.shift)[late]) * 1e12)
 
     # STOP-referred offsets hold the startup and the kick, which the model has
     # in its edge times, so they are compared with its prediction here
@@ -49,8 +58,9 @@ def main():
     show("rising_offset_diff_ps", (rising - deck_ts) * 1e12 - lags["rising_offset_ps"])
     show("falling_offset_diff_ps", (falling - deck_ts - deck_th) * 1e12 - lags["falling_offset_ps"])
 
-    # one interval 50 ps past 3 Ts + Th, and one with STOP in the last fifth of a slow period
-    intervals = [3.3e-9, 3 * ts + th + 50e-12, 10.9 * ts, 251.7e-9]
+    # one interval 50 ps past 3 Ts + Th, and one with STOP at nine tenths of a
+    # slow period after an OSCS rising edge
+    intervals = [3.3e-9, 3 * ts + th + 50e-12, found.slow.startup + 10.9 * ts, 251.7e-9]
     slow, fast, high = ts, ts - tau, th
     found_codes = convert("agree", intervals, CTL_S, CTL_F, slow, fast, high)
 

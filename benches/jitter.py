@@ -1,5 +1,7 @@
 """Single-shot spread of the model at 250 ns, with the period jitter estimated from .noise."""
 
+import sys
+
 import numpy as np
 from blocks import jitter, parameters, settled, thresholds
 from runs import DEFAULT_CODES, show
@@ -23,8 +25,14 @@ def main():
 
     # rebuilt with the model's settled periods
     codes = model.convert_all(found._replace(jitter=sigma), [INTERVAL] * CONVERSIONS, seed=SEED)
-    if any(code.overflow for code in codes):
-        raise SystemExit("a conversion of 250 ns overflowed")
+    overflowed = sum(code.overflow for code in codes)
+    show("overflowed", overflowed)
+
+    # an overflowed conversion has no rebuilt value, so the spread is left
+    # unprinted and its row fails as not measured
+    if overflowed:
+        print(f"{overflowed} of {CONVERSIONS} conversions of 250 ns overflowed, no spread", file=sys.stderr)
+        return
     values = np.array([(code.nc - 1) * ts / tau + code.edge * th / tau + code.nf - 0.5 for code in codes])
     show("codes_seen", len(set(codes)))
     show("mean_error_lsb", np.mean(values) - INTERVAL / tau)

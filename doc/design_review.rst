@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work, by working concrete cases through it, and corrected. A second reading of the plan found more cases (rows 12 to 14), and the work on matching, the detector and the drawn core added rows 15 to 24. The table keeps each finding with the case that fails, its severity, the fix, and the test or run that covers it. "Open" means the covering run is not built or not run yet; such items stand in ``signoff/pending``.
+The plan was reviewed against the specification before design work, by working concrete cases through it, and corrected. A second reading of the plan found more cases (rows 12 to 14), the work on matching, the detector and the drawn core added rows 15 to 24, and a reading of the drawn core and of the plan for the model and the trim added rows 25 to 28. The table keeps each finding with the case that fails, its severity, the fix, and the test or run that covers it. "Open" means the covering run is not built or not run yet; such items stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +132,23 @@ The plan was reviewed against the specification before design work, by working c
      - blocks the falling threshold
      - The falling element is drawn inside the core with its two input stages (``align_fall``): ``align_dummy`` on OSCS and ``align_input`` on OSCF, input inverters and xrise at 0.84/1.68 um, four delay loads on OSCS_N. Both wired inputs of the element rise through a PMOS. OSCF_B stays two inverters from OSCF so that the decision latch closes before OSCS falls, and CNF comes from behind xrise.
      - ``skew_fall`` bench (extracted ``align_fall``, c3e8bcd): -1.4, +13.8 and -6.7 ps at tt, ss_cold and ff_hot; ``skew``: -0.3, +0.6 and +0.1 ps; ``core_skew`` +1.7, +1.2 and +2.1 ps (``signoff run signoff/vernier_core.toml``); over 30 fixed-seed samples at tt the mean and three sigma of the falling threshold span -18.8 to +13.8 ps and those of the rising one -9.7 to +8.2 ps (``.ci/run`` on a clean clone of a721d49, both rows met)
+   * - 25
+     - At ss_cold, conversions of 5, 17 and 29 Ts + Th - 30 ps read EDGE 1 and NF 1 (+0.58 LSB), and the falling threshold seen from the pins lay 30 to 45 ps from Th, while ``skew_fall``, which drives the detector from pulse sources through one inverter with 4 fF wires, read +14.1 ps.
+     - over the 25 ps budget line, and a model would take the wrong threshold
+     - ``benches/thresholds.sp`` bisects STOP around Ts and Ts + Th on the core fixture with both drawn rings, and prints at each flip the lag between the two edges at OSCS and OSCF (rows ``rising_lag`` and ``falling_lag``, which the model takes) and the STOP-referred offset against the same run's Ts and Th (compared with the model's prediction in the ``agree`` bench, never fed to it). The drawn rings' edges are about five times slower than the pulse-source edges, which moves a threshold read at mid-supply. With them the falling lag is -16.3 ps at ss_cold, and the rest of the -46.6 ps offset is the start-up kick and the first periods, which the model has in its edge times. No circuit change was needed.
+     - ``thresholds`` bench at tt, ss_cold and ff_hot (rising lag +1.5, +2.3 and +2.3 ps and falling lag +3.0, -16.3 and +2.4 ps at tt, ss_cold and ff_hot, extracted core, ``.ci/run`` on a clean clone of CICOMMIT); ``agree`` bench, model against deck offsets (STOP-referred offsets of the deck against the model's flips, rising -47.3 against -53.2, -21.1 against -28.7 and -73.3 against -78.1 ps, falling -42.7 against -40.6, -46.3 against -39.3 and -66.1 against -67.0 ps, same run)
+   * - 26
+     - Random intervals on the extracted core read up to -0.64 LSB at tt and -0.75 LSB at ff_hot against the periods of a short reference conversion, and up to 0.50, 0.74 and 0.52 LSB at tt, ss_cold and ff_hot against settled periods, because the rings do not start at their settled periods and the slow period across STOP is short by an amount that depends on where STOP falls.
+     - input-dependent error, and an ill-defined reference
+     - The model takes each ring's periods one by one until they settle within 1 ps, and the shift of the slow ring's edges after STOP from four phases of STOP in the slow period, merged on the time after STOP and interpolated. The ``agree`` bench converts an interval 50 ps past 3 Ts + Th and one with STOP nine tenths of a slow period after an OSCS rising edge besides 3.3 and 251.7 ns. Every row that rebuilds a code names its periods (README, model and trim).
+     - ``agree`` bench at tt, ss_cold and ff_hot (codes equal at every interval and corner but 251.7 ns at ss_cold, one NF count apart (row ``agreement`` 0, 1 and 0 LSB, same run)); ``model`` bench (INL 0.065, 0.058 and 0.092 LSB rms after trim at 1.8 V and 27 C, same run)
+   * - 27
+     - The trim search evaluated CTL_F = 8 first. A die at 120 ps at the default codes (-2.4 sigma) can be trimmed (CTL_F = 0 and one CTL_S step give about 387 ps), but its tau at CTL_F = 8 is negative, the tester codes overflow and the search stopped with an error.
+     - 1 to 3 % of trimmable dies rejected
+     - A tau estimate that is missing or not positive counts as below the target, so the bisection goes on toward CTL_F = 0, and overflowed codes are left out of the slope. The search says when it ends at either end of CTL's range.
+     - ``tests/test_trim.py`` (the 120 ps die is trimmed to CTL_S 15 and CTL_F 0 at 387 ps from model codes; missing and negative estimates; a search ending at either end); the search on each of the 30 ``dco_pair`` samples (all 30 samples trimmed into 361 to 412 ps, three of them at CTL_S 15 and CTL_F 0 with 97 to 137 ps at the default codes, same run)
+   * - 28
+     - On a machine without the Python extras, ``make demo`` stopped at the layout script's import of gdstk, because only ``.ci/run`` installed the package.
+     - the README's commands fail on a fresh machine
+     - ``make demo`` and ``make test`` install the package with its extras (``make setup``) before they run, and ``.ci/run`` only calls ``make test``.
+     - ``.ci/run`` on a clean clone with an empty HOME (CICOMMIT, HOME empty)

@@ -25,7 +25,7 @@ The rising threshold (OSCS rising against OSCF rising) is decided by the arbiter
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone of a721d49 (one whole `signoff run` of each configuration in `signoff/`, 2026-12-22), unless it names another run. The converter benches simulate the drawn core extracted: both DCOs, the rising arbiter and `align_fall` (the falling element with its two input stages), with their wiring. The replica bias, the edge pulse generators and align_logic are schematics with estimated wire loads, which is why signoff prints "met on the schematic" for every row of `signoff/hestoa.toml`. The trim rows are at 1.8 V and 27 C with each corner's process, and their drift figures over 1.62 and 1.98 V and -40 and 125 C with the code chosen there. The columns ss_cold and ff_hot are the sign-off corners (ss, 1.62 V, -40 C and ff, 1.98 V, 125 C).
+Every figure below is from `.ci/run` on a clean clone of CICOMMIT (one whole `signoff run` of each configuration in `signoff/`, 2026-12-22), unless it names another run. The converter benches simulate the drawn core extracted: both DCOs, the rising arbiter and `align_fall` (the falling element with its two input stages), with their wiring. The replica bias, the edge pulse generators and align_logic are schematics with estimated wire loads, which is why signoff prints "met on the schematic" for every row of `signoff/hestoa.toml`. The trim rows and the model's INL and DNL rows are at 1.8 V and 27 C with each corner's process, the drift figures over 1.62 and 1.98 V and -40 and 125 C with the code chosen there, and the other rows at the sign-off corners themselves (tt, ss at 1.62 V and -40 C, ff at 1.98 V and 125 C). The model's rows take every parameter from block simulations of the extracted core that their bench runs at that corner (section Model and trim).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -34,7 +34,7 @@ Every figure below is from `.ci/run` on a clean clone of a721d49 (one whole `sig
 | Range, 31 Ts from the first edges | 300 ns min | 400 ns | 477 ns | 418 ns |
 | Overflow after a 300 ns input | 0 | 0 | 0 | 0 |
 | Code error at Ts and 2Ts, 0 and 0.1 ns either side | 1 LSB | 0.57 LSB | 0.52 LSB | 0.61 LSB |
-| Trimmed LSB at 1.8 V and 27 C | 350 to 430 ps | 395 ps | 410 ps | 380 ps |
+| Trimmed LSB at 1.8 V and 27 C, code from the search on model codes, LSB from the transistor conversions | 350 to 430 ps | 395 ps | 410 ps | 380 ps |
 | Lowest LSB over supply and temperature with that code | 300 ps min | 370 ps | 387 ps | 350 ps |
 | Highest LSB over supply and temperature with that code | 500 ps max | 453 ps | 455 ps | 454 ps |
 | Smallest full scale over supply and temperature (project row `range_ends`) | 300 ns min | 389 ns | 428 ns | 358 ns |
@@ -49,10 +49,15 @@ Every figure below is from `.ci/run` on a clean clone of a721d49 (one whole `sig
 | DCO pair, trim margin of the worst of 30 samples (project row) | 0 ps min | +11.0 ps (30 of 30 trimmable) | | |
 | DCO pair, sigma/mean of Ts over 30 samples (project row) | 2.32 % | 2.08 % | | |
 | First edges of the two rings at the arbiter, drawn core (`signoff/vernier_core.toml`) | 5 ps | +1.7 ps | +1.2 ps | +2.1 ps |
-| INL, spread, agreement, DNL | | not built | | |
+| INL after trim, model (`inl`) | 1.5 LSB rms | 0.065 LSB | 0.058 LSB | 0.092 LSB |
+| DNL after trim, model (stretch row `dnl`) | 0.3 LSB rms | 0.211 LSB | 0.199 LSB | 0.149 LSB |
+| INL at -40 and 125 C with the words of 27 C, model (stretch row `inl_temperature`) | 3 LSB rms | 0.242 LSB | 0.248 LSB | 0.234 LSB |
+| Single-shot spread at 250 ns, model, an estimate from .noise (`spread`) | 1.2 LSB rms | 0.50 LSB | 0 LSB | 0.14 LSB |
+| Overflowed conversions of the spread input, model (project row `spread_overflow`) | 0 | 0 | 0 | 0 |
+| Model against transistor codes at four intervals (`agreement`) | 1 LSB | 0 LSB | 1 LSB | 0 LSB |
 | Logic bench, reset test, flow | | not built | | |
 
-`signoff/hestoa.toml` ended SIGNOFF OPEN, with 17 of 25 items met and the other eight (the model, jitter, agreement, logic and flow rows) not built and listed in `signoff/pending`, which CI prints. `signoff/vernier_core.toml` ended SIGNOFF PASS (DRC, LVS and extraction of six cells). The planted faults are caught: the DCO enabled at its first stage fails `startup` (6.9 to 8.5 ns), and the ring output rows drawn from the channel's end fail `core_skew` (38.7 to 74.6 ps).
+`signoff/hestoa.toml` ended SIGNOFF OPEN, with 23 of 28 items met and the other five (the logic and flow rows) not built and listed in `signoff/pending`, which CI prints. `signoff/vernier_core.toml` ended SIGNOFF PASS (DRC, LVS and extraction of six cells). The planted faults are caught: the DCO enabled at its first stage fails `startup` (6.9 to 8.5 ns), the trim units of bit 3 tied to bit 2's switch overflow all 200 conversions of the spread input at tt (`spread_overflow`), and the ring output rows drawn from the channel's end fail `core_skew` (38.7 to 74.6 ps).
 
 The worst trim margin of the DCO pair moved from +117 ps (run below, b7656fa) to +11 ps in this run. The layout of `align_fall` changed the order in which the extracted netlist lists its devices, so the same seeds drew other dies, and the margin of the worst of 30 dies is itself a spread figure.
 
@@ -118,6 +123,57 @@ The figures are from `signoff sim signoff/hestoa.toml thresholds --corner tt` an
 
 ![crossing sweep](doc/sweep.png)
 
+## Model and trim
+
+`hestoa/model.py` converts an interval the way the circuit does and returns EDGE, NC and NF. Each ring's rising edges follow its enabling pin by its startup, then by its periods one by one from the first edge until they settle within 1 ps of the settled period, then by the settled period. The slow ring's falling edges follow its rising edges by its high times. When the fast ring starts, the slow ring's edges are moved by the start-up kick, taken on the time after STOP. Every fast edge is decided with the two thresholds (OSCS is seen high when its last rising edge, delayed by the rising threshold, came after its last falling edge, delayed by the falling threshold). NC counts the slow rising edges decided before the first fast edge, EDGE is the inverted first decision, and NF counts the fast edges after the first up to the first whose decision differs. NC reaching 32 or 128 fast edges without a change give an overflow. Jitter is a seeded random walk of each ring's edges, one step a period.
+
+The parameters come from block simulations that each model bench runs at its own corner on the extracted core (`benches/blocks.py`). Nothing is carried over from an earlier run.
+
+| Parameter | Block simulation |
+|---|---|
+| Slow startup, periods and high times | `benches/pair.inc` with START at 5 ns and no STOP, 200 ns |
+| Fast startup and periods | the same fixture with STOP at 1.125, 1.375, 1.625 and 1.875 first slow periods after START, averaged over the four runs |
+| Start-up kick | the slow ring's edges in those four runs against the run without STOP, merged on the time after STOP and interpolated, rising and falling edges apart |
+| Rising and falling thresholds | `benches/thresholds.sp`, the lags at OSCS and OSCF |
+| Period jitter | `benches/stage_noise.sp`, an estimate from .noise (below) |
+
+| Block figure, default codes (`agree` bench) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Settled Ts, Th, tau | 12.909 ns, 6.445 ns, 397 ps | 15.395 ns, 7.497 ns, 385 ps | 13.486 ns, 6.775 ns, 462 ps |
+| START or STOP to the first edge, slow and fast | 2.172, 2.173 ns | 2.743, 2.744 ns | 1.987, 1.987 ns |
+| First period against the settled one, slow and fast | -47.8, -47.2 ps | -19.2, -19.9 ps | -74.8, -73.4 ps |
+| Fast periods kept one by one | 1 | 5 | 10 |
+| Kick three slow periods after STOP, rising and falling edges | -37.1, -34.9 ps | -18.8, -22.0 ps | -62.1, -59.5 ps |
+| Rising and falling thresholds (lags at OSCS and OSCF) | +1.5, +3.0 ps | +2.6, -16.0 ps | +2.3, +2.4 ps |
+| Period jitter, estimate from .noise (`jitter` bench) | 5.27 ps | 5.42 ps | 5.78 ps |
+
+The slow ring settles within 1 ps from its second period at every corner. At ss_cold and ff_hot the fast ring's periods scatter by about 1 ps about their settled value through the whole run, as the 40 ps step limit allows, so the model keeps the measured ones.
+
+The jitter is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. `benches/stage_noise.sp` holds a copy of one ring stage on the replica bias with its output at the stage's trip point and its input at either rail, so that the starve current charges the node, and reads the short-circuit noise current of the node through a sense source. The white level is the mean from 1 to 5 GHz, above the flicker corner of the bias lines (near 100 MHz). Each of the ten transitions of a period integrates that noise for about Ts/10, so the period's variance is Ts/4 (S_up/I_up^2 + S_down/I_down^2). The circuits hold no poly resistors, and the bench's 10 kOhm VTUNE resistor adds 0.7 % to the white level. The bias noise below a few MHz is common to both rings and cancels to first order in their difference, so the random walk leaves it out.
+
+The trim procedure sees only tester intervals and codes (`hestoa/trim.py`). It estimates tau from 32 dithered intervals from 0.5 to 11.5 ns, as the inverse of one slope of NF against the interval with an offset for each (EDGE, NC), leaving out overflowed codes. It bisects CTL_F at CTL_S 1110 on that estimate, where a missing or negative estimate counts as below the 390 ps target, so a die whose tau is negative at CTL_F = 8 is still searched toward CTL_F = 0. CTL_S moves by one code when CTL_F ends at 0 more than 20 ps below the target or at 15 more than 20 ps above it, and the search says when it ends at either end of the range. It then fits Ts, Th and tau by least squares from 64 dithered intervals from 0.5 to 300 ns, and stores R = Ts/tau and H = Th/tau with 6 integer and 10 fraction bits. The baseband rebuilds T/tau = (NC - 1) R + EDGE H + NF - 1/2.
+
+In CI the search runs on model codes, and the `trim` bench converts eight tester intervals on transistors at the chosen code and reads the trimmed LSB from the periods of the conversions' own run. The `dco_pair` bench runs the same search on each mismatch sample, with a model whose periods at other codes are interpolated between the three codes that the sample's pair run simulates. `make trim-codes` (`benches/trim_codes.toml`) runs the whole search on transistor codes, each evaluation a transient of the 32 tester intervals.
+
+| Model figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Code chosen on model codes (CTL_S, CTL_F), at 1.8 V and 27 C | 14, 5 | 14, 5 | 14, 5 |
+| Tau estimates of the search at CTL_F 8, 4, 6 and 5 | 269, 444, 356, 398 ps | 274, 460, 372, 407 ps | 257, 425, 343, 385 ps |
+| Words R and H | 32.729, 16.273 | 34.537, 17.243 | 31.682, 15.860 |
+| Trimmed LSB on transistors (eight tester intervals at the chosen code) | 394.7 ps | 410.2 ps | 380.0 ps |
+| INL and DNL, 0.5 to 300 ns | 0.065, 0.211 LSB | 0.058, 0.199 LSB | 0.092, 0.149 LSB |
+| INL at -40 and 125 C with the words of 27 C | 0.147, 0.242 LSB | 0.235, 0.248 LSB | 0.147, 0.234 LSB |
+| Spread at 250 ns (codes seen in 200 conversions) | 0.50 LSB (2) | 0 LSB (1) | 0.14 LSB (2) |
+| STOP-referred rising and falling offsets, deck against model | -47.3 and -53.2, -42.7 and -40.6 ps | -21.1 and -28.7, -46.3 and -39.3 ps | -73.3 and -78.1, -66.1 and -67.0 ps |
+
+The agreement intervals are 3.3 ns, 3 Ts + Th + 50 ps, STOP nine tenths of a slow period after the eleventh OSCS rising edge (10.9 Ts plus the slow startup) and 251.7 ns. Model and transistors give the same codes at every interval and corner but one: at ss_cold 251.7 ns reads NF 15 on transistors and 14 in the model, whose code changes 45 ps above the interval, so after 16 slow periods the model's edges there lie at least 45 ps (0.12 LSB) from the transistors'. The spread at tt is 0.5 LSB because 250 ns lies near a code edge there, so the jitter of 23 ps rms over the conversion splits the conversions between two codes.
+
+The search on model codes and `make trim-codes` agree. On transistor codes the search evaluated CTL_F 8, 4, 6 and 5 at tt, estimated 264.6, 444.1, 351.0 and 391.2 ps, chose CTL_S 14 and CTL_F 5, and read a trimmed LSB of 395.1 ps from the periods of its own conversions (`signoff run benches/trim_codes.toml` on the tree of aacf068, SIGNOFF PASS, 51 minutes on one core beside other simulations). On the 30 `dco_pair` samples of the CI run the search on model codes brought every sample into 350 to 430 ps (361 to 412 ps). Three samples with tau of 97 to 137 ps at the default codes ended at CTL_S 15 and CTL_F 0, at the end of the range, and the others moved CTL_F alone. These LSB figures come from the model of each sample, whose periods at other codes are interpolated between the three codes of its pair run.
+
+INL is taken at the centre of each output value's input bin against the best straight line, rms over inputs tau/7.3 apart from 0.5 to 300 ns, so quantisation is not part of it. The bins at the end of each half period are shorter than tau, which alone gives about 0.05 LSB rms. DNL is the width of each bin against the mean width, minus one, rms over the output values.
+
+Rows that rebuild a code say which periods they use. The transistor conversion rows (convert, sequence, range, code_error, mismatch) use the mean first-edge periods of the run's reference conversion. The model rows use the procedure's words (inl, dnl, inl_temperature) or the model's settled periods (spread). The agreement row compares codes, and weighs a difference in NC and EDGE by the model's settled Ts/tau and Th/tau.
+
 ## Layout
 
 `make layout` draws `vernier_core` (both DCOs, the rising arbiter and `align_fall`) with `scripts/layout.py`: devices come from Magic's sky130 generators with their sizes read from the schematics, and the script places them and draws the wires. One DCO cell is placed twice, mirrored about the arbiter's axis, and the arbiter is drawn device by device in mirror pairs with its cross-coupled devices side by side. Enable, trim and output wires leave at mirrored positions, and VBN and VBP run between VSSA and VDDA shield rows across the core. `align_fall` is drawn as a cell of its own, with the falling element on the same axis, `align_dummy` on its left and `align_input` mirrored on its right, their input ports at mirrored positions. The core places it upside down above its channel, and OSCS, OSCF, VDDA and VSSA reach it through rows above the channel's ports. The core is 207 by 52 um.
@@ -150,6 +206,8 @@ A few intervals converted at typical on the extracted core, with codes and rebui
 
     make demo
 
+Both this command and `make test` first install the package with the extras that they import (`make setup`, with pip), so a fresh machine needs only the tools listed below.
+
 Its output on 2c92b3f (extracted core, the rest schematic, 4 minutes on one core):
 
     Ts 12.903 ns, Tf 12.509 ns, Th 6.439 ns, tau 394.4 ps (from the conversion with the longest fine step)
@@ -165,7 +223,7 @@ The test command, which CI runs (unit tests, the layout, then the sign-off of ev
 
 `signoff` is a required tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-Other targets: `make layout` (the drawn core in `build/layout/`), `make layout-plot` (`doc/core_layout.png`), `make sweep`, `make crossings`, `make mismatch`, `make tables` (gm/ID and delay tables of the starve devices at -40 and 125 C, in `build/tables/`, plot in `doc/starve_tables.png`), `make cosim` (the controller for ngspice's d_cosim).
+Other targets: `make trim-codes` (the whole trim search on transistor codes at tt, about an hour on one core), `make layout` (the drawn core in `build/layout/`), `make layout-plot` (`doc/core_layout.png`), `make sweep`, `make crossings`, `make mismatch`, `make tables` (gm/ID and delay tables of the starve devices at -40 and 125 C, in `build/tables/`, plot in `doc/starve_tables.png`), `make cosim` (the controller for ngspice's d_cosim).
 
 Required tools: ngspice 45 with d_cosim, Verilator, Magic, netgen and KLayout, Python 3.11 with NumPy, pytest, gdstk and matplotlib (the extras `test`, `layout` and `plot`), the SKY130 PDK under `PDK_ROOT` (sky130A), and `signoff`.
 
@@ -175,8 +233,8 @@ Required tools: ngspice 45 with d_cosim, Verilator, Magic, netgen and KLayout, P
 |---|---|
 | `circuits/` | One cell a file (hand-written SPICE on sky130_fd_pr), the drawn core `vernier_core` with its falling element `align_fall`, and the parents `align_detector` and `hestoa_core` |
 | `rtl/` | The controller and its d_cosim top |
-| `benches/` | ngspice decks, the fixtures `core.inc`, `converter.inc` and `record.inc`, the command benches, and the configurations that CI does not run |
-| `hestoa/` | Python: waveform measurement, rebuild formula, conversions read from a run, trim procedure |
+| `benches/` | ngspice decks, the fixtures `core.inc`, `converter.inc`, `pair.inc` and `record.inc`, the command benches with the model's block simulations (`blocks.py`), and the configurations that CI does not run |
+| `hestoa/` | Python: the behavioural model, waveform measurement, rebuild formula, conversions read from a run, linearity, trim procedure |
 | `scripts/` | Layout, core picture, crossing sweep, tables, demo |
 | `signoff/` | The configurations, the locked limits and the pending list |
 | `tests/` | Unit tests, `cases/` (decks written here) and `faults/` (planted bugs) |
