@@ -9,11 +9,9 @@ from runs import DEFAULT_CODES, fixture, pair_runs, printed, signoff_setup, simu
 from hestoa import model, trim
 from hestoa.rebuild import rebuild_lsb
 
-START = 5e-9
 # STOP at these phases of the slow ring's second period
 PHASES = (0.125, 0.375, 0.625, 0.875)
 ALONE_END = 200e-9
-# the fast ring settles within about six periods at every corner
 FAST_PERIODS = 10
 
 
@@ -51,12 +49,11 @@ def jitter(ts, moved="", tag=""):
     return math.sqrt(variance)
 
 
-def parameters(ctl_s, ctl_f, rising, falling, jitter=0.0, phases=PHASES, moved="", tag=""):
-    """Model parameters from the pair run alone and with STOP at several phases."""
-    return parameters_at(ctl_s, ctl_f, rising, falling, jitter, phases, moved, tag)
+def parameters(ctl_s, ctl_f, rising, falling, jitter=0.0, phases=PHASES, moved="", tag="", alone=None):
+    """Model parameters from the pair run alone and with STOP at several phases.
 
-
-def parameters_at(ctl_s, ctl_f, rising, falling, jitter=0.0, phases=PHASES, moved="", tag="", alone=None):
+    `alone` keeps the runs without STOP by CTL_S, which CTL_F does not touch.
+    """
     name = f"{tag}_{ctl_s}_{ctl_f}"
     alone = {} if alone is None else alone
     if ctl_s not in alone:
@@ -103,14 +100,14 @@ def trimmed(rising, falling, moved="", tag=""):
     alone = {}
 
     def evaluate(ctl_s, ctl_f):
-        parameters, _ = parameters_at(ctl_s, ctl_f, rising, falling, phases=(0.5,), moved=moved, tag=tag, alone=alone)
+        one_phase, _ = parameters(ctl_s, ctl_f, rising, falling, phases=(0.5,), moved=moved, tag=tag, alone=alone)
         intervals = trim.tau_intervals()
-        return trim.estimate_tau(intervals, model.convert_all(parameters, intervals))
+        return trim.estimate_tau(intervals, model.convert_all(one_phase, intervals))
 
     search = trim.pick_ctl(evaluate, ctl_s=DEFAULT_CODES[0])
     if search.tau is None or search.tau <= 0:
         raise SystemExit(f"no code gave a positive tau estimate: {search.evaluations}")
-    found, _ = parameters_at(search.ctl_s, search.ctl_f, rising, falling, moved=moved, tag=tag, alone=alone)
+    found, _ = parameters(search.ctl_s, search.ctl_f, rising, falling, moved=moved, tag=tag, alone=alone)
     intervals = trim.word_intervals()
     codes = model.convert_all(found, intervals)
     kept = [(interval, code[:3]) for interval, code in zip(intervals, codes) if not code.overflow]

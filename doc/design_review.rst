@@ -136,7 +136,7 @@ The plan was reviewed against the specification before design work, by working c
      - At ss_cold, conversions of 5, 17 and 29 Ts + Th - 30 ps read EDGE 1 and NF 1 (+0.58 LSB), and the falling threshold seen from the pins lay 30 to 45 ps from Th, while ``skew_fall``, which drives the detector from pulse sources through one inverter with 4 fF wires, read +14.1 ps.
      - over the 25 ps budget line, and a model would take the wrong threshold
      - ``benches/thresholds.sp`` bisects STOP around Ts and Ts + Th on the core fixture with both drawn rings, and prints at each flip the lag between the two edges at OSCS and OSCF (rows ``rising_lag`` and ``falling_lag``, which the model takes) and the STOP-referred offset against the same run's Ts and Th (compared with the model's prediction in the ``agree`` bench, never fed to it). The drawn rings' edges are about five times slower than the pulse-source edges, which moves a threshold read at mid-supply. With them the falling lag is -16.3 ps at ss_cold, and the rest of the -46.6 ps offset is the start-up kick and the first periods, which the model has in its edge times. No circuit change was needed.
-     - ``thresholds`` bench at tt, ss_cold and ff_hot (rising lag +1.5, +2.3 and +2.3 ps and falling lag +3.0, -16.3 and +2.4 ps at tt, ss_cold and ff_hot, extracted core, ``.ci/run`` on a clean clone of CICOMMIT); ``agree`` bench, model against deck offsets (STOP-referred offsets of the deck against the model's flips, rising -47.3 against -53.2, -21.1 against -28.7 and -73.3 against -78.1 ps, falling -42.7 against -40.6, -46.3 against -39.3 and -66.1 against -67.0 ps, same run)
+     - ``thresholds`` bench at tt, ss_cold and ff_hot (rising lag +1.5, +2.3 and +2.3 ps and falling lag +3.0, -16.3 and +2.4 ps at tt, ss_cold and ff_hot, extracted core, ``.ci/run`` on a clean clone of e2cf14f); ``agree`` bench, model against deck offsets (STOP-referred offsets of the deck against the model's flips, rising -47.3 against -53.2, -21.1 against -28.7 and -73.3 against -78.1 ps, falling -42.7 against -40.6, -46.3 against -39.3 and -66.1 against -67.0 ps, same run)
    * - 26
      - Random intervals on the extracted core read up to -0.64 LSB at tt and -0.75 LSB at ff_hot against the periods of a short reference conversion, and up to 0.50, 0.74 and 0.52 LSB at tt, ss_cold and ff_hot against settled periods, because the rings do not start at their settled periods and the slow period across STOP is short by an amount that depends on where STOP falls.
      - input-dependent error, and an ill-defined reference
@@ -151,4 +151,4 @@ The plan was reviewed against the specification before design work, by working c
      - On a machine without the Python extras, ``make demo`` stopped at the layout script's import of gdstk, because only ``.ci/run`` installed the package.
      - the README's commands fail on a fresh machine
      - ``make demo`` and ``make test`` install the package with its extras (``make setup``) before they run, and ``.ci/run`` only calls ``make test``.
-     - ``.ci/run`` on a clean clone with an empty HOME (CICOMMIT, HOME empty)
+     - ``.ci/run`` on a clean clone with an empty HOME (e2cf14f, HOME empty)

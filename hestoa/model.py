@@ -11,8 +11,6 @@ slow ring's high times, the shift of the slow ring's edges after the fast ring
 starts (the start-up kick), the two decision thresholds and the period jitter.
 """
 
-from __future__ import annotations
-
 from typing import NamedTuple
 
 import numpy as np
@@ -116,8 +114,8 @@ def kick(runs, alone):
     the slow period, `alone` (rises, falls) of a run without STOP, all from
     START at the same time. The points of every run are merged on the time
     after STOP, so the phases sample the shift densely where it changes.
-    Rising and falling edges are kept apart, because a running fast ring also
-    moves the slow ring's high time.
+    Rising and falling edges are kept apart, because the kick also moves the
+    slow ring's high time by a few ps.
     """
     runs = list(runs)
     return Kick(shift(runs, alone, 0), shift(runs, alone, 1))

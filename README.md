@@ -25,7 +25,7 @@ The rising threshold (OSCS rising against OSCF rising) is decided by the arbiter
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone of CICOMMIT (one whole `signoff run` of each configuration in `signoff/`, 2026-12-22), unless it names another run. The converter benches simulate the drawn core extracted: both DCOs, the rising arbiter and `align_fall` (the falling element with its two input stages), with their wiring. The replica bias, the edge pulse generators and align_logic are schematics with estimated wire loads, which is why signoff prints "met on the schematic" for every row of `signoff/hestoa.toml`. The trim rows and the model's INL and DNL rows are at 1.8 V and 27 C with each corner's process, the drift figures over 1.62 and 1.98 V and -40 and 125 C with the code chosen there, and the other rows at the sign-off corners themselves (tt, ss at 1.62 V and -40 C, ff at 1.98 V and 125 C). The model's rows take every parameter from block simulations of the extracted core that their bench runs at that corner (section Model and trim).
+Every figure below is from `.ci/run` on a clean clone of e2cf14f (one whole `signoff run` of each configuration in `signoff/`, 2026-12-22), unless it names another run. The converter benches simulate the drawn core extracted: both DCOs, the rising arbiter and `align_fall` (the falling element with its two input stages), with their wiring. The replica bias, the edge pulse generators and align_logic are schematics with estimated wire loads, which is why signoff prints "met on the schematic" for every row of `signoff/hestoa.toml`. The trim rows and the model's INL and DNL rows are at 1.8 V and 27 C with each corner's process, the drift figures over 1.62 and 1.98 V and -40 and 125 C with the code chosen there, and the other rows at the sign-off corners themselves (tt, ss at 1.62 V and -40 C, ff at 1.98 V and 125 C). The model's rows take every parameter from block simulations of the extracted core that their bench runs at that corner (section Model and trim).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -242,21 +242,24 @@ Required tools: ngspice 45 with d_cosim, Verilator, Magic, netgen and KLayout, P
 
 ## CPU time
 
-`.ci/run` on a clean clone of a721d49 took 18 minutes on 8 cores, of which the sign-off of `signoff/hestoa.toml` took 16 minutes (945 s for its spec check). A later run on a clean clone of 455c468, whose circuits and benches are the same, took 20.5 minutes (1098 s for the spec check) and read the same figures. The converter benches limit the time step to 40 ps and the threshold bisections to 20 ps between edges. Against a run limited to 5 ps, the startup bench at tt reads each period within 1.3 ps and tau within 0.1 ps with a 40 ps limit, and the 20 ps limit moves each threshold by less than the bisection's 0.5 ps at tt and ss_cold (scratch runs of the extracted core at 6de23ac). At tt the convert bench reads the same codes and a code error 0.03 LSB apart at half the time, and code_error reads 0.570 LSB against 0.570 LSB. The table gives the wall time of one run in the CI run, with up to eight simulations sharing the cores, so a run alone is faster.
+`.ci/run` on a clean clone of e2cf14f with an empty HOME took 24.3 minutes on 8 cores (156 CPU minutes), of which the spec check of `signoff/hestoa.toml` took 1164 s and its two planted faults 230 s. The converter benches limit the time step to 40 ps and the threshold bisections to 20 ps between edges. Against a run limited to 5 ps, the startup bench at tt reads each period within 1.3 ps and tau within 0.1 ps with a 40 ps limit, and the 20 ps limit moves each threshold by less than the bisection's 0.5 ps at tt and ss_cold (scratch runs of the extracted core at 6de23ac). At tt the convert bench reads the same codes and a code error 0.03 LSB apart at half the time, and code_error reads 0.570 LSB against 0.570 LSB. The table gives the wall time of one run in that CI run, from the times of the first and last file in its run folder, with up to eight simulations sharing the cores, so a run alone is faster.
 
 | Bench | Simulated | Runs | Wall time a run | Wall time, all runs together |
 |---|---|---|---|---|
-| startup | 110 ns | 3 corners | 0.6 min | 1.7 min |
-| convert | 920 ns | 3 corners | 3.5 to 3.7 min | 10.7 min |
-| sequence | about 1.7 us | tt | 6.8 min | 6.8 min |
-| range | 1060 ns | 3 corners | 3.8 to 4.5 min | 12.4 min |
-| code_error | DCO pair and six conversions, about 1.6 us | 3 corners | 4.4 to 5.8 min | 15.0 min |
-| trim | four to ten pair runs, eight conversions, four pair runs | 3 corners | 7.5 to 8.9 min | 24.3 min |
-| skew | nine 10.5 ns runs a sample | 30 samples at tt and 3 corners | 0.2 to 0.4 min | 10.7 min |
-| skew_fall | nine 14 ns runs a sample | 30 samples at tt and 3 corners | 0.4 to 0.6 min | 17.3 min |
-| dco_pair | three 75 ns runs a sample | 30 samples | 0.6 to 1.1 min | 25.2 min |
-| thresholds | one 85 ns run, then eighteen runs of 27 to 38 ns | 3 corners | 1.8 to 2.0 min | 5.7 min |
-| startup with the planted fault | 110 ns | 3 corners | | 35 s for the three, with the layout |
-| `signoff/vernier_core.toml` | DRC, LVS, extraction, core_skew at 3 corners, layout fault | | | about 1.5 min |
+| startup | 110 ns | 3 corners | 11 to 17 s | 0.8 min |
+| convert | 920 ns | 3 corners | 1.5 to 1.6 min | 4.6 min |
+| sequence | about 1.7 us | tt | 3.1 min | 3.1 min |
+| range | 1060 ns | 3 corners | 1.6 to 1.7 min | 5.0 min |
+| code_error | DCO pair and six conversions, about 1.6 us | 3 corners | 2.1 to 2.5 min | 6.7 min |
+| trim | threshold deck, the search on model codes (a 200 ns pair run alone and one 155 ns run with STOP for each code), four 160 ns runs at the chosen code, eight conversions, four 75 ns pair runs | 3 corners | 9.0 to 10.0 min | 28.1 min |
+| skew | nine 10.5 ns runs a sample | 30 samples at tt and 3 corners | 9 to 15 s | 6.5 min |
+| skew_fall | nine 14 ns runs a sample | 30 samples at tt and 3 corners | 15 to 22 s | 9.5 min |
+| dco_pair | three 75 ns runs a sample, then the search on its model codes | 30 samples | 23 to 37 s | 14.1 min |
+| thresholds | one 85 ns run, then eighteen runs of 27 to 38 ns | 3 corners | 1.8 to 1.9 min | 5.5 min |
+| model | as trim without the conversions, then the pair runs at -40 and 125 C, and about 5,500 model conversions at each temperature | 3 corners | 8.6 to 10.8 min | 28.9 min |
+| jitter | threshold deck, pair runs at the default codes, .noise on one stage, 200 model conversions | 3 corners | 4.1 to 5.2 min | 13.6 min |
+| agree | threshold deck, pair runs at the default codes, four conversions of about 700 ns in all | 3 corners | 6.1 to 6.8 min | 19.3 min |
+| the two planted faults, each drawing the core again | startup and jitter | 3 corners each | | 3.8 min |
+| `signoff/vernier_core.toml` | DRC, LVS, extraction, core_skew at 3 corners, layout fault | | | about 1 min |
 
-The thresholds row is from `signoff sim` runs of 1717670, two at a time, on a machine shared with other simulations.
+Each model bench runs its block simulations once for each corner, and the benches share no results, so the threshold deck and the pair runs at the default codes are simulated by four benches at every corner.

@@ -232,3 +232,11 @@ Attempts (`scripts/tables.py` on copies of the circuits, schematic stage):
 3. The longer devices of "Longer PMOS starve devices on the extracted core": NMOS -7 and -47 mV, PMOS -10 and -140 mV.
 
 None is kept. The shortfall does not move a row. At the stage's mid-swing the starve current lies 0.6 % (NMOS) and 2.1 % (PMOS) below its saturated value at VDS = VDD/2 at tt, 2.2 and 5.2 % below at ss_cold, and 2.0 and 0.5 % above at ff_hot (`make tables`, `stage_delay.csv`). Both rings have the same stages on the same lines, so the loss is common to them and cancels in tau. What remains is its dependence on the switches' thresholds, supply and temperature, and the rows that hold those are met on the transistor runs that contain it: `pair_ts_spread` and `pair_trim_margin` over mismatch and `startup` at every corner with the present sizes, and the drift and range rows of the trim bench (`.ci/run` on a clean clone of a721d49, with the present trim units).
+
+## Planted spread fault read as an error
+
+The planted fault that ties the trim units of bit 3 to bit 2's switch leaves tau near 40 ps at the default codes. In its first form it aimed at the spread row, and the sign-off did not count it as caught (`.ci/run` on a clean clone of fa59230): at tt every conversion of 250 ns overflowed and the jitter bench stopped with an error, so that corner gave no value, while the spread read 1.98 LSB at ss_cold and 1.06 LSB at ff_hot.
+
+Cause: an overflowed conversion has no rebuilt value, so the bench had no spread to print, and a row with a corner that gives no value is an error rather than a failure.
+
+Fix: the jitter bench counts the overflowed conversions of the spread input and prints the count, which the project row `spread_overflow` holds at zero. The spread is printed only when every conversion converts, so a corner with an overflow leaves the spread row failing as not measured. The fault now aims at `spread_overflow`, which reads 200 at tt.
