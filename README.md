@@ -242,7 +242,7 @@ Required tools: ngspice 45 with d_cosim, Verilator, Magic, netgen and KLayout, P
 
 ## CPU time
 
-`.ci/run` on a clean clone of e2cf14f with an empty HOME took 24.3 minutes on 8 cores (156 CPU minutes), of which the spec check of `signoff/hestoa.toml` took 1164 s and its two planted faults 230 s. The converter benches limit the time step to 40 ps and the threshold bisections to 20 ps between edges. Against a run limited to 5 ps, the startup bench at tt reads each period within 1.3 ps and tau within 0.1 ps with a 40 ps limit, and the 20 ps limit moves each threshold by less than the bisection's 0.5 ps at tt and ss_cold (scratch runs of the extracted core at 6de23ac). At tt the convert bench reads the same codes and a code error 0.03 LSB apart at half the time, and code_error reads 0.570 LSB against 0.570 LSB. The table gives the wall time of one run in that CI run, from the times of the first and last file in its run folder, with up to eight simulations sharing the cores, so a run alone is faster.
+`.ci/run` on a clean clone of e2cf14f with an empty HOME took 24.3 minutes on 8 cores (156 CPU minutes), of which the spec check of `signoff/hestoa.toml` took 1164 s and its two planted faults 230 s. A later run on a clean clone of 311e4a8, whose benches differ only in how `benches/blocks.py` is arranged, took 21.2 minutes (1002 s for the spec check) and read the same figures. The converter benches limit the time step to 40 ps and the threshold bisections to 20 ps between edges. Against a run limited to 5 ps, the startup bench at tt reads each period within 1.3 ps and tau within 0.1 ps with a 40 ps limit, and the 20 ps limit moves each threshold by less than the bisection's 0.5 ps at tt and ss_cold (scratch runs of the extracted core at 6de23ac). At tt the convert bench reads the same codes and a code error 0.03 LSB apart at half the time, and code_error reads 0.570 LSB against 0.570 LSB. The table gives the wall time of one run in that CI run, from the times of the first and last file in its run folder, with up to eight simulations sharing the cores, so a run alone is faster.
 
 | Bench | Simulated | Runs | Wall time a run | Wall time, all runs together |
 |---|---|---|---|---|
