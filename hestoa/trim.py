@@ -167,12 +167,7 @@ def search(evaluate, target=390e-12, codes=CTL_CODES, max_evaluations=5):
     def measure(code):
         tau = evaluate(code)
         if tau is not None:
-            try:
-                tau = float(tau)
-            except (TypeError, ValueError):
-                raise ValueError(f"evaluate({code}) returned {tau!r}") from None
-            if not np.isfinite(tau):
-                raise ValueError(f"evaluate({code}) returned tau = {tau}")
+            tau = _finite(tau, f"evaluate({code})")
         taus[code] = tau
         evaluations.append((code, tau))
         return tau
