@@ -4,7 +4,7 @@ COSIM_MAKEFILE := $(lastword $(MAKEFILE_LIST))
 COSIM_DIR      := $(BUILD)/cosim
 COSIM_WORK     := $(COSIM_DIR)/work
 COSIM_LIBRARY  := $(COSIM_DIR)/hestoa_cosim.so
-COSIM_SOURCES  := rtl/controller.sv rtl/hestoa_cosim.sv
+COSIM_SOURCES  := rtl/controller.sv rtl/hestoa_logic.sv rtl/hestoa_cosim.sv
 
 .PHONY: cosim
 cosim: $(COSIM_LIBRARY)

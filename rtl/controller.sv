@@ -5,12 +5,13 @@ module controller (
   input  logic        cnf,
   input  logic        detect,
   output logic        run,
-  output logic        done,
   output logic        ovf,
   output logic [12:0] dout
 );
 
   logic        armed;
+  logic        overflow;
+  logic        decided;
   logic        finished;
   logic        nc_overflow;
   logic        nf_overflow;
@@ -23,6 +24,7 @@ module controller (
   logic        end_clear;
   logic        ovf_set;
   logic        saturate;
+  logic        undecided;
   logic        differs;
   logic        nf_full;
 
@@ -31,13 +33,16 @@ module controller (
   assign end_clear = ~(rst_n & arm);
   assign ovf_set   = ~rst_n | nc_overflow | nf_overflow;
   assign saturate  = ~rst_n | nc_overflow;
+  assign undecided = ~rst_n | (run & ~seen);
 
-  // done is decoded from armed and ovf, and an overflow or a reset clears
-  // armed only through ovf. ovf is clocked by armed rather than arm, so the
-  // two never change together and done cannot pulse.
-  assign stop = finished | (ovf & ovf_set);
+  // an overflow or a reset clears armed only through the overflow flag,
+  // which is clocked by armed rather than arm so that the two never change
+  // together
+  assign stop = finished | (overflow & ovf_set);
   assign run  = armed & arm;
-  assign done = ~armed & ~ovf;
+
+  // ovf marks every end without a code, arm dropped before a decision too
+  assign ovf = overflow | ~decided;
 
   // run
   always_ff @(posedge arm or posedge stop)
@@ -46,8 +51,8 @@ module controller (
 
   // overflow
   always_ff @(posedge armed or posedge ovf_set)
-    if (ovf_set) ovf <= 1'b1;
-    else         ovf <= 1'b0;
+    if (ovf_set) overflow <= 1'b1;
+    else         overflow <= 1'b0;
 
   // coarse count
   always_ff @(posedge cnc or negedge run)
@@ -83,6 +88,11 @@ module controller (
       if (differs)      finished    <= 1'b1;
       else if (nf_full) nf_overflow <= 1'b1;
     end
+
+  // cleared from arming to the first fine edge, and kept after run falls
+  always_ff @(negedge cnf or posedge undecided)
+    if (undecided)           decided <= 1'b0;
+    else if (seen & differs) decided <= 1'b1;
 
   // result
   always_ff @(negedge cnf or posedge saturate)

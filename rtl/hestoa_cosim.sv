@@ -1,18 +1,27 @@
 module hestoa_cosim (
-  input  logic [4:0]  in_vec,
-  output logic [15:0] out_vec
+  input  logic [17:0] in_vec,
+  output logic [23:0] out_vec
 );
 
-  controller controller (
-    .rst_n  (in_vec[0]),
-    .arm    (in_vec[1]),
-    .cnc    (in_vec[2]),
-    .cnf    (in_vec[3]),
-    .detect (in_vec[4]),
-    .run    (out_vec[13]),
-    .done   (out_vec[14]),
-    .ovf    (out_vec[15]),
-    .dout   (out_vec[12:0])
+  // the benches write only the trim codes, so the upper data bits are tied
+  hestoa_logic logic_top (
+    .rst_n          (in_vec[0]),
+    .arm            (in_vec[1]),
+    .cnc            (in_vec[2]),
+    .cnf            (in_vec[3]),
+    .detect         (in_vec[4]),
+    .sysclk         (in_vec[5]),
+    .sys_rst_n      (in_vec[6]),
+    .reg_write      (in_vec[7]),
+    .reg_address    (in_vec[9:8]),
+    .reg_write_data ({8'd0, in_vec[17:10]}),
+    .reg_read_data  (),
+    .run            (out_vec[13]),
+    .ring_ctl_s     (out_vec[19:16]),
+    .ring_ctl_f     (out_vec[23:20]),
+    .dout           (out_vec[12:0]),
+    .done           (out_vec[14]),
+    .ovf            (out_vec[15])
   );
 
 endmodule
