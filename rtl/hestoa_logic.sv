@@ -41,6 +41,7 @@ module hestoa_logic (
   logic [3:0]  ctl_f;
   logic [15:0] ratio;
   logic [15:0] edge_weight;
+  logic [7:0]  ring_ctl;
   logic        ended;
   logic [2:0]  ended_sync;
   logic        load;
@@ -82,10 +83,9 @@ module hestoa_logic (
   // the rings' copy follows the registers only while arm is low, so a
   // write never moves a ring during a conversion
   always_latch
-    if (!arm) begin
-      ring_ctl_s = ctl_s;
-      ring_ctl_f = ctl_f;
-    end
+    if (!arm) ring_ctl = {ctl_f, ctl_s};
+
+  assign {ring_ctl_f, ring_ctl_s} = ring_ctl;
 
   // run falls for every end (decision, overflow, rst_n, arm dropped) and
   // rises again only when arm arms the next conversion. The code and its
