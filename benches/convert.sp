@@ -5,11 +5,11 @@ hestoa convert: one mid-range conversion
 .param vddd=1.8
 * one conversion at 150.3 ns, then the reference conversion whose long fine
 * step gives Ts, Tf and Th for the rebuild
-.param t1=10n interval=150.3n
-.param t2=560n reference=5.4n
+.param t1=30n interval=150.3n
+.param t2=580n reference=5.4n
 
 vrst_n rst_n 0 pwl(0 0 2n 0 2.1n {vddd})
-varm arm 0 pwl(0 0 4n 0 4.1n {vddd} 550n {vddd} 550.1n 0 554n 0 554.1n {vddd})
+varm arm 0 pwl(0 0 24n 0 24.1n {vddd} 570n {vddd} 570.1n 0 574n 0 574.1n {vddd})
 vstart start_src 0 pwl(0 0 {t1} 0 {t1+100p} {vdd} {t1+30n} {vdd} {t1+30.1n} 0
 + {t2} 0 {t2+100p} {vdd} {t2+30n} {vdd} {t2+30.1n} 0)
 vstop stop_src 0 pwl(0 0 {t1+interval} 0 {t1+interval+100p} {vdd} {t1+interval+30n} {vdd} {t1+interval+30.1n} 0
@@ -17,7 +17,7 @@ vstop stop_src 0 pwl(0 0 {t1+interval} 0 {t1+interval+100p} {vdd} {t1+interval+3
 
 * steps up to 40 ps keep each period within 1.3 ps of a 5 ps run at half the
 * time of a 20 ps limit
-.tran 20p 920n 0 40p
+.tran 20p 940n 0 40p
 
 .include record.inc
 

@@ -3,7 +3,7 @@
 .include ../circuits/hestoa_core.spice
 
 * default trim codes and tune level (a share of VDDA); a deck or command
-* bench sets others after this file
+* bench sets others after this file and drives ctl_s0 to ctl_f3
 .param ctl_s=14 ctl_f=5
 .param vtune=0.5
 
@@ -18,16 +18,6 @@ iref vdda iref 10u
 vtune_src vtune_in 0 {vtune*vdd}
 rtune_s vtune_in vtune_s 10k
 rtune_f vtune_in vtune_f 10k
-
-* trim codes, static
-vctl_s0 ctl_s0 0 {vddd*(floor(ctl_s/1)-2*floor(ctl_s/2))}
-vctl_s1 ctl_s1 0 {vddd*(floor(ctl_s/2)-2*floor(ctl_s/4))}
-vctl_s2 ctl_s2 0 {vddd*(floor(ctl_s/4)-2*floor(ctl_s/8))}
-vctl_s3 ctl_s3 0 {vddd*(floor(ctl_s/8)-2*floor(ctl_s/16))}
-vctl_f0 ctl_f0 0 {vddd*(floor(ctl_f/1)-2*floor(ctl_f/2))}
-vctl_f1 ctl_f1 0 {vddd*(floor(ctl_f/2)-2*floor(ctl_f/4))}
-vctl_f2 ctl_f2 0 {vddd*(floor(ctl_f/4)-2*floor(ctl_f/8))}
-vctl_f3 ctl_f3 0 {vddd*(floor(ctl_f/8)-2*floor(ctl_f/16))}
 
 * start and stop through 200 ohm; the bench gives start_src and stop_src
 rstart start_src start 200

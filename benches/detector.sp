@@ -8,7 +8,7 @@ hestoa detector crossing: one conversion at a set lag of an OSCF edge behind an 
 * that it should meet: the third OSCS rise (fall=0) or the second OSCS fall
 * (fall=1) at the first fast edge, three OSCS periods later at the later one
 .param lag_ps=0 fall=0 later=0
-.param ts=12.44n th=6.37n tau=390p start=10n
+.param ts=12.44n th=6.37n tau=390p start=30n
 .param tf={ts-tau} tf_high={tf*th/ts}
 .param skip={3*later}
 .param slow_index={2-fall+skip}
@@ -18,13 +18,13 @@ hestoa detector crossing: one conversion at a set lag of an OSCF edge behind an 
 .csparam vdd={vdd} vddd={vddd} fall={fall} skip={skip} slow_index={slow_index} tau={tau}
 
 vrst_n rst_n 0 pwl(0 0 2n 0 2.1n {vddd})
-varm arm 0 pwl(0 0 4n 0 4.1n {vddd})
+varm arm 0 pwl(0 0 24n 0 24.1n {vddd})
 
 * oscillator sources, each pin edge about one inverter delay after its source edge
 vosc_s drive_s 0 pulse({vdd} 0 {start-50p} 100p 100p {th-100p} {ts})
 vosc_f drive_f 0 pulse({vdd} 0 {start+interval-50p} 100p 100p {tf_high-100p} {tf})
 
-.tran 5p {start+interval+nf_room*tf} 0 50p
+.tran 5p {start+interval+nf_room*tf+40n} 0 50p
 .save v(vdda) v(oscs) v(oscf) v(cnc) v(cnf) v(detect) v(run) v(done) v(ovf) v(xdetector.xlogic.latch) v(xdetector.xlogic.open) v(xdetector.xlogic.oscf_d)
 + v(dout12) v(dout11) v(dout10) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 

@@ -187,12 +187,12 @@ def convert(name, intervals, ctl_s, ctl_f, ts, tf, th, setup=None, folder=None, 
     """
     if setup is None:
         setup, folder = signoff_setup()
-    starts, time = [], 10e-9
+    starts, time = [], 30e-9
     for interval in intervals:
         starts.append(time)
         fine = max(fine_count(interval + shift, ts, tf, th) for shift in (-spread, 0.0, spread))
         time += interval + (fine + 3) * tf + 20e-9
-    arm = ["0 0 4n 0 4.1n {vddd}"]
+    arm = ["0 0 24n 0 24.1n {vddd}"]
     for begin in starts[1:]:
         arm.append(f"{begin * 1e9 - 10:.4f}n {{vddd}} {begin * 1e9 - 9.9:.4f}n 0 "
                    f"{begin * 1e9 - 6:.4f}n 0 {begin * 1e9 - 5.9:.4f}n {{vddd}}")

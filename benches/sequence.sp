@@ -5,7 +5,7 @@ hestoa sequence: four back-to-back conversions re-armed by ARM alone
 .param vddd=1.8
 .param interval1=7.1n interval2=99.9n interval3=188.8n interval4=290.4n reference=5.4n
 * each conversion gets its interval plus room for sixteen fine periods
-.param t1=10n
+.param t1=30n
 .param t2={t1+interval1+240n}
 .param t3={t2+interval2+240n}
 .param t4={t3+interval3+240n}
@@ -13,7 +13,7 @@ hestoa sequence: four back-to-back conversions re-armed by ARM alone
 .param tend={t5+reference+240n}
 
 vrst_n rst_n 0 pwl(0 0 2n 0 2.1n {vddd})
-varm arm 0 pwl(0 0 4n 0 4.1n {vddd}
+varm arm 0 pwl(0 0 24n 0 24.1n {vddd}
 + {t2-10n} {vddd} {t2-9.9n} 0 {t2-6n} 0 {t2-5.9n} {vddd}
 + {t3-10n} {vddd} {t3-9.9n} 0 {t3-6n} 0 {t3-5.9n} {vddd}
 + {t4-10n} {vddd} {t4-9.9n} 0 {t4-6n} 0 {t4-5.9n} {vddd}

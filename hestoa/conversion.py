@@ -87,7 +87,7 @@ def average_power(signals, supply, current, begin, end):
 
 
 def conversions(signals, settle=0.5e-9):
-    """Every conversion that ended with DONE or OVF in the run."""
+    """Every conversion in the run, with the word and flag that DONE loaded after it."""
     missing = [name for name in SIGNALS if name not in signals]
     if missing:
         raise ValueError(f"signals missing: {', '.join(missing)}")
@@ -97,19 +97,23 @@ def conversions(signals, settle=0.5e-9):
     t_run, v_run = signals["run"]
     starts = waveform.crossings(t_run, v_run, mid, "rise")
     ends = waveform.crossings(t_run, v_run, mid, "fall")
+    t_done, v_done = signals["done"]
+    loads = waveform.crossings(t_done, v_done, mid, "rise")
     found = []
-    for begin in starts:
+    for index, begin in enumerate(starts):
         later = ends[ends > begin]
         if later.size == 0:
             raise ValueError(f"the conversion armed at {begin:g} s never ended")
         end = float(later[0])
-        sample = end + settle
+        rearmed = starts[index + 1] if index + 1 < starts.size else np.inf
+        loaded = loads[(loads > end) & (loads < rearmed)]
+        if loaded.size == 0:
+            raise ValueError(f"DONE did not rise after the conversion ending at {end:g} s")
+        sample = float(loaded[0]) + settle
         bits = [_level_at(signals, f"dout{bit}", sample) > logic for bit in range(12, -1, -1)]
         word = int("".join("1" if bit else "0" for bit in bits), 2)
         edge, nc, nf = rebuild.decode(word)
         overflow = _level_at(signals, "ovf", sample) > logic
-        if not overflow and _level_at(signals, "done", sample) < logic:
-            raise ValueError(f"the conversion ending at {end:g} s raised neither DONE nor OVF")
         start = _edges(signals, "start", mid, "rise", begin, end)
         stop = _edges(signals, "stop", mid, "rise", begin, end)
         if start.size != 1 or stop.size != 1:

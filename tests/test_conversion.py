@@ -24,7 +24,7 @@ def step(t, at, until=np.inf):
 
 def run(conversions, ts=12.4e-9, tf=12.0e-9, th=6.3e-9):
     """Signals of back-to-back conversions, each (start, interval, end, word, overflow)."""
-    t = np.arange(0, conversions[-1][2] + 20e-9, STEP)
+    t = np.arange(0, conversions[-1][2] + 40e-9, STEP)
     signals = {"vdda": np.full_like(t, VDD)}
     for name in ("run", "start", "stop", "oscs", "oscf", "done", "ovf", *(f"dout{bit}" for bit in range(13))):
         signals[name] = np.zeros_like(t)
@@ -34,11 +34,14 @@ def run(conversions, ts=12.4e-9, tf=12.0e-9, th=6.3e-9):
         signals["stop"] += step(t, begin + interval, begin + interval + 30e-9)
         signals["oscs"] += square(t, begin + 1.5e-9, ts, th, end)
         signals["oscf"] += square(t, begin + interval + 1.5e-9, tf, tf / 2, end)
-        flag = "ovf" if overflow else "done"
-        signals[flag] += step(t, end, end + 10e-9)
+        # the result register loads word and flag with DONE, three system clocks after RUN falls
+        loaded = end + 25e-9
+        signals["done"] += step(t, loaded, loaded + 10e-9)
+        if overflow:
+            signals["ovf"] += step(t, loaded, loaded + 10e-9)
         for bit in range(13):
             if word >> bit & 1:
-                signals[f"dout{bit}"] += step(t, end, end + 10e-9)
+                signals[f"dout{bit}"] += step(t, loaded, loaded + 10e-9)
     return {name: (t, v) for name, v in signals.items()}
 
 
@@ -98,6 +101,15 @@ def test_conversion_that_never_ends_fails():
     signals = run([(10e-9, 50e-9, 150e-9, rebuild.encode(0, 5, 3), False)])
     t, v = signals["run"]
     signals["run"] = (t, np.where(t > 5e-9, VDD, 0.0))
+    with pytest.raises(ValueError):
+        conversion.conversions(signals)
+
+
+def test_done_after_rearming_is_not_taken():
+    signals = run([(10e-9, 50e-9, 150e-9, rebuild.encode(0, 5, 3), False),
+                   (200e-9, 50e-9, 300e-9, rebuild.encode(0, 5, 3), False)])
+    t, v = signals["done"]
+    signals["done"] = (t, np.where(t < 190e-9, 0.0, v))
     with pytest.raises(ValueError):
         conversion.conversions(signals)
 
