@@ -9,6 +9,7 @@ all: cosim
 include mk/cosim.mk
 include mk/tables.mk
 include mk/sweep.mk
+include mk/plots.mk
 include mk/layout.mk
 include mk/checks.mk
 

@@ -12,10 +12,15 @@ SPAN = (0.5e-9, 300e-9)
 PER_LSB = 7.3
 
 
-def linearity(found, r_word, h_word):
+def transfer_curve(found, r_word, h_word):
+    """Inputs over the span, evenly spaced, and the rebuilt value of each in LSB."""
     _, _, tau = settled(found)
     inputs = np.arange(*SPAN, tau / PER_LSB)
-    values = rebuilt_lsb(model.convert_all(found, inputs), r_word, h_word)
+    return inputs, rebuilt_lsb(model.convert_all(found, inputs), r_word, h_word)
+
+
+def linearity(found, r_word, h_word):
+    inputs, values = transfer_curve(found, r_word, h_word)
     return inl_rms(inputs, values), dnl_rms(inputs, values)
 
 

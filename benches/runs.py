@@ -128,11 +128,14 @@ def edges(path):
                crossing("oscs", "fall"), crossing("oscf", "rise"), crossing("oscf", "fall"))
 
 
-def conditions(vdd=None, temp=None):
-    """Lines that move a block simulation off the corner's supply and temperature."""
+def conditions(vdd=None, temp=None, vtune=None):
+    """Lines that move a block simulation off the corner's supply and temperature, and
+    off the tune level of benches/core.inc (a share of VDDA)."""
     lines = [] if temp is None else [f".temp {temp}"]
     if vdd is not None:
         lines += [f".param vdd={vdd}", f".param vddd={vdd}"]
+    if vtune is not None:
+        lines.append(f".param vtune={vtune}")
     return "\n".join(lines)
 
 
@@ -153,9 +156,9 @@ def pair_runs(name, ctl_s, ctl_f, stops, end, moved=""):
     return [edges(folder / f"{name}_{number}.txt") for number in range(len(stops))]
 
 
-def pair(ctl_s, ctl_f, vdd=None, temp=None, tag=""):
+def pair(ctl_s, ctl_f, vdd=None, temp=None, tag="", vtune=None):
     """Ts, Tf and Th timed from the first edges of both rings started together."""
-    run, = pair_runs(f"pair{tag}_{ctl_s}_{ctl_f}", ctl_s, ctl_f, [5e-9], 75e-9, conditions(vdd, temp))
+    run, = pair_runs(f"pair{tag}_{ctl_s}_{ctl_f}", ctl_s, ctl_f, [5e-9], 75e-9, conditions(vdd, temp, vtune))
     if run.slow_rises.size < 5 or run.fast_rises.size < 5:
         raise SystemExit(f"pair{tag}_{ctl_s}_{ctl_f}: fewer than five edges of a ring")
     second = run.slow_rises[1]

@@ -28,11 +28,17 @@ def _bins(inputs, values):
     return centres, values[starts], ends - starts
 
 
-def inl_rms(inputs, values):
-    """Rms over the inputs of each value against the best straight line through the bin centres."""
+def inl(inputs, values):
+    """Each inner bin's centre, its value against the best straight line through the bin
+    centres, and its width in inputs."""
     centres, levels, widths = _bins(inputs, values)
     slope, offset = np.polyfit(centres, levels, 1, w=np.sqrt(widths))
-    residual = levels - (offset + slope * centres)
+    return centres, levels - (offset + slope * centres), widths
+
+
+def inl_rms(inputs, values):
+    """Rms over the inputs of each value against the best straight line through the bin centres."""
+    _, residual, widths = inl(inputs, values)
     return float(np.sqrt(np.sum(widths * residual**2) / np.sum(widths)))
 
 

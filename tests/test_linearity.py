@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from hestoa.linearity import dnl_rms, inl_rms
+from hestoa.linearity import dnl_rms, inl, inl_rms
 
 STEP = 1 / 8
 
@@ -34,6 +34,19 @@ def test_bow_gives_its_inl():
     inputs, values = staircase(edges, span=(0.0, 44.0))
     assert 0.4 < inl_rms(inputs, values) < 0.8
     assert inl_rms(inputs, values) > 10 * inl_rms(*staircase(centres))
+
+
+def test_one_late_transition_shows_in_its_two_bins():
+    # transition 20 half an LSB late: bin 19 grows to the right and bin 20 shrinks
+    # from the left, so both centres move right and both values read low
+    edges = [edge + (0.5 if edge == 20.0 else 0.0) for edge in np.arange(1.0, 40.0)]
+    centres, residual, widths = inl(*staircase(edges))
+    assert list(widths[18:20]) == [12, 4]
+    assert residual[18] == pytest.approx(-0.25, abs=0.02)
+    assert residual[19] == pytest.approx(-0.25, abs=0.02)
+    assert centres[19] == pytest.approx(20.75)
+    assert np.all(np.abs(np.delete(residual, [18, 19])) < 0.02)
+    assert centres[18] == pytest.approx(19.75)
 
 
 def test_gain_and_offset_are_not_inl():
