@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work, by working concrete cases through it, and corrected. A second reading of the plan found more cases (rows 12 to 14), the work on matching, the detector and the drawn core added rows 15 to 24, and a reading of the drawn core and of the plan for the model and the trim added rows 25 to 28. The table keeps each finding with the case that fails, its severity, the fix, and the test or run that covers it. "Open" means the covering run is not built or not run yet; such items stand in ``signoff/pending``.
+The plan was reviewed against the specification before design work, by working concrete cases through it, and corrected. A second reading of the plan found more cases (rows 12 to 14), the work on matching, the detector and the drawn core added rows 15 to 24, a reading of the drawn core and of the plan for the model and the trim added rows 25 to 28, and the same reading of the plan for the logic added rows 29 and 30. The table keeps each finding with the case that fails, its severity, the fix, and the test or run that covers it. "Open" means the covering run is not built or not run yet; such items stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -31,12 +31,12 @@ The plan was reviewed against the specification before design work, by working c
      - NF counting the edge that gives EDGE reads one count high (+1.24 LSB at 2Ts + 0.1 ns).
      - blocks code_error
      - NF counts the OSCF edges after the first, up to and including the first whose decision differs. The controller has no synchroniser, so no latency is taken off.
-     - ``tests/cases/cosim_smoke.sp`` known answers (EDGE 0, NC 3, NF 4 for decisions 1, 1, 1, 1, 0); logic bench (open)
+     - ``tests/cases/cosim_smoke.sp`` known answers (EDGE 0, NC 3, NF 4 for decisions 1, 1, 1, 1, 0); logic bench (``benches/logic_bench.sv``): known answers NF 1 for decisions S, F and NF 2 for S, S, F, and every word against the reference of the conversion steps
    * - 5
      - Only RST_N cleared the counters, so a conversion re-armed by ARM alone read about -245 LSB, and the DCOs ran on after DONE.
      - blocks convert_typical
      - RUN low, from RST_N, ARM or the end of a conversion, holds C high, clears the counters and EDGE and drops both enables.
-     - sequence bench; smoke deck re-arm case
+     - sequence bench; smoke deck re-arm case; logic bench: the four intervals of ``make demo`` (7.1, 55.5, 99.9 and 5.4 ns, words 1082, 028a, 1408 and 008e) re-armed by ARM alone, and 400 random conversions each re-armed by ARM alone
    * - 6
      - A code-error budget of 0.5 LSB plus 180 ps fails at tau = 325 ps.
      - blocks code_error at a fast corner
@@ -152,3 +152,13 @@ The plan was reviewed against the specification before design work, by working c
      - the README's commands fail on a fresh machine
      - ``make demo`` and ``make test`` install the package with its extras (``make setup``) before they run, and ``.ci/run`` only calls ``make test``.
      - ``.ci/run`` on a clean clone with an empty HOME (e2cf14f, HOME empty)
+   * - 29
+     - DONE was decoded as "not armed and not OVF", so after an overflow (no STOP, NC = 32 near 400 ns) or a reset during a conversion a DONE synchronised to the system clock never rose and the result register kept the last word.
+     - the system never sees the conversion end
+     - The end of a conversion is RUN low, which falls for a decision, an overflow, RST_N or ARM dropped, and rises again only when ARM arms the next conversion. Three SYSCLK flops take it, and its rising edge loads the word and OVF into the result register together and raises DONE. OVF marks every end without a decision (ARM dropped included), with the word saturated.
+     - logic bench (``benches/logic_bench.sv``): NC and NF overflow, no START, no STOP, RST_N in the coarse and in the fine step, ARM dropped before and after START, each ending in DONE with OVF; smoke deck overflow and reset cases through d_cosim
+   * - 30
+     - CTL_S and CTL_F taken straight from registers written on the system clock: a CTL_S write at NC = 10 of a 250 ns conversion lengthens the remaining slow periods by 44.5 ps each (1.1 LSB), and a CTL_F write in the fine step moves NF by about one.
+     - wrong codes
+     - The rings take CTL from a latch that is transparent only while ARM is low. RST_N resets only the conversion logic, and the trim and ratio registers have their own reset from SYS_RST_N, so a conversion abandoned with RST_N keeps its trim.
+     - logic bench: a CTL write at NC = 10 leaves the rings' code until ARM falls, and CTL_S, CTL_F, R and H read back unchanged across RST_N and return to their defaults after SYS_RST_N; the planted fault ``tests/faults/trim_reset_by_rst_n.patch``, which the bench fails
