@@ -240,3 +240,27 @@ The planted fault that ties the trim units of bit 3 to bit 2's switch leaves tau
 Cause: an overflowed conversion has no rebuilt value, so the bench had no spread to print, and a row with a corner that gives no value is an error rather than a failure.
 
 Fix: the jitter bench counts the overflowed conversions of the spread input and prints the count, which the project row `spread_overflow` holds at zero. The spread is printed only when every conversion converts, so a corner with an overflow leaves the spread row failing as not measured. The fault now aims at `spread_overflow`, which reads 200 at tt.
+
+## Loop through the controller's asynchronous controls
+
+The first way of ending a conversion with OVF when ARM is dropped set the overflow flop from armed and not ARM. Yosys reported a logic loop: that term set the overflow flop asynchronously, the flop stopped the conversion and cleared armed asynchronously, and armed ended the term again.
+
+Cause: a self-timed pulse closed through the asynchronous set and reset pins, which static timing sees as a combinational loop.
+
+Fix: a flop `decided`, cleared from arming until the first fine edge and set by the decision on CNF, is kept after RUN falls. OVF is the overflow flag or not decided, so a dropped ARM reads OVF with no loop (`rtl/controller.sv`).
+
+## Logic bench's first conversion unknown
+
+In the first run of `benches/logic_bench.sv` the first conversion never ended, and every later one passed. The pins were driven to their idle levels at time 0, so RUN was low from the start without a falling edge, and the counters that RUN low clears asynchronously stayed unknown until the first conversion.
+
+Cause: in simulation an asynchronous clear acts on its edge, and a level present from time 0 gives none.
+
+Fix: the bench and the reset test leave every pin unknown until they assert the resets at 1 ns, as at power-up, so RST_N and ARM give the edges that clear the controller. The design is unchanged.
+
+## Convert bench stopped by the system clock
+
+With SYSCLK fed from a pulse source straight into its bridge, the convert bench stopped at 316 ns of the tt run with a time step too small, and a clock with 200 ps edges or a later phase stopped at 311 and 316 ns.
+
+Cause: not found. The stop came at an edge of the clock, whose corners are breakpoints next to the bridge's events.
+
+Fix: the clock passes 200 ohm and 10 fF before its bridge (`benches/controller.inc`), as the benches' other clocks have a real source impedance, and the bench runs through.
