@@ -11,6 +11,7 @@ include mk/tables.mk
 include mk/sweep.mk
 include mk/layout.mk
 include mk/checks.mk
+include mk/flow.mk
 
 test: unit signoff
 

@@ -1,0 +1,7 @@
+# constraints again, now against the built tree
+set ::clock_tree_built 1
+source $::env(HESTOA_SDC)
+
+repair_timing_helper
+detailed_placement
+check_placement -verbose
