@@ -9,10 +9,9 @@ rm -rf "$work"
 mkdir -p "$work"
 
 # The stock flow up to its final report. Its lvs target fails as installed,
-# so the script stops before it. The report's pictures have hung on a dummy
-# load of a clock tree, hence the time limit.
+# so the script stops before it.
 export WORK_HOME=$work
-if ! timeout 10m make -C "$work" -f "$FLOW_HOME/Makefile" \
+if ! make -C "$work" -f "$FLOW_HOME/Makefile" \
     DESIGN_CONFIG="$project/flow/config.mk" NUM_CORES=2 finish > "$work/flow.log" 2>&1; then
   tail -n 40 "$work/flow.log" >&2
   echo "flow failed, see $work/flow.log" >&2
