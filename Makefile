@@ -12,6 +12,7 @@ include mk/sweep.mk
 include mk/plots.mk
 include mk/layout.mk
 include mk/checks.mk
+include mk/flow.mk
 
 test: unit signoff
 
