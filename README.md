@@ -12,7 +12,7 @@ with Ts and Tf the periods timed from each DCO's first edge and Th the slow DCO'
                           vernier_core (drawn)
            +-------------+  ENS  +--------------------------------------+ GS, GF, FALL_S, FALL_F  +-------------+  CNC
  START --->| edge_pulse  |------>| dco (slow) --OSCS--+--> arbiter      |------------------------>| align_logic |------> +------------+
-           +-------------+       |                   +--> align_fall    | OSCS_N, OSCF_B          |             | DETECT | controller | --> DOUT<12:0>
+           +-------------+       |                   +--> align_fall    | OSCS_N, OSCF_B          |             | DETECT | logic      | --> DOUT<12:0>
            +-------------+  ENF  |                   +--> (input stages |------------------------>|             |------> | (Verilog,  | --> DONE, OVF
  STOP  --->| edge_pulse  |------>| dco (fast) --OSCF-+     and falling  |                         +-------------+  CNF   |  d_cosim)  |
            +-------------+       |                         element)     |------------------------------------------------> +------------+
@@ -55,7 +55,11 @@ Every figure below is from `.ci/run` on a clean clone of e2cf14f (one whole `sig
 | Single-shot spread at 250 ns, model, an estimate from .noise (`spread`) | 1.2 LSB rms | 0.50 LSB | 0 LSB | 0.14 LSB |
 | Overflowed conversions of the spread input, model (project row `spread_overflow`) | 0 | 0 | 0 | 0 |
 | Model against transistor codes at four intervals (`agreement`) | 1 LSB | 0 LSB | 1 LSB | 0 LSB |
-| Logic bench, reset test, flow | | not built | | |
+| Logic bench failures, 2141 checks (`logic_bench`) | 0 | 0 | | |
+| Unknown outputs after reset in Icarus (`logic_reset`) | 0 | 0 | | |
+| Flow violations (`flow_violations`) | 0 | 0 | | |
+| Setup and hold slack at the flow's slow and fast corners, 5 % derate | 0 ns min | 0.669, 0.160 ns | | |
+| Logic power from the flow (stretch, reported) | | 1.408 mW | | |
 
 `signoff/hestoa.toml` ended SIGNOFF OPEN, with 23 of 28 items met and the other five (the logic and flow rows) not built and listed in `signoff/pending`, which CI prints. `signoff/vernier_core.toml` ended SIGNOFF PASS (DRC, LVS and extraction of six cells). The planted faults are caught: the DCO enabled at its first stage fails `startup` (6.9 to 8.5 ns), the trim units of bit 3 tied to bit 2's switch overflow all 200 conversions of the spread input at tt (`spread_overflow`), and the ring output rows drawn from the channel's end fail `core_skew` (38.7 to 74.6 ps).
 
@@ -174,6 +178,27 @@ INL is taken at the centre of each output value's input bin against the best str
 
 Rows that rebuild a code say which periods they use. The transistor conversion rows (convert, sequence, range, code_error, mismatch) use the mean first-edge periods of the run's reference conversion. The model rows use the procedure's words (inl, dnl, inl_temperature) or the model's settled periods (spread). The agreement row compares codes, and weighs a difference in NC and EDGE by the model's settled Ts/tau and Th/tau.
 
+## Logic
+
+The logic (`rtl/hestoa_logic.sv`) holds the conversion controller (`rtl/controller.sv`), whose counters run asynchronously on CNC and CNF, and a system side on SYSCLK: the trim and ratio registers (CTL_S, CTL_F, R and H), the result register and DONE. The registers, their reset values and the conversion sequence are tabulated in `doc/datasheet.md`.
+
+A conversion ends when RUN falls, for a decision, an overflow, RST_N or ARM dropped, and RUN rises again only when ARM arms the next conversion. Three SYSCLK flops take RUN low, and its rising edge in the SYSCLK domain loads the word and OVF into the result register and raises DONE, two to three SYSCLK periods after the end. Every end without a decision reads OVF with a saturated word. The word is held from RUN's fall until the next arming, so ARM may rise again only after DONE. The rings take CTL_S and CTL_F from a latch that is transparent while ARM is low, so a register write never moves a ring during a conversion. The registers are reset by SYS_RST_N alone, so RST_N leaves the trim and the ratio words in place.
+
+The converter benches drive the system side through `benches/controller.inc`: SYSCLK at 100 MHz through 200 ohm and 10 fF, SYS_RST_N, and one write of the bench's CTL_S and CTL_F through the register port at 21 ns, before ARM rises at 24 ns. The rings' codes leave the logic through kit buffers, and `hestoa/conversion.py` reads each word when DONE rises. With the clock fed straight from a pulse source, ngspice stopped the convert bench at 316 ns with a time step too small.
+
+`benches/logic_bench.sv` drives decision sequences into the logic in Icarus and compares every word and flag with a reference function of the conversion steps. It has known answers of the counting rule (S, F reads NF 1 and S, S, F reads NF 2) and of re-arming by ARM alone (the four words of `make demo`), NC and NF overflow, no START, no STOP, RST_N in the coarse and in the fine step, ARM dropped before and after START, a second START or STOP, a CTL write at NC = 10, the registers across RST_N and SYS_RST_N, and 400 random conversions from a fixed seed. `benches/logic_reset.sv` leaves every pin unknown until the resets are asserted and counts the output bits that are neither 0 nor 1 in reset, after it and once armed. Both run in the command bench `logic` (rows `logic_bench` and `logic_reset`). The planted fault `tests/faults/trim_reset_by_rst_n.patch` lets RST_N reset the trim registers, which the bench fails.
+
+`flow/run.sh` (command bench `flow`, `make flow`) runs the stock OpenROAD-flow-scripts flow on sky130hd with `flow/config.mk` into `build/flow`, and stops before the flow's `make lvs`, which fails as installed. `flow/constraint.sdc` puts clocks on CNC (10.0 ns, the shortest slow period of the design's window), CNF (9.4 ns), SYSCLK (10 ns) and ARM (40 ns, shorter than any arming cycle), asynchronous to each other. ARM's clock stops where ARM gates RUN and the end flags' clear, and the overflow flop's clock on the armed flop is created once the tree is built. DETECT's input delays after CNF's falling edge come from the crossing sweep: at most 9.4 - 3.83 ns and at least 6.47 ns, the shortest settling and hold times of the table in the alignment detector section. The flow repairs timing at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5 % derate, and `flow/report.tcl` extracts the routed design at maximum and minimum RC for them and at nominal RC for power at tt.
+
+| Flow figure (`signoff sim signoff/hestoa.toml flow --corner tt` at a109aac, 2.2 minutes) | Value |
+|---|---|
+| Violations: routing DRC, antenna, slew and capacitance, pulse width | 0, 0, 0, 0 |
+| Worst setup and hold slack, slow and fast corners, 5 % derate | 0.669 ns, 0.160 ns |
+| Die, standard cells | 105.67 by 105.67 um, 438 cells of 5612 um2 (54.1 % of the core) |
+| Power at tt, every clock at its period, 0.1 transitions a period on the data inputs | 1.408 mW |
+
+The conversion clocks run only during a conversion, so the power is an upper bound for them.
+
 ## Layout
 
 `make layout` draws `vernier_core` (both DCOs, the rising arbiter and `align_fall`) with `scripts/layout.py`: devices come from Magic's sky130 generators with their sizes read from the schematics, and the script places them and draws the wires. One DCO cell is placed twice, mirrored about the arbiter's axis, and the arbiter is drawn device by device in mirror pairs with its cross-coupled devices side by side. Enable, trim and output wires leave at mirrored positions, and VBN and VBP run between VSSA and VDDA shield rows across the core. `align_fall` is drawn as a cell of its own, with the falling element on the same axis, `align_dummy` on its left and `align_input` mirrored on its right, their input ports at mirrored positions. The core places it upside down above its channel, and OSCS, OSCF, VDDA and VSSA reach it through rows above the channel's ports. The core is 207 by 52 um.
@@ -223,22 +248,22 @@ The test command, which CI runs (unit tests, the layout, then the sign-off of ev
 
 `signoff` is a required tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-Other targets: `make trim-codes` (the whole trim search on transistor codes at tt, about an hour on one core), `make layout` (the drawn core in `build/layout/`), `make layout-plot` (`doc/core_layout.png`), `make sweep`, `make crossings`, `make mismatch`, `make tables` (gm/ID and delay tables of the starve devices at -40 and 125 C, in `build/tables/`, plot in `doc/starve_tables.png`), `make cosim` (the controller for ngspice's d_cosim).
+Other targets: `make plots` (`doc/dco_period.png` and `doc/transfer.png` at tt, `benches/plots.toml`, about 5 minutes on 3 cores), `make flow` (the logic through the stock OpenROAD flow), `make trim-codes` (the whole trim search on transistor codes at tt, about an hour on one core), `make layout` (the drawn core in `build/layout/`), `make layout-plot` (`doc/core_layout.png`), `make sweep`, `make crossings`, `make mismatch`, `make tables` (gm/ID and delay tables of the starve devices at -40 and 125 C, in `build/tables/`, plot in `doc/starve_tables.png`), `make cosim` (the logic for ngspice's d_cosim).
 
-Required tools: ngspice 45 with d_cosim, Verilator, Magic, netgen and KLayout, Python 3.11 with NumPy, pytest, gdstk and matplotlib (the extras `test`, `layout` and `plot`), the SKY130 PDK under `PDK_ROOT` (sky130A), and `signoff`.
+Required tools: ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, Magic, netgen and KLayout, Python 3.11 with NumPy, pytest, gdstk and matplotlib (the extras `test`, `layout` and `plot`), the SKY130 PDK under `PDK_ROOT` (sky130A), and `signoff`.
 
 ## Layout of the repository
 
 | Folder | Content |
 |---|---|
 | `circuits/` | One cell a file (hand-written SPICE on sky130_fd_pr), the drawn core `vernier_core` with its falling element `align_fall`, and the parents `align_detector` and `hestoa_core` |
-| `rtl/` | The controller and its d_cosim top |
+| `rtl/` | The logic (controller, registers and result register) and its d_cosim top |
 | `benches/` | ngspice decks, the fixtures `core.inc`, `converter.inc`, `pair.inc` and `record.inc`, the command benches with the model's block simulations (`blocks.py`), and the configurations that CI does not run |
 | `hestoa/` | Python: the behavioural model, waveform measurement, rebuild formula, conversions read from a run, linearity, trim procedure |
 | `scripts/` | Layout, core picture, crossing sweep, tables, demo |
 | `signoff/` | The configurations, the locked limits and the pending list |
 | `tests/` | Unit tests, `cases/` (decks written here) and `faults/` (planted bugs) |
-| `doc/` | Design review, design failures, plots |
+| `doc/` | Datasheet, design review, design failures, plots |
 
 ## CPU time
 

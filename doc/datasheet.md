@@ -1,0 +1,176 @@
+# Hestoa datasheet
+
+Hestoa is a cyclic Vernier time-to-digital converter hard macro for SKY130 (sky130A, 1.8 V devices). It measures the interval from a rising edge on START to a rising edge on STOP over at least 300 ns, with a trimmed LSB near 390 ps, and gives a 13-bit word of an edge bit, 5 coarse bits and 7 fine bits. It serves as the timestamp converter of an impulse-radio ranging transceiver.
+
+START enables a slow DCO and STOP a fast one. Both are five-stage current-starved rings, enabled at their last stage and biased from one replica bias. The coarse count NC counts slow periods until the fast ring's first edge, and the fine count NF counts fast periods until the fast edge overtakes a slow one. The coarse count ends on the arbiter's own decision at the fast ring's first edge, so the startup times of the two rings cancel at every multiple of the slow period (startup-time correction, after "A Cyclic Vernier Two-Step TDC for High Input Range Time-of-Flight Sensor Using Startup Time Correction Technique", section 2.A). A second mutual-exclusion element decides against the slow ring's falling edge, which gives the edge bit EDGE and halves the longest fine step.
+
+The interval is rebuilt as
+
+    T / tau = (NC - 1) R + EDGE H + NF - 1/2,    R = Ts / tau,    H = Th / tau,    tau = Ts - Tf
+
+where Ts and Tf are the slow and fast periods timed from each ring's first edge and Th is the slow ring's high time. The baseband applies the words R and H that the trim procedure stores in the macro's registers.
+
+Every figure below names its source: transistors (the analog blocks as schematics with estimated wire loads), extracted (the drawn core `vernier_core` from its layout, the rest as schematics) or model (the behavioural model with parameters from block simulations of the extracted core at the same corner). Unless a row says otherwise, the figures come from `.ci/run` on a clean clone of 2aaec65 (2026-12-22), which runs `signoff run` on every configuration in `signoff/`, and the logic's flow figures from `signoff sim signoff/hestoa.toml flow --corner tt` at a109aac.
+
+## Pins
+
+| Pin | Type | Direction | Voltage range | Description |
+|---|---|---|---|---|
+| VDDA | power | input | 1.62 to 1.98 V | Analog supply (replica bias, DCOs, detector, edge pulse generators) |
+| VSSA | ground | input | 0 V | Analog ground |
+| VDDD | power | input | 1.62 to 1.98 V | Logic supply, equal to VDDA in every characterisation run |
+| VSSD | ground | input | 0 V | Logic ground |
+| IREF | analog | input | set by the replica bias | Reference current, 10 uA into the replica bias |
+| VTUNE_S, VTUNE_F | analog | input | 0 to VDDA | Fine tune of the slow and fast DCO, nominal VDDA/2, through 10 kOhm |
+| START | digital | input | 0 to VDDA | Rising edge starts the interval |
+| STOP | digital | input | 0 to VDDA | Rising edge ends the interval |
+| RST_N | digital | input | 0 to VDDD | Conversion reset, active low, asynchronous |
+| ARM | digital | input | 0 to VDDD | Arms the next conversion on its rising edge |
+| SYSCLK | digital | input | 0 to VDDD | System clock of the registers, 100 MHz |
+| SYS_RST_N | digital | input | 0 to VDDD | Register reset, active low, asserted asynchronously and released on SYSCLK |
+| REG_WRITE | digital | input | 0 to VDDD | Register write enable, sampled on SYSCLK |
+| REG_ADDRESS<1:0> | digital | input | 0 to VDDD | Register address |
+| REG_WRITE_DATA<15:0> | digital | input | 0 to VDDD | Register write data |
+| REG_READ_DATA<15:0> | digital | output | 0 to VDDD | Register read data of REG_ADDRESS |
+| DOUT<12:0> | digital | output | 0 to VDDD | Result: EDGE (bit 12), NC<4:0> (bits 11:7), NF<6:0> (bits 6:0) |
+| DONE | digital | output | 0 to VDDD | Result valid, on SYSCLK |
+| OVF | digital | output | 0 to VDDD | The last conversion ended without a code, on SYSCLK |
+
+## Operating conditions
+
+| Parameter | Minimum | Typical | Maximum | Unit |
+|---|---|---|---|---|
+| VDDA, VDDD | 1.62 | 1.8 | 1.98 | V |
+| Temperature | -40 | 27 | 125 | C |
+| IREF | | 10 | | uA |
+| VTUNE_S, VTUNE_F | 0 | VDDA/2 | VDDA | V |
+| SYSCLK frequency | | 100 | 100 | MHz |
+| Input interval | 0 | | 300 | ns |
+
+The default conditions of every table are 1.8 V, 27 C, IREF of 10 uA, VTUNE at VDDA/2 through 10 kOhm, the default trim codes (CTL_S 1110, CTL_F 0101) and typical process. The sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 125 C). The trim rows and the model's linearity rows are at 1.8 V and 27 C with each corner's process.
+
+## Registers
+
+| Address | Name | Bits | Reset | Access | Description |
+|---|---|---|---|---|---|
+| 0 | CTL | 7:4 CTL_F, 3:0 CTL_S | 0x005E | read, write | Trim codes of the fast and slow DCO |
+| 1 | R | 15:0 | 0x8000 (32.0) | read, write | Ratio word Ts/tau, 6 integer and 10 fraction bits |
+| 2 | H | 15:0 | 0x4000 (16.0) | read, write | Edge weight Th/tau, 6 integer and 10 fraction bits |
+| 3 | RESULT | 15 DONE, 14 OVF, 12:0 DOUT | 0x5FFF | read | The result register |
+
+The registers are written on SYSCLK and reset only by SYS_RST_N. RST_N does not reach them. The rings take CTL_S and CTL_F from a copy that is transparent while ARM is low and held while ARM is high, so a write during a conversion reaches the rings at the next ARM low.
+
+## Conversion
+
+1. With ARM low, RUN is low, both DCOs are stopped and the counters are cleared. CTL may be written.
+2. ARM rising raises RUN. ARM must stay high for at least two SYSCLK periods.
+3. START runs the slow DCO, and each slow edge granted before the fast ring's first edge increments NC.
+4. STOP runs the fast DCO. Its first edge gives EDGE, the inverted first decision.
+5. NF counts the fast edges after the first, up to and including the first whose decision differs from the first one.
+6. RUN falls and both DCOs stop. Three SYSCLK flops take the end, and on its second to third SYSCLK edge the result register loads DOUT and OVF together and DONE rises. ARM may rise again only after DONE has risen. DONE falls two to three SYSCLK periods after the next arming, and the result register keeps its word until the next conversion ends.
+
+A conversion ends without a code, with OVF set and DOUT at 0x1FFF, when NC reaches 32 (no STOP within 31 slow periods), when 127 fast edges after the first bring no change (no START), when RST_N falls during it, or when ARM falls before the decision. Each of these ends in DONE as well. A second START or STOP edge gives no count. Inputs of 0 to 31 Ts convert, and STOP up to Ts/2 ahead of START rebuilds to the negative interval.
+
+## Characteristics
+
+Each row of the specification, with the figure at every corner it is judged at, its worst corner, and its margin to the limit. "Source" names the figures' origin as above.
+
+| Parameter | Conditions | Limit | tt | ss_cold | ff_hot | Worst | Margin | Source |
+|---|---|---|---|---|---|---|---|---|
+| Range, 31 Ts from the first edges | default codes | at least 300 ns | 400 ns | 477 ns | 418 ns | tt | 100 ns | transistors |
+| Overflow after a 300 ns input | default codes | 0 | 0 | 0 | 0 | every | | transistors |
+| Code error at one mid-range input (150.3 ns) | default codes | at most 1 LSB | 0.38 | 0.45 | 0.06 | ss_cold | 0.55 LSB | extracted |
+| Code error, four back-to-back inputs re-armed by ARM | tt only | at most 1 LSB | 0.46 | | | tt | 0.54 LSB | extracted |
+| Code error at Ts and 2Ts, 0 and 0.1 ns either side | before trim | at most 1 LSB | 0.57 | 0.52 | 0.61 | ff_hot | 0.39 LSB | extracted |
+| Trimmed LSB | 1.8 V, 27 C, code from the search on model codes | 350 to 430 ps | 394.6 ps | 410.2 ps | 380.0 ps | ss_cold | 19.8 ps | extracted, code from the model |
+| Lowest LSB with the trimmed code | 1.62 and 1.98 V, -40 and 125 C | at least 300 ps | 369.9 ps | 387.5 ps | 349.6 ps | ff_hot | 49.6 ps | extracted |
+| Highest LSB with the trimmed code | 1.62 and 1.98 V, -40 and 125 C | at most 500 ps | 452.5 ps | 455.4 ps | 454.0 ps | ss_cold | 44.6 ps | extracted |
+| Smallest full scale with the trimmed code (`range_ends`) | 1.62 and 1.98 V, -40 and 125 C | at least 300 ns | 388.5 ns | 427.7 ns | 358.3 ns | ff_hot | 58.3 ns | extracted |
+| Arbiter rising threshold, mean and 3 sigma | 30 mismatch samples | 40 ps | -9.7 to +8.2 ps | | | tt | 30.3 ps | extracted |
+| INL after trim | 0.5 to 300 ns, 1.8 V, 27 C | at most 1.5 LSB rms | 0.065 | 0.058 | 0.092 | ff_hot | 1.41 LSB | model |
+| DNL after trim (stretch) | 0.5 to 300 ns, 1.8 V, 27 C | at most 0.3 LSB rms | 0.211 | 0.199 | 0.149 | tt | 0.089 LSB | model |
+| INL at -40 and 125 C with the words of 27 C (stretch) | 0.5 to 300 ns | at most 3 LSB rms | 0.242 | 0.248 | 0.234 | ss_cold | 2.75 LSB | model |
+| Single-shot spread at 250 ns | 200 seeded conversions, an estimate from .noise | at most 1.2 LSB rms | 0.50 | 0 | 0.14 | tt | 0.70 LSB | model |
+| Overflowed conversions of the spread input (`spread_overflow`) | 200 conversions | 0 | 0 | 0 | 0 | every | | model |
+| Model against transistor codes | four intervals | at most 1 LSB | 0 | 1 | 0 | ss_cold | 0 | model and extracted |
+| Average analog power | 300 ns input | at most 0.55 mW | 0.377 mW | | | tt | 0.173 mW | extracted |
+| Enable to first output edge, worse DCO | | at most 2.5 ns | 1.89 ns | 2.31 ns | 1.76 ns | ss_cold | 0.19 ns | extracted |
+| Rising threshold, nominal (`rising_threshold`) | pulse-source edges | within 20 ps | -0.2 ps | +0.6 ps | +0.2 ps | ss_cold | 19.4 ps | extracted |
+| Falling threshold, nominal (`falling_threshold`) | pulse-source edges | within 20 ps | -1.6 ps | +14.1 ps | -7.3 ps | ss_cold | 5.9 ps | extracted |
+| Falling threshold, mean and 3 sigma (`falling_threshold_mismatch`) | 30 mismatch samples | within 25 ps | -18.8 to +13.8 ps | | | tt | 6.2 ps | extracted |
+| Rising threshold with the rings' own edges (`rising_lag`) | | within 20 ps | +1.5 ps | +2.3 ps | +2.3 ps | ff_hot | 17.7 ps | extracted |
+| Falling threshold with the rings' own edges (`falling_lag`) | | within 25 ps | +3.0 ps | -16.3 ps | +2.4 ps | ss_cold | 8.7 ps | extracted |
+| Trim margin of the worst mismatch sample (`pair_trim_margin`) | 30 samples, 1.8 V, 27 C | at least 0 ps | +11.0 ps | | | tt | 11.0 ps | extracted |
+| Sigma/mean of Ts over mismatch (`pair_ts_spread`) | 30 samples, default codes | at most 2.32 % | 2.08 % | | | tt | 0.24 % | extracted |
+| First edges of the two rings at the arbiter (`core_skew`) | equal codes | within 5 ps | +1.7 ps | +1.2 ps | +2.1 ps | ff_hot | 2.9 ps | extracted |
+| Logic bench failures | Icarus | 0 | 0 | | | | | RTL |
+| Unknown outputs after reset | Icarus | 0 | 0 | | | | | RTL |
+| Flow violations | routed logic | 0 | 0 | | | | | flow |
+| Setup slack | slow and fast, 5 % derate | at least 0 ns | 0.669 ns | | | | 0.669 ns | flow |
+| Hold slack | slow and fast, 5 % derate | at least 0 ns | 0.160 ns | | | | 0.160 ns | flow |
+| Logic power (stretch, reported) | tt, every clock at its period | | 1.408 mW | | | | | flow |
+
+The rows `range_ends`, `pair_trim_margin`, `pair_ts_spread`, the threshold rows and `spread_overflow` are the project's own rows beside the specification's. The specification's stretch rows (`dnl`, `inl_temperature`) are printed and gate nothing.
+
+## Transfer curve and linearity
+
+![transfer curve](transfer.png)
+
+The model converts inputs from 0.5 to 300 ns about tau/7 apart after the trim at tt, and the baseband's rebuilt value is taken at the centre of each output value's input bin against the best straight line (`make plots`, `benches/transfer.py`, model at tt on the tree of 4eabddd). The INL is 0.065 LSB rms. Once per slow period the bin where the coarse count steps lies about 0.4 LSB off the line, because the bins at the end of each half period are shorter than tau.
+
+## DCO period against trim code and VTUNE
+
+![DCO period](dco_period.png)
+
+Both rings have the same trim units, so Ts against CTL_S and Tf against CTL_F lie on one curve (`make plots`, `benches/dco_curves.py`, pair runs of the extracted core at tt on the tree of 4eabddd). The mean step is 44.4 ps for CTL_S and 44.5 ps for CTL_F (40.6 to 47.4 ps, monotonic over all 16 codes), and tau runs from 620 ps at CTL_F 0 to -47 ps at CTL_F 15 with CTL_S at 14. VTUNE moves Ts from 13.33 ns at 0 V to 11.83 ns at VDDA.
+
+## Power
+
+| Supply | Conditions | Figure | Limit | Source |
+|---|---|---|---|---|
+| VDDA, average while converting | tt, 300 ns input, about 300 ns coarse and up to 180 ns fine | 0.377 mW | 0.55 mW | transistors, `range` bench |
+| VDDD, logic | tt, every clock at its period, 0.1 transitions a period on the data inputs | 1.408 mW | reported | the flow's netlist and parasitics in OpenSTA |
+
+## Trim
+
+The trim sees only what a tester sees: intervals applied at START and STOP, each known to the tester's accuracy, and the codes.
+
+1. Write CTL_S 1110 and a trial CTL_F, and convert 32 dithered intervals from 0.5 to 11.5 ns. Fit one slope of NF against the interval, with an offset for each (EDGE, NC) pair and overflowed codes left out. tau is the inverse of the slope.
+2. Bisect CTL_F (at most five evaluations, starting at 8) toward the tau nearest 390 ps. A missing or negative estimate counts as below the target, so a die whose tau is negative at CTL_F 8 is still searched toward CTL_F 0.
+3. Move CTL_S by one code when CTL_F ends at 0 more than 20 ps below the target or at 15 more than 20 ps above it, and search CTL_F again.
+4. At the chosen codes convert 64 dithered intervals from 0.5 to 300 ns, fit Ts, Th and tau by least squares, and write R = Ts/tau and H = Th/tau, each rounded to 10 fraction bits.
+
+R and H are unsigned with 6 integer and 10 fraction bits (0 to 63.999). Rounding leaves at most 2^-11 of an LSB in each word, so at NC = 31 the rebuilt value is off by at most 30 x 2^-11 + 2^-11 = 0.015 LSB. The trim at 1.8 V and 27 C gives the words below. In CI the search runs on the model's codes and the trimmed LSB is measured on the transistors at the chosen code.
+
+| Trim figure | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|
+| Codes chosen (CTL_S, CTL_F) | 14, 5 | 14, 5 | 14, 5 | model |
+| tau estimates at CTL_F 8, 4, 6 and 5 | 269, 444, 356, 398 ps | 274, 460, 372, 407 ps | 257, 425, 343, 385 ps | model |
+| R | 32.729 (0x82EA) | 34.537 (0x8A26) | 31.682 (0x7EBA) | model |
+| H | 16.273 (0x4118) | 17.243 (0x44F9) | 15.860 (0x3F71) | model |
+| Trimmed LSB, eight tester intervals at the chosen code | 394.6 ps | 410.2 ps | 380.0 ps | extracted |
+
+Over 30 fixed-seed local-mismatch samples of the DCO pair at tt the default codes give tau from 97 to 572 ps. The same search, on each sample's model codes, brought all 30 samples into 350 to 430 ps (361 to 412 ps), three of them at CTL_S 15 and CTL_F 0 (`dco_pair` bench, extracted core, same CI run). `make trim-codes` runs the whole search on transistor codes: at tt it chose CTL_S 14 and CTL_F 5 and read a trimmed LSB of 395.1 ps (`signoff run benches/trim_codes.toml` on the tree of aacf068, 51 minutes on one core).
+
+## Logic
+
+The controller keeps asynchronous counters on the detector's CNC and CNF and sits beside the register file on SYSCLK (`rtl/controller.sv`, `rtl/hestoa_logic.sv`). The self-checking bench `benches/logic_bench.sv` drives decision sequences into the logic and compares every word and flag with a reference function written from the conversion steps: known answers of the counting rule and of re-arming by ARM alone, NC and NF overflow, RST_N and ARM during a conversion, a second START or STOP, a CTL write during a conversion, the registers across RST_N and SYS_RST_N, and 400 random conversions (2141 checks, 0 failures). The reset test `benches/logic_reset.sv` asserts both resets from unknown pins and finds 0 unknown output bits in reset, after it and once armed, in Icarus.
+
+`flow/run.sh` places and routes the logic with the stock OpenROAD flow on sky130hd (command bench `flow`). Clocks are CNC (10.0 ns, the shortest slow period of the design's window), CNF (9.4 ns), SYSCLK (10 ns) and ARM (40 ns), asynchronous to each other. DETECT arrives after CNF's falling edge as the crossing sweep measured it: its latest change comes 3.83 ns before the next fall and its earliest 6.47 ns after a fall (the shortest settling and hold times of `make sweep` at 18dd097). Timing is repaired and reported at the slow (ss, 1.60 V, 100 C, maximum RC) and fast (ff, 1.95 V, -40 C, minimum RC) corners with a 5 % derate.
+
+| Logic figure | Value |
+|---|---|
+| Violations (routing DRC, antenna, slew and capacitance, pulse width) | 0 |
+| Worst setup slack, slow and fast corners, 5 % derate | 0.669 ns |
+| Worst hold slack, slow and fast corners, 5 % derate | 0.160 ns |
+| Die | 105.67 by 105.67 um (11166 um2) |
+| Standard cells | 438 cells, 5612 um2, 54.1 % of the core |
+| Power at tt | 1.408 mW |
+
+The power is taken from the routed netlist and its parasitics at the tt Liberty (25 C, 1.80 V), with every clock at its period and 0.1 transitions a period on each data input. The conversion clocks run only during a conversion, so this is an upper bound for them. The flow's `make lvs` fails as installed, so the script stops before it, and the GDS gets no DRC beyond the router's own.
+
+## Layout
+
+![vernier core](core_layout.png)
+
+`vernier_core` holds both DCOs (one cell placed twice, mirrored about the arbiter's axis), the rising arbiter drawn in mirror pairs and `align_fall` with the falling element and its input stages. It is 207 by 52 um, passes DRC in KLayout and Magic and LVS in netgen, and its extraction is simulated by every converter bench (`signoff run signoff/vernier_core.toml`, same CI run). The replica bias, the edge pulse generators and `align_logic` are schematics with estimated wire loads.
