@@ -9,6 +9,7 @@ import os
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
+from plotting import pyplot, save
 from runs import DEFAULT_CODES, ROOT, pair, show
 
 CODES = range(16)
@@ -36,9 +37,7 @@ def steps(values):
 
 
 def plot(ts_by_s, tf_by_f, tau_by_f, by_tune, title):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    plt = pyplot()
 
     ctl_s, ctl_f = DEFAULT_CODES
     codes = np.array(CODES)
@@ -81,12 +80,7 @@ def plot(ts_by_s, tf_by_f, tau_by_f, by_tune, title):
     tune.set_title(f"default codes, CTL_S = {ctl_s}, CTL_F = {ctl_f}", fontsize=8)
     tune.legend(fontsize=7, loc="best")
 
-    for axis in (periods, taus, tune):
-        axis.grid(True, linewidth=0.3)
-        axis.tick_params(labelsize=8)
-    figure.suptitle(title, fontsize=9)
-    figure.tight_layout()
-    figure.savefig(PLOT, dpi=100)
+    save(figure, (periods, taus, tune), title, PLOT)
 
 
 def main():

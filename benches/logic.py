@@ -14,8 +14,8 @@ FIGURE = re.compile(r"^(\w+) = (\d+)$", re.MULTILINE)
 def simulate(bench, folder):
     """Compile and run one bench, and return the figures that it printed."""
     image = folder / f"{bench}.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, SOURCES), str(ROOT / "benches" / f"{bench}.sv")],
-                   check=True)
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "benches"), "-o", str(image), *map(str, SOURCES),
+                    str(ROOT / "benches" / f"{bench}.sv")], check=True)
     finished = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True)
     (folder / f"{bench}.log").write_text(finished.stdout)
     for line in finished.stdout.splitlines():

@@ -11,6 +11,7 @@ import os
 import numpy as np
 from blocks import settled, thresholds, trimmed
 from model import transfer_curve
+from plotting import pyplot, save
 from runs import ROOT, show
 
 from hestoa.linearity import dnl_rms, inl, inl_rms
@@ -21,9 +22,7 @@ ZOOM = 1.2e-9
 
 
 def plot(inputs, values, ts, lsb, centres, residual, rms, title):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    plt = pyplot()
 
     figure, (curve, error) = plt.subplots(2, 1, figsize=(8, 6), sharex=True, height_ratios=(1.3, 1))
     curve.plot(inputs * 1e9, inputs / lsb, color="0.55", linewidth=2.5,
@@ -50,12 +49,7 @@ def plot(inputs, values, ts, lsb, centres, residual, rms, title):
     limit = max(1.0, 1.25 * float(np.max(np.abs(residual))))
     error.set_ylim(-limit, limit)
 
-    for axis in (curve, error):
-        axis.grid(True, linewidth=0.3)
-        axis.tick_params(labelsize=8)
-    figure.suptitle(title, fontsize=9)
-    figure.tight_layout()
-    figure.savefig(PLOT, dpi=100)
+    save(figure, (curve, error), title, PLOT)
 
 
 def main():
