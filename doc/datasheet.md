@@ -10,7 +10,7 @@ The interval is rebuilt as
 
 where Ts and Tf are the slow and fast periods timed from each ring's first edge and Th is the slow ring's high time. The baseband applies the words R and H that the trim procedure stores in the macro's registers.
 
-Every figure below names its source: transistors (the analog blocks as schematics with estimated wire loads), extracted (the drawn core `vernier_core` from its layout, the rest as schematics) or model (the behavioural model with parameters from block simulations of the extracted core at the same corner). Unless a row says otherwise, the figures come from `.ci/run` on a clean clone of 2aaec65 (2026-12-22), which runs `signoff run` on every configuration in `signoff/`, and the logic's flow figures from `signoff sim signoff/hestoa.toml flow --corner tt` at a109aac.
+Every figure below names its source: transistors (the analog blocks as schematics with estimated wire loads), extracted (the drawn core `vernier_core` from its layout, the rest as schematics) or model (the behavioural model with parameters from block simulations of the extracted core at the same corner). Unless a row says otherwise, the figures come from `.ci/run` on a clean clone of 7b2e41d (2026-12-22), which runs `signoff run` on every configuration in `signoff/` and ended SIGNOFF PASS for both.
 
 ## Pins
 
@@ -67,7 +67,7 @@ The registers are written on SYSCLK and reset only by SYS_RST_N. RST_N does not 
 3. START runs the slow DCO, and each slow edge granted before the fast ring's first edge increments NC.
 4. STOP runs the fast DCO. Its first edge gives EDGE, the inverted first decision.
 5. NF counts the fast edges after the first, up to and including the first whose decision differs from the first one.
-6. RUN falls and both DCOs stop. Three SYSCLK flops take the end, and on its second to third SYSCLK edge the result register loads DOUT and OVF together and DONE rises. ARM may rise again only after DONE has risen. DONE falls two to three SYSCLK periods after the next arming, and the result register keeps its word until the next conversion ends.
+6. RUN falls and both DCOs stop. Three SYSCLK flops take the end, and two to three SYSCLK periods later the result register loads DOUT and OVF together and DONE rises. ARM may rise again only after DONE has risen. DONE falls two to three SYSCLK periods after the next arming, and the result register keeps its word until the next conversion ends.
 
 A conversion ends without a code, with OVF set and DOUT at 0x1FFF, when NC reaches 32 (no STOP within 31 slow periods), when 127 fast edges after the first bring no change (no START), when RST_N falls during it, or when ARM falls before the decision. Each of these ends in DONE as well. A second START or STOP edge gives no count. Inputs of 0 to 31 Ts convert, and STOP up to Ts/2 ahead of START rebuilds to the negative interval.
 
@@ -77,8 +77,8 @@ Each row of the specification, with the figure at every corner it is judged at, 
 
 | Parameter | Conditions | Limit | tt | ss_cold | ff_hot | Worst | Margin | Source |
 |---|---|---|---|---|---|---|---|---|
-| Range, 31 Ts from the first edges | default codes | at least 300 ns | 400 ns | 477 ns | 418 ns | tt | 100 ns | transistors |
-| Overflow after a 300 ns input | default codes | 0 | 0 | 0 | 0 | every | | transistors |
+| Range, 31 Ts from the first edges | default codes | at least 300 ns | 400 ns | 477 ns | 418 ns | tt | 100 ns | extracted |
+| Overflow after a 300 ns input | default codes | 0 | 0 | 0 | 0 | every | | extracted |
 | Code error at one mid-range input (150.3 ns) | default codes | at most 1 LSB | 0.38 | 0.45 | 0.06 | ss_cold | 0.55 LSB | extracted |
 | Code error, four back-to-back inputs re-armed by ARM | tt only | at most 1 LSB | 0.46 | | | tt | 0.54 LSB | extracted |
 | Code error at Ts and 2Ts, 0 and 0.1 ns either side | before trim | at most 1 LSB | 0.57 | 0.52 | 0.61 | ff_hot | 0.39 LSB | extracted |
@@ -110,7 +110,7 @@ Each row of the specification, with the figure at every corner it is judged at, 
 | Hold slack | slow and fast, 5 % derate | at least 0 ns | 0.160 ns | | | | 0.160 ns | flow |
 | Logic power (stretch, reported) | tt, every clock at its period | | 1.408 mW | | | | | flow |
 
-The rows `range_ends`, `pair_trim_margin`, `pair_ts_spread`, the threshold rows and `spread_overflow` are the project's own rows beside the specification's. The specification's stretch rows (`dnl`, `inl_temperature`) are printed and gate nothing.
+The rows `range_ends`, `pair_trim_margin`, `pair_ts_spread`, `core_skew`, `spread_overflow` and the threshold rows other than the arbiter's are the project's own rows beside the specification's. The specification's stretch rows (`dnl`, `inl_temperature`) are printed and gate nothing.
 
 ## Transfer curve and linearity
 
@@ -128,7 +128,7 @@ Both rings have the same trim units, so Ts against CTL_S and Tf against CTL_F li
 
 | Supply | Conditions | Figure | Limit | Source |
 |---|---|---|---|---|
-| VDDA, average while converting | tt, 300 ns input, about 300 ns coarse and up to 180 ns fine | 0.377 mW | 0.55 mW | transistors, `range` bench |
+| VDDA, average while converting | tt, 300 ns input, about 300 ns coarse and up to 180 ns fine | 0.377 mW | 0.55 mW | extracted, `range` bench |
 | VDDD, logic | tt, every clock at its period, 0.1 transitions a period on the data inputs | 1.408 mW | reported | the flow's netlist and parasitics in OpenSTA |
 
 ## Trim
