@@ -33,7 +33,7 @@ module controller (
   assign end_clear = ~(rst_n & arm);
   assign ovf_set   = ~rst_n | nc_overflow | nf_overflow;
   assign saturate  = ~rst_n | nc_overflow;
-  assign undecided = ~rst_n | (run & ~seen);
+  assign undecided = ~rst_n | (run & ~seen & ~finished);
 
   // an overflow or a reset clears armed only through the overflow flag,
   // which is clocked by armed rather than arm so that the two never change
@@ -89,7 +89,9 @@ module controller (
       else if (nf_full) nf_overflow <= 1'b1;
     end
 
-  // cleared from arming to the first fine edge, and kept after run falls
+  // cleared from arming to the first fine edge, and kept after run falls.
+  // finished is set with it and holds the clear off while run falls ahead
+  // of seen's reset, so that race cannot clear a decision.
   always_ff @(negedge cnf or posedge undecided)
     if (undecided)           decided <= 1'b0;
     else if (seen & differs) decided <= 1'b1;
