@@ -81,7 +81,7 @@ The plan was reviewed against the specification before design work, by working c
      - DETECT races the controller's clock edge CNF, so NF can be one off in routed logic when the clock tree is slower or faster than D.
      - blocks code_error after the flow
      - The controller samples DETECT on CNF's falling edge, in the middle of its valid window. The input delays of DETECT after CNF go into the flow's constraints.
-     - smoke deck; crossing sweep (``make sweep`` at 18dd097: DETECT settles 5.13, 3.83 and 5.44 ns before CNF falls and holds 6.75, 7.30 and 6.47 ns after at tt, ss_cold and ff_hot); flow constraints (``flow/constraint.sdc``: DETECT's input delays after CNF's falling edge at most 9.4 - 3.83 ns and at least 6.47 ns, with worst setup and hold slack of 0.669 and 0.160 ns at the slow and fast corners with a 5 % derate, ``flow`` bench in ``.ci/run`` on a clean clone of 7b2e41d)
+     - smoke deck; crossing sweep (``make sweep`` at 18dd097: DETECT settles 5.13, 3.83 and 5.44 ns before CNF falls and holds 6.75, 7.30 and 6.47 ns after at tt, ss_cold and ff_hot); flow constraints (``flow/constraint.sdc``: DETECT's input delays after CNF's falling edge at most 9.4 - 3.83 ns and at least 6.47 ns, with worst setup and hold slack of 0.902 and 0.074 ns at the slow and fast corners with a 5 % derate, ``flow`` bench in ``.ci/run`` on a clean clone of 204fa6f)
    * - 15
      - Late slow grant. At ss_cold with the slow edge about 1 ps ahead the arbiter granted OSCS about 0.9 ns late. C kept and counted that CNC pulse, but SEEN had closed its window, so the first decision read F with one coarse count too many.
      - wrong codes at multiples of Ts

@@ -25,7 +25,7 @@ The rising threshold (OSCS rising against OSCF rising) is decided by the arbiter
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone of 7b2e41d (one whole `signoff run` of each configuration in `signoff/`, 2026-12-22), unless it names another run. Its analog and model figures are the same as those of the earlier run of e2cf14f, to the printed digits, although the converter benches now drive the logic's system side. The converter benches simulate the drawn core extracted: both DCOs, the rising arbiter and `align_fall` (the falling element with its two input stages), with their wiring. The replica bias, the edge pulse generators and align_logic are schematics with estimated wire loads, which is why signoff prints "met on the schematic" for every row of `signoff/hestoa.toml`. The trim rows and the model's INL and DNL rows are at 1.8 V and 27 C with each corner's process, the drift figures over 1.62 and 1.98 V and -40 and 125 C with the code chosen there, and the other rows at the sign-off corners themselves (tt, ss at 1.62 V and -40 C, ff at 1.98 V and 125 C). The model's rows take every parameter from block simulations of the extracted core that their bench runs at that corner (section Model and trim).
+Every figure below is from `.ci/run` on a clean clone of 204fa6f (one whole `signoff run` of each configuration in `signoff/`, 2026-12-22), unless it names another run. Its analog and model figures are the same as those of the earlier run of e2cf14f, to the printed digits, although the converter benches now drive the logic's system side. The converter benches simulate the drawn core extracted: both DCOs, the rising arbiter and `align_fall` (the falling element with its two input stages), with their wiring. The replica bias, the edge pulse generators and align_logic are schematics with estimated wire loads, which is why signoff prints "met on the schematic" for every row of `signoff/hestoa.toml`. The trim rows and the model's INL and DNL rows are at 1.8 V and 27 C with each corner's process, the drift figures over 1.62 and 1.98 V and -40 and 125 C with the code chosen there, and the other rows at the sign-off corners themselves (tt, ss at 1.62 V and -40 C, ff at 1.98 V and 125 C). The model's rows take every parameter from block simulations of the extracted core that their bench runs at that corner (section Model and trim).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -58,8 +58,8 @@ Every figure below is from `.ci/run` on a clean clone of 7b2e41d (one whole `sig
 | Logic bench failures, 2141 checks (`logic_bench`) | 0 | 0 | | |
 | Unknown outputs after reset in Icarus (`logic_reset`) | 0 | 0 | | |
 | Flow violations (`flow_violations`) | 0 | 0 | | |
-| Setup and hold slack at the flow's slow and fast corners, 5 % derate | 0 ns min | 0.669, 0.160 ns | | |
-| Logic power from the flow (stretch, reported) | | 1.408 mW | | |
+| Setup and hold slack at the flow's slow and fast corners, 5 % derate | 0 ns min | 0.902, 0.074 ns | | |
+| Logic power from the flow (stretch, reported) | | 1.400 mW | | |
 
 `signoff/hestoa.toml` ended SIGNOFF PASS, with all 28 items met, and `signoff/vernier_core.toml` ended SIGNOFF PASS (DRC, LVS and extraction of six cells). The four planted faults are caught: the DCO enabled at its first stage fails `startup` (6.9 to 8.5 ns), the trim units of bit 3 tied to bit 2's switch overflow all 200 conversions of the spread input at tt (`spread_overflow`), the ring output rows drawn from the channel's end fail `core_skew` (38.7 to 74.6 ps), and the trim registers reset by RST_N fail the logic bench with 6 failures (`logic_bench`). `signoff/pending` still holds the project's own items `startup_kick` and `starve_headroom`, which no row fails.
 
@@ -190,12 +190,12 @@ The converter benches drive the system side through `benches/controller.inc`: SY
 
 `flow/run.sh` (command bench `flow`, `make flow`) runs the stock OpenROAD-flow-scripts flow on sky130hd with `flow/config.mk` into `build/flow`, and stops before the flow's `make lvs`, which fails as installed. `flow/constraint.sdc` puts clocks on CNC (10.0 ns, the shortest slow period of the design's window), CNF (9.4 ns), SYSCLK (10 ns) and ARM (40 ns, shorter than any arming cycle), asynchronous to each other. ARM's clock stops where ARM gates RUN and the end flags' clear, and the overflow flop's clock on the armed flop is created once the tree is built. DETECT's input delays after CNF's falling edge come from the crossing sweep: at most 9.4 - 3.83 ns and at least 6.47 ns, the shortest settling and hold times of the table in the alignment detector section. The flow repairs timing at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5 % derate, and `flow/report.tcl` extracts the routed design at maximum and minimum RC for them and at nominal RC for power at tt.
 
-| Flow figure (`flow` bench in the CI run of 7b2e41d, 2.1 minutes) | Value |
+| Flow figure (`flow` bench in the CI run of 204fa6f, 2.2 minutes) | Value |
 |---|---|
 | Violations: routing DRC, antenna, slew and capacitance, pulse width | 0, 0, 0, 0 |
-| Worst setup and hold slack, slow and fast corners, 5 % derate | 0.669 ns, 0.160 ns |
-| Die, standard cells | 105.67 by 105.67 um, 438 cells of 5612 um2 (54.1 % of the core) |
-| Power at tt, every clock at its period, 0.1 transitions a period on the data inputs | 1.408 mW |
+| Worst setup and hold slack, slow and fast corners, 5 % derate | 0.902 ns, 0.074 ns |
+| Die, standard cells | 105.69 by 105.69 um, 440 cells of 5610 um2 (54.1 % of the core) |
+| Power at tt, every clock at its period, 0.1 transitions a period on the data inputs | 1.400 mW |
 
 The conversion clocks run only during a conversion, so the power is an upper bound for them.
 
@@ -267,7 +267,7 @@ Required tools: ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, OpenR
 
 ## CPU time
 
-`.ci/run` on a clean clone of 7b2e41d with an empty HOME took 25.2 minutes on 8 cores, of which the spec check of `signoff/hestoa.toml` took 1082 s and its three planted faults 383 s. The earlier run of e2cf14f, without the logic and the flow, took 24.3 minutes on 8 cores (156 CPU minutes), 1164 s for the spec check and 230 s for two faults. The converter benches limit the time step to 40 ps and the threshold bisections to 20 ps between edges. Against a run limited to 5 ps, the startup bench at tt reads each period within 1.3 ps and tau within 0.1 ps with a 40 ps limit, and the 20 ps limit moves each threshold by less than the bisection's 0.5 ps at tt and ss_cold (scratch runs of the extracted core at 6de23ac). At tt the convert bench reads the same codes and a code error 0.03 LSB apart at half the time, and code_error reads 0.570 LSB against 0.570 LSB. The table gives the wall time of one run in the CI run of e2cf14f (the logic and flow rows in that of 7b2e41d), from the times of the first and last file in its run folder, with up to eight simulations sharing the cores, so a run alone is faster.
+`.ci/run` on a clean clone of 204fa6f with an empty HOME took 25.0 minutes on 8 cores, of which the spec check of `signoff/hestoa.toml` took 1024 s and its three planted faults 410 s. The earlier run of e2cf14f, without the logic and the flow, took 24.3 minutes on 8 cores (156 CPU minutes), 1164 s for the spec check and 230 s for two faults. The converter benches limit the time step to 40 ps and the threshold bisections to 20 ps between edges. Against a run limited to 5 ps, the startup bench at tt reads each period within 1.3 ps and tau within 0.1 ps with a 40 ps limit, and the 20 ps limit moves each threshold by less than the bisection's 0.5 ps at tt and ss_cold (scratch runs of the extracted core at 6de23ac). At tt the convert bench reads the same codes and a code error 0.03 LSB apart at half the time, and code_error reads 0.570 LSB against 0.570 LSB. The table gives the wall time of one run in the CI run of e2cf14f (the logic and flow rows in that of 204fa6f), from the times of the first and last file in its run folder, with up to eight simulations sharing the cores, so a run alone is faster.
 
 | Bench | Simulated | Runs | Wall time a run | Wall time, all runs together |
 |---|---|---|---|---|
@@ -287,6 +287,6 @@ Required tools: ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, OpenR
 | the two planted faults, each drawing the core again | startup and jitter | 3 corners each | | 3.8 min |
 | `signoff/vernier_core.toml` | DRC, LVS, extraction, core_skew at 3 corners, layout fault | | | about 1 min |
 | logic | the logic bench and the reset test in Icarus | one | 1 s | 1 s |
-| flow | the stock OpenROAD flow on 2 cores and the report | one | 2.1 min | 2.1 min |
+| flow | the stock OpenROAD flow on 2 cores and the report | one | 2.2 min | 2.2 min |
 
 Each model bench runs its block simulations once for each corner, and the benches share no results, so the threshold deck and the pair runs at the default codes are simulated by four benches at every corner.

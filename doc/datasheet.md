@@ -10,7 +10,7 @@ The interval is rebuilt as
 
 where Ts and Tf are the slow and fast periods timed from each ring's first edge and Th is the slow ring's high time. The baseband applies the words R and H that the trim procedure stores in the macro's registers.
 
-Every figure below names its source: transistors (the analog blocks as schematics with estimated wire loads), extracted (the drawn core `vernier_core` from its layout, the rest as schematics) or model (the behavioural model with parameters from block simulations of the extracted core at the same corner). Unless a row says otherwise, the figures come from `.ci/run` on a clean clone of 7b2e41d (2026-12-22), which runs `signoff run` on every configuration in `signoff/` and ended SIGNOFF PASS for both.
+Every figure below names its source: transistors (the analog blocks as schematics with estimated wire loads), extracted (the drawn core `vernier_core` from its layout, the rest as schematics) or model (the behavioural model with parameters from block simulations of the extracted core at the same corner). Unless a row says otherwise, the figures come from `.ci/run` on a clean clone of 204fa6f (2026-12-22), which runs `signoff run` on every configuration in `signoff/` and ended SIGNOFF PASS for both.
 
 ## Pins
 
@@ -106,9 +106,9 @@ Each row of the specification, with the figure at every corner it is judged at, 
 | Logic bench failures | Icarus | 0 | 0 | | | | | RTL |
 | Unknown outputs after reset | Icarus | 0 | 0 | | | | | RTL |
 | Flow violations | routed logic | 0 | 0 | | | | | flow |
-| Setup slack | slow and fast, 5 % derate | at least 0 ns | 0.669 ns | | | | 0.669 ns | flow |
-| Hold slack | slow and fast, 5 % derate | at least 0 ns | 0.160 ns | | | | 0.160 ns | flow |
-| Logic power (stretch, reported) | tt, every clock at its period | | 1.408 mW | | | | | flow |
+| Setup slack | slow and fast, 5 % derate | at least 0 ns | 0.902 ns | | | | 0.902 ns | flow |
+| Hold slack | slow and fast, 5 % derate | at least 0 ns | 0.074 ns | | | | 0.074 ns | flow |
+| Logic power (stretch, reported) | tt, every clock at its period | | 1.400 mW | | | | | flow |
 
 The rows `range_ends`, `pair_trim_margin`, `pair_ts_spread`, `core_skew`, `spread_overflow` and the threshold rows other than the arbiter's are the project's own rows beside the specification's. The specification's stretch rows (`dnl`, `inl_temperature`) are printed and gate nothing.
 
@@ -129,7 +129,7 @@ Both rings have the same trim units, so Ts against CTL_S and Tf against CTL_F li
 | Supply | Conditions | Figure | Limit | Source |
 |---|---|---|---|---|
 | VDDA, average while converting | tt, 300 ns input, about 300 ns coarse and up to 180 ns fine | 0.377 mW | 0.55 mW | extracted, `range` bench |
-| VDDD, logic | tt, every clock at its period, 0.1 transitions a period on the data inputs | 1.408 mW | reported | the flow's netlist and parasitics in OpenSTA |
+| VDDD, logic | tt, every clock at its period, 0.1 transitions a period on the data inputs | 1.400 mW | reported | the flow's netlist and parasitics in OpenSTA |
 
 ## Trim
 
@@ -161,11 +161,11 @@ The controller keeps asynchronous counters on the detector's CNC and CNF and sit
 | Logic figure | Value |
 |---|---|
 | Violations (routing DRC, antenna, slew and capacitance, pulse width) | 0 |
-| Worst setup slack, slow and fast corners, 5 % derate | 0.669 ns |
-| Worst hold slack, slow and fast corners, 5 % derate | 0.160 ns |
-| Die | 105.67 by 105.67 um (11166 um2) |
-| Standard cells | 438 cells, 5612 um2, 54.1 % of the core |
-| Power at tt | 1.408 mW |
+| Worst setup slack, slow and fast corners, 5 % derate | 0.902 ns |
+| Worst hold slack, slow and fast corners, 5 % derate | 0.074 ns |
+| Die | 105.69 by 105.69 um (11169 um2) |
+| Standard cells | 440 cells, 5610 um2, 54.1 % of the core |
+| Power at tt | 1.400 mW |
 
 The power is taken from the routed netlist and its parasitics at the tt Liberty (25 C, 1.80 V), with every clock at its period and 0.1 transitions a period on each data input. The conversion clocks run only during a conversion, so this is an upper bound for them. The flow's `make lvs` fails as installed, so the script stops before it, and the GDS gets no DRC beyond the router's own.
 
