@@ -1,11 +1,7 @@
 hestoa thresholds: rising and falling decisions with the drawn rings' own edges
 
 .include core.inc
-.include codes.inc
-
-* trim codes, static
-xcode_s ctl_s0 ctl_s1 ctl_s2 ctl_s3 code word={ctl_s}
-xcode_f ctl_f0 ctl_f1 ctl_f2 ctl_f3 code word={ctl_f}
+.include static_codes.inc
 
 .param vddd=1.8
 .param tstart=5n

@@ -264,3 +264,11 @@ With SYSCLK fed from a pulse source straight into its bridge, the convert bench 
 Cause: not found. The stop came at an edge of the clock, whose corners are breakpoints next to the bridge's events.
 
 Fix: the clock passes 200 ohm and 10 fF before its bridge (`benches/controller.inc`), as the benches' other clocks have a real source impedance, and the bench runs through.
+
+## Decision flag cleared by a race
+
+A reading of the logic after its CI run found that the clear of `decided` (RUN high and SEEN low) could pulse when a conversion ended with a decision. RUN falls first and then resets SEEN, and if RUN's path to the clear gate were slower than the reset of SEEN, the clear would pulse and mark the finished conversion OVF. No run showed it, because the RTL has no gate delays.
+
+Cause: a clear from two signals that change one after the other, with the order held only by delays that static timing does not check.
+
+Fix: the clear also needs `finished` low. `finished` is set with `decided` and stays set until ARM falls, so the clear is held off while RUN falls (`rtl/controller.sv`, 204fa6f). The logic bench and the flow were run again on the change.
