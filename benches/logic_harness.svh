@@ -7,7 +7,7 @@
   logic        sysclk = 1'b0;
   logic        sys_rst_n;
   logic        reg_write;
-  logic [1:0]  reg_address;
+  logic [3:0]  reg_address;
   logic [15:0] reg_write_data;
 
   wire         run;

@@ -11,8 +11,8 @@ module logic_reset;
   // every output bit that is not 0 or 1, at every read address
   task automatic count_unknown(input string when);
     logic [53:0] outputs;
-    for (int address = 0; address < 4; address++) begin
-      reg_address = address[1:0];
+    for (int address = 0; address < 16; address++) begin
+      reg_address = address[3:0];
       #1;
       outputs = {run, ring_ctl_s, ring_ctl_f, reg_read_data, dout, done, ovf};
       for (int bit_index = 0; bit_index < $bits(outputs); bit_index++)

@@ -1,9 +1,8 @@
 module hestoa_cosim (
-  input  logic [17:0] in_vec,
-  output logic [23:0] out_vec
+  input  logic [27:0] in_vec,
+  output logic [39:0] out_vec
 );
 
-  // the benches write only the trim codes, so the upper data bits are tied
   hestoa_logic logic_top (
     .rst_n          (in_vec[0]),
     .arm            (in_vec[1]),
@@ -13,9 +12,9 @@ module hestoa_cosim (
     .sysclk         (in_vec[5]),
     .sys_rst_n      (in_vec[6]),
     .reg_write      (in_vec[7]),
-    .reg_address    (in_vec[9:8]),
-    .reg_write_data ({8'd0, in_vec[17:10]}),
-    .reg_read_data  (),
+    .reg_address    (in_vec[11:8]),
+    .reg_write_data (in_vec[27:12]),
+    .reg_read_data  (out_vec[39:24]),
     .run            (out_vec[13]),
     .ring_ctl_s     (out_vec[19:16]),
     .ring_ctl_f     (out_vec[23:20]),
