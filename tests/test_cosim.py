@@ -11,13 +11,15 @@ LIBRARY = ROOT / "build" / "cosim" / "hestoa_cosim.so"
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*$")
 
-# flags are 0 or 1, a saturated word reads EDGE 1, NC 31, NF 127
+# flags are 0 or 1, a saturated word reads EDGE 1, NC 31, NF 127, and a
+# valid count sets bit 15 of COUNT_STATUS
 EXPECTED = {
     "reset_run": 0,
     "reset_done": 0,
     "reset_ovf": 1,
     "reset_ctl_s": 7,
     "reset_ctl_f": 3,
+    "reset_read": 0x37,
     "first_busy_run": 1,
     "first_run": 0,
     "first_done": 1,
@@ -48,6 +50,16 @@ EXPECTED = {
     "abort_nc": 31,
     "abort_ctl_s": 7,
     "abort_ctl_f": 3,
+    "count_mode_read": 0x0E,
+    "count_busy_run": 1,
+    "count_run": 0,
+    "count_done": 1,
+    "count_ovf": 0,
+    "count_edge": 1,
+    "count_nc": 31,
+    "count_nf": 127,
+    "count_low": 8,
+    "count_status": 0x8000,
 }
 
 
