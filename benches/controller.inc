@@ -2,14 +2,8 @@
 
 .include codes.inc
 
-* system clock and reset; the trim codes ctl_s and ctl_f are written on the
-* third clock edge, at 21 ns, so the bench must not raise arm before 22 ns.
-* The clock passes 200 ohm and 10 fF, because ngspice stopped with a time
-* step too small when the pulse source fed its bridge directly.
-vsysclk sysclk_src 0 pulse(0 {vddd} 1n 100p 100p 4.9n 10n)
-rsysclk sysclk_src sysclk 200
-cw_sysclk sysclk 0 10f
-vsys_rst_n sys_rst_n 0 pwl(0 0 0.5n 0 0.6n {vddd})
+* the trim codes ctl_s and ctl_f are written on the third clock edge, at
+* 21 ns, so the bench must not raise arm before 22 ns
 vreg_write reg_write 0 pwl(0 0 15n 0 15.1n {vddd} 25n {vddd} 25.1n 0)
 xdata_s reg_data0 reg_data1 reg_data2 reg_data3 code word={ctl_s}
 xdata_f reg_data4 reg_data5 reg_data6 reg_data7 code word={ctl_f}

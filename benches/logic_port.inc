@@ -1,6 +1,14 @@
 * the logic through d_cosim, with the run buffer and the rings' codes; the
-* including deck gives rst_n, arm, cnc_d, cnf_d, det_d and the system side
-* (sysclk, sys_rst_n, reg_write, reg_address0 to 3 and reg_data0 to 15)
+* including deck gives rst_n, arm, cnc_d, cnf_d, det_d and the register
+* port (reg_write, reg_address0 to 3 and reg_data0 to 15)
+
+* system clock and reset. The clock passes 200 ohm and 10 fF, because ngspice
+* stopped with a time step too small when the pulse source fed its bridge
+* directly.
+vsysclk sysclk_src 0 pulse(0 {vddd} 1n 100p 100p 4.9n 10n)
+rsysclk sysclk_src sysclk 200
+cw_sysclk sysclk 0 10f
+vsys_rst_n sys_rst_n 0 pwl(0 0 0.5n 0 0.6n {vddd})
 
 * d_cosim ties the first node of a list to the vector's msb
 abridge_in [reg_data15 reg_data14 reg_data13 reg_data12 reg_data11 reg_data10 reg_data9 reg_data8 reg_data7
