@@ -1,8 +1,6 @@
 * five-stage current-starved ring, enabled at its last stage
 
-.subckt dco EN VBN VBP VTUNE CTL0 CTL1 CTL2 CTL3 OUT VDDA VSSA
-
-* stage 1
+.subckt dco_stage IN OUT VBN VBP VTUNE VDDA VSSA
 * starve pair mirrors the 30 uA bias diodes one to one; at l=0.25 each
 * device's current spread by 5 to 8 % over local mismatch, and at l=0.5 (pmos)
 * and l=1 (nmos) by about 2 %, for twice the gate charge that a starting ring
@@ -12,36 +10,21 @@
 * vtune device long and narrow, a few percent of the nmos current
 * the drawn ring's wiring puts 18 to 29 fF on each node, so the mim load
 * is only what sets Ts near 12.9 ns at tt on the extracted core
-xmp1s p1 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=0.5 as=1.3 ad=1.3 ps=9.58 pd=9.58
-xmp1 n1 n5 p1 VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xmn1 n1 n5 s1 VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
-xmn1s s1 VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xmn1t s1 VTUNE VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xcl1 n1 VSSA sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xmps p VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=0.5 as=1.3 ad=1.3 ps=9.58 pd=9.58
+xmp OUT IN p VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xmn OUT IN s VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+xmns s VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmnt s VTUNE VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xcl OUT VSSA sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+.ends dco_stage
 
-* stage 2, as stage 1
-xmp2s p2 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=0.5 as=1.3 ad=1.3 ps=9.58 pd=9.58
-xmp2 n2 n1 p2 VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xmn2 n2 n1 s2 VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
-xmn2s s2 VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xmn2t s2 VTUNE VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xcl2 n2 VSSA sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+.subckt dco EN VBN VBP VTUNE CTL0 CTL1 CTL2 CTL3 OUT VDDA VSSA
 
-* stage 3, as stage 1
-xmp3s p3 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=0.5 as=1.3 ad=1.3 ps=9.58 pd=9.58
-xmp3 n3 n2 p3 VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xmn3 n3 n2 s3 VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
-xmn3s s3 VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xmn3t s3 VTUNE VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xcl3 n3 VSSA sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
-
-* stage 4, as stage 1
-xmp4s p4 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=0.5 as=1.3 ad=1.3 ps=9.58 pd=9.58
-xmp4 n4 n3 p4 VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
-xmn4 n4 n3 s4 VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
-xmn4s s4 VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xmn4t s4 VTUNE VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xcl4 n4 VSSA sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+* stages 1 to 4
+x1 n5 n1 VBN VBP VTUNE VDDA VSSA dco_stage
+x2 n1 n2 VBN VBP VTUNE VDDA VSSA dco_stage
+x3 n2 n3 VBN VBP VTUNE VDDA VSSA dco_stage
+x4 n3 n4 VBN VBP VTUNE VDDA VSSA dco_stage
 
 * stage 5, starved nand; EN low holds n5 high and the ring static
 * while static, xmn5 leaves m5 charged near 1.6 V, so the first fall of n5 is

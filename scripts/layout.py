@@ -96,6 +96,10 @@ def read_subckt(name, path=None):
         else:
             lines.append(line)
 
+    # a subcircuit of the same file is drawn flat in its instance's place, its
+    # inner nets and devices suffixed with the instance's name less its x
+    local = {line.split()[1] for line in lines if line.split()[0].lower() == ".subckt"}
+
     ports = None
     devices, instances = [], []
     for line in lines:
@@ -113,7 +117,16 @@ def read_subckt(name, path=None):
         plain = [word for word in words[1:] if "=" not in word]
         params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
         model = plain[-1]
-        if model.startswith("sky130_fd_pr__"):
+        if model in local and model != name:
+            inner = read_subckt(model, path)
+            if inner.instances:
+                raise ValueError(f"{path}: {model} is drawn flat and must hold devices only")
+            suffix = words[0][1:]
+            nets = dict(zip(inner.ports, plain[:-1]))
+            for device in inner.devices:
+                renamed = [nets.get(net, net + suffix) for net in device.nets]
+                devices.append(Device(device.name + suffix, device.model, renamed, device.w, device.l))
+        elif model.startswith("sky130_fd_pr__"):
             try:
                 w, l = float(params["w"]), float(params["l"])
             except (KeyError, ValueError) as error:

@@ -77,7 +77,22 @@ def read_subckt(path, name):
             elements.append(words)
     if not elements:
         raise SystemExit(f"no subckt {name} in {path}")
-    return elements
+
+    # a subcircuit of the same file flat, named as scripts/layout.py reads it
+    ports = {words[1].lower(): words[2:] for words in map(str.split, path.read_text().splitlines())
+             if words and words[0].lower() == ".subckt"}
+    flat = []
+    for words in elements:
+        model = words[-1].lower()
+        if not (words[0].lower().startswith("x") and model in ports and model != name):
+            flat.append(words)
+            continue
+        suffix = words[0][1:]
+        nets = dict(zip(ports[model], words[1:-1]))
+        for inner in read_subckt(path, model):
+            end = next(index for index, word in enumerate(inner) if word.startswith("sky130_fd_pr__"))
+            flat.append([inner[0] + suffix, *(nets.get(net, net + suffix) for net in inner[1:end]), *inner[end:]])
+    return flat
 
 
 def is_mosfet(words):

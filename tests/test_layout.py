@@ -52,6 +52,29 @@ def test_reader_refuses_a_missing_cell_or_size(tmp_path):
         layout.read_subckt("stage", write(tmp_path, CELL.replace("w=0.84", "w=0.84 m=2")))
 
 
+RING = """* a stage drawn flat in its parent
+.subckt half IN OUT VDDA VSSA
+xp OUT IN p VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15
+xps p VSSA VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5
+.ends half
+.subckt pair A VDDA VSSA
+x1 A b VDDA VSSA half
+xn b A VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+x2 b A VDDA VSSA half
+.ends pair
+"""
+
+
+def test_reader_draws_a_subcircuit_of_the_same_file_flat(tmp_path):
+    subckt = layout.read_subckt("pair", write(tmp_path, RING))
+    assert subckt.instances == []
+    assert [d.name for d in subckt.devices] == ["xp1", "xps1", "xn", "xp2", "xps2"]
+    assert [d.nets for d in subckt.devices] == [
+        ["b", "A", "p1", "VDDA"], ["p1", "VSSA", "VDDA", "VDDA"], ["b", "A", "VSSA", "VSSA"],
+        ["A", "b", "p2", "VDDA"], ["p2", "VSSA", "VDDA", "VDDA"]]
+    assert (subckt.devices[4].w, subckt.devices[4].l) == (2.0, 0.5)
+
+
 def test_wide_devices_get_two_fingers():
     wide = layout.Device("xa", "sky130_fd_pr__pfet_01v8", ["d", "g", "s", "b"], 4.5, 0.25)
     narrow = layout.Device("xb", "sky130_fd_pr__nfet_01v8", ["d", "g", "s", "b"], 0.84, 0.15)
