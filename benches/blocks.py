@@ -31,12 +31,22 @@ def thresholds(moved="", tag=""):
     return {name: printed(text, name) for name in names}
 
 
-def jitter(ts, moved="", tag=""):
-    """Rms jitter of one period, an estimate from .noise on a stage at its switching point.
+class Noise(NamedTuple):
+    jitter: float
+    wander: model.Wander
+    window: float
+
+
+def stage_noise(ts, moved="", tag=""):
+    """Period jitter, period wander and the shared lines' drift over the spread
+    row's window, estimates from .noise on a stage at its switching point.
 
     Each of the ten transitions of a period lasts about Ts/10 and integrates
     the charging path's white current noise, five through the pull-up and
-    five through the pull-down.
+    five through the pull-down. Over the wander band the stage's own devices
+    move each stage on its own, and the shared lines move every stage of both
+    rings; the deck has each path alone, so the shared pull-up and pull-down
+    are taken as moving together, the worse case.
     """
     _, folder = signoff_setup()
     text = simulate(f"stage_noise{tag}", deck("stage_noise.sp", moved), folder)
@@ -46,7 +56,13 @@ def jitter(ts, moved="", tag=""):
         if not (psd > 0 and current > 0):
             raise SystemExit(f"stage noise of the pull-{path}: {psd} A^2/Hz at {current} A")
         variance += ts / 4 * psd / current**2
-    return math.sqrt(variance)
+
+    # five stages, each with its own devices, ten transitions a period
+    stage = [printed(text, f"band_{path}_stage_ppm") * 1e-6 for path in ("up", "down")]
+    shared = [printed(text, f"band_{path}_shared_ppm") * 1e-6 for path in ("up", "down")]
+    wander = model.Wander(common=sum(shared) / 2, apart=math.sqrt(sum(part**2 for part in stage) / 20))
+    window = sum(printed(text, f"window_{path}_shared_ps") * 1e-12 for path in ("up", "down")) / 2
+    return Noise(math.sqrt(variance), wander, window)
 
 
 def parameters(ctl_s, ctl_f, rising, falling, jitter=0.0, phases=PHASES, moved="", tag="", alone=None):

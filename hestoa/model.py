@@ -8,7 +8,8 @@ is left to the caller, as the baseband does.
 Every figure comes from block simulations of the same corner: each ring's
 startup and periods one by one from its first edge until they settle, the
 slow ring's high times, the shift of the slow ring's edges after the fast ring
-starts (the start-up kick), the two decision thresholds and the period jitter.
+starts (the start-up kick), the two decision thresholds, the period jitter and
+the wander of the periods over a conversion.
 """
 
 from typing import NamedTuple
@@ -37,6 +38,13 @@ class Kick(NamedTuple):
     falls: Shift
 
 
+class Wander(NamedTuple):
+    """Rms fractional period offsets held through one conversion: `common` moves
+    both rings alike, `apart` each ring on its own."""
+    common: float = 0.0
+    apart: float = 0.0
+
+
 class Parameters(NamedTuple):
     slow: Ring
     fast: Ring
@@ -44,6 +52,7 @@ class Parameters(NamedTuple):
     rising: float
     falling: float
     jitter: float
+    wander: Wander = Wander()
 
 
 class Code(NamedTuple):
@@ -143,6 +152,26 @@ def kicked(edges, stop, moved):
     return edges + np.where(after > 0, shift, 0.0)
 
 
+def scaled(ring, factor):
+    return ring._replace(periods=tuple(period * factor for period in ring.periods),
+                         highs=tuple(high * factor for high in ring.highs))
+
+
+def wandered(parameters, slow, fast):
+    """Parameters whose slow and fast periods and high times are longer by the fractions `slow` and `fast`."""
+    return parameters._replace(slow=scaled(parameters.slow, 1 + slow), fast=scaled(parameters.fast, 1 + fast))
+
+
+def draw_wander(parameters, rng):
+    """Parameters with one conversion's wander drawn; no draw is taken without wander, so
+    the walks of a seeded run stay as they were."""
+    common, apart = parameters.wander
+    if rng is None or (common == 0 and apart == 0):
+        return parameters
+    shared = rng.normal(0.0, common)
+    return wandered(parameters, shared + rng.normal(0.0, apart), shared + rng.normal(0.0, apart))
+
+
 def random_walk(count, sigma, rng):
     """Accumulated jitter of `count` edges from the first, each period adding `sigma` rms."""
     if rng is None or sigma == 0:
@@ -169,7 +198,8 @@ def count(fast, rises, falls, rising, falling):
 
 
 def convert(parameters, interval, rng=None):
-    """The code of one interval from START at 0 to STOP, with jitter when `rng` is given."""
+    """The code of one interval from START at 0 to STOP, with jitter and wander when `rng` is given."""
+    parameters = draw_wander(parameters, rng)
     slow, fast = parameters.slow, parameters.fast
     # slow edges past the last fast edge that the fine count can reach
     span = max(interval, 0.0) + fast.startup + NF_EDGES * max(fast.periods)

@@ -115,6 +115,46 @@ def test_jitter_is_seeded():
     assert model.convert_all(ideal(), intervals[:3]) == [model.convert(ideal(), intervals[0])] * 3
 
 
+def test_zero_wander_changes_nothing():
+    intervals = [250e-9 + 0.17e-9] * 50
+    plain = ideal(jitter=20e-12)
+    still = plain._replace(wander=model.Wander(0.0, 0.0))
+    assert model.convert_all(still, intervals, seed=4) == model.convert_all(plain, intervals, seed=4)
+    assert model.wandered(plain, 0.0, 0.0) == plain
+
+
+@pytest.mark.parametrize("interval", [3.3e-9, 47.1e-9, 133.3e-9, 251.7e-9])
+def test_fixed_wander_scales_the_periods(interval):
+    factor = 1 + 2e-3
+    moved = model.wandered(ideal(), factor - 1, factor - 1)
+    assert np.allclose(moved.slow.periods, [TS * factor]) and np.allclose(moved.slow.highs, [TH * factor])
+    assert np.allclose(moved.fast.periods, [(TS - TAU) * factor])
+    assert moved.slow.startup == moved.fast.startup == STARTUP
+    expected = quantise(interval, TS * factor, TH * factor, TAU * factor)
+    assert model.convert(moved, interval)[:3] == expected
+
+
+def test_common_wander_scales_the_interval_and_apart_wander_the_coarse_time():
+    # a common offset eps reads the interval as I/(1 + eps); an offset of the
+    # slow ring alone moves the fine count by eps Ts/tau for every slow period
+    interval, offset = 250.2e-9, 1e-2
+    common = model.convert(model.wandered(ideal(), offset, offset), interval)
+    slow = model.convert(model.wandered(ideal(), offset, 0.0), interval)
+    assert abs(rebuilt_lsb(common) - interval / (1 + offset) / TAU) <= 1
+    periods = slow.nc - 1 + slow.nf
+    assert abs(rebuilt_lsb(slow) - (interval - periods * TS * offset) / TAU) <= 1
+
+
+def test_wander_is_seeded_and_spreads_the_codes():
+    parameters = ideal()._replace(wander=model.Wander(1e-3, 1e-4))
+    intervals = [250e-9 + 0.17e-9] * 50
+    first = model.convert_all(parameters, intervals, seed=4)
+    assert first == model.convert_all(parameters, intervals, seed=4)
+    values = [rebuilt_lsb(code) for code in first]
+    # a common 1e-3 moves 250 ns by 0.64 LSB rms
+    assert 0.3 < np.std(values) < 1.2
+
+
 def test_settle():
     values = [10.0e-9 - 50e-12, 10.0e-9 - 5e-12, 10.0e-9 + 0.5e-12, 10.0e-9, 10.0e-9 - 0.3e-12, 10.0e-9 + 0.2e-12]
     settled = model.settle(values)
