@@ -129,7 +129,7 @@ The figures are from `signoff sim signoff/hestoa.toml thresholds --corner tt` an
 
 ## Model and trim
 
-`hestoa/model.py` converts an interval the way the circuit does and returns EDGE, NC and NF. Each ring's rising edges follow its enabling pin by its startup, then by its periods one by one from the first edge until they settle within 1 ps of the settled period, then by the settled period. The slow ring's falling edges follow its rising edges by its high times. When the fast ring starts, the slow ring's edges are moved by the start-up kick, taken on the time after STOP. Every fast edge is decided with the two thresholds (OSCS is seen high when its last rising edge, delayed by the rising threshold, came after its last falling edge, delayed by the falling threshold). NC counts the slow rising edges decided before the first fast edge, EDGE is the inverted first decision, and NF counts the fast edges after the first up to the first whose decision differs. NC reaching 32 or 128 fast edges without a change give an overflow. Jitter is a seeded random walk of each ring's edges, one step a period.
+`hestoa/model.py` converts an interval the way the circuit does and returns EDGE, NC and NF. Each ring's rising edges follow its enabling pin by its startup, then by its periods one by one from the first edge until they settle within 1 ps of the settled period, then by the settled period. The slow ring's falling edges follow its rising edges by its high times. When the fast ring starts, the slow ring's edges are moved by the start-up kick, taken on the time after STOP. Every fast edge is decided with the two thresholds (OSCS is seen high when its last rising edge, delayed by the rising threshold, came after its last falling edge, delayed by the falling threshold). NC counts the slow rising edges decided before the first fast edge, EDGE is the inverted first decision, and NF counts the fast edges after the first up to the first whose decision differs. NC reaching 32 or 128 fast edges without a change give an overflow. Jitter is a seeded random walk of each ring's edges, one step a period. Wander scales each ring's periods and high times by one factor a conversion, a part drawn for both rings together plus a part drawn for each.
 
 The parameters come from block simulations that each model bench runs at its own corner on the extracted core (`benches/blocks.py`). Nothing is carried over from an earlier run.
 
@@ -140,6 +140,7 @@ The parameters come from block simulations that each model bench runs at its own
 | Start-up kick | the slow ring's edges in those four runs against the run without STOP, merged on the time after STOP and interpolated, rising and falling edges apart |
 | Rising and falling thresholds | `benches/thresholds.sp`, the lags at OSCS and OSCF |
 | Period jitter | `benches/stage_noise.sp`, an estimate from .noise (below) |
+| Period wander, common to both rings and apart | the same deck, the band from 100 to 500 kHz split by noise generator (below) |
 
 | Block figure, default codes (`agree` bench) | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -153,7 +154,24 @@ The parameters come from block simulations that each model bench runs at its own
 
 The slow ring settles within 1 ps from its second period at every corner. At ss_cold and ff_hot the fast ring's periods scatter by about 1 ps about their settled value through the whole run, as the 40 ps step limit allows, so the model keeps the measured ones.
 
-The jitter is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. `benches/stage_noise.sp` holds a copy of one ring stage on the replica bias with its output at the stage's trip point and its input at either rail, so that the starve current charges the node, and reads the short-circuit noise current of the node through a sense source. The white level is the mean from 1 to 5 GHz, above the flicker corner of the bias lines (near 100 MHz). Each of the ten transitions of a period integrates that noise for about Ts/10, so the period's variance is Ts/4 (S_up/I_up^2 + S_down/I_down^2). The circuits hold no poly resistors, and the bench's 10 kOhm VTUNE resistor adds 0.7 % to the white level. The bias noise below a few MHz is common to both rings and cancels to first order in their difference, so the random walk leaves it out.
+The jitter is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. `benches/stage_noise.sp` instances the ring's stage (`dco_stage` in `circuits/dco.spice`, which the ring instances for stages one to four) on the replica bias with its output at the stage's trip point and its input at either rail, so that the starve current charges the node, and reads the short-circuit noise current of the node through a sense source. The white level is the mean from 1 to 5 GHz, above the flicker corner of the bias lines (near 100 MHz). Each of the ten transitions of a period integrates that noise for about Ts/10, so the period's variance is Ts/4 (S_up/I_up^2 + S_down/I_down^2). The circuits hold no poly resistors, and the bench's 10 kOhm VTUNE resistor adds 0.7 % to the white level.
+
+Below a few MHz the density lies far above the white level (at tt 87 and 153 times at 100 kHz and 22 and 30 times at 1 MHz, pull-up and pull-down, `signoff sim signoff/hestoa.toml stage_noise --corner tt` on 46cc3c6, schematic stage), and it moves whole periods over a conversion. The model takes this part as a wander: a fractional offset of the periods, drawn once a conversion and held through it, from the density integrated between one conversion every 10 us and the longest conversion of about 2 us (100 to 500 kHz). The deck splits the band by the generators of .noise. The shared lines (the replica bias, whose reference diode gives most of it, and the bench's supply and tune resistors) move every stage of both rings alike, so their part is common to both rings. The pull-up and pull-down parts of it are taken as moving together, which the deck cannot tell apart and which is the worse case. The stage's own devices move each stage of each ring on its own, so their part is apart and is averaged over five stages. A common offset moves the code by its share of the interval, and an offset of one ring by its share of that ring's time to the edge that ends the fine count (at tt and 250 ns, 427 ns of slow and fast periods together against the 250 ns interval).
+
+A common offset cancels only while both rings run, so the shared lines' noise counts up to about the inverse of the interval rather than that of the conversion. Weighted with the 250 ns window from 100 kHz up, it reads 1.5 to 1.7 times the effect of the wander's common part (the drift row below). The model keeps the band.
+
+| Noise figure at 250 ns, model with the noise of the schematic stage (`signoff sim signoff/hestoa.toml jitter` at each corner on 46cc3c6) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Period jitter | 5.27 ps | 5.42 ps | 5.78 ps |
+| Timing sigma of the walks (slow ring to edge NC - 1 + NF, fast ring over NF periods) | 0.087 LSB | 0.084 LSB | 0.059 LSB |
+| Wander, common and apart | 279, 53 ppm | 279, 56 ppm | 254, 48 ppm |
+| Wander's effect on the code | 0.185 LSB | 0.192 LSB | 0.140 LSB |
+| Shared lines' drift over the 250 ns window from 100 kHz up | 0.278 LSB | 0.278 LSB | 0.227 LSB |
+| Spread row, 200 conversions of 250 ns with jitter and wander (codes seen) | 0.50 LSB (2) | 0.14 LSB (2) | 0.39 LSB (2) |
+| Spread of 200 inputs dithered within 1 LSB about 250 ns, each against its own input | 0.319 LSB | 0.363 LSB | 0.307 LSB |
+| The same without jitter and wander | 0.269 LSB | 0.305 LSB | 0.273 LSB |
+
+The spread row shows where 250 ns falls in its bin as much as the noise (it read 0 LSB at ss_cold without the wander), so the timing sigma and the dithered spread are printed beside it.
 
 The trim procedure sees only tester intervals and codes (`hestoa/trim.py`). It estimates tau from 32 dithered intervals from 0.5 to 11.5 ns, as the inverse of one slope of NF against the interval with an offset for each (EDGE, NC), leaving out overflowed codes. It bisects CTL_F at CTL_S 1110 on that estimate, where a missing or negative estimate counts as below the 390 ps target, so a die whose tau is negative at CTL_F = 8 is still searched toward CTL_F = 0. CTL_S moves by one code when CTL_F ends at 0 more than 20 ps below the target or at 15 more than 20 ps above it, and the search says when it ends at either end of the range. It then fits Ts, Th and tau by least squares from 64 dithered intervals from 0.5 to 300 ns, and stores R = Ts/tau and H = Th/tau with 6 integer and 10 fraction bits. The baseband rebuilds T/tau = (NC - 1) R + EDGE H + NF - 1/2.
 
