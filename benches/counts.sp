@@ -13,8 +13,9 @@ hestoa counts: a period run and a beat run through the register port
 * register port: CTL, COUNT_MODE and BEATS written on the edges at 21, 31
 * and 41 ns; the period run's counts read from 535 ns, COUNT_MODE set to the
 * beat run at 571 ns, and the beat run's counts read at the end. The beat
-* run lasts up to 1.8 us at ss_cold, and the idle rings after it cost little.
-.param tread=2450n tend=2490n
+* run lasts up to 2.0 us at ss_cold (Ts/tau about 40), and the idle rings
+* after it cost little.
+.param tread=2900n tend=2940n
 vreg_write reg_write 0 pwl(0 0 15n 0 15.1n {vddd} 45n {vddd} 45.1n 0
 + 565n 0 565.1n {vddd} 575n {vddd} 575.1n 0)
 xaddress reg_address0 reg_address1 reg_address2 reg_address3 address4 address5 address6 port_word

@@ -34,17 +34,23 @@ def main():
     slow_periods = quiet.nc - 1 + quiet.nf
     show("timing_sigma_250ns_lsb", noise.jitter * math.sqrt(slow_periods + quiet.nf) / tau)
 
+    # The shared lines' noise cancels only while both rings run, so it counts
+    # up to about the inverse of the interval, beyond the wander band. Their
+    # drift over the interval sets the common part where it is the larger.
+    show("shared_window_250ns_lsb", noise.window / tau)
+    wander = noise.wander._replace(common=max(noise.wander.common, noise.window / INTERVAL))
+
     # a common offset moves the code by its share of the interval, an offset
     # of one ring by its share of that ring's time to the deciding edge
-    show("wander_common_ppm", noise.wander.common * 1e6)
-    show("wander_apart_ppm", noise.wander.apart * 1e6)
-    common = noise.wander.common * INTERVAL
-    apart = noise.wander.apart * math.hypot(slow_periods * ts, quiet.nf * (ts - tau))
+    show("wander_band_common_ppm", noise.wander.common * 1e6)
+    show("wander_common_ppm", wander.common * 1e6)
+    show("wander_apart_ppm", wander.apart * 1e6)
+    common = wander.common * INTERVAL
+    apart = wander.apart * math.hypot(slow_periods * ts, quiet.nf * (ts - tau))
     show("wander_250ns_lsb", math.hypot(common, apart) / tau)
-    show("shared_window_250ns_lsb", noise.window / tau)
 
     # rebuilt with the model's settled periods
-    noisy = found._replace(jitter=noise.jitter, wander=noise.wander)
+    noisy = found._replace(jitter=noise.jitter, wander=wander)
     codes = model.convert_all(noisy, [INTERVAL] * CONVERSIONS, seed=SEED)
     overflowed = sum(code.overflow for code in codes)
     show("overflowed", overflowed)

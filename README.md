@@ -158,7 +158,7 @@ The jitter is an estimate from .noise, because ngspice has no periodic noise ana
 
 Below a few MHz the density lies far above the white level (at tt 87 and 153 times at 100 kHz and 22 and 30 times at 1 MHz, pull-up and pull-down, `signoff sim signoff/hestoa.toml stage_noise --corner tt` on 46cc3c6, schematic stage), and it moves whole periods over a conversion. The model takes this part as a wander: a fractional offset of the periods, drawn once a conversion and held through it, from the density integrated between one conversion every 10 us and the longest conversion of about 2 us (100 to 500 kHz). The deck splits the band by the generators of .noise. The shared lines (the replica bias, whose reference diode gives most of it, and the bench's supply and tune resistors) move every stage of both rings alike, so their part is common to both rings. The pull-up and pull-down parts of it are taken as moving together, which the deck cannot tell apart and which is the worse case. The stage's own devices move each stage of each ring on its own, so their part is apart and is averaged over five stages. A common offset moves the code by its share of the interval, and an offset of one ring by its share of that ring's time to the edge that ends the fine count (at tt and 250 ns, 427 ns of slow and fast periods together against the 250 ns interval).
 
-A common offset cancels only while both rings run, so the shared lines' noise counts up to about the inverse of the interval rather than that of the conversion. Weighted with the 250 ns window from 100 kHz up, it reads 1.5 to 1.7 times the effect of the wander's common part (the drift row below). The model keeps the band.
+A common offset cancels only while both rings run, so the shared lines' noise counts up to about the inverse of the interval rather than that of the conversion. Weighted with the 250 ns window from 100 kHz up, it reads 1.5 to 1.7 times the effect of the band's common part (the drift row below), so the jitter bench takes the larger of the two as the common wander of its conversions.
 
 | Noise figure at 250 ns, model with the noise of the schematic stage (`signoff sim signoff/hestoa.toml jitter` at each corner on 46cc3c6) | tt | ss_cold | ff_hot |
 |---|---|---|---|
