@@ -44,10 +44,14 @@ def main():
     show("beat_ts_ns", beat.ts * 1e9)
     show("beat_th_ns", beat.th * 1e9)
     show("beat_tau_ps", tau * 1e12)
+    show("beat_phase_ns", beat.phase * 1e9)
     show("beat_f", beats.count)
-    show("beat_f_expected", BEATS * beat.ts / tau)
     show("beat_f_high", beats.high)
-    show("beat_f_high_expected", BEATS * beat.th / tau)
+    f_ideal, high_ideal = counts.ideal_beat(beat.ts, beat.tf, beat.th, beat.phase, BEATS)
+    show("beat_f_expected", f_ideal)
+    show("beat_f_high_expected", high_ideal)
+    show("beat_f_ratio", BEATS * beat.ts / tau)
+    show("beat_f_high_ratio", BEATS * beat.th / tau)
     f_error, high_error = counts.beat_errors(beats, beat, BEATS)
 
     errors = {"period": period_error, "beat_f": f_error, "beat_f_high": high_error}

@@ -1,9 +1,12 @@
 """Beat and period counts read back from a transistor run through the register port.
 
 The counts are the logic's, read as the words COUNT_LOW, HIGH_LOW and
-COUNT_STATUS, and each is compared with what the same run's periods give: a
-beat run of B beats holds B Ts/tau fast edges, B Th/tau of them decided high,
-and a window holds window/Ts slow edges.
+COUNT_STATUS, and each is compared with what the same run's periods give. A
+window holds window/Ts slow edges. A beat run of B beats holds B Ts/tau fast
+edges, but the edges decided high are quantised once a beat, and while Ts/tau
+lies near a whole number every beat sees the same phase, so their count can
+stand up to B away from B Th/tau. The beat counts are therefore compared with
+an ideal quantiser of the same periods, at the phase of the run's own edges.
 """
 
 from __future__ import annotations
@@ -82,6 +85,7 @@ class Run:
     ts: float
     tf: float | None
     th: float
+    phase: float | None = None
 
 
 def _first_edge_period(rises, name):
@@ -117,21 +121,51 @@ def runs(signals):
         highs = [float(fall - rise) for rise in slow for fall in falls[falls > rise][:1]]
         if not highs:
             raise ValueError(f"no slow high time in the run armed at {begin:g} s")
-        tf = _first_edge_period(fast, "OSCF") if fast.size else None
-        found.append(Run(float(begin), end, float(loaded[0]), _first_edge_period(slow, "OSCS"), tf, float(np.mean(highs))))
+        tf, phase = None, None
+        if fast.size:
+            tf = _first_edge_period(fast, "OSCF")
+            phase = fast_phase(fast, slow)
+        found.append(Run(float(begin), end, float(loaded[0]), _first_edge_period(slow, "OSCS"), tf,
+                         float(np.mean(highs)), phase))
     if not found:
         raise ValueError("no run in the record")
     return found
 
 
-def beat_errors(counts, run, beats):
-    """Count errors of a beat run: F against B Ts/tau and F_high against B Th/tau."""
-    if run.tf is None:
-        raise ValueError("the beat run has no fast edges")
-    tau = run.ts - run.tf
+def fast_phase(fast, slow):
+    """Time of the first fast edge after the slow rising edge before it, taken
+    at the fast edge in the middle of the run and carried back to the first
+    one with the mean periods, so the rings' first periods do not set it."""
+    middle = fast.size // 2
+    before = slow[slow <= fast[middle]]
+    if before.size == 0:
+        raise ValueError("no slow rising edge before the middle fast edge")
+    ts = _first_edge_period(slow, "OSCS")
+    tf = _first_edge_period(fast, "OSCF")
+    return float((fast[middle] - before[-1] + middle * (ts - tf)) % ts)
+
+
+def ideal_beat(ts, tf, th, phase, beats):
+    """F and F_high of a beat run with uniform periods, the first fast edge at
+    `phase` after a slow rising edge, counted as the logic counts them."""
+    tau = ts - tf
     if tau <= 0:
         raise ValueError(f"tau is {tau:g} s")
-    return counts.count - beats * run.ts / tau, counts.high - beats * run.th / tau
+    edges = int((2 * beats + 2) * ts / tau) + 2
+    high = np.mod(phase - np.arange(edges) * tau, ts) < th
+    changes = np.flatnonzero(high[1:] != high[:-1]) + 1
+    if changes.size < 2 * beats + 1:
+        raise ValueError("too few changes of decision")
+    counted = high[changes[0] + 1:changes[2 * beats] + 1]
+    return counted.size, int(np.count_nonzero(counted))
+
+
+def beat_errors(counts, run, beats):
+    """Count errors of a beat run against an ideal quantiser of the run's periods."""
+    if run.tf is None or run.phase is None:
+        raise ValueError("the beat run has no fast edges")
+    f, high = ideal_beat(run.ts, run.tf, run.th, run.phase, beats)
+    return counts.count - f, counts.high - high
 
 
 def period_error(counts, run, window):

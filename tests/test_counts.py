@@ -75,14 +75,36 @@ def test_missing_signal_fails():
         counts.runs(signals)
 
 
+def test_ideal_beat_counts():
+    # Ts/tau of exactly 30 gives every beat the same phase, so the high
+    # time of 15.25 tau reads 16 or 15 edges in every beat
+    assert counts.ideal_beat(12e-9, 11.6e-9, 6.1e-9, 0.05e-9, 3) == (90, 48)
+    assert counts.ideal_beat(12e-9, 11.6e-9, 6.1e-9, 0.15e-9, 3) == (90, 45)
+    # Ts/tau of 31.58 spreads the phases, so the counts stay within one of the ratios
+    f, high = counts.ideal_beat(12e-9, 11.62e-9, 6.1e-9, 0.15e-9, 5)
+    assert abs(f - 5 * 12 / 0.38) < 1
+    assert abs(high - 5 * 6.1 / 0.38) < 1
+    with pytest.raises(ValueError):
+        counts.ideal_beat(12e-9, 12.1e-9, 6e-9, 0.1e-9, 3)
+
+
+def test_phase_of_the_fast_ring():
+    slow = np.arange(20) * 12e-9 + 1e-9
+    fast = np.arange(40) * 11.6e-9 + 8e-9
+    assert counts.fast_phase(fast, slow) == pytest.approx(7e-9)
+    assert counts.fast_phase(fast + 4e-9, slow) == pytest.approx(11e-9)
+    assert counts.fast_phase(fast + 6e-9, slow) == pytest.approx(1e-9)
+
+
 def test_errors_against_the_periods():
-    run = counts.Run(0, 1e-6, 1.1e-6, ts=12e-9, tf=11.6e-9, th=6e-9)
-    f_error, high_error = counts.beat_errors(counts.Counts(91, 44, True), run, 3)
+    run = counts.Run(0, 1e-6, 1.1e-6, ts=12e-9, tf=11.6e-9, th=6.1e-9, phase=0.05e-9)
+    f_error, high_error = counts.beat_errors(counts.Counts(91, 47, True), run, 3)
     assert f_error == pytest.approx(1.0)
     assert high_error == pytest.approx(-1.0)
-    f_error, high_error = counts.beat_errors(counts.Counts(44, 91, True), run, 3)
-    assert f_error == pytest.approx(-46.0)
+    f_error, high_error = counts.beat_errors(counts.Counts(48, 90, True), run, 3)
+    assert (f_error, high_error) == (-42, 42)
     assert counts.period_error(counts.Counts(26, 0, True), counts.Run(0, 1, 1, 12.5e-9, None, 6e-9), 320e-9) == pytest.approx(0.4)
     assert counts.period_error(counts.Counts(25, 0, True), counts.Run(0, 1, 1, 12.5e-9, None, 6e-9), 320e-9) == pytest.approx(-0.6)
     with pytest.raises(ValueError):
         counts.beat_errors(counts.Counts(91, 44, True), counts.Run(0, 1, 1, 12e-9, None, 6e-9), 3)
+
