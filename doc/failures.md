@@ -272,3 +272,19 @@ A reading of the logic after its CI run found that the clear of `decided` (RUN h
 Cause: a clear from two signals that change one after the other, with the order held only by delays that static timing does not check.
 
 Fix: the clear also needs `finished` low. `finished` is set with `decided` and stays set until ARM falls, so the clear is held off while RUN falls (`rtl/controller.sv`, 204fa6f). The logic bench and the flow were run again on the change.
+
+## Beat run cut off at ss_cold
+
+The first count bench read no beat count at ss_cold: the run armed at 585 ns had not ended when the deck stopped at 2.49 us.
+
+Cause: the deck's length was taken from a slow period of 14.4 ns, a crossing's figure, while the ss_cold corner runs at 15.4 ns with tau at 385 ps, so a beat holds 40 fast periods and three beats end near 2.6 us.
+
+Fix: the deck runs to 2.94 us and reads the beat run's counts at 2.90 us (`benches/counts.sp`). The idle rings after the run cost little simulation time.
+
+## High count against B Th/tau
+
+With the beat counts compared with B Ts/tau and B Th/tau, the count row read 1.37 counts at ss_cold (F_high 57 against 58.37 for three beats), although the decisions rebuilt from the ring edges of the same run gave exactly the logic's 120 and 57.
+
+Cause: the high count is quantised once a beat. At ss_cold Ts/tau is 39.95, so every beat meets the slow ring at nearly the same phase, each high run reads 19 edges against 19.46, and the three errors add. Only F, whose ends are both changes of the same kind, stays within one count of B Ts/tau.
+
+Fix: the bench compares F and F_high with an ideal quantiser of the same run's mean periods at the phase of its own fast edges (`hestoa/counts.py`), and prints B Ts/tau and B Th/tau beside them. In the field a beat run of 1024 beats averages the quantisation over the phases unless Ts/tau lies within about 1/1024 of a whole number, and the rings' jitter, about 35 ps a beat, spreads the phases further.
