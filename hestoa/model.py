@@ -3,7 +3,8 @@
 The model gives each ring's edge times from its enabling pin, decides every
 fast edge against the slow ring with the detector's two thresholds, and counts
 as the controller does. It returns EDGE, NC and NF; rebuilding a time from them
-is left to the caller, as the baseband does.
+is left to the caller, as the baseband does. The count runs of the field
+refresh are counted from the same edges and decisions.
 
 Every figure comes from block simulations of the same corner: each ring's
 startup and periods one by one from its first edge until they settle, the
@@ -11,9 +12,12 @@ slow ring's high times, the shift of the slow ring's edges after the fast ring
 starts (the start-up kick), the two decision thresholds and the period jitter.
 """
 
+import math
 from typing import NamedTuple
 
 import numpy as np
+
+from hestoa.rebuild import BEATS_MAX, SYSCLK_PERIOD, WINDOW_BITS_MAX
 
 SETTLED_WITHIN = 1e-12
 SETTLED_FROM = 3
@@ -54,6 +58,15 @@ class Code(NamedTuple):
 
 
 SATURATED = Code(1, 31, 127, True)
+
+
+class Count(NamedTuple):
+    count: int
+    high: int
+    valid: bool
+
+
+NO_COUNT = Count(0, 0, False)
 
 
 def _finite(values, name):
@@ -168,21 +181,81 @@ def count(fast, rises, falls, rising, falling):
     return Code(0 if high[0] else 1, nc, int(differs[0]) + 1, False)
 
 
-def convert(parameters, interval, rng=None):
-    """The code of one interval from START at 0 to STOP, with jitter when `rng` is given."""
+def run(parameters, interval, fast_count, rng=None):
+    """Fast rising edges and slow rising and falling edges from START at 0 and STOP at `interval`,
+    with slow edges past the last of `fast_count` fast edges."""
     slow, fast = parameters.slow, parameters.fast
-    # slow edges past the last fast edge that the fine count can reach
-    span = max(interval, 0.0) + fast.startup + NF_EDGES * max(fast.periods)
+    span = max(interval, 0.0) + fast.startup + fast_count * max(fast.periods)
     slow_count = int(span // min(slow.periods)) + 3
     rises = rising_edges(slow, 0.0, slow_count)
     falls = falling_edges(slow, rises)
     walk = random_walk(slow_count, parameters.jitter, rng)
     rises = kicked(rises, interval, parameters.kick.rises) + walk
     falls = kicked(falls, interval, parameters.kick.falls) + walk
-    edges = rising_edges(fast, interval, NF_EDGES) + random_walk(NF_EDGES, parameters.jitter, rng)
+    edges = rising_edges(fast, interval, fast_count) + random_walk(fast_count, parameters.jitter, rng)
+    return edges, rises, falls
+
+
+def convert(parameters, interval, rng=None):
+    """The code of one interval from START at 0 to STOP, with jitter when `rng` is given."""
+    edges, rises, falls = run(parameters, interval, NF_EDGES, rng)
     return count(edges, rises, falls, parameters.rising, parameters.falling)
 
 
 def convert_all(parameters, intervals, seed=None):
     rng = None if seed is None else np.random.default_rng(seed)
     return [convert(parameters, float(interval), rng) for interval in intervals]
+
+
+def changes(high):
+    """Indices of the fast edges whose decision differs from the one before."""
+    return np.flatnonzero(high[1:] != high[:-1]) + 1
+
+
+def beat_count(fast, rises, falls, rising, falling, beats):
+    """F and F_high of a beat run as the logic counts them from the decisions.
+
+    The conversion's own overflows come first. From the first change of
+    decision, F counts the fast edges up to and including the one of change
+    2B + 1, and F_high those of them decided high. A gap of NF_EDGES - 1 fast
+    edges without a change ends the run without a valid count.
+    """
+    if int(np.searchsorted(rises + rising, fast[0])) >= NC_OVERFLOW:
+        return NO_COUNT
+    high = seen_high(fast, rises, falls, rising, falling)
+    steps = changes(high)
+    if steps.size < 2 * beats + 1:
+        return NO_COUNT
+    steps = steps[: 2 * beats + 1]
+    if steps[0] >= NF_EDGES or np.any(np.diff(steps) >= NF_EDGES):
+        return NO_COUNT
+    first, last = int(steps[0]), int(steps[-1])
+    return Count(last - first, int(np.count_nonzero(high[first + 1 : last + 1])), True)
+
+
+def beat_run(parameters, interval, beats, rng=None):
+    """Beat run: START at 0 and STOP at `interval`, counted over `beats` whole beats."""
+    beats = int(beats)
+    if not 1 <= beats <= BEATS_MAX:
+        raise ValueError(f"B = {beats} is outside 1 to {BEATS_MAX}")
+    tau = parameters.slow.periods[-1] - parameters.fast.periods[-1]
+    # a run of valid gaps changes at least once every NF_EDGES edges
+    most = NF_EDGES * (2 * beats + 3)
+    needed = most if tau <= 0 else NF_EDGES * 3 + int((beats + 2) * parameters.slow.periods[-1] / tau)
+    edges, rises, falls = run(parameters, interval, min(needed, most), rng)
+    return beat_count(edges, rises, falls, parameters.rising, parameters.falling, beats)
+
+
+def window_count(ts, window, phase):
+    """Slow rising edges inside a window that opens `phase` periods before an edge."""
+    return math.ceil(window / ts - phase)
+
+
+def period_run(parameters, window_bits, seed):
+    """Period run: the settled slow ring counted over 2^W system clock periods, at a seeded window phase."""
+    window_bits = int(window_bits)
+    if not 0 <= window_bits <= WINDOW_BITS_MAX:
+        raise ValueError(f"W = {window_bits} is outside 0 to {WINDOW_BITS_MAX}")
+    phase = np.random.default_rng(seed).random()
+    edges = window_count(parameters.slow.periods[-1], 2**window_bits * SYSCLK_PERIOD, phase)
+    return Count(edges, 0, True)

@@ -11,6 +11,12 @@ FRACTION_BITS = 10
 RATIO_WORD_MAX = 2**16 - 1
 RATIO_MAX = RATIO_WORD_MAX / 2**FRACTION_BITS
 
+# count runs: B beats of a beat run, a period run's window of 2^W system clock periods
+BEATS_MAX = 4095
+WINDOW_BITS_MAX = 20
+SYSCLK_PERIOD = 10e-9
+COUNT_BITS = 21
+
 
 def _integer(value, name, low, high):
     try:

@@ -156,3 +156,64 @@ def test_kick_from_runs():
 def test_missing_or_garbled_block_figures_fail(garbled):
     with pytest.raises(ValueError):
         garbled()
+
+
+# R = 32.97 lies far from a ratio of small whole numbers, so the phases of
+# the fast edges in the slow period spread evenly and F_high/B lies close to
+# the decided high time; at R = 33 + 1/13 they repeat every 13 beats
+BEAT_TAU = 391.23e-12
+
+
+@pytest.mark.parametrize("beats", [1, 4, 1024])
+def test_beat_run_counts_whole_beats(beats):
+    counted = model.beat_run(ideal(tau=BEAT_TAU), 3.3e-9, beats)
+    assert counted.valid
+    assert abs(counted.count - beats * TS / BEAT_TAU) <= 1
+    # every high run is the floor or the ceiling of Th/tau
+    assert abs(counted.high - beats * TH / BEAT_TAU) <= min(beats, 8)
+
+
+def test_beat_run_from_the_first_change():
+    # B = 1 on a pair of whole tau: the first change is at the fast edge that
+    # passes the slow fall, the third 33 edges later, 16 of them decided high
+    parameters = ideal(**WHOLE)
+    high = model.seen_high(*model.run(parameters, 3.3e-9, 80), 0.0, 0.0)
+    steps = model.changes(high)
+    assert steps[0] == model.convert(parameters, 3.3e-9).nf
+    assert steps[2] - steps[0] == 33
+    assert model.beat_run(parameters, 3.3e-9, 1) == model.Count(33, 16, True)
+
+
+def test_beat_run_high_count_follows_the_thresholds():
+    early = ideal(tau=BEAT_TAU)
+    late = early._replace(falling=39e-12, rising=-39e-12)
+    shift = model.beat_run(late, 3.3e-9, 1024).high - model.beat_run(early, 3.3e-9, 1024).high
+    assert shift == pytest.approx(1024 * 78e-12 / BEAT_TAU, abs=10)
+    assert model.beat_run(late, 3.3e-9, 1024).count == model.beat_run(early, 3.3e-9, 1024).count
+def test_beat_run_overflows():
+    assert not model.beat_run(ideal(), 31.5 * TS, 4).valid
+    # a beat of 400 fast edges holds 200-edge runs without a change
+    assert not model.beat_run(ideal(tau=TS / 400), 3.3e-9, 4).valid
+    # 250 edges a beat leave runs of 125 and 122, within the limit
+    assert model.beat_run(ideal(tau=TS / 250, th=TS / 2), 3.3e-9, 4).valid
+    with pytest.raises(ValueError):
+        model.beat_run(ideal(), 3.3e-9, 0)
+    with pytest.raises(ValueError):
+        model.beat_run(ideal(), 3.3e-9, 4096)
+
+
+def test_window_count_is_floor_or_ceiling():
+    window = 2**16 * 10e-9
+    counts = {model.window_count(TS, window, phase) for phase in np.linspace(0, 0.999, 50)}
+    assert counts == {int(window // TS), int(window // TS) + 1}
+    assert model.window_count(25e-9, 10e-9, 0.5) == 0
+
+
+def test_period_run_is_seeded():
+    first = model.period_run(ideal(), 16, seed=3)
+    assert first == model.period_run(ideal(), 16, seed=3)
+    assert first.valid and first.count in (int(2**16 * 10e-9 // TS), int(2**16 * 10e-9 // TS) + 1)
+    phases = {model.period_run(ideal(ts=12.3456e-9), 10, seed=seed).count for seed in range(20)}
+    assert len(phases) == 2
+    with pytest.raises(ValueError):
+        model.period_run(ideal(), 21, seed=3)
