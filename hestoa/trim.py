@@ -2,6 +2,7 @@ from typing import NamedTuple
 
 import numpy as np
 
+from hestoa import refresh
 from hestoa.rebuild import _finite, _integer, _positive, decode, encode, to_fixed
 
 MIN_INTERVALS = 8
@@ -12,9 +13,11 @@ TAU_SPAN = (0.5e-9, 11.5e-9)
 TAU_INTERVALS = 32
 TAU_SEED = 1
 
-# the ratio and edge words from intervals over the whole range
+# the ratio and edge words from intervals over the whole range; the field
+# refresh takes no straight line off, so the fit's own error reaches the
+# rebuilt time in full at NC = 30
 WORD_SPAN = (0.5e-9, 300e-9)
-WORD_INTERVALS = 64
+WORD_INTERVALS = 128
 WORD_SEED = 2
 CTL_CODES = range(16)
 CTL_S_DEFAULT = 0b1110
@@ -32,6 +35,15 @@ class Search(NamedTuple):
     tau: float | None
     evaluations: list
     at_end: bool
+
+
+class Point(NamedTuple):
+    ratio: float
+    edge: float
+    tau: float
+    beat_ratio: float
+    beat_edge: float
+    ts: float
 
 
 class Trim(NamedTuple):
@@ -82,6 +94,7 @@ def fit(intervals, codes):
     rms residual in seconds. Quantisation alone leaves about 10 ps rms on tau
     and 100 ps rms on Th with eight dithered intervals over 300 ns, and 2.5 ps
     and 26 ps with 64, so a trim that needs tau within 10 ps should use 64.
+    The words of a scale that the field refreshes need 128.
     """
     intervals = np.asarray(intervals, dtype=float)
     if intervals.ndim != 1 or intervals.size < MIN_INTERVALS:
@@ -234,3 +247,13 @@ def ratio_words(ts, th, tau):
     th = _positive(th, "Th")
     tau = _positive(tau, "tau")
     return to_fixed(ts / tau), to_fixed(th / tau)
+
+
+def trim_point(fitted, beat_run, period_run):
+    """The fitted R0, H0 and tau0 with the beat and period counts taken beside them, which
+    the field refresh scales from."""
+    tau = _positive(fitted.tau, "tau")
+    counted = refresh.beat(beat_run)
+    ts = refresh.period(period_run)
+    return Point(_positive(fitted.ts, "Ts") / tau, _positive(fitted.th, "Th") / tau, tau,
+                 counted.ratio, counted.edge, ts)

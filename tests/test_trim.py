@@ -6,8 +6,9 @@ import pytest
 from hestoa.rebuild import encode, rebuild_lsb
 from hestoa import model
 from tests import ideal
-from hestoa.trim import (CTL_CODES, CTL_S_DEFAULT, TAU_SPAN, dithered_intervals, estimate_tau, fit, pick_ctl,
-                         ratio_words, search, tau_intervals)
+from hestoa.refresh import BEAT, PERIOD, Rejected, readout
+from hestoa.trim import (CTL_CODES, CTL_S_DEFAULT, TAU_SPAN, WORD_SPAN, Fit, dithered_intervals, estimate_tau, fit,
+                         pick_ctl, ratio_words, search, tau_intervals, trim_point, word_intervals)
 
 TS = 12.1e-9
 TH = 5.93e-9
@@ -269,3 +270,42 @@ def test_low_tau_die_is_trimmed():
     assert abs(result.tau - 387e-12) < 10e-12
     assert result.at_end
     assert result.evaluations[0][:2] == (14, 8)
+
+
+def test_words_from_at_least_128_intervals_over_the_range():
+    intervals = word_intervals()
+    assert intervals.size >= 128
+    assert WORD_SPAN[0] <= intervals[0] and intervals[-1] <= WORD_SPAN[1]
+    assert WORD_SPAN == (0.5e-9, 300e-9)
+    result = fit(intervals, [quantise(interval) for interval in intervals])
+    assert abs(result.tau - TAU) < 5e-12
+
+
+# R_b0 = 32, H_b0 = 16 and Ts0 = 2^16 x 10 ns / 51200 = 12.8 ns
+BEAT_RUN = readout(BEAT, 1024, 32768, 16384, True)
+PERIOD_RUN = readout(PERIOD, 16, 51200, 0, True)
+
+
+def test_trim_point_holds_the_fit_and_the_counts():
+    point = trim_point(Fit(ts=12.4e-9, th=6.2e-9, tau=400e-12, rms=0.1e-9), BEAT_RUN, PERIOD_RUN)
+    assert point.ratio == pytest.approx(31.0, rel=1e-12)
+    assert point.edge == pytest.approx(15.5, rel=1e-12)
+    assert point.tau == 400e-12
+    assert (point.beat_ratio, point.beat_edge) == (32.0, 16.0)
+    assert point.ts == pytest.approx(12.8e-9, rel=1e-12)
+
+
+@pytest.mark.parametrize("beat_run, period_run", [
+    (readout(BEAT, 1024, 32768, 16384, False), PERIOD_RUN),
+    (BEAT_RUN, readout(PERIOD, 16, 0, 0, True)),
+    (PERIOD_RUN, BEAT_RUN),
+    (BEAT_RUN, None),
+])
+def test_trim_point_rejects_a_bad_count(beat_run, period_run):
+    with pytest.raises(Rejected):
+        trim_point(Fit(12.4e-9, 6.2e-9, 400e-12, 0.1e-9), beat_run, period_run)
+
+
+def test_trim_point_rejects_a_bad_fit():
+    with pytest.raises(ValueError):
+        trim_point(Fit(12.4e-9, 6.2e-9, -400e-12, 0.1e-9), BEAT_RUN, PERIOD_RUN)
