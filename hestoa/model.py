@@ -219,6 +219,11 @@ def beat_count(fast, rises, falls, rising, falling, beats):
     decision, F counts the fast edges up to and including the one of change
     2B + 1, and F_high those of them decided high. A gap of NF_EDGES - 1 fast
     edges without a change ends the run without a valid count.
+
+    F lies within one edge of B R. F_high/B can lie a few hundredths of an
+    edge from the decided high time over tau when R is close to a ratio of
+    small whole numbers, because the fast edges then sample only a few phases
+    of the slow period.
     """
     if int(np.searchsorted(rises + rising, fast[0])) >= NC_OVERFLOW:
         return NO_COUNT

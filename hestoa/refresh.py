@@ -18,6 +18,11 @@ RESERVED = 0b11111 << 10
 # supply and temperature; the bound adds a few percent either way, and a
 # window of the wrong size (a factor of 2) or a partial one lies far outside
 DRIFT = (0.84, 1.18)
+# the specification's LSB over supply and temperature
+TAU = (300e-12, 500e-12)
+# H_b/R_b is the duty cycle that the detector sees: the budget's 48 to 52 %
+# allows 0.92 to 1.08 of its trim-point value, the thresholds a little more
+DUTY = (0.9, 1.1)
 
 
 class Rejected(ValueError):
@@ -114,10 +119,9 @@ def period(run):
     return 2**window_bits * SYSCLK_PERIOD / count
 
 
-def _drift(value, trimmed, name):
-    ratio = value / trimmed
-    if not DRIFT[0] <= ratio <= DRIFT[1]:
-        raise Rejected(f"{name} is {ratio:.3f} of its trim-point value, outside {DRIFT[0]} to {DRIFT[1]}")
+def _bound(ratio, bounds, name):
+    if not bounds[0] <= ratio <= bounds[1]:
+        raise Rejected(f"{name} is {ratio:.3f}, outside {bounds[0]} to {bounds[1]}")
 
 
 def refresh(point, beat_run, period_run):
@@ -129,10 +133,13 @@ def refresh(point, beat_run, period_run):
     """
     counted = beat(beat_run)
     ts = period(period_run)
-    _drift(ts, point.ts, "Ts")
-    _drift(counted.ratio, point.beat_ratio, "R_b")
-    _drift(counted.edge, point.beat_edge, "H_b")
+    _bound(ts / point.ts, DRIFT, "Ts against its trim-point value")
+    duty = (counted.edge / counted.ratio) / (point.beat_edge / point.beat_ratio)
+    _bound(duty, DUTY, "H_b/R_b against its trim-point value")
     ratio = point.ratio * counted.ratio / point.beat_ratio
     edge = point.edge * counted.edge / point.beat_edge
     tau = point.tau * (ts / point.ts) * (point.beat_ratio / counted.ratio)
+    if not TAU[0] <= tau <= TAU[1]:
+        raise Rejected(f"the counts give tau = {tau * 1e12:.1f} ps, outside the specification's "
+                       f"{TAU[0] * 1e12:.0f} to {TAU[1] * 1e12:.0f} ps")
     return Refreshed(ratio, edge, tau, to_fixed(ratio), to_fixed(edge))

@@ -53,10 +53,10 @@ def test_refresh_at_the_trim_point_keeps_the_fit():
 def test_window_of_the_wrong_size_is_rejected():
     # the count of a 2^17 window read as a 2^16 one gives half the period
     doubled = readout(PERIOD, 16, 2 * 49152, 0, True)
-    with pytest.raises(Rejected, match="Ts is 0.5"):
+    with pytest.raises(Rejected, match="Ts against its trim-point value is 0.521"):
         refresh(POINT, FIELD_BEAT, doubled)
     halved = readout(PERIOD, 17, 49152, 0, True)
-    with pytest.raises(Rejected, match="Ts is 2.0"):
+    with pytest.raises(Rejected, match="Ts against its trim-point value is 2.083"):
         refresh(POINT, FIELD_BEAT, halved)
 
 
@@ -77,10 +77,13 @@ def test_swapped_beat_counts_are_rejected():
     (FIELD_BEAT, FIELD_BEAT, "a beat run was given where a period run is needed"),
     (FIELD_BEAT._replace(mode="conversion"), FIELD_PERIOD, "unknown count mode"),
     # Ts at 0.83 and 1.19 of the trim point's
-    (FIELD_BEAT, readout(PERIOD, 16, 61687, 0, True), "Ts is 0.830"),
-    (FIELD_BEAT, readout(PERIOD, 16, 43025, 0, True), "Ts is 1.190"),
-    (readout(BEAT, 1024, 39000, 19000, True), FIELD_PERIOD, "R_b is 1.190"),
-    (readout(BEAT, 1024, 32768, 13500, True), FIELD_PERIOD, "H_b is 0.824"),
+    (FIELD_BEAT, readout(PERIOD, 16, 61687, 0, True), "Ts against its trim-point value is 0.830"),
+    (FIELD_BEAT, readout(PERIOD, 16, 43025, 0, True), "Ts against its trim-point value is 1.190"),
+    # a duty cycle of 41 % against 50 % at the trim point
+    (readout(BEAT, 1024, 32768, 13500, True), FIELD_PERIOD, "H_b/R_b against its trim-point value is 0.824"),
+    # twice as many beats counted as set
+    (readout(BEAT, 512, 33792, 16896, True), FIELD_PERIOD, "tau = 202.0 ps, outside"),
+    (readout(BEAT, 1024, 20000, 10000, True), FIELD_PERIOD, "tau = 682.7 ps, outside"),
 ])
 def test_rejections(beat_run, period_run, message):
     with pytest.raises(Rejected, match=message):
