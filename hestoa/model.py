@@ -181,7 +181,7 @@ def count(fast, rises, falls, rising, falling):
     return Code(0 if high[0] else 1, nc, int(differs[0]) + 1, False)
 
 
-def run(parameters, interval, fast_count, rng=None):
+def run(parameters, interval, fast_count, rng=None, kick=True):
     """Fast rising edges and slow rising and falling edges from START at 0 and STOP at `interval`,
     with slow edges past the last of `fast_count` fast edges."""
     slow, fast = parameters.slow, parameters.fast
@@ -190,8 +190,10 @@ def run(parameters, interval, fast_count, rng=None):
     rises = rising_edges(slow, 0.0, slow_count)
     falls = falling_edges(slow, rises)
     walk = random_walk(slow_count, parameters.jitter, rng)
-    rises = kicked(rises, interval, parameters.kick.rises) + walk
-    falls = kicked(falls, interval, parameters.kick.falls) + walk
+    if kick:
+        rises = kicked(rises, interval, parameters.kick.rises)
+        falls = kicked(falls, interval, parameters.kick.falls)
+    rises, falls = rises + walk, falls + walk
     edges = rising_edges(fast, interval, fast_count) + random_walk(fast_count, parameters.jitter, rng)
     return edges, rises, falls
 
@@ -239,7 +241,14 @@ def beat_count(fast, rises, falls, rising, falling, beats):
 
 
 def beat_run(parameters, interval, beats, rng=None):
-    """Beat run: START at 0 and STOP at `interval`, counted over `beats` whole beats."""
+    """Beat run: START at 0 and STOP at `interval`, counted over `beats` whole beats.
+
+    The edges are the rings' periods and high times without the start-up
+    kick. The kick is measured only over the first slow periods after STOP,
+    and the pull between the running rings swings with their phase there, so
+    its last shifts held through B beats would move the decided high time by
+    their difference (about 100 ps at ss, 1.62 V and -40 C).
+    """
     beats = int(beats)
     if not 1 <= beats <= BEATS_MAX:
         raise ValueError(f"B = {beats} is outside 1 to {BEATS_MAX}")
@@ -247,7 +256,7 @@ def beat_run(parameters, interval, beats, rng=None):
     # a run of valid gaps changes at least once every NF_EDGES edges
     most = NF_EDGES * (2 * beats + 3)
     needed = most if tau <= 0 else NF_EDGES * 3 + int((beats + 2) * parameters.slow.periods[-1] / tau)
-    edges, rises, falls = run(parameters, interval, min(needed, most), rng)
+    edges, rises, falls = run(parameters, interval, min(needed, most), rng, kick=False)
     return beat_count(edges, rises, falls, parameters.rising, parameters.falling, beats)
 
 

@@ -217,3 +217,12 @@ def test_period_run_is_seeded():
     assert len(phases) == 2
     with pytest.raises(ValueError):
         model.period_run(ideal(), 21, seed=3)
+
+
+def test_beat_run_leaves_the_kick_out():
+    # rising edges held 100 ps earlier than falling ones after STOP would shorten every decided high time
+    apart = Kick(Shift((0.0, 1e-9), (0.0, -50e-12)), Shift((0.0, 1e-9), (0.0, 50e-12)))
+    kicked = ideal(tau=BEAT_TAU, kick=apart)
+    assert model.beat_run(kicked, 3.3e-9, 1024) == model.beat_run(ideal(tau=BEAT_TAU), 3.3e-9, 1024)
+    _, rises, falls = model.run(kicked, 3.3e-9, 200)
+    assert np.allclose((falls - rises)[-5:], TH + 100e-12, rtol=0, atol=1e-15)
