@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work, by working concrete cases through it, and corrected. A second reading of the plan found more cases (rows 12 to 14), the work on matching, the detector and the drawn core added rows 15 to 24, a reading of the drawn core and of the plan for the model and the trim added rows 25 to 28, and the same reading of the plan for the logic added rows 29 and 30. The table keeps each finding with the case that fails, its severity, the fix, and the test or run that covers it. "Open" means the covering run is not built or not run yet; such items stand in ``signoff/pending``.
+The plan was reviewed against the specification before design work, by working concrete cases through it, and corrected. A second reading of the plan found more cases (rows 12 to 14), the work on matching, the detector and the drawn core added rows 15 to 24, a reading of the drawn core and of the plan for the model and the trim added rows 25 to 28, the same reading of the plan for the logic added rows 29 and 30, and the plan for the field refresh added rows 31 to 34. The table keeps each finding with the case that fails, its severity, the fix, and the test or run that covers it. "Open" means the covering run is not built or not run yet; such items stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +162,23 @@ The plan was reviewed against the specification before design work, by working c
      - wrong codes
      - The rings take CTL from a latch that is transparent only while ARM is low. RST_N resets only the conversion logic, and the trim and ratio registers have their own reset from SYS_RST_N, so a conversion abandoned with RST_N keeps its trim.
      - logic bench: a CTL write at NC = 10 leaves the rings' code until ARM falls, and CTL_S, CTL_F, R and H read back unchanged across RST_N and return to their defaults after SYS_RST_N; the planted fault ``tests/faults/trim_reset_by_rst_n.patch``, which the bench fails
+   * - 31
+     - The refresh_error row takes no straight line off, so it carries the trim's own fit error: quantisation and the start-up kick already leave 0.64 to 0.75 LSB, and a fit from few intervals adds to it at NC = 30.
+     - a row cannot be met
+     - The words are fitted from 128 dithered intervals over 0.5 to 300 ns, and the row prints its figure at the trim point beside the ends.
+     - ``tests/test_trim.py`` (at least 128 intervals over the span); ``model`` bench (error at the trim point 0.648, 0.603 and 0.677 LSB at tt, ss_cold and ff_hot, ``signoff sim signoff/hestoa.toml model --corner tt,ss_cold,ff_hot`` at 3843fb1, model)
+   * - 32
+     - H scaled as R H0/R0 keeps the duty cycle of the trim point, but the budget allows 48 to 52 % at every corner: a die at 50 % at the trim point and 48 % at 1.62 V and 125 C gets Th 240 ps too long, 0.62 LSB on every EDGE = 1 code.
+     - refresh_error fails on a die inside the budgets
+     - The beat run counts the fast edges decided high over B beats, which is H as the detector sees it, so H is measured, not scaled. The model's beat run leaves the start-up kick out, whose last shifts held over many beats moved the decided high time by about 100 ps at ss, 1.62 V and -40 C.
+     - ``tests/test_refresh.py`` (a falling threshold 30 ps late in the field moves H and not R or tau); ``model`` bench (H_b/R_b at the four ends 0.976 to 1.020 of its trim-point value, same run)
+   * - 33
+     - tau from two separate counts, tau0 (Ts - Tf)/(Ts0 - Tf0), multiplies any change of the periods between the two windows by Ts/tau, about 31: VDDA 1 mV lower in the second window moves tau by 6.5 ps, 0.25 LSB at NF = 15.
+     - wrong figure in the field
+     - R is counted directly as the fast edges per beat with both rings running together, and only Ts comes from a window, so a drift between the runs moves tau by its own share: tau = tau0 (Ts/Ts0) (R_b0/R_b).
+     - ``tests/test_refresh.py`` (known answers of R, H and tau, swapped counts, a factor of 2 in B and in the window); ``model`` bench, row ``refresh_error`` (0.685, 0.681 and 0.723 LSB at tt, ss_cold and ff_hot, same run)
+   * - 34
+     - A count run cut short by ARM or RST_N leaves a partial or an old count in the register: at 5 ms into a 2^20 window the refresh would read Ts = 25 ns and tau 35 times too large.
+     - product fails
+     - The refresh rejects a count without its valid bit, a zero or missing count, a run of the wrong mode, a garbled register word, a Ts outside 0.84 to 1.18 of its trim-point value, an H_b/R_b outside 0.9 to 1.1 of its own, and a tau outside 300 to 500 ps, each with a message that names the fault.
+     - ``tests/test_refresh.py`` (each rejection); the logic's valid bit is the logic bench's

@@ -54,6 +54,7 @@ Every figure below is from `.ci/run` on a clean clone of 204fa6f (one whole `sig
 | INL at -40 and 125 C with the words of 27 C, model (stretch row `inl_temperature`) | 3 LSB rms | 0.242 LSB | 0.248 LSB | 0.234 LSB |
 | Single-shot spread at 250 ns, model, an estimate from .noise (`spread`) | 1.2 LSB rms | 0.50 LSB | 0 LSB | 0.14 LSB |
 | Overflowed conversions of the spread input, model (project row `spread_overflow`) | 0 | 0 | 0 | 0 |
+| Rebuilt time after a field refresh at 1.62 and 1.98 V and -40 and 125 C, worst over 0.5 to 300 ns, model (project row `refresh_error`, run at 3843fb1, section Field refresh) | 1 LSB | 0.69 LSB | 0.68 LSB | 0.72 LSB |
 | Model against transistor codes at four intervals (`agreement`) | 1 LSB | 0 LSB | 1 LSB | 0 LSB |
 | Logic bench failures, 2141 checks (`logic_bench`) | 0 | 0 | | |
 | Unknown outputs after reset in Icarus (`logic_reset`) | 0 | 0 | | |
@@ -155,7 +156,7 @@ The slow ring settles within 1 ps from its second period at every corner. At ss_
 
 The jitter is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. `benches/stage_noise.sp` holds a copy of one ring stage on the replica bias with its output at the stage's trip point and its input at either rail, so that the starve current charges the node, and reads the short-circuit noise current of the node through a sense source. The white level is the mean from 1 to 5 GHz, above the flicker corner of the bias lines (near 100 MHz). Each of the ten transitions of a period integrates that noise for about Ts/10, so the period's variance is Ts/4 (S_up/I_up^2 + S_down/I_down^2). The circuits hold no poly resistors, and the bench's 10 kOhm VTUNE resistor adds 0.7 % to the white level. The bias noise below a few MHz is common to both rings and cancels to first order in their difference, so the random walk leaves it out.
 
-The trim procedure sees only tester intervals and codes (`hestoa/trim.py`). It estimates tau from 32 dithered intervals from 0.5 to 11.5 ns, as the inverse of one slope of NF against the interval with an offset for each (EDGE, NC), leaving out overflowed codes. It bisects CTL_F at CTL_S 1110 on that estimate, where a missing or negative estimate counts as below the 390 ps target, so a die whose tau is negative at CTL_F = 8 is still searched toward CTL_F = 0. CTL_S moves by one code when CTL_F ends at 0 more than 20 ps below the target or at 15 more than 20 ps above it, and the search says when it ends at either end of the range. It then fits Ts, Th and tau by least squares from 64 dithered intervals from 0.5 to 300 ns, and stores R = Ts/tau and H = Th/tau with 6 integer and 10 fraction bits. The baseband rebuilds T/tau = (NC - 1) R + EDGE H + NF - 1/2.
+The trim procedure sees only tester intervals and codes (`hestoa/trim.py`). It estimates tau from 32 dithered intervals from 0.5 to 11.5 ns, as the inverse of one slope of NF against the interval with an offset for each (EDGE, NC), leaving out overflowed codes. It bisects CTL_F at CTL_S 1110 on that estimate, where a missing or negative estimate counts as below the 390 ps target, so a die whose tau is negative at CTL_F = 8 is still searched toward CTL_F = 0. CTL_S moves by one code when CTL_F ends at 0 more than 20 ps below the target or at 15 more than 20 ps above it, and the search says when it ends at either end of the range. It then fits Ts, Th and tau by least squares from 128 dithered intervals from 0.5 to 300 ns, and stores R = Ts/tau and H = Th/tau with 6 integer and 10 fraction bits. The baseband rebuilds T/tau = (NC - 1) R + EDGE H + NF - 1/2. The trim point also holds the counts of a beat run and a period run (R_b0, H_b0, Ts0) beside the fit's R0, H0 and tau0, for the field refresh.
 
 In CI the search runs on model codes, and the `trim` bench converts eight tester intervals on transistors at the chosen code and reads the trimmed LSB from the periods of the conversions' own run. The `dco_pair` bench runs the same search on each mismatch sample, with a model whose periods at other codes are interpolated between the three codes that the sample's pair run simulates. `make trim-codes` (`benches/trim_codes.toml`) runs the whole search on transistor codes, each evaluation a transient of the 32 tester intervals.
 
@@ -175,6 +176,29 @@ The agreement intervals are 3.3 ns, 3 Ts + Th + 50 ps, STOP nine tenths of a slo
 The search on model codes and `make trim-codes` agree. On transistor codes the search evaluated CTL_F 8, 4, 6 and 5 at tt, estimated 264.6, 444.1, 351.0 and 391.2 ps, chose CTL_S 14 and CTL_F 5, and read a trimmed LSB of 395.1 ps from the periods of its own conversions (`signoff run benches/trim_codes.toml` on the tree of aacf068, SIGNOFF PASS, 51 minutes on one core beside other simulations). On the 30 `dco_pair` samples of the CI run the search on model codes brought every sample into 350 to 430 ps (361 to 412 ps). Three samples with tau of 97 to 137 ps at the default codes ended at CTL_S 15 and CTL_F 0, at the end of the range, and the others moved CTL_F alone. These LSB figures come from the model of each sample, whose periods at other codes are interpolated between the three codes of its pair run.
 
 INL is taken at the centre of each output value's input bin against the best straight line, rms over inputs tau/7.3 apart from 0.5 to 300 ns, so quantisation is not part of it. The bins at the end of each half period are shorter than tau, which alone gives about 0.05 LSB rms. DNL is the width of each bin against the mean width, minus one, rms over the output values.
+
+### Field refresh
+
+With the words and tau of the trim, the rebuilt time is off by tens of LSB at the supply and temperature ends, because Ts/tau, Th/tau and tau drift. The model counts the two runs of the logic (`model.beat_run`, `model.period_run`). A beat run starts like a conversion and counts over B beats the fast edges from the first change of decision to change 2B + 1 (F) and those of them decided high (F_high), from the rings' periods one by one and then settled, and the thresholds. It leaves the start-up kick out. The kick is measured only over about eleven slow periods after STOP, where the pull between the running rings still swings with their phase (between -80 and +35 ps at ss, 1.62 V and -40 C), and its last shifts held through B beats moved the decided high time by about 100 ps there: the refresh error at that end was 0.859 LSB with the kick in the beat run (`signoff sim signoff/hestoa.toml model --corner ss_cold,ff_hot` at 596ba1d, model) and is 0.681 LSB without it. A period run counts the settled slow period's rising edges in a window of 2^W SYSCLK periods at a seeded phase. The refresh (`hestoa/refresh.py`) reads both runs from their register words and scales the trim's fitted figures:
+
+    R = R0 R_b / R_b0,    H = H0 H_b / H_b0,    tau = tau0 (Ts / Ts0) (R_b0 / R_b)
+
+with R_b = F/B, H_b = F_high/B and Ts = window/count. It rejects a count without its valid bit, a zero or missing count, a run of the wrong mode, a garbled register word, a Ts outside 0.84 to 1.18 of Ts0 (the drift budget is 0.88 to 1.16), an H_b/R_b outside 0.9 to 1.1 of its trim-point value (the duty cycle budget of 48 to 52 % allows 0.92 to 1.08) and a tau outside 300 to 500 ps, the specification's LSB. A bound on R_b alone would not serve, because Ts/tau moves by up to 16 % at ss, 1.62 V and -40 C.
+
+The `model` bench simulates the pair at 1.62 and 1.98 V at -40 and 125 C at its process corner, besides -40 and 125 C at 1.8 V, counts a beat run of B = 1024 and a period run of W = 16 from each end's parameters, refreshes, and prints the worst absolute error of the rebuilt time over 0.5 to 300 ns (inputs tau/7.3 apart) in the end's own settled tau. Every end takes the thresholds that the deck bisected at 1.8 V and 27 C, because the deck costs about 1.8 minutes a run. A falling threshold that moves at an end moves H_b with it, but a rising one is an offset of every code that no refresh removes, 0.026 LSB for 10 ps. The figures below are from `signoff sim signoff/hestoa.toml model --corner tt,ss_cold,ff_hot` at 3843fb1 (model, block simulations of the extracted core).
+
+| Refresh figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Error at the trim point, 1.8 V and 27 C | 0.648 LSB | 0.603 LSB | 0.677 LSB |
+| Error after the refresh at 1.62 V, -40 and 125 C | 0.658, 0.599 LSB | 0.681, 0.603 LSB | 0.666, 0.618 LSB |
+| Error after the refresh at 1.98 V, -40 and 125 C | 0.683, 0.685 LSB | 0.636, 0.669 LSB | 0.723, 0.690 LSB |
+| Error after the refresh at 1.8 V, -40 and 125 C (not in the row) | 0.629, 0.638 LSB | 0.641, 0.636 LSB | 0.649, 0.673 LSB |
+| Worst error at the four ends without the refresh | 50.6 LSB | 61.4 LSB | 76.8 LSB |
+| Ts/Ts0 over the four ends | 0.972 to 1.082 | 0.975 to 1.087 | 0.972 to 1.133 |
+| R_b/R_b0 over the four ends | 0.936 to 1.126 | 0.926 to 1.162 | 0.938 to 1.095 |
+| Settled tau over the four ends | 374 to 459 ps | 385 to 461 ps | 355 to 462 ps |
+
+F lies within one edge of B R, one count in about 3 x 10^4 at B = 1024. F_high/B can lie a few hundredths of an edge from the decided high time over tau when R is close to a ratio of small whole numbers, because the fast edges then sample only a few phases of the slow period.
 
 Rows that rebuild a code say which periods they use. The transistor conversion rows (convert, sequence, range, code_error, mismatch) use the mean first-edge periods of the run's reference conversion. The model rows use the procedure's words (inl, dnl, inl_temperature) or the model's settled periods (spread). The agreement row compares codes, and weighs a difference in NC and EDGE by the model's settled Ts/tau and Th/tau.
 
@@ -281,7 +305,7 @@ Required tools: ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, OpenR
 | skew_fall | nine 14 ns runs a sample | 30 samples at tt and 3 corners | 15 to 22 s | 9.5 min |
 | dco_pair | three 75 ns runs a sample, then the search on its model codes | 30 samples | 23 to 37 s | 14.1 min |
 | thresholds | one 85 ns run, then eighteen runs of 27 to 38 ns | 3 corners | 1.8 to 1.9 min | 5.5 min |
-| model | as trim without the conversions, then the pair runs at -40 and 125 C, and about 5,500 model conversions at each temperature | 3 corners | 8.6 to 10.8 min | 28.9 min |
+| model | as trim without the conversions, then the pair runs at -40 and 125 C at 1.8 V and at both ends of 1.62 and 1.98 V, and about 5,500 model conversions and two count runs at each end (wall time from `signoff sim` at 3843fb1, three corners together) | 3 corners | 12.9 to 15.0 min | 41.2 min |
 | jitter | threshold deck, pair runs at the default codes, .noise on one stage, 200 model conversions | 3 corners | 4.1 to 5.2 min | 13.6 min |
 | agree | threshold deck, pair runs at the default codes, four conversions of about 700 ns in all | 3 corners | 6.1 to 6.8 min | 19.3 min |
 | the two planted faults, each drawing the core again | startup and jitter | 3 corners each | | 3.8 min |

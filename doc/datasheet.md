@@ -138,7 +138,8 @@ The trim sees only what a tester sees: intervals applied at START and STOP, each
 1. Write CTL_S 1110 and a trial CTL_F, and convert 32 dithered intervals from 0.5 to 11.5 ns. Fit one slope of NF against the interval, with an offset for each (EDGE, NC) pair and overflowed codes left out. tau is the inverse of the slope.
 2. Bisect CTL_F (at most five evaluations, starting at 8) toward the tau nearest 390 ps. A missing or negative estimate counts as below the target, so a die whose tau is negative at CTL_F 8 is still searched toward CTL_F 0.
 3. Move CTL_S by one code when CTL_F ends at 0 more than 20 ps below the target or at 15 more than 20 ps above it, and search CTL_F again.
-4. At the chosen codes convert 64 dithered intervals from 0.5 to 300 ns, fit Ts, Th and tau by least squares, and write R = Ts/tau and H = Th/tau, each rounded to 10 fraction bits.
+4. At the chosen codes convert 128 dithered intervals from 0.5 to 300 ns, fit Ts, Th and tau by least squares, and write R = Ts/tau and H = Th/tau, each rounded to 10 fraction bits.
+5. Take a beat run and a period run (section Field refresh) and store their R_b0, H_b0 and Ts0 with the fit's R0 = Ts/tau, H0 = Th/tau and tau0, unrounded.
 
 R and H are unsigned with 6 integer and 10 fraction bits (0 to 63.999). Rounding leaves at most 2^-11 of an LSB in each word, so at NC = 31 the rebuilt value is off by at most 30 x 2^-11 + 2^-11 = 0.015 LSB. The trim at 1.8 V and 27 C gives the words below. In CI the search runs on the model's codes and the trimmed LSB is measured on the transistors at the chosen code.
 
@@ -151,6 +152,40 @@ R and H are unsigned with 6 integer and 10 fraction bits (0 to 63.999). Rounding
 | Trimmed LSB, eight tester intervals at the chosen code | 394.6 ps | 410.2 ps | 380.0 ps | extracted |
 
 Over 30 fixed-seed local-mismatch samples of the DCO pair at tt the default codes give tau from 97 to 572 ps. The same search, on each sample's model codes, brought all 30 samples into 350 to 430 ps (361 to 412 ps), three of them at CTL_S 15 and CTL_F 0 (`dco_pair` bench, extracted core, same CI run). `make trim-codes` runs the whole search on transistor codes: at tt it chose CTL_S 14 and CTL_F 5 and read a trimmed LSB of 395.1 ps (`signoff run benches/trim_codes.toml` on the tree of aacf068, 51 minutes on one core).
+
+## Field refresh
+
+With the words and tau of the trim at 1.8 V and 27 C, the rebuilt time drifts with supply and temperature by up to 51, 61 and 77 LSB at tt, ss_cold and ff_hot over 1.62 and 1.98 V and -40 and 125 C (model). The system therefore refreshes R, H and tau in the field from two count runs, each started by ARM like a conversion.
+
+| Run | Inputs | Count | Figure |
+|---|---|---|---|
+| Beat, B beats (1 to 4095) | START, then STOP as for a conversion | F, the fast edges after the first change of decision up to and including change 2B + 1, and F_high, those of them decided high | R_b = F/B, H_b = F_high/B |
+| Period, window of 2^W SYSCLK periods (W up to 20) | START alone | Slow rising edges inside the window | Ts = 2^W x 10 ns / count |
+
+F/B is Ts/tau as the detector sees it, with both rings running on the shared bias, and F_high/B is the decided high time over tau, thresholds included. B = 1024 takes about 0.4 ms. The counts are 21 bits wide and are read as three 16-bit words.
+
+| Word | Bits |
+|---|---|
+| COUNT_LOW | count<15:0> |
+| HIGH_LOW | high count<15:0> |
+| COUNT_STATUS | 15 valid, 14:10 zero, 9:5 high count<20:16>, 4:0 count<20:16> |
+
+The refresh (`hestoa/refresh.py`) scales the trim's fitted figures by the drift of the counts:
+
+    R = R0 R_b / R_b0,    H = H0 H_b / H_b0,    tau = tau0 (Ts / Ts0) (R_b0 / R_b)
+
+The fitted figures are kept because the conversion's effective periods differ from the settled ones that the counts see (start-up kick and first periods). At the trim point the fitted R, H and tau lie up to 0.6, 0.7 and 0.6 % from the settled Ts/tau, Th/tau and tau (model bench, run below). The baseband writes R and H, rounded to 10 fraction bits, and rebuilds T = tau ((NC - 1) R + EDGE H + NF - 1/2). The refresh rejects, with a message that names the fault, a run without its valid bit (it ended on an overflow, ARM or RST_N), a zero or missing count, a run of the wrong mode, a garbled word (not 16 bits, or reserved bits set), a Ts outside 0.84 to 1.18 of Ts0 (the drift budget is 0.88 to 1.16), an H_b/R_b outside 0.9 to 1.1 of its trim-point value (the duty cycle budget is 48 to 52 %), and a tau outside the specification's 300 to 500 ps.
+
+The refresh error is the worst absolute error of the rebuilt time over 0.5 to 300 ns, inputs tau/7.3 apart, in the end's own settled tau, with B = 1024 and W = 16 (`model` bench, project row `refresh_error`, `signoff sim signoff/hestoa.toml model --corner tt,ss_cold,ff_hot` at 3843fb1, model). Quantisation alone gives 0.5 LSB.
+
+| Refresh error | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| At the trim point, 1.8 V and 27 C | 0.65 LSB | 0.60 LSB | 0.68 LSB |
+| 1.62 V, -40 C | 0.66 LSB | 0.68 LSB | 0.67 LSB |
+| 1.62 V, 125 C | 0.60 LSB | 0.60 LSB | 0.62 LSB |
+| 1.98 V, -40 C | 0.68 LSB | 0.64 LSB | 0.72 LSB |
+| 1.98 V, 125 C | 0.69 LSB | 0.67 LSB | 0.69 LSB |
+| Worst of the four ends without the refresh | 50.6 LSB | 61.4 LSB | 76.8 LSB |
 
 ## Logic
 
