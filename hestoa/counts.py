@@ -15,7 +15,7 @@ import dataclasses
 
 import numpy as np
 
-from hestoa import waveform
+from hestoa import refresh, waveform
 
 COUNT_LOW, HIGH_LOW, COUNT_STATUS = 6, 7, 8
 ADDRESS_BITS = 4
@@ -33,12 +33,7 @@ class Counts:
 
 def decode(low, high_low, status):
     """Count, high count and valid bit from the three 16-bit register words."""
-    for name, word in (("COUNT_LOW", low), ("HIGH_LOW", high_low), ("COUNT_STATUS", status)):
-        if not isinstance(word, (int, np.integer)) or not 0 <= word < 1 << DATA_BITS:
-            raise ValueError(f"{name} must be a 16-bit word, got {word!r}")
-    if status & 0x7C00:
-        raise ValueError(f"COUNT_STATUS {status:#06x} has bits set that the register never sets")
-    return Counts(int(low) | (status & 0x1F) << 16, int(high_low) | (status >> 5 & 0x1F) << 16, bool(status >> 15))
+    return Counts(*refresh.unpack(low, high_low, status))
 
 
 def _bits(signals, names, time, level):

@@ -80,6 +80,16 @@ def readout(mode, setting, count, high, valid):
     return Readout(mode, setting, count & WORD_MAX, high & WORD_MAX, status)
 
 
+def unpack(count_low, high_low, status):
+    """Count, high count and valid bit from the words COUNT_LOW, HIGH_LOW and COUNT_STATUS."""
+    low = _word(count_low, "COUNT_LOW")
+    high_low = _word(high_low, "HIGH_LOW")
+    status = _word(status, "COUNT_STATUS")
+    if status & RESERVED:
+        raise Rejected(f"COUNT_STATUS {status:#06x} has its reserved bits 14:10 set")
+    return (status & 0b11111) << 16 | low, (status >> 5 & 0b11111) << 16 | high_low, bool(status & VALID)
+
+
 def counts(run, mode):
     """Count and high count of a run read from its registers, each fault rejected by name."""
     if run is None:
@@ -89,15 +99,9 @@ def counts(run, mode):
     if run.mode != mode:
         raise Rejected(f"a {run.mode} run was given where a {mode} run is needed")
     setting = _setting(mode, run.setting)
-    low = _word(run.count_low, "COUNT_LOW")
-    high_low = _word(run.high_low, "HIGH_LOW")
-    status = _word(run.status, "COUNT_STATUS")
-    if status & RESERVED:
-        raise Rejected(f"COUNT_STATUS {status:#06x} has its reserved bits 14:10 set")
-    if not status & VALID:
+    count, high, valid = unpack(run.count_low, run.high_low, run.status)
+    if not valid:
         raise Rejected(f"the {mode} count is not valid: the run ended early (overflow, ARM or RST_N)")
-    count = (status & 0b11111) << 16 | low
-    high = (status >> 5 & 0b11111) << 16 | high_low
     if count == 0:
         raise Rejected(f"the {mode} count is zero")
     return setting, count, high
