@@ -49,27 +49,53 @@ create_clock -name sysclk -period $sysclk_period [get_ports sysclk]
 # own domain is harder than in use.
 create_clock -name arm -period $arm_period [get_ports arm]
 
-# ARM clocks only the armed flop and the trim latches. Where it gates run and
-# the end flags' clear it is a control, so its clock stops at those gates and
-# no tree is built into the counters' clears.
+# ARM clocks only the armed flop and the trim and count latches. Where it
+# gates run and the end flags' clear it is a control, so its clock stops at
+# those gates and no tree is built into the counters' clears.
 set_sense -type clock -stop_propagation -clocks [get_clocks arm] [gates_behind [get_nets arm]]
 
-# The overflow flop is clocked by the armed flop's output. That clock is made
-# only once the tree is built, because the tree builder is known to crash on a
-# generated clock at a register output, and the flop needs no tree of its own.
+# The gate that drives a net through the buffers and inverters on the way,
+# and the inversions between them. The flow clones an inverter in a clock's
+# path next to its registers, so the clock is defined ahead of it.
+proc driving_gate {net} {
+  set inversions 0
+  while 1 {
+    set driver [get_pins -quiet -of_objects $net -filter "direction == output"]
+    if {[llength $driver] != 1} { error "[get_full_name $net] has no single driver" }
+    set cell [get_cells -of_objects $driver]
+    set master [get_lib_cells -of_objects $cell]
+    if {[get_property $master is_inverter]} {
+      incr inversions
+    } elseif {![get_property $master is_buffer]} {
+      return [list $driver [expr {$inversions % 2}]]
+    }
+    set net [get_nets -of_objects [get_pins -of_objects $cell -filter "direction == input"]]
+  }
+}
+
+# The overflow flop and the run's mode are clocked by run's rise, and the
+# end toggle by its fall. Run is ARM gated by the armed flop and the result
+# handshake, so its clock is generated from ARM at that gate, and stops where
+# run clears the counters. The clock is made only once the tree is built, so
+# the tree builder never sees it, and these few flops need no tree of their
+# own.
 set clock_groups [list -group cnc -group cnf -group sysclk -group arm]
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
-  set armed_net [get_nets controller.armed]
-  create_generated_clock -name armed -source [get_ports arm] -divide_by 1 \
-    [get_pins -of_objects $armed_net -filter "direction == output"]
-  set_sense -type clock -stop_propagation -clocks [get_clocks armed] [gates_behind $armed_net]
-  set clock_groups [list -group cnc -group cnf -group sysclk -group {arm armed}]
+  lassign [driving_gate [get_nets run]] run_gate inverted
+  set sense [expr {$inverted ? "-invert" : ""}]
+  create_generated_clock -name run -source [get_ports arm] -divide_by 1 {*}$sense $run_gate
+  set_sense -type clock -stop_propagation -clocks [get_clocks run] \
+    [gates_behind [get_nets -of_objects $run_gate]]
+  set clock_groups [list -group cnc -group cnf -group sysclk -group {arm run}]
   set_propagated_clock [all_clocks]
 }
 
 # The controller's counts cross between the rings' clocks only where the
-# detector's order of edges holds them still, and the result reaches sysclk
-# after the three-flop synchroniser of ~run, so no crossing is timed.
+# detector's order of edges holds them still. The results reach sysclk after
+# the two-flop synchroniser of the end toggle, and are held until the load
+# answers it. The period window reaches the slow ring's domain through its
+# own two flops, and the slow ring's running flag reaches sysclk likewise.
+# No crossing is timed.
 unset_clock_groups -asynchronous -name domains
 set_clock_groups -name domains -asynchronous {*}$clock_groups
 

@@ -15,6 +15,7 @@ module controller (
   input  logic        window_closed,
   input  logic        sys_ready,
   input  logic        loaded,
+  input  logic        count_clear,
   output logic        ended,
   output logic        pending,
   output logic [1:0]  run_mode,
@@ -28,6 +29,7 @@ module controller (
   localparam logic [1:0] PERIOD_RUN = 2'd2;
 
   logic        armed;
+  logic        live;
   logic        overflow;
   logic        decided;
   logic        finished;
@@ -88,8 +90,12 @@ module controller (
   // Every fall of run toggles ended, and the system side answers with
   // loaded once it has taken the result. Run is held low in between, so an
   // early re-arming waits for the load and the held results stay put.
+  // Nets that ARM reaches through gates are left unbuffered by the flow as
+  // clock nets, so live, run and the flags that they clear have few loads,
+  // and the counters are cleared on their own clocks or by count_clear.
   assign pending = ended ^ loaded;
-  assign run     = armed & arm & ~pending;
+  assign live    = armed & arm;
+  assign run     = live & ~pending;
 
   // ovf marks every end without a code, arm dropped before a decision too
   assign ovf = overflow | ~decided;
@@ -119,8 +125,8 @@ module controller (
     end
 
   // coarse count; a period run counts every slow edge, so its overflow is held off
-  always_ff @(posedge cnc or negedge run)
-    if (!run)              nc <= '0;
+  always_ff @(posedge cnc or negedge live)
+    if (!live)             nc <= '0;
     else if (nc != 5'd31)  nc <= nc + 5'd1;
 
   always_ff @(posedge cnc or posedge end_clear)
@@ -137,17 +143,21 @@ module controller (
   assign no_change    = beating ? ~changed : ~differs;
   assign decision_end = beating ? changed & last_beat : differs & ~beats_wanted;
 
-  always_ff @(negedge cnf or negedge run)
-    if (!run) begin
+  always_ff @(negedge cnf or negedge live)
+    if (!live) begin
       seen     <= 1'b0;
       edge_bit <= 1'b0;
+    end else if (!seen) begin
+      seen     <= 1'b1;
+      edge_bit <= ~detect;
+    end
+
+  always_ff @(negedge cnf)
+    if (!seen) begin
       nf       <= '0;
       beating  <= 1'b0;
       level    <= 1'b0;
       changes  <= '0;
-    end else if (!seen) begin
-      seen     <= 1'b1;
-      edge_bit <= ~detect;
     end else if (!beating) begin
       if (differs && beats_wanted) begin
         beating <= 1'b1;
@@ -191,35 +201,36 @@ module controller (
       else if (nf_full) dout <= '1;
     end
 
-  // beat counts, cleared and kept like the decision
-  always_ff @(negedge cnf or posedge undecided)
-    if (undecided) begin
+  // beat counts, cleared by the first fine edge and kept after run falls
+  always_ff @(negedge cnf)
+    if (!seen) begin
       beat_count <= '0;
       beat_high  <= '0;
-      beat_done  <= 1'b0;
-    end else if (seen) begin
-      if (beating) begin
-        beat_count <= beat_count + 21'd1;
-        beat_high  <= beat_high + {20'd0, detect};
-      end
-      if (decision_end && beat_run) beat_done <= 1'b1;
+    end else if (beating) begin
+      beat_count <= beat_count + 21'd1;
+      if (detect) beat_high <= beat_high + 21'd1;
     end
+
+  // cleared and kept like the decision
+  always_ff @(negedge cnf or posedge undecided)
+    if (undecided)                            beat_done <= 1'b0;
+    else if (seen && decision_end && beat_run) beat_done <= 1'b1;
 
   // period count: the window flag is synchronised into the slow domain and
   // gates the counter at both ends, so both carry the same latency
-  always_ff @(posedge cnc or negedge run)
-    if (!run) window_sync <= '0;
-    else      window_sync <= {window_sync[0], window};
+  // count_clear holds these from the load until the next run is seen on
+  // sysclk, well ahead of the window, so an edge of the stopping ring
+  // cannot clear the count before the load
+  always_ff @(posedge cnc or posedge count_clear)
+    if (count_clear) window_sync <= '0;
+    else             window_sync <= {window_sync[0], window};
 
-  always_ff @(posedge cnc or negedge run)
-    if (!run) running <= 1'b0;
-    else      running <= 1'b1;
+  always_ff @(posedge cnc or posedge count_clear)
+    if (count_clear) running <= 1'b0;
+    else             running <= 1'b1;
 
-  // Cleared by the run's first slow edge, ahead of the window, and kept
-  // after run falls. Run gates the clear so that an edge of the stopping
-  // ring cannot clear the count before the load.
-  always_ff @(posedge cnc)
-    if (run && !running)     period_count <= '0;
+  always_ff @(posedge cnc or posedge count_clear)
+    if (count_clear)         period_count <= '0;
     else if (window_sync[1]) period_count <= period_count + 21'd1;
 
   // count results

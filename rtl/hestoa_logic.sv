@@ -74,6 +74,7 @@ module hestoa_logic (
   logic [1:0]  running_sync;
   logic        load;
   logic        run_seen;
+  logic        count_clear;
 
   logic [1:0]  run_mode;
   logic        running;
@@ -115,6 +116,7 @@ module hestoa_logic (
     .window_closed (window_closed),
     .sys_ready     (sys_ready),
     .loaded        (loaded),
+    .count_clear   (count_clear),
     .ended         (ended),
     .pending       (pending),
     .run_mode      (run_mode),
@@ -180,6 +182,13 @@ module hestoa_logic (
 
   assign load     = ended_sync[1] != loaded;
   assign run_seen = run_sync[1];
+
+  // the period count and its flags are cleared from the load until the next
+  // run is seen
+  always_ff @(posedge sysclk or negedge sys_ready)
+    if (!sys_ready)    count_clear <= 1'b1;
+    else if (load)     count_clear <= 1'b1;
+    else if (run_seen) count_clear <= 1'b0;
 
   // period run window, counted from the arming seen here
   assign window_width   = (count_copy[18:14] > WIDEST_WINDOW) ? WIDEST_WINDOW : count_copy[18:14];
