@@ -107,6 +107,27 @@ if {![regexp -line {^Total\s+\S+\s+\S+\s+\S+\s+(\S+)} $power -> watts]} {
 }
 figure power_mw [format %.3f [expr {$watts * 1e3}]]
 
+# Power at a conversion rate: one conversion every 10 us of a 300 ns input.
+# ARM and RUN rise and fall once a conversion. CNC runs for the 300 ns coarse
+# step and CNF for one beat, R = 32 fast periods, each at its constraint
+# period (shorter than the rings' own), so the clocks keep their rate while
+# they run and the clock periods below give the same toggles on average.
+# SYSCLK runs throughout, and the data inputs keep 0.1 transitions a period.
+set conversion_interval 10000.0
+set coarse_time 300.0
+set fine_time [expr {32 * $cnf_period}]
+create_clock -name cnc -period [expr {$cnc_period * $conversion_interval / $coarse_time}] [get_ports cnc]
+create_clock -name cnf -period [expr {$cnf_period * $conversion_interval / $fine_time}] [get_ports cnf]
+create_clock -name arm -period $conversion_interval [get_ports arm]
+create_generated_clock -name run -source [get_ports arm] -divide_by 1 {*}$sense $run_gate
+sta::redirect_string_begin
+report_power -scene typical -digits 6
+set power [sta::redirect_string_end]
+if {![regexp -line {^Total\s+\S+\s+\S+\s+\S+\s+(\S+)} $power -> watts]} {
+  error "report_power gave no total\n$power"
+}
+figure power_rate_mw [format %.3f [expr {$watts * 1e3}]]
+
 # area
 set block [ord::get_db_block]
 set die [$block getDieArea]
