@@ -180,13 +180,13 @@ Rows that rebuild a code say which periods they use. The transistor conversion r
 
 ## Logic
 
-The logic (`rtl/hestoa_logic.sv`) holds the conversion controller (`rtl/controller.sv`), whose counters run asynchronously on CNC and CNF, and a system side on SYSCLK: the trim and ratio registers (CTL_S, CTL_F, R and H), the result register and DONE. The registers, their reset values and the conversion sequence are tabulated in `doc/datasheet.md`.
+The logic (`rtl/hestoa_logic.sv`) holds the conversion controller (`rtl/controller.sv`), whose counters run asynchronously on CNC and CNF, and a system side on SYSCLK: the trim and ratio registers (CTL_S, CTL_F, R and H), the count registers, the period run's window, the result register and DONE. Two count runs measure the scale in the field: a beat run counts the fast edges over B beat cycles and those decided high, and a period run counts the slow edges in a window of 2^W SYSCLK periods. The registers, their reset values and the conversion sequence are tabulated in `doc/datasheet.md`.
 
-A conversion ends when RUN falls, for a decision, an overflow, RST_N or ARM dropped, and RUN rises again only when ARM arms the next conversion. Three SYSCLK flops take RUN low, and its rising edge in the SYSCLK domain loads the word and OVF into the result register and raises DONE, two to three SYSCLK periods after the end. Every end without a decision reads OVF with a saturated word. The word is held from RUN's fall until the next arming, so ARM may rise again only after DONE. The rings take CTL_S and CTL_F from a latch that is transparent while ARM is low, so a register write never moves a ring during a conversion. The registers are reset by SYS_RST_N alone, so RST_N leaves the trim and the ratio words in place.
+A conversion ends when RUN falls, for a decision, an overflow, RST_N or ARM dropped, and RUN rises again only when ARM arms the next conversion. Every fall of RUN toggles an end flag, which two SYSCLK flops take, and the load that answers it puts the word and OVF into the result register and raises DONE, two to three SYSCLK periods after the end. RUN is held low until that load, so ARM may rise again at any time after RUN falls, and the next conversion starts as DONE rises. Every end without a decision reads OVF with a saturated word. The rings take CTL_S and CTL_F from a latch that is transparent while ARM is low, so a register write never moves a ring during a conversion. The registers are reset by SYS_RST_N alone, so RST_N leaves the trim and the ratio words in place.
 
-The converter benches drive the system side through `benches/controller.inc`: SYSCLK at 100 MHz through 200 ohm and 10 fF, SYS_RST_N, and one write of the bench's CTL_S and CTL_F through the register port at 21 ns, before ARM rises at 24 ns. The rings' codes leave the logic through kit buffers, and `hestoa/conversion.py` reads each word when DONE rises. With the clock fed straight from a pulse source, ngspice stopped the convert bench at 316 ns with a time step too small.
+The converter benches drive the system side through `benches/controller.inc`: SYSCLK at 100 MHz through 200 ohm and 10 fF, SYS_RST_N, and one write of the bench's CTL_S and CTL_F through the register port at 21 ns, before ARM rises at 24 ns. It includes `benches/logic_port.inc`, which holds the d_cosim instance with its bridges and brings the read data out to nodes rd0 to rd15. The rings' codes leave the logic through kit buffers, and `hestoa/conversion.py` reads each word when DONE rises. With the clock fed straight from a pulse source, ngspice stopped the convert bench at 316 ns with a time step too small.
 
-`benches/logic_bench.sv` drives decision sequences into the logic in Icarus and compares every word and flag with a reference function of the conversion steps. It has known answers of the counting rule (S, F reads NF 1 and S, S, F reads NF 2) and of re-arming by ARM alone (the four words of `make demo`), NC and NF overflow, no START, no STOP, RST_N in the coarse and in the fine step, ARM dropped before and after START, a second START or STOP, a CTL write at NC = 10, the registers across RST_N and SYS_RST_N, and 400 random conversions from a fixed seed. `benches/logic_reset.sv` leaves every pin unknown until the resets are asserted and counts the output bits that are neither 0 nor 1 in reset, after it and once armed. Both run in the command bench `logic` (rows `logic_bench` and `logic_reset`). The planted fault `tests/faults/trim_reset_by_rst_n.patch` lets RST_N reset the trim registers, which the bench fails.
+`benches/logic_bench.sv` drives decision sequences into the logic in Icarus and compares every word and flag with a reference function of the conversion steps. It has known answers of the counting rule (S, F reads NF 1 and S, S, F reads NF 2) and of re-arming by ARM alone (the four words of `make demo`), NC and NF overflow, no START, no STOP, RST_N in the coarse and in the fine step, ARM dropped before and after START, a second START or STOP, a CTL write at NC = 10, the registers across RST_N and SYS_RST_N, and 400 random conversions from a fixed seed. It checks the count runs against a reference of their own (known beat runs, random beat runs, period runs at W of 0 and 20, START late, runs ended by ARM and RST_N, writes during a run) and re-arms ARM from 0.1 to 40.1 ns after RUN falls in 0.5 ns steps. `benches/logic_reset.sv` leaves every pin unknown until the resets are asserted and counts the output bits that are neither 0 nor 1 in reset, after it and once armed. Both run in the command bench `logic` (rows `logic_bench` and `logic_reset`). The planted fault `tests/faults/trim_reset_by_rst_n.patch` lets RST_N reset the trim registers, and `tests/faults/window_stop_before_synchroniser.patch` stops a period run before the window's synchroniser has drained. The bench fails both.
 
 `flow/run.sh` (command bench `flow`, `make flow`) runs the stock OpenROAD-flow-scripts flow on sky130hd with `flow/config.mk` into `build/flow`, and stops before the flow's `make lvs`, which fails as installed. `flow/constraint.sdc` puts clocks on CNC (10.0 ns, the shortest slow period of the design's window), CNF (9.4 ns), SYSCLK (10 ns) and ARM (40 ns, shorter than any arming cycle), asynchronous to each other. ARM's clock stops where ARM gates RUN and the end flags' clear, and the overflow flop's clock on the armed flop is created once the tree is built. DETECT's input delays after CNF's falling edge come from the crossing sweep: at most 9.4 - 3.83 ns and at least 6.47 ns, the shortest settling and hold times of the table in the alignment detector section. The flow repairs timing at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5 % derate, and `flow/report.tcl` extracts the routed design at maximum and minimum RC for them and at nominal RC for power at tt.
 

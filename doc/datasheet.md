@@ -25,16 +25,16 @@ Every figure below names its source: transistors (the analog blocks as schematic
 | START | digital | input | 0 to VDDA | Rising edge starts the interval |
 | STOP | digital | input | 0 to VDDA | Rising edge ends the interval |
 | RST_N | digital | input | 0 to VDDD | Conversion reset, active low, asynchronous |
-| ARM | digital | input | 0 to VDDD | Arms the next conversion on its rising edge |
+| ARM | digital | input | 0 to VDDD | Arms the next conversion or count run on its rising edge |
 | SYSCLK | digital | input | 0 to VDDD | System clock of the registers, 100 MHz |
 | SYS_RST_N | digital | input | 0 to VDDD | Register reset, active low, asserted asynchronously and released on SYSCLK |
 | REG_WRITE | digital | input | 0 to VDDD | Register write enable, sampled on SYSCLK |
-| REG_ADDRESS<1:0> | digital | input | 0 to VDDD | Register address |
+| REG_ADDRESS<3:0> | digital | input | 0 to VDDD | Register address |
 | REG_WRITE_DATA<15:0> | digital | input | 0 to VDDD | Register write data |
 | REG_READ_DATA<15:0> | digital | output | 0 to VDDD | Register read data of REG_ADDRESS |
 | DOUT<12:0> | digital | output | 0 to VDDD | Result: EDGE (bit 12), NC<4:0> (bits 11:7), NF<6:0> (bits 6:0) |
 | DONE | digital | output | 0 to VDDD | Result valid, on SYSCLK |
-| OVF | digital | output | 0 to VDDD | The last conversion ended without a code, on SYSCLK |
+| OVF | digital | output | 0 to VDDD | The last conversion ended without a code, or the last count run without a valid count, on SYSCLK |
 
 ## Operating conditions
 
@@ -57,8 +57,13 @@ The default conditions of every table are 1.8 V, 27 C, IREF of 10 uA, VTUNE at V
 | 1 | R | 15:0 | 0x8000 (32.0) | read, write | Ratio word Ts/tau, 6 integer and 10 fraction bits |
 | 2 | H | 15:0 | 0x4000 (16.0) | read, write | Edge weight Th/tau, 6 integer and 10 fraction bits |
 | 3 | RESULT | 15 DONE, 14 OVF, 12:0 DOUT | 0x5FFF | read | The result register |
+| 4 | COUNT_MODE | 6:2 W, 1:0 MODE | 0x0000 | read, write | MODE 0 conversion, 1 beat run, 2 period run, 3 conversion. The period run's window is 2^W SYSCLK periods, and W above 20 is taken as 20 |
+| 5 | BEATS | 11:0 B | 0x0400 (1024) | read, write | Beat cycles of a beat run |
+| 6 | COUNT_LOW | 15:0 | 0x0000 | read | F of a beat run, or the slow edges of a period run, bits 15:0 |
+| 7 | HIGH_LOW | 15:0 | 0x0000 | read | F_high of a beat run, bits 15:0, and 0 after a period run |
+| 8 | COUNT_STATUS | 15 VALID, 9:5 high count 20:16, 4:0 count 20:16 | 0x0000 | read | VALID marks a count taken to its end |
 
-The registers are written on SYSCLK and reset only by SYS_RST_N. RST_N does not reach them. The rings take CTL_S and CTL_F from a copy that is transparent while ARM is low and held while ARM is high, so a write during a conversion reaches the rings at the next ARM low.
+The registers are written on SYSCLK and reset only by SYS_RST_N. RST_N does not reach them. Other addresses read 0. The rings take CTL_S and CTL_F, and the count runs take COUNT_MODE and BEATS, from a copy that is transparent while ARM is low and held while ARM is high, so a write during a conversion or a count run is taken at the next arming. Registers 6 to 8 are loaded together with DOUT, OVF and DONE at the end of every run. A conversion, and a count run without a valid count, load VALID 0 and zero counts.
 
 ## Conversion
 
@@ -67,9 +72,26 @@ The registers are written on SYSCLK and reset only by SYS_RST_N. RST_N does not 
 3. START runs the slow DCO, and each slow edge granted before the fast ring's first edge increments NC.
 4. STOP runs the fast DCO. Its first edge gives EDGE, the inverted first decision.
 5. NF counts the fast edges after the first, up to and including the first whose decision differs from the first one.
-6. RUN falls and both DCOs stop. Three SYSCLK flops take the end, and two to three SYSCLK periods later the result register loads DOUT and OVF together and DONE rises. ARM may rise again only after DONE has risen. DONE falls two to three SYSCLK periods after the next arming, and the result register keeps its word until the next conversion ends.
+6. RUN falls and both DCOs stop. Two SYSCLK flops take the end, and two to three SYSCLK periods later the result register loads DOUT and OVF together and DONE rises. DONE falls two to three SYSCLK periods after the next arming, and the result register keeps its word until the next conversion ends.
+
+ARM may fall and rise again at any time after RUN falls. An arming that comes before the result has been loaded is held, and RUN rises at the load, as DONE rises. START must come after DONE has risen.
 
 A conversion ends without a code, with OVF set and DOUT at 0x1FFF, when NC reaches 32 (no STOP within 31 slow periods), when 127 fast edges after the first bring no change (no START), when RST_N falls during it, or when ARM falls before the decision. Each of these ends in DONE as well. A second START or STOP edge gives no count. Inputs of 0 to 31 Ts convert, and STOP up to Ts/2 ahead of START rebuilds to the negative interval.
+
+## Count runs
+
+Two count runs measure the converter's scale in the field. Each is selected by MODE in COUNT_MODE and armed by ARM like a conversion, and neither changes an analog block.
+
+In a beat run (MODE 1) the system gives START and then STOP, as for a conversion. The conversion's steps and overflows hold up to the first change of decision, and DOUT reads the conversion's word. The rings then run on. F counts the fast edges after the first change up to and including change 2B + 1, that is over B whole beat cycles, and F_high counts those of them decided high (OSCS high). F/B is then Ts/tau and F_high/B is Th/tau as the detector sees them. The run ends at change 2B + 1 with VALID set and OVF low, and B = 0 ends it at the first change with zero counts. 127 fast edges without a change after the first change end it with OVF.
+
+In a period run (MODE 2) the system gives START alone, and CNC passes every slow edge. A window flag on SYSCLK rises 8 SYSCLK periods after the arming is seen on SYSCLK and falls 2^W periods later. Two flops on CNC synchronise it, and the counter counts the slow edges while the synchronised flag is high, so both ends carry the same latency and the count is window/Ts rounded down or up. NC's overflow is held off. RUN falls once the window has closed and both synchroniser flops are low, and the count is held until it has been loaded. START must come within the 8 periods of lead: when the slow ring has given no edge by the time the window opens, the run still ends at the close, but with OVF. DOUT reads 0x1FFF after a period run.
+
+A count run that ends in any other way (an overflow, RST_N or ARM falling) ends in DONE with OVF set and VALID 0. A conversion after a count run and a count run after a conversion are unchanged.
+
+| Count figure | Width | Largest value |
+|---|---|---|
+| F, F_high | 21 bits | 2 x 4095 x 127 = 1040130 |
+| Slow edges of a period run | 21 bits | 1.05 x 10^6 at a 10 ns slow period and W = 20 |
 
 ## Characteristics
 
@@ -129,7 +151,8 @@ Both rings have the same trim units, so Ts against CTL_S and Tf against CTL_F li
 | Supply | Conditions | Figure | Limit | Source |
 |---|---|---|---|---|
 | VDDA, average while converting | tt, 300 ns input, about 300 ns coarse and up to 180 ns fine | 0.377 mW | 0.55 mW | extracted, `range` bench |
-| VDDD, logic | tt, every clock at its period, 0.1 transitions a period on the data inputs | 1.400 mW | reported | the flow's netlist and parasitics in OpenSTA |
+| VDDD, logic | tt, every clock at its period, 0.1 transitions a period on the data inputs | 3.020 mW | reported | the flow's netlist and parasitics in OpenSTA, `flow` bench on d394f4d |
+| VDDD, logic | tt, one conversion every 10 us of a 300 ns input (below) | 1.674 mW | reported | the same run |
 
 ## Trim
 
@@ -154,20 +177,21 @@ Over 30 fixed-seed local-mismatch samples of the DCO pair at tt the default code
 
 ## Logic
 
-The controller keeps asynchronous counters on the detector's CNC and CNF and sits beside the register file on SYSCLK (`rtl/controller.sv`, `rtl/hestoa_logic.sv`). The self-checking bench `benches/logic_bench.sv` drives decision sequences into the logic and compares every word and flag with a reference function written from the conversion steps: known answers of the counting rule and of re-arming by ARM alone, NC and NF overflow, RST_N and ARM during a conversion, a second START or STOP, a CTL write during a conversion, the registers across RST_N and SYS_RST_N, and 400 random conversions (2141 checks, 0 failures). The reset test `benches/logic_reset.sv` asserts both resets from unknown pins and finds 0 unknown output bits in reset, after it and once armed, in Icarus.
+The controller keeps asynchronous counters on the detector's CNC and CNF and sits beside the register file on SYSCLK (`rtl/controller.sv`, `rtl/hestoa_logic.sv`). The self-checking bench `benches/logic_bench.sv` drives decision sequences into the logic and compares every word and flag with a reference function written from the conversion steps: known answers of the counting rule and of re-arming by ARM alone, NC and NF overflow, RST_N and ARM during a conversion, a second START or STOP, a CTL write during a conversion, the registers across RST_N and SYS_RST_N, and 400 random conversions. The count runs are compared with a reference of their own: known beat runs with B of 0, 1, 2, 1024 and 4095, half beats of 127 and 128 edges, 40 random beat runs, period runs with W of 0, 1, 9 and 20 and with W = 31 taken as 20, START late, no slow edge, each run ended by ARM and by RST_N, a conversion after each run and each run after a conversion, the new registers read back, and COUNT_MODE and BEATS written during a run. Each period count must equal the slow edges inside the window and lie within one of window/Ts. ARM re-armed from 0.1 to 40.1 ns after RUN falls, in 0.5 ns steps, must give one DONE per conversion with its own word. The bench made 2995 checks with 0 failures (`signoff sim signoff/hestoa.toml logic --corner tt` on d394f4d). The reset test `benches/logic_reset.sv` asserts both resets from unknown pins and finds 0 unknown output bits in reset, after it and once armed, in Icarus.
 
-`flow/run.sh` places and routes the logic with the stock OpenROAD flow on sky130hd (command bench `flow`). Clocks are CNC (10.0 ns, the shortest slow period of the design's window), CNF (9.4 ns), SYSCLK (10 ns) and ARM (40 ns), asynchronous to each other. DETECT arrives after CNF's falling edge as the crossing sweep measured it: its latest change comes 3.83 ns before the next fall and its earliest 6.47 ns after a fall (the shortest settling and hold times of `make sweep` at 18dd097). Timing is repaired and reported at the slow (ss, 1.60 V, 100 C, maximum RC) and fast (ff, 1.95 V, -40 C, minimum RC) corners with a 5 % derate.
+`flow/run.sh` places and routes the logic with the stock OpenROAD flow on sky130hd (command bench `flow`). Clocks are CNC (10.0 ns, the shortest slow period of the design's window), CNF (9.4 ns), SYSCLK (10 ns) and ARM (40 ns), asynchronous to each other. RUN clocks the flops that hold the run's mode and overflow and the end toggle, on a clock generated from ARM at the gate that drives RUN. DETECT arrives after CNF's falling edge as the crossing sweep measured it: its latest change comes 3.83 ns before the next fall and its earliest 6.47 ns after a fall (the shortest settling and hold times of `make sweep` at 18dd097). Timing is repaired and reported at the slow (ss, 1.60 V, 100 C, maximum RC) and fast (ff, 1.95 V, -40 C, minimum RC) corners with a 5 % derate.
 
-| Logic figure | Value |
+| Logic figure (`signoff sim signoff/hestoa.toml flow --corner tt` on d394f4d, 5.4 minutes on 2 cores) | Value |
 |---|---|
 | Violations (routing DRC, antenna, slew and capacitance, pulse width) | 0 |
-| Worst setup slack, slow and fast corners, 5 % derate | 0.902 ns |
-| Worst hold slack, slow and fast corners, 5 % derate | 0.074 ns |
-| Die | 105.69 by 105.69 um (11169 um2) |
-| Standard cells | 440 cells, 5610 um2, 54.1 % of the core |
-| Power at tt | 1.400 mW |
+| Worst setup slack, slow and fast corners, 5 % derate | 0.122 ns |
+| Worst hold slack, slow and fast corners, 5 % derate | 0.159 ns |
+| Die | 185.91 by 185.91 um (34562 um2) |
+| Standard cells | 1369 cells, 15958 um2, 48.6 % of the core |
+| Power at tt, every clock at its period | 3.020 mW |
+| Power at tt, one conversion every 10 us | 1.674 mW |
 
-The power is taken from the routed netlist and its parasitics at the tt Liberty (25 C, 1.80 V), with every clock at its period and 0.1 transitions a period on each data input. The conversion clocks run only during a conversion, so this is an upper bound for them. The flow's `make lvs` fails as installed, so the script stops before it, and the GDS gets no DRC beyond the router's own.
+The power is taken from the routed netlist and its parasitics at the tt Liberty (25 C, 1.80 V), with 0.1 transitions a period on each data input. With every clock at its period it is an upper bound, because the conversion clocks run only during a conversion. The second figure takes one conversion every 10 us of a 300 ns input: ARM and RUN toggle once a conversion, CNC runs for the 300 ns coarse step and CNF for one beat (32 periods of 9.4 ns), and SYSCLK runs throughout, so most of it is SYSCLK's. The flow's `make lvs` fails as installed, so the script stops before it, and the GDS gets no DRC beyond the router's own.
 
 ## Layout
 
