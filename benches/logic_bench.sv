@@ -249,12 +249,17 @@ module logic_bench;
     wait (slow_enable && run);
     #(slow_offset);
     while (slow_enable && run) begin
-      #(slow_half) cnc = 1'b1;
+      #(slow_half);
+      if (run) cnc = 1'b1;
       #(slow_half) cnc = 1'b0;
     end
-    #(slow_half) cnc = 1'b1;
-    #(slow_half) cnc = 1'b0;
   end
+
+  always @(negedge run)
+    if (slow_enable) begin
+      #0.5 cnc = 1'b1;
+      #(slow_half) cnc = 1'b0;
+    end
 
   // slow edges and sysclk periods while the window flag is high, for
   // the exact count
