@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work, by working concrete cases through it, and corrected. A second reading of the plan found more cases (rows 12 to 14), the work on matching, the detector and the drawn core added rows 15 to 24, a reading of the drawn core and of the plan for the model and the trim added rows 25 to 28, and the same reading of the plan for the logic added rows 29 and 30. The table keeps each finding with the case that fails, its severity, the fix, and the test or run that covers it. "Open" means the covering run is not built or not run yet; such items stand in ``signoff/pending``.
+The plan was reviewed against the specification before design work, by working concrete cases through it, and corrected. A second reading of the plan found more cases (rows 12 to 14), the work on matching, the detector and the drawn core added rows 15 to 24, a reading of the drawn core and of the plan for the model and the trim added rows 25 to 28, the same reading of the plan for the logic added rows 29 and 30, and the reading of the plan for the count runs and of the landed logic added rows 31 to 34. The table keeps each finding with the case that fails, its severity, the fix, and the test or run that covers it. "Open" means the covering run is not built or not run yet; such items stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -155,10 +155,30 @@ The plan was reviewed against the specification before design work, by working c
    * - 29
      - DONE was decoded as "not armed and not OVF", so after an overflow (no STOP, NC = 32 near 400 ns) or a reset during a conversion a DONE synchronised to the system clock never rose and the result register kept the last word.
      - the system never sees the conversion end
-     - The end of a conversion is RUN low, which falls for a decision, an overflow, RST_N or ARM dropped, and rises again only when ARM arms the next conversion. Three SYSCLK flops take it, and its rising edge loads the word and OVF into the result register together and raises DONE. OVF marks every end without a decision (ARM dropped included), with the word saturated.
+     - The end of a conversion is RUN's fall, for a decision, an overflow, RST_N or ARM dropped, and RUN rises again only when ARM arms the next conversion. The fall toggles an end flag that two SYSCLK flops take, and the load that answers it puts the word and OVF into the result register together and raises DONE. OVF marks every end without a decision (ARM dropped included), with the word saturated.
      - logic bench (``benches/logic_bench.sv``): NC and NF overflow, no START, no STOP, RST_N in the coarse and in the fine step, ARM dropped before and after START, each ending in DONE with OVF; smoke deck overflow and reset cases through d_cosim
    * - 30
      - CTL_S and CTL_F taken straight from registers written on the system clock: a CTL_S write at NC = 10 of a 250 ns conversion lengthens the remaining slow periods by 44.5 ps each (1.1 LSB), and a CTL_F write in the fine step moves NF by about one.
      - wrong codes
      - The rings take CTL from a latch that is transparent only while ARM is low. RST_N resets only the conversion logic, and the trim and ratio registers have their own reset from SYS_RST_N, so a conversion abandoned with RST_N keeps its trim.
      - logic bench: a CTL write at NC = 10 leaves the rings' code until ARM falls, and CTL_S, CTL_F, R and H read back unchanged across RST_N and return to their defaults after SYS_RST_N; the planted fault ``tests/faults/trim_reset_by_rst_n.patch``, which the bench fails
+   * - 31
+     - A period run that drops RUN when its window closes on SYSCLK stops the ring before the synchronised window flag has fallen: a 2^6 window at Ts = 12 ns (53.3 periods) counts 51 or 52 edges, and a counter cleared by RUN low loses the count before the end reaches the register. A 20-bit counter overflows at Ts = 10 ns and W = 20.
+     - count runs cannot be met, the count is lost
+     - The counter counts while the synchronised flag is high, at both ends. The close reaches the controller one SYSCLK period after the window falls, and RUN falls only once both synchroniser flops are low. The counters are cleared on their own clocks or from the load until the next run is seen, never by RUN's fall, and they are 21 bits wide.
+     - logic bench: each period count equals the slow edges inside the window and lies within one of window/Ts, at W of 0, 1, 9 and 20 (1059168 edges at a 9.9 ns slow period), with one slow edge under way as RUN falls; the planted fault ``tests/faults/window_stop_before_synchroniser.patch``, which the bench fails with 4 failures, each count one edge short (scratch copy of 1e259d4)
+   * - 32
+     - A count run cut short by ARM or RST_N ended in DONE with OVF low, and the register held a partial or an old count.
+     - the refresh takes a wrong scale
+     - A count run that does not end at its last beat or its window's close ends in DONE with OVF set, VALID 0 and zero counts, and so does a period run whose slow ring gave no edge before the window opened.
+     - logic bench: beat and period runs ended by ARM and by RST_N, a period run ended by ARM in its lead, START late, no slow edge, half beat of 128 edges, NC and NF overflow of a beat run
+   * - 33
+     - ARM re-armed shortly after RUN falls raised RUN before the end had been seen on SYSCLK, so the result register loaded OVF or a word of the next conversion, or no DONE came.
+     - the system loses or misreads a conversion
+     - RUN is ARM and the armed flop gated by a pending flag, the end toggle against the load's answer, so an early arming is held until the load and RUN rises as DONE rises. The run's mode and the overflow flag are clocked by RUN's rise, so an early arming cannot change what the load reads.
+     - logic bench: ARM re-armed from 0.1 to 40.1 ns after RUN falls in 0.5 ns steps, every conversion with one DONE and its own word (with RUN taken from ARM and the armed flop alone, 50 of the 81 steps fail, scratch copy of 1e259d4)
+   * - 34
+     - The d_cosim top with one 40-bit output vector read bits 32 to 39 (the register read data) wrong, because ngspice's Verilator shim tests an output bit with a 32-bit shift.
+     - the benches read wrong data
+     - The read data is a 16-bit port of its own, declared ahead of the other 24 bits, so the deck's list still runs from bit 39 down to bit 0.
+     - ``tests/test_cosim.py``: CTL, COUNT_MODE, COUNT_LOW and COUNT_STATUS read through d_cosim in the smoke deck
