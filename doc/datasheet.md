@@ -177,7 +177,7 @@ Over 30 fixed-seed local-mismatch samples of the DCO pair at tt the default code
 
 ## Logic
 
-The controller keeps asynchronous counters on the detector's CNC and CNF and sits beside the register file on SYSCLK (`rtl/controller.sv`, `rtl/hestoa_logic.sv`). The self-checking bench `benches/logic_bench.sv` drives decision sequences into the logic and compares every word and flag with a reference function written from the conversion steps: known answers of the counting rule and of re-arming by ARM alone, NC and NF overflow, RST_N and ARM during a conversion, a second START or STOP, a CTL write during a conversion, the registers across RST_N and SYS_RST_N, and 400 random conversions. The count runs are compared with a reference of their own: known beat runs with B of 0, 1, 2, 1024 and 4095, half beats of 127 and 128 edges, 40 random beat runs, period runs with W of 0, 1, 9 and 20 and with W = 31 taken as 20, START late, no slow edge, each run ended by ARM and by RST_N, a conversion after each run and each run after a conversion, the new registers read back, and COUNT_MODE and BEATS written during a run. Each period count must equal the slow edges inside the window and lie within one of window/Ts. ARM re-armed from 0.1 to 40.1 ns after RUN falls, in 0.5 ns steps, must give one DONE per conversion with its own word. The bench made 2995 checks with 0 failures (`signoff sim signoff/hestoa.toml logic --corner tt` on d394f4d). The reset test `benches/logic_reset.sv` asserts both resets from unknown pins and finds 0 unknown output bits in reset, after it and once armed, in Icarus.
+The controller keeps asynchronous counters on the detector's CNC and CNF and sits beside the register file on SYSCLK (`rtl/controller.sv`, `rtl/hestoa_logic.sv`). The self-checking bench `benches/logic_bench.sv` drives decision sequences into the logic and compares every word and flag with a reference function written from the conversion steps: known answers of the counting rule and of re-arming by ARM alone, NC and NF overflow, RST_N and ARM during a conversion, a second START or STOP, a CTL write during a conversion, the registers across RST_N and SYS_RST_N, and 400 random conversions. The count runs are compared with a reference of their own: known beat runs with B of 0, 1, 2, 1024 and 4095, half beats of 127 and 128 edges, 40 random beat runs, period runs with W of 0, 1, 9 and 20 and with W = 31 taken as 20, START late, no slow edge, each run ended by ARM and by RST_N, a conversion after each run and each run after a conversion, the new registers read back, and COUNT_MODE and BEATS written during a run. Each period count must equal the slow edges inside the window and lie within one of window/Ts. ARM re-armed from 0.1 to 40.1 ns after RUN falls, in 0.5 ns steps, must give one DONE per conversion with its own word. The bench made 2995 checks with 0 failures (`signoff sim signoff/hestoa.toml logic --corner tt` on 2aa6b89). The reset test `benches/logic_reset.sv` asserts both resets from unknown pins and finds 0 unknown output bits in reset, after it and once armed, in Icarus.
 
 `flow/run.sh` places and routes the logic with the stock OpenROAD flow on sky130hd (command bench `flow`). Clocks are CNC (10.0 ns, the shortest slow period of the design's window), CNF (9.4 ns), SYSCLK (10 ns) and ARM (40 ns), asynchronous to each other. RUN clocks the flops that hold the run's mode and overflow and the end toggle, on a clock generated from ARM at the gate that drives RUN. DETECT arrives after CNF's falling edge as the crossing sweep measured it: its latest change comes 3.83 ns before the next fall and its earliest 6.47 ns after a fall (the shortest settling and hold times of `make sweep` at 18dd097). Timing is repaired and reported at the slow (ss, 1.60 V, 100 C, maximum RC) and fast (ff, 1.95 V, -40 C, minimum RC) corners with a 5 % derate.
 
