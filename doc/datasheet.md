@@ -78,6 +78,19 @@ ARM may fall and rise again at any time after RUN falls. An arming that comes be
 
 A conversion ends without a code, with OVF set and DOUT at 0x1FFF, when NC reaches 32 (no STOP within 31 slow periods), when 127 fast edges after the first bring no change (no START), when RST_N falls during it, or when ARM falls before the decision. Each of these ends in DONE as well. A second START or STOP edge gives no count. Inputs of 0 to 31 Ts convert, and STOP up to Ts/2 ahead of START rebuilds to the negative interval.
 
+### Conversion time
+
+A conversion lasts from START to RUN's fall: the interval, the fast ring's startup, and a fine step of up to NF fast periods, where NF reaches max(Th, Ts - Th)/tau + 1. The result is loaded 20 to 30 ns later, and the next START may follow one SYSCLK period after DONE. The table takes the settled periods of the model's block simulations at the default codes (`agree` bench, extracted core, the CI run named at the top), and the typical figure is the mean over inputs spread evenly from 0 to 300 ns.
+
+| Conversion time | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Typical, inputs of 0 to 300 ns | 259 ns | 310 ns | 250 ns |
+| Longest, a 300 ns input | 515 ns | 618 ns | 497 ns |
+| Longest, a full-scale input (31 Ts) | 615 ns | 795 ns | 615 ns |
+| Highest conversion rate, inputs up to 300 ns | 1.8 MHz | 1.5 MHz | 1.9 MHz |
+
+An overflow ends a conversion later: a missing STOP after 32 slow periods (up to 493 ns) and a missing START after 127 fast periods (up to 1.9 us at ss_cold). The rates assume that the system re-arms while the result is loaded.
+
 ## Count runs
 
 Two count runs measure the converter's scale in the field. Each is selected by MODE in COUNT_MODE and armed by ARM like a conversion, and neither changes an analog block.
