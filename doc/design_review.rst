@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work, by working concrete cases through it, and corrected. A second reading of the plan found more cases (rows 12 to 14), the work on matching, the detector and the drawn core added rows 15 to 24, a reading of the drawn core and of the plan for the model and the trim added rows 25 to 28, the same reading of the plan for the logic added rows 29 and 30, the plan for the field refresh added rows 31 to 34, and the count runs in the logic and on transistors added rows 35 to 39. The table keeps each finding with the case that fails, its severity, the fix, and the test or run that covers it. "Open" means the covering run is not built or not run yet; such items stand in ``signoff/pending``.
+The plan was reviewed against the specification before design work, by working concrete cases through it, and corrected. A second reading of the plan found more cases (rows 12 to 14), the work on matching, the detector and the drawn core added rows 15 to 24, a reading of the drawn core and of the plan for the model and the trim added rows 25 to 28, the same reading of the plan for the logic added rows 29 and 30, the plan for the field refresh added rows 31 to 34, the count runs in the logic and on transistors added rows 35 to 39, and the noise estimate's repairs added rows 40 and 41. The table keeps each finding with the case that fails, its severity, the fix, and the test or run that covers it. "Open" means the covering run is not built or not run yet; such items stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -207,3 +207,13 @@ The plan was reviewed against the specification before design work, by working c
      - a count row that cannot be met as first written; H_b off by up to a count in the field when Ts/tau lies within about 1/B of a whole number
      - The count bench compares F and F_high with an ideal quantiser of the same run's mean periods at the phase of its own fast edges, and prints B Ts/tau and B Th/tau beside them. In the field B = 1024 spreads the phases over the high window unless Ts/tau lies within about 1/1024 of a whole number, and the rings' jitter (about 35 ps a beat) spreads them further.
      - ``counts`` bench (row ``count_error``): F and F_high equal the ideal quantiser's at ss_cold (120, 57) and ff_hot (88, 44), period counts within 0.27 of window/Ts (``signoff sim signoff/hestoa.toml counts`` at b51cebd, transistors with the core extracted); ``tests/test_counts.py``
+   * - 40
+     - The jitter estimate took only the white density from 1 to 5 GHz, while the noise deck's own output at tt lies 87 and 153 times above it at 100 kHz and 22 and 30 times at 1 MHz (pull-up and pull-down), which moves whole periods over a conversion. The spread row also read 0 LSB at ss_cold, because 250 ns lies mid-bin there, so it showed where the input falls rather than the noise.
+     - an estimate that leaves out its largest term
+     - The model draws a period wander once a conversion, common to both rings from the shared lines and apart from each stage's own devices, split by the generators of .noise. The common part takes the larger of the band from 100 to 500 kHz and the shared lines' drift over the 250 ns window. The jitter bench prints the timing sigma of the walks and the spread of inputs dithered within one LSB beside the row. The noise deck instances the ring's stage (``dco_stage``) instead of a copy.
+     - ``jitter`` bench (spread 0.50, 0.34 and 0.44 LSB, wander's effect 0.28, 0.28 and 0.23 LSB, dithered spread 0.40, 0.41 and 0.35 LSB at tt, ss_cold and ff_hot, ``.ci/run`` on a clean clone of ee693a8, model); ``tests/test_model.py`` (wander of zero and fixed wanders)
+   * - 41
+     - The logic's power was given only with every clock at its period, an upper bound for CNC and CNF, which run only during a conversion, and the datasheet gave no conversion time or rate.
+     - a figure that a system designer cannot use
+     - ``flow/report.tcl`` also reports the power at one conversion of a 300 ns input every 10 us, and the datasheet gives the typical and longest conversion times and the highest conversion rate at each corner.
+     - ``flow`` bench (3.020 mW as the bound, 1.674 mW at that rate, same run); datasheet, section Conversion time

@@ -25,12 +25,12 @@ The rising threshold (OSCS rising against OSCF rising) is decided by the arbiter
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone of 204fa6f (one whole `signoff run` of each configuration in `signoff/`, 2026-12-22), unless it names another run. Its analog and model figures are the same as those of the earlier run of e2cf14f, to the printed digits, although the converter benches now drive the logic's system side. The converter benches simulate the drawn core extracted: both DCOs, the rising arbiter and `align_fall` (the falling element with its two input stages), with their wiring. The replica bias, the edge pulse generators and align_logic are schematics with estimated wire loads, which is why signoff prints "met on the schematic" for every row of `signoff/hestoa.toml`. The trim rows and the model's INL and DNL rows are at 1.8 V and 27 C with each corner's process, the drift figures over 1.62 and 1.98 V and -40 and 125 C with the code chosen there, and the other rows at the sign-off corners themselves (tt, ss at 1.62 V and -40 C, ff at 1.98 V and 125 C). The model's rows take every parameter from block simulations of the extracted core that their bench runs at that corner (section Model and trim).
+Every figure below is from `.ci/run` on a clean clone of ee693a8 (one whole `signoff run` of each configuration in `signoff/`, 2026-12-23), unless it names another run. Its transistor figures are those of the earlier run of 204fa6f within 0.01 LSB and 0.01 ps, although the logic now holds the count runs and the converter benches reach it through the full register port. The model's figures moved where the words are now fitted from 128 intervals (INL) and where the conversions now carry the period wander (spread). The converter benches simulate the drawn core extracted: both DCOs, the rising arbiter and `align_fall` (the falling element with its two input stages), with their wiring. The replica bias, the edge pulse generators and align_logic are schematics with estimated wire loads, which is why signoff prints "met on the schematic" for every row of `signoff/hestoa.toml`. The trim rows and the model's INL and DNL rows are at 1.8 V and 27 C with each corner's process, the drift figures over 1.62 and 1.98 V and -40 and 125 C with the code chosen there, and the other rows at the sign-off corners themselves (tt, ss at 1.62 V and -40 C, ff at 1.98 V and 125 C). The model's rows take every parameter from block simulations of the extracted core that their bench runs at that corner (section Model and trim).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Conversion, four back-to-back inputs (`convert_typical`) | 1 LSB | 0.45 LSB | | |
-| Conversion at 150.3 ns (`convert`) | 1 LSB | 0.38 LSB | 0.46 LSB | 0.06 LSB |
+| Conversion, four back-to-back inputs (`convert_typical`) | 1 LSB | 0.46 LSB | | |
+| Conversion at 150.3 ns (`convert`) | 1 LSB | 0.38 LSB | 0.45 LSB | 0.06 LSB |
 | Range, 31 Ts from the first edges | 300 ns min | 400 ns | 477 ns | 418 ns |
 | Overflow after a 300 ns input | 0 | 0 | 0 | 0 |
 | Code error at Ts and 2Ts, 0 and 0.1 ns either side | 1 LSB | 0.57 LSB | 0.52 LSB | 0.61 LSB |
@@ -49,22 +49,24 @@ Every figure below is from `.ci/run` on a clean clone of 204fa6f (one whole `sig
 | DCO pair, trim margin of the worst of 30 samples (project row) | 0 ps min | +11.0 ps (30 of 30 trimmable) | | |
 | DCO pair, sigma/mean of Ts over 30 samples (project row) | 2.32 % | 2.08 % | | |
 | First edges of the two rings at the arbiter, drawn core (`signoff/vernier_core.toml`) | 5 ps | +1.7 ps | +1.2 ps | +2.1 ps |
-| INL after trim, model (`inl`) | 1.5 LSB rms | 0.065 LSB | 0.058 LSB | 0.092 LSB |
+| INL after trim, model (`inl`) | 1.5 LSB rms | 0.062 LSB | 0.051 LSB | 0.064 LSB |
 | DNL after trim, model (stretch row `dnl`) | 0.3 LSB rms | 0.211 LSB | 0.199 LSB | 0.149 LSB |
-| INL at -40 and 125 C with the words of 27 C, model (stretch row `inl_temperature`) | 3 LSB rms | 0.242 LSB | 0.248 LSB | 0.234 LSB |
-| Single-shot spread at 250 ns, model, an estimate from .noise (`spread`) | 1.2 LSB rms | 0.50 LSB | 0 LSB | 0.14 LSB |
+| INL at -40 and 125 C with the words of 27 C, model (stretch row `inl_temperature`) | 3 LSB rms | 0.216 LSB | 0.261 LSB | 0.217 LSB |
+| Single-shot spread at 250 ns, model with jitter and wander, an estimate from .noise (`spread`) | 1.2 LSB rms | 0.50 LSB | 0.34 LSB | 0.44 LSB |
 | Overflowed conversions of the spread input, model (project row `spread_overflow`) | 0 | 0 | 0 | 0 |
-| Rebuilt time after a field refresh at 1.62 and 1.98 V and -40 and 125 C, worst over 0.5 to 300 ns, model (project row `refresh_error`, run at 3843fb1, section Field refresh) | 1 LSB | 0.69 LSB | 0.68 LSB | 0.72 LSB |
+| Rebuilt time after a field refresh at 1.62 and 1.98 V and -40 and 125 C, worst over 0.5 to 300 ns in the end's tau, model (project row `refresh_error`, section Field refresh) | 1 LSB | 0.69 LSB | 0.68 LSB | 0.72 LSB |
+| Beat and period counts against the same run's periods, whole converter with the logic (project row `count_error`, section Logic) | 1 count | 0.21 | 0.21 | 0.27 |
 | Model against transistor codes at four intervals (`agreement`) | 1 LSB | 0 LSB | 1 LSB | 0 LSB |
-| Logic bench failures, 2141 checks (`logic_bench`) | 0 | 0 | | |
+| Logic bench failures, 2995 checks (`logic_bench`) | 0 | 0 | | |
 | Unknown outputs after reset in Icarus (`logic_reset`) | 0 | 0 | | |
 | Flow violations (`flow_violations`) | 0 | 0 | | |
-| Setup and hold slack at the flow's slow and fast corners, 5 % derate | 0 ns min | 0.902, 0.074 ns | | |
-| Logic power from the flow (stretch, reported) | | 1.400 mW | | |
+| Setup and hold slack at the flow's slow and fast corners, 5 % derate | 0 ns min | 0.122, 0.159 ns | | |
+| Logic power from the flow, every clock at its period (stretch, reported) | | 3.020 mW | | |
+| Logic power from the flow, one conversion every 10 us (reported, no row) | | 1.674 mW | | |
 
-`signoff/hestoa.toml` ended SIGNOFF PASS, with all 28 items met, and `signoff/vernier_core.toml` ended SIGNOFF PASS (DRC, LVS and extraction of six cells). The four planted faults are caught: the DCO enabled at its first stage fails `startup` (6.9 to 8.5 ns), the trim units of bit 3 tied to bit 2's switch overflow all 200 conversions of the spread input at tt (`spread_overflow`), the ring output rows drawn from the channel's end fail `core_skew` (38.7 to 74.6 ps), and the trim registers reset by RST_N fail the logic bench with 6 failures (`logic_bench`). `signoff/pending` still holds the project's own items `startup_kick` and `starve_headroom`, which no row fails.
+`signoff/hestoa.toml` ended SIGNOFF PASS, with all 30 items met, and `signoff/vernier_core.toml` ended SIGNOFF PASS (DRC, LVS and extraction of six cells). The five planted faults are caught: the DCO enabled at its first stage fails `startup` (6.9 to 8.5 ns), the trim units of bit 3 tied to bit 2's switch overflow 179 of the 200 conversions of the spread input at tt (`spread_overflow`), the ring output rows drawn from the channel's end fail `core_skew` (38.7 to 74.6 ps), the trim registers reset by RST_N fail the logic bench with 8 failures, and a period run stopped before the window's synchroniser has drained fails it with 4 (`logic_bench`). `signoff/pending` still holds the project's own items `startup_kick` and `starve_headroom`, which no row fails.
 
-The worst trim margin of the DCO pair moved from +117 ps (run below, b7656fa) to +11 ps in this run. The layout of `align_fall` changed the order in which the extracted netlist lists its devices, so the same seeds drew other dies, and the margin of the worst of 30 dies is itself a spread figure.
+The worst trim margin of the DCO pair moved from +117 ps (run below, b7656fa) to +11 ps in the run of 204fa6f, and this run reads the same. The layout of `align_fall` changed the order in which the extracted netlist lists its devices, so the same seeds drew other dies, and the margin of the worst of 30 dies is itself a spread figure.
 
 ## Matching of the DCO pair
 
@@ -161,15 +163,16 @@ Below a few MHz the density lies far above the white level (at tt 87 and 153 tim
 
 A common offset cancels only while both rings run, so the shared lines' noise counts up to about the inverse of the interval rather than that of the conversion. Weighted with the 250 ns window from 100 kHz up, it reads 1.5 to 1.7 times the effect of the band's common part (the drift row below), so the jitter bench takes the larger of the two as the common wander of its conversions.
 
-| Noise figure at 250 ns, model with the noise of the schematic stage (`signoff sim signoff/hestoa.toml jitter` at each corner on 46cc3c6) | tt | ss_cold | ff_hot |
+| Noise figure at 250 ns, model with the noise of the schematic stage (`jitter` bench in the CI run) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Period jitter | 5.27 ps | 5.42 ps | 5.78 ps |
 | Timing sigma of the walks (slow ring to edge NC - 1 + NF, fast ring over NF periods) | 0.087 LSB | 0.084 LSB | 0.059 LSB |
-| Wander, common and apart | 279, 53 ppm | 279, 56 ppm | 254, 48 ppm |
-| Wander's effect on the code | 0.185 LSB | 0.192 LSB | 0.140 LSB |
+| Common wander of the band from 100 to 500 kHz | 279 ppm | 279 ppm | 254 ppm |
 | Shared lines' drift over the 250 ns window from 100 kHz up | 0.278 LSB | 0.278 LSB | 0.227 LSB |
-| Spread row, 200 conversions of 250 ns with jitter and wander (codes seen) | 0.50 LSB (2) | 0.14 LSB (2) | 0.39 LSB (2) |
-| Spread of 200 inputs dithered within 1 LSB about 250 ns, each against its own input | 0.319 LSB | 0.363 LSB | 0.307 LSB |
+| Wander taken by the conversions, common (from the drift) and apart | 441, 53 ppm | 428, 56 ppm | 420, 48 ppm |
+| Wander's effect on the code | 0.283 LSB | 0.285 LSB | 0.229 LSB |
+| Spread row, 200 conversions of 250 ns with jitter and wander (codes seen) | 0.50 LSB (2) | 0.34 LSB (3) | 0.44 LSB (2) |
+| Spread of 200 inputs dithered within 1 LSB about 250 ns, each against its own input | 0.395 LSB | 0.411 LSB | 0.347 LSB |
 | The same without jitter and wander | 0.269 LSB | 0.305 LSB | 0.273 LSB |
 
 The spread row shows where 250 ns falls in its bin as much as the noise (it read 0 LSB at ss_cold without the wander), so the timing sigma and the dithered spread are printed beside it.
@@ -182,14 +185,14 @@ In CI the search runs on model codes, and the `trim` bench converts eight tester
 |---|---|---|---|
 | Code chosen on model codes (CTL_S, CTL_F), at 1.8 V and 27 C | 14, 5 | 14, 5 | 14, 5 |
 | Tau estimates of the search at CTL_F 8, 4, 6 and 5 | 269, 444, 356, 398 ps | 274, 460, 372, 407 ps | 257, 425, 343, 385 ps |
-| Words R and H | 32.729, 16.273 | 34.537, 17.243 | 31.682, 15.860 |
+| Words R and H, fitted from 128 intervals | 32.438, 16.119 | 34.454, 17.123 | 31.297, 15.558 |
 | Trimmed LSB on transistors (eight tester intervals at the chosen code) | 394.7 ps | 410.2 ps | 380.0 ps |
-| INL and DNL, 0.5 to 300 ns | 0.065, 0.211 LSB | 0.058, 0.199 LSB | 0.092, 0.149 LSB |
-| INL at -40 and 125 C with the words of 27 C | 0.147, 0.242 LSB | 0.235, 0.248 LSB | 0.147, 0.234 LSB |
-| Spread at 250 ns (codes seen in 200 conversions) | 0.50 LSB (2) | 0 LSB (1) | 0.14 LSB (2) |
+| INL and DNL, 0.5 to 300 ns | 0.062, 0.211 LSB | 0.051, 0.199 LSB | 0.064, 0.149 LSB |
+| INL at -40 and 125 C with the words of 27 C | 0.173, 0.216 LSB | 0.215, 0.261 LSB | 0.118, 0.217 LSB |
+| Spread at 250 ns with jitter and wander (codes seen in 200 conversions) | 0.50 LSB (2) | 0.34 LSB (3) | 0.44 LSB (2) |
 | STOP-referred rising and falling offsets, deck against model | -47.3 and -53.2, -42.7 and -40.6 ps | -21.1 and -28.7, -46.3 and -39.3 ps | -73.3 and -78.1, -66.1 and -67.0 ps |
 
-The agreement intervals are 3.3 ns, 3 Ts + Th + 50 ps, STOP nine tenths of a slow period after the eleventh OSCS rising edge (10.9 Ts plus the slow startup) and 251.7 ns. Model and transistors give the same codes at every interval and corner but one: at ss_cold 251.7 ns reads NF 15 on transistors and 14 in the model, whose code changes 45 ps above the interval, so after 16 slow periods the model's edges there lie at least 45 ps (0.12 LSB) from the transistors'. The spread at tt is 0.5 LSB because 250 ns lies near a code edge there, so the jitter of 23 ps rms over the conversion splits the conversions between two codes.
+The agreement intervals are 3.3 ns, 3 Ts + Th + 50 ps, STOP nine tenths of a slow period after the eleventh OSCS rising edge (10.9 Ts plus the slow startup) and 251.7 ns. Model and transistors give the same codes at every interval and corner but one: at ss_cold 251.7 ns reads NF 15 on transistors and 14 in the model, whose code changes 45 ps above the interval, so after 16 slow periods the model's edges there lie at least 45 ps (0.12 LSB) from the transistors'. The spread at tt is 0.5 LSB because 250 ns lies near a code edge there, so the jitter (23 ps rms over the conversion) and the wander split the conversions between two codes.
 
 The search on model codes and `make trim-codes` agree. On transistor codes the search evaluated CTL_F 8, 4, 6 and 5 at tt, estimated 264.6, 444.1, 351.0 and 391.2 ps, chose CTL_S 14 and CTL_F 5, and read a trimmed LSB of 395.1 ps from the periods of its own conversions (`signoff run benches/trim_codes.toml` on the tree of aacf068, SIGNOFF PASS, 51 minutes on one core beside other simulations). On the 30 `dco_pair` samples of the CI run the search on model codes brought every sample into 350 to 430 ps (361 to 412 ps). Three samples with tau of 97 to 137 ps at the default codes ended at CTL_S 15 and CTL_F 0, at the end of the range, and the others moved CTL_F alone. These LSB figures come from the model of each sample, whose periods at other codes are interpolated between the three codes of its pair run.
 
@@ -203,7 +206,7 @@ With the words and tau of the trim, the rebuilt time is off by tens of LSB at th
 
 with R_b = F/B, H_b = F_high/B and Ts = window/count. It rejects a count without its valid bit, a zero or missing count, a run of the wrong mode, a garbled register word, a Ts outside 0.84 to 1.18 of Ts0 (the drift budget is 0.88 to 1.16), an H_b/R_b outside 0.9 to 1.1 of its trim-point value (the duty cycle budget of 48 to 52 % allows 0.92 to 1.08) and a tau outside 300 to 500 ps, the specification's LSB. A bound on R_b alone would not serve, because Ts/tau moves by up to 16 % at ss, 1.62 V and -40 C.
 
-The `model` bench simulates the pair at 1.62 and 1.98 V at -40 and 125 C at its process corner, besides -40 and 125 C at 1.8 V, counts a beat run of B = 1024 and a period run of W = 16 from each end's parameters, refreshes, and prints the worst absolute error of the rebuilt time over 0.5 to 300 ns (inputs tau/7.3 apart) in the end's own settled tau. Every end takes the thresholds that the deck bisected at 1.8 V and 27 C, because the deck costs about 1.8 minutes a run. A falling threshold that moves at an end moves H_b with it, but a rising one is an offset of every code that no refresh removes, 0.026 LSB for 10 ps. The figures below are from `signoff sim signoff/hestoa.toml model --corner tt,ss_cold,ff_hot` at 3843fb1 (model, block simulations of the extracted core).
+The `model` bench simulates the pair at 1.62 and 1.98 V at -40 and 125 C at its process corner, besides -40 and 125 C at 1.8 V, counts a beat run of B = 1024 and a period run of W = 16 from each end's parameters, refreshes, and prints the worst absolute error of the rebuilt time over 0.5 to 300 ns (inputs tau/7.3 apart) in the end's own settled tau. Every end takes the thresholds that the deck bisected at 1.8 V and 27 C, because the deck costs about 1.8 minutes a run. A falling threshold that moves at an end moves H_b with it, but a rising one is an offset of every code that no refresh removes, 0.026 LSB for 10 ps. The figures below are from `signoff sim signoff/hestoa.toml model --corner tt,ss_cold,ff_hot` at 3843fb1 (model, block simulations of the extracted core), and the CI run read the same to the printed digits.
 
 | Refresh figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -230,16 +233,26 @@ The converter benches drive the system side through `benches/controller.inc`: SY
 
 `benches/logic_bench.sv` drives decision sequences into the logic in Icarus and compares every word and flag with a reference function of the conversion steps. It has known answers of the counting rule (S, F reads NF 1 and S, S, F reads NF 2) and of re-arming by ARM alone (the four words of `make demo`), NC and NF overflow, no START, no STOP, RST_N in the coarse and in the fine step, ARM dropped before and after START, a second START or STOP, a CTL write at NC = 10, the registers across RST_N and SYS_RST_N, and 400 random conversions from a fixed seed. It checks the count runs against a reference of their own (known beat runs, random beat runs, period runs at W of 0 and 20, START late, runs ended by ARM and RST_N, writes during a run) and re-arms ARM from 0.1 to 40.1 ns after RUN falls in 0.5 ns steps. `benches/logic_reset.sv` leaves every pin unknown until the resets are asserted and counts the output bits that are neither 0 nor 1 in reset, after it and once armed. Both run in the command bench `logic` (rows `logic_bench` and `logic_reset`). The planted fault `tests/faults/trim_reset_by_rst_n.patch` lets RST_N reset the trim registers, and `tests/faults/window_stop_before_synchroniser.patch` stops a period run before the window's synchroniser has drained. The bench fails both.
 
-`flow/run.sh` (command bench `flow`, `make flow`) runs the stock OpenROAD-flow-scripts flow on sky130hd with `flow/config.mk` into `build/flow`, and stops before the flow's `make lvs`, which fails as installed. `flow/constraint.sdc` puts clocks on CNC (10.0 ns, the shortest slow period of the design's window), CNF (9.4 ns), SYSCLK (10 ns) and ARM (40 ns, shorter than any arming cycle), asynchronous to each other. ARM's clock stops where ARM gates RUN and the end flags' clear, and the overflow flop's clock on the armed flop is created once the tree is built. DETECT's input delays after CNF's falling edge come from the crossing sweep: at most 9.4 - 3.83 ns and at least 6.47 ns, the shortest settling and hold times of the table in the alignment detector section. The flow repairs timing at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5 % derate, and `flow/report.tcl` extracts the routed design at maximum and minimum RC for them and at nominal RC for power at tt.
+`benches/counts.sp` (bench `counts`, row `count_error`) runs a period run of a 2^5 SYSCLK window and then a beat run of three beats on the whole converter with the logic. It writes COUNT_MODE and BEATS through the register port and reads COUNT_LOW, HIGH_LOW and COUNT_STATUS back through it after each DONE. `hestoa/counts.py` compares the period count with the window over the run's first-edge-timed Ts, and F and F_high with an ideal quantiser of the run's mean periods at the phase of its own fast edges. The high count is quantised once a beat, and while Ts/tau lies near a whole number every beat meets the same phase, so it can stand up to B counts from B Th/tau (`doc/failures.md`). B Ts/tau and B Th/tau are printed beside it.
 
-| Flow figure (`flow` bench in the CI run of 204fa6f, 2.2 minutes) | Value |
+| Count figure (`counts` bench in the CI run, transistors with the core extracted) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Period run: count, window over Ts | 25, 24.79 | 21, 20.79 | 24, 23.73 |
+| Beat run: F, ideal quantiser, B Ts/tau | 98, 98, 97.63 | 120, 120, 119.86 | 88, 88, 87.89 |
+| Beat run: F_high, ideal quantiser, B Th/tau | 48, 48, 48.76 | 57, 57, 58.37 | 44, 44, 44.18 |
+| Worst count error (row `count_error`) | 0.21 | 0.21 | 0.27 |
+
+`flow/run.sh` (command bench `flow`, `make flow`) runs the stock OpenROAD-flow-scripts flow on sky130hd with `flow/config.mk` into `build/flow`, and stops before the flow's `make lvs`, which fails as installed. `flow/constraint.sdc` puts clocks on CNC (10.0 ns, the shortest slow period of the design's window), CNF (9.4 ns), SYSCLK (10 ns) and ARM (40 ns, shorter than any arming cycle), asynchronous to each other. ARM's clock stops where ARM gates RUN and the end flags' clear. RUN clocks the flops that hold the run's mode and overflow flag and the end toggle, on a clock generated from ARM at the gate that drives RUN, created once the tree is built. DETECT's input delays after CNF's falling edge come from the crossing sweep: at most 9.4 - 3.83 ns and at least 6.47 ns, the shortest settling and hold times of the table in the alignment detector section. The flow repairs timing at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5 % derate, and `flow/report.tcl` extracts the routed design at maximum and minimum RC for them and at nominal RC for power at tt.
+
+| Flow figure (`flow` bench in the CI run, 5.6 minutes) | Value |
 |---|---|
 | Violations: routing DRC, antenna, slew and capacitance, pulse width | 0, 0, 0, 0 |
-| Worst setup and hold slack, slow and fast corners, 5 % derate | 0.902 ns, 0.074 ns |
-| Die, standard cells | 105.69 by 105.69 um, 440 cells of 5610 um2 (54.1 % of the core) |
-| Power at tt, every clock at its period, 0.1 transitions a period on the data inputs | 1.400 mW |
+| Worst setup and hold slack, slow and fast corners, 5 % derate | 0.122 ns, 0.159 ns |
+| Die, standard cells | 185.91 by 185.91 um, 1369 cells of 15958 um2 (48.6 % of the core) |
+| Power at tt, every clock at its period, 0.1 transitions a period on the data inputs | 3.020 mW |
+| Power at tt, one conversion of a 300 ns input every 10 us, CNC and CNF running only during it | 1.674 mW |
 
-The conversion clocks run only during a conversion, so the power is an upper bound for them.
+The conversion clocks run only during a conversion, so the first power figure is an upper bound for them. At one conversion every 10 us SYSCLK and its registers take most of the second.
 
 ## Layout
 
@@ -309,26 +322,27 @@ Required tools: ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, OpenR
 
 ## CPU time
 
-`.ci/run` on a clean clone of 204fa6f with an empty HOME took 25.0 minutes on 8 cores, of which the spec check of `signoff/hestoa.toml` took 1024 s and its three planted faults 410 s. The earlier run of e2cf14f, without the logic and the flow, took 24.3 minutes on 8 cores (156 CPU minutes), 1164 s for the spec check and 230 s for two faults. The converter benches limit the time step to 40 ps and the threshold bisections to 20 ps between edges. Against a run limited to 5 ps, the startup bench at tt reads each period within 1.3 ps and tau within 0.1 ps with a 40 ps limit, and the 20 ps limit moves each threshold by less than the bisection's 0.5 ps at tt and ss_cold (scratch runs of the extracted core at 6de23ac). At tt the convert bench reads the same codes and a code error 0.03 LSB apart at half the time, and code_error reads 0.570 LSB against 0.570 LSB. The table gives the wall time of one run in the CI run of e2cf14f (the logic and flow rows in that of 204fa6f), from the times of the first and last file in its run folder, with up to eight simulations sharing the cores, so a run alone is faster.
+`.ci/run` on a clean clone of ee693a8 with an empty HOME took 28.8 minutes on 8 cores (175 CPU minutes), of which the spec check of `signoff/hestoa.toml` took 1295 s and its four planted faults 385 s. The earlier run of 204fa6f, without the count runs, the refresh and the wander, took 25.0 minutes, 1024 s for the spec check and 410 s for three faults. The converter benches limit the time step to 40 ps and the threshold bisections to 20 ps between edges. Against a run limited to 5 ps, the startup bench at tt reads each period within 1.3 ps and tau within 0.1 ps with a 40 ps limit, and the 20 ps limit moves each threshold by less than the bisection's 0.5 ps at tt and ss_cold (scratch runs of the extracted core at 6de23ac). At tt the convert bench reads the same codes and a code error 0.03 LSB apart at half the time, and code_error reads 0.570 LSB against 0.570 LSB. The table gives the wall time of one run in the CI run of ee693a8, from the times of the first and last file in its run folder, with up to eight simulations sharing the cores, so a run alone is faster.
 
 | Bench | Simulated | Runs | Wall time a run | Wall time, all runs together |
 |---|---|---|---|---|
-| startup | 110 ns | 3 corners | 11 to 17 s | 0.8 min |
-| convert | 920 ns | 3 corners | 1.5 to 1.6 min | 4.6 min |
-| sequence | about 1.7 us | tt | 3.1 min | 3.1 min |
-| range | 1060 ns | 3 corners | 1.6 to 1.7 min | 5.0 min |
-| code_error | DCO pair and six conversions, about 1.6 us | 3 corners | 2.1 to 2.5 min | 6.7 min |
-| trim | threshold deck, the search on model codes (a 200 ns pair run alone and one 155 ns run with STOP for each code), four 160 ns runs at the chosen code, eight conversions, four 75 ns pair runs | 3 corners | 9.0 to 10.0 min | 28.1 min |
-| skew | nine 10.5 ns runs a sample | 30 samples at tt and 3 corners | 9 to 15 s | 6.5 min |
-| skew_fall | nine 14 ns runs a sample | 30 samples at tt and 3 corners | 15 to 22 s | 9.5 min |
-| dco_pair | three 75 ns runs a sample, then the search on its model codes | 30 samples | 23 to 37 s | 14.1 min |
-| thresholds | one 85 ns run, then eighteen runs of 27 to 38 ns | 3 corners | 1.8 to 1.9 min | 5.5 min |
-| model | as trim without the conversions, then the pair runs at -40 and 125 C at 1.8 V and at both ends of 1.62 and 1.98 V, and about 5,500 model conversions and two count runs at each end (wall time from `signoff sim` at 3843fb1, three corners together) | 3 corners | 12.9 to 15.0 min | 41.2 min |
-| jitter | threshold deck, pair runs at the default codes, .noise on one stage, 200 model conversions | 3 corners | 4.1 to 5.2 min | 13.6 min |
-| agree | threshold deck, pair runs at the default codes, four conversions of about 700 ns in all | 3 corners | 6.1 to 6.8 min | 19.3 min |
-| the two planted faults, each drawing the core again | startup and jitter | 3 corners each | | 3.8 min |
+| startup | 110 ns | 3 corners | 10 to 11 s | 0.5 min |
+| convert | 920 ns | 3 corners | 1.6 to 1.8 min | 5.1 min |
+| sequence | about 1.7 us | tt | 3.4 min | 3.4 min |
+| range | 1060 ns | 3 corners | 1.8 to 2.0 min | 5.9 min |
+| code_error | DCO pair and six conversions, about 1.6 us | 3 corners | 2.2 to 2.7 min | 7.3 min |
+| counts | a period run of a 320 ns window and a beat run of three beats, 2.94 us | 3 corners | 5.4 to 5.7 min | 16.6 min |
+| trim | threshold deck, the search on model codes (a 200 ns pair run alone and one 155 ns run with STOP for each code), four 160 ns runs at the chosen code, eight conversions, four 75 ns pair runs | 3 corners | 7.5 to 8.5 min | 23.8 min |
+| skew | nine 10.5 ns runs a sample | 30 samples at tt and 3 corners | 9 to 11 s | 5.4 min |
+| skew_fall | nine 14 ns runs a sample | 30 samples at tt and 3 corners | 14 to 15 s | 7.9 min |
+| dco_pair | three 75 ns runs a sample, then the search on its model codes | 30 samples | 20 to 28 s | 11.1 min |
+| thresholds | one 85 ns run, then eighteen runs of 27 to 38 ns | 3 corners | 1.7 to 1.8 min | 5.1 min |
+| model | as trim without the conversions, then the pair runs at -40 and 125 C at 1.8 V and at both ends of 1.62 and 1.98 V, and about 5,500 model conversions and two count runs at each end | 3 corners | 12.4 to 14.4 min | 39.8 min |
+| jitter | threshold deck, pair runs at the default codes, .noise on one stage, 600 model conversions | 3 corners | 3.2 to 3.7 min | 10.1 min |
+| agree | threshold deck, pair runs at the default codes, four conversions of about 700 ns in all | 3 corners | 5.0 to 5.9 min | 16.0 min |
+| the four planted faults, two of them drawing the core again | startup, jitter and the logic bench twice | 3 corners each for the first two | | 6.4 min |
 | `signoff/vernier_core.toml` | DRC, LVS, extraction, core_skew at 3 corners, layout fault | | | about 1 min |
-| logic | the logic bench and the reset test in Icarus | one | 1 s | 1 s |
-| flow | the stock OpenROAD flow on 2 cores and the report | one | 2.2 min | 2.2 min |
+| logic | the logic bench and the reset test in Icarus | one | 17 s | 17 s |
+| flow | the stock OpenROAD flow on 2 cores and the report | one | 5.6 min | 5.6 min |
 
 Each model bench runs its block simulations once for each corner, and the benches share no results, so the threshold deck and the pair runs at the default codes are simulated by four benches at every corner.

@@ -10,7 +10,7 @@ The interval is rebuilt as
 
 where Ts and Tf are the slow and fast periods timed from each ring's first edge and Th is the slow ring's high time. The baseband applies the words R and H that the trim procedure stores in the macro's registers.
 
-Every figure below names its source: transistors (the analog blocks as schematics with estimated wire loads), extracted (the drawn core `vernier_core` from its layout, the rest as schematics) or model (the behavioural model with parameters from block simulations of the extracted core at the same corner). Unless a row says otherwise, the figures come from `.ci/run` on a clean clone of 204fa6f (2026-12-22), which runs `signoff run` on every configuration in `signoff/` and ended SIGNOFF PASS for both.
+Every figure below names its source: transistors (the analog blocks as schematics with estimated wire loads), extracted (the drawn core `vernier_core` from its layout, the rest as schematics) or model (the behavioural model with parameters from block simulations of the extracted core at the same corner). Unless a row says otherwise, the figures come from `.ci/run` on a clean clone of ee693a8 (2026-12-23), which runs `signoff run` on every configuration in `signoff/` and ended SIGNOFF PASS for both.
 
 ## Pins
 
@@ -122,12 +122,14 @@ Each row of the specification, with the figure at every corner it is judged at, 
 | Highest LSB with the trimmed code | 1.62 and 1.98 V, -40 and 125 C | at most 500 ps | 452.5 ps | 455.4 ps | 454.0 ps | ss_cold | 44.6 ps | extracted |
 | Smallest full scale with the trimmed code (`range_ends`) | 1.62 and 1.98 V, -40 and 125 C | at least 300 ns | 388.5 ns | 427.7 ns | 358.3 ns | ff_hot | 58.3 ns | extracted |
 | Arbiter rising threshold, mean and 3 sigma | 30 mismatch samples | 40 ps | -9.7 to +8.2 ps | | | tt | 30.3 ps | extracted |
-| INL after trim | 0.5 to 300 ns, 1.8 V, 27 C | at most 1.5 LSB rms | 0.065 | 0.058 | 0.092 | ff_hot | 1.41 LSB | model |
+| INL after trim | 0.5 to 300 ns, 1.8 V, 27 C | at most 1.5 LSB rms | 0.062 | 0.051 | 0.064 | ff_hot | 1.44 LSB | model |
 | DNL after trim (stretch) | 0.5 to 300 ns, 1.8 V, 27 C | at most 0.3 LSB rms | 0.211 | 0.199 | 0.149 | tt | 0.089 LSB | model |
-| INL at -40 and 125 C with the words of 27 C (stretch) | 0.5 to 300 ns | at most 3 LSB rms | 0.242 | 0.248 | 0.234 | ss_cold | 2.75 LSB | model |
-| Single-shot spread at 250 ns | 200 seeded conversions, an estimate from .noise | at most 1.2 LSB rms | 0.50 | 0 | 0.14 | tt | 0.70 LSB | model |
+| INL at -40 and 125 C with the words of 27 C (stretch) | 0.5 to 300 ns | at most 3 LSB rms | 0.216 | 0.261 | 0.217 | ss_cold | 2.74 LSB | model |
+| Single-shot spread at 250 ns | 200 seeded conversions with jitter and wander, an estimate from .noise | at most 1.2 LSB rms | 0.50 | 0.34 | 0.44 | tt | 0.70 LSB | model |
 | Overflowed conversions of the spread input (`spread_overflow`) | 200 conversions | 0 | 0 | 0 | 0 | every | | model |
 | Model against transistor codes | four intervals | at most 1 LSB | 0 | 1 | 0 | ss_cold | 0 | model and extracted |
+| Rebuilt time after a field refresh (`refresh_error`) | 1.62 and 1.98 V, -40 and 125 C, 0.5 to 300 ns | at most 1 LSB | 0.69 | 0.68 | 0.72 | ff_hot | 0.28 LSB | model |
+| Beat and period counts against the run's periods (`count_error`) | period run of 2^5 SYSCLK, beat run of 3 beats | at most 1 count | 0.21 | 0.21 | 0.27 | ff_hot | 0.73 count | extracted |
 | Average analog power | 300 ns input | at most 0.55 mW | 0.377 mW | | | tt | 0.173 mW | extracted |
 | Enable to first output edge, worse DCO | | at most 2.5 ns | 1.89 ns | 2.31 ns | 1.76 ns | ss_cold | 0.19 ns | extracted |
 | Rising threshold, nominal (`rising_threshold`) | pulse-source edges | within 20 ps | -0.2 ps | +0.6 ps | +0.2 ps | ss_cold | 19.4 ps | extracted |
@@ -141,11 +143,11 @@ Each row of the specification, with the figure at every corner it is judged at, 
 | Logic bench failures | Icarus | 0 | 0 | | | | | RTL |
 | Unknown outputs after reset | Icarus | 0 | 0 | | | | | RTL |
 | Flow violations | routed logic | 0 | 0 | | | | | flow |
-| Setup slack | slow and fast, 5 % derate | at least 0 ns | 0.902 ns | | | | 0.902 ns | flow |
-| Hold slack | slow and fast, 5 % derate | at least 0 ns | 0.074 ns | | | | 0.074 ns | flow |
-| Logic power (stretch, reported) | tt, every clock at its period | | 1.400 mW | | | | | flow |
+| Setup slack | slow and fast, 5 % derate | at least 0 ns | 0.122 ns | | | | 0.122 ns | flow |
+| Hold slack | slow and fast, 5 % derate | at least 0 ns | 0.159 ns | | | | 0.159 ns | flow |
+| Logic power (stretch, reported) | tt, every clock at its period | | 3.020 mW | | | | | flow |
 
-The rows `range_ends`, `pair_trim_margin`, `pair_ts_spread`, `core_skew`, `spread_overflow` and the threshold rows other than the arbiter's are the project's own rows beside the specification's. The specification's stretch rows (`dnl`, `inl_temperature`) are printed and gate nothing.
+The rows `range_ends`, `pair_trim_margin`, `pair_ts_spread`, `core_skew`, `spread_overflow`, `refresh_error`, `count_error` and the threshold rows other than the arbiter's are the project's own rows beside the specification's. The specification's stretch rows (`dnl`, `inl_temperature`) are printed and gate nothing.
 
 ## Transfer curve and linearity
 
@@ -183,8 +185,8 @@ R and H are unsigned with 6 integer and 10 fraction bits (0 to 63.999). Rounding
 |---|---|---|---|---|
 | Codes chosen (CTL_S, CTL_F) | 14, 5 | 14, 5 | 14, 5 | model |
 | tau estimates at CTL_F 8, 4, 6 and 5 | 269, 444, 356, 398 ps | 274, 460, 372, 407 ps | 257, 425, 343, 385 ps | model |
-| R | 32.729 (0x82EA) | 34.537 (0x8A26) | 31.682 (0x7EBA) | model |
-| H | 16.273 (0x4118) | 17.243 (0x44F9) | 15.860 (0x3F71) | model |
+| R | 32.438 (0x81C0) | 34.454 (0x89D1) | 31.297 (0x7D30) | model |
+| H | 16.119 (0x407A) | 17.123 (0x447E) | 15.558 (0x3E3B) | model |
 | Trimmed LSB, eight tester intervals at the chosen code | 394.6 ps | 410.2 ps | 380.0 ps | extracted |
 
 Over 30 fixed-seed local-mismatch samples of the DCO pair at tt the default codes give tau from 97 to 572 ps. The same search, on each sample's model codes, brought all 30 samples into 350 to 430 ps (361 to 412 ps), three of them at CTL_S 15 and CTL_F 0 (`dco_pair` bench, extracted core, same CI run). `make trim-codes` runs the whole search on transistor codes: at tt it chose CTL_S 14 and CTL_F 5 and read a trimmed LSB of 395.1 ps (`signoff run benches/trim_codes.toml` on the tree of aacf068, 51 minutes on one core).
@@ -212,7 +214,7 @@ The refresh (`hestoa/refresh.py`) scales the trim's fitted figures by the drift 
 
 The fitted figures are kept because the conversion's effective periods differ from the settled ones that the counts see (start-up kick and first periods). At the trim point the fitted R, H and tau lie up to 0.6, 0.7 and 0.6 % from the settled Ts/tau, Th/tau and tau (model bench, run below). The baseband writes R and H, rounded to 10 fraction bits, and rebuilds T = tau ((NC - 1) R + EDGE H + NF - 1/2). The refresh rejects, with a message that names the fault, a run without its valid bit (it ended on an overflow, ARM or RST_N), a zero or missing count, a run of the wrong mode, a garbled word (not 16 bits, or reserved bits set), a Ts outside 0.84 to 1.18 of Ts0 (the drift budget is 0.88 to 1.16), an H_b/R_b outside 0.9 to 1.1 of its trim-point value (the duty cycle budget is 48 to 52 %), and a tau outside the specification's 300 to 500 ps.
 
-The refresh error is the worst absolute error of the rebuilt time over 0.5 to 300 ns, inputs tau/7.3 apart, in the end's own settled tau, with B = 1024 and W = 16 (`model` bench, project row `refresh_error`, `signoff sim signoff/hestoa.toml model --corner tt,ss_cold,ff_hot` at 3843fb1, model). Quantisation alone gives 0.5 LSB.
+The refresh error is the worst absolute error of the rebuilt time over 0.5 to 300 ns, inputs tau/7.3 apart, in the end's own settled tau, with B = 1024 and W = 16 (`model` bench, project row `refresh_error`, `signoff sim signoff/hestoa.toml model --corner tt,ss_cold,ff_hot` at 3843fb1, model; the CI run read the same to the printed digits). Quantisation alone gives 0.5 LSB.
 
 | Refresh error | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -229,7 +231,7 @@ The controller keeps asynchronous counters on the detector's CNC and CNF and sit
 
 `flow/run.sh` places and routes the logic with the stock OpenROAD flow on sky130hd (command bench `flow`). Clocks are CNC (10.0 ns, the shortest slow period of the design's window), CNF (9.4 ns), SYSCLK (10 ns) and ARM (40 ns), asynchronous to each other. RUN clocks the flops that hold the run's mode and overflow and the end toggle, on a clock generated from ARM at the gate that drives RUN. DETECT arrives after CNF's falling edge as the crossing sweep measured it: its latest change comes 3.83 ns before the next fall and its earliest 6.47 ns after a fall (the shortest settling and hold times of `make sweep` at 18dd097). Timing is repaired and reported at the slow (ss, 1.60 V, 100 C, maximum RC) and fast (ff, 1.95 V, -40 C, minimum RC) corners with a 5 % derate.
 
-| Logic figure (`signoff sim signoff/hestoa.toml flow --corner tt` on d394f4d, 5.4 minutes on 2 cores) | Value |
+| Logic figure (`signoff sim signoff/hestoa.toml flow --corner tt` on d394f4d, 5.4 minutes on 2 cores, and the same figures in the CI run) | Value |
 |---|---|
 | Violations (routing DRC, antenna, slew and capacitance, pulse width) | 0 |
 | Worst setup slack, slow and fast corners, 5 % derate | 0.122 ns |
