@@ -314,7 +314,7 @@ Required tools: ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, OpenR
 | `circuits/` | One cell a file (hand-written SPICE on sky130_fd_pr), the drawn core `vernier_core` with its falling element `align_fall`, and the parents `align_detector` and `hestoa_core` |
 | `rtl/` | The logic (controller, registers and result register) and its d_cosim top |
 | `benches/` | ngspice decks, the fixtures `core.inc`, `converter.inc`, `pair.inc` and `record.inc`, the command benches with the model's block simulations (`blocks.py`), and the configurations that CI does not run |
-| `hestoa/` | Python: the behavioural model, waveform measurement, rebuild formula, conversions read from a run, linearity, trim procedure |
+| `hestoa/` | Python: the behavioural model, waveform measurement, rebuild formula, conversions and count registers read from a run, linearity, trim procedure, field refresh |
 | `scripts/` | Layout, core picture, crossing sweep, tables, demo |
 | `signoff/` | The configurations, the locked limits and the pending list |
 | `tests/` | Unit tests, `cases/` (decks written here) and `faults/` (planted bugs) |
