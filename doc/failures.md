@@ -288,3 +288,27 @@ With the beat counts compared with B Ts/tau and B Th/tau, the count row read 1.3
 Cause: the high count is quantised once a beat. At ss_cold Ts/tau is 39.95, so every beat meets the slow ring at nearly the same phase, each high run reads 19 edges against 19.46, and the three errors add. Only F, whose ends are both changes of the same kind, stays within one count of B Ts/tau.
 
 Fix: the bench compares F and F_high with an ideal quantiser of the same run's mean periods at the phase of its own fast edges (`hestoa/counts.py`), and prints B Ts/tau and B Th/tau beside them. In the field a beat run of 1024 beats averages the quantisation over the phases unless Ts/tau lies within about 1/1024 of a whole number, and the rings' jitter, about 35 ps a beat, spreads the phases further.
+
+## Beat run of the model with the start-up kick
+
+The first refresh row read 0.859 LSB at ss, 1.62 V and -40 C (`signoff sim signoff/hestoa.toml model --corner ss_cold,ff_hot` at 596ba1d, model), with H about 0.27 LSB low.
+
+Cause: the kick is measured only over about eleven slow periods after STOP, where the pull between the running rings still swings with their phase (-80 to +35 ps there). The model's beat run held the last shifts through 1024 beats, which moved the decided high time by about 100 ps.
+
+Fix: the beat run takes the rings' periods one by one and then settled, with the thresholds and without the kick (`model.beat_run`). The row reads 0.681 LSB there.
+
+## Read data above bit 31 of the d_cosim output
+
+With one 40-bit output vector in the d_cosim top, the register read data on bits 32 to 39 read wrong in ngspice (rd8 to rd15 stuck high).
+
+Cause: ngspice's Verilator shim tests an output bit with a 32-bit shift.
+
+Fix: the read data is a 16-bit port of its own, declared ahead of the other 24 bits, so the deck's node list still runs from bit 39 down to bit 0 (`rtl/hestoa_cosim.sv`).
+
+## Slew and capacitance violations behind ARM
+
+The first flow run of the logic with the count runs ended with 158 slew and capacitance violations.
+
+Cause: the flow takes every net that ARM reaches through gates as a clock net and never buffers it, and RUN, which now also gated the pending flag, cleared every counter asynchronously.
+
+Fix: the counters are cleared on their own clocks or from the system side (count_clear, from the load until the next run is seen on SYSCLK), so the nets behind ARM carry few loads. RUN clocks only the run's mode, the overflow flag and the end toggle, on a clock generated from ARM (`flow/constraint.sdc`). The flow then routed with no violation.
