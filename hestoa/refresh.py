@@ -3,7 +3,7 @@
 import operator
 from typing import NamedTuple
 
-from hestoa.rebuild import BEATS_MAX, COUNT_BITS, SYSCLK_PERIOD, WINDOW_BITS_MAX, to_fixed
+from hestoa.rebuild import BEATS_MAX, COUNT_BITS, SYSCLK_PERIOD, WINDOW_BITS_MAX, _integer, to_fixed
 
 BEAT = "beat"
 PERIOD = "period"
@@ -63,12 +63,9 @@ def _word(value, name):
 def _setting(mode, setting):
     low, high = (1, BEATS_MAX) if mode == BEAT else (0, WINDOW_BITS_MAX)
     try:
-        number = operator.index(setting)
-    except TypeError:
-        raise Rejected(f"{mode} run setting is not an integer: {setting!r}") from None
-    if not low <= number <= high:
-        raise Rejected(f"{mode} run setting {number} is outside {low} to {high}")
-    return number
+        return _integer(setting, f"{mode} run setting", low, high)
+    except ValueError as error:
+        raise Rejected(str(error)) from None
 
 
 def readout(mode, setting, count, high, valid):

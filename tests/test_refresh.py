@@ -96,8 +96,8 @@ def test_rejections(beat_run, period_run, message):
     (FIELD_BEAT._replace(status=1.0 * FIELD_BEAT.status), "COUNT_STATUS is not a register word"),
     (FIELD_BEAT._replace(count_low="0x8400"), "COUNT_LOW is not a register word"),
     (FIELD_BEAT._replace(status=FIELD_BEAT.status | 1 << 12), "reserved bits"),
-    (FIELD_BEAT._replace(setting=0), "setting 0 is outside 1 to 4095"),
-    (FIELD_BEAT._replace(setting=4096), "setting 4096"),
+    (FIELD_BEAT._replace(setting=0), "setting = 0 is outside 1 to 4095"),
+    (FIELD_BEAT._replace(setting=4096), "setting = 4096"),
 ])
 def test_garbled_registers_are_rejected(garbled, message):
     with pytest.raises(Rejected, match=message):
@@ -107,7 +107,7 @@ def test_garbled_registers_are_rejected(garbled, message):
 
 
 def test_garbled_window_setting_is_rejected():
-    with pytest.raises(Rejected, match="setting 21 is outside 0 to 20"):
+    with pytest.raises(Rejected, match="setting = 21 is outside 0 to 20"):
         refresh(POINT, FIELD_BEAT, FIELD_PERIOD._replace(setting=21))
 
 
