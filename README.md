@@ -322,7 +322,7 @@ Required tools: ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, OpenR
 
 ## CPU time
 
-`.ci/run` on a clean clone of ee693a8 with an empty HOME took 28.8 minutes on 8 cores (175 CPU minutes), of which the spec check of `signoff/hestoa.toml` took 1295 s and its four planted faults 385 s. The earlier run of 204fa6f, without the count runs, the refresh and the wander, took 25.0 minutes, 1024 s for the spec check and 410 s for three faults. A second run on 2ac8275, whose changes since ee693a8 are in the documents alone, took 31.7 minutes, 1399 s for the spec check and 445 s for the faults, with the same verdicts and figures. The spec check keeps the eight cores busy, so its time follows the CPU minutes of the benches, and the faults' time follows the model fault, which reruns the jitter bench at three corners on two cores. CI is therefore at the 30-minute aim, and a bench added to it must come with a saving elsewhere. The converter benches limit the time step to 40 ps and the threshold bisections to 20 ps between edges. Against a run limited to 5 ps, the startup bench at tt reads each period within 1.3 ps and tau within 0.1 ps with a 40 ps limit, and the 20 ps limit moves each threshold by less than the bisection's 0.5 ps at tt and ss_cold (scratch runs of the extracted core at 6de23ac). At tt the convert bench reads the same codes and a code error 0.03 LSB apart at half the time, and code_error reads 0.570 LSB against 0.570 LSB. The table gives the wall time of one run in the CI run of ee693a8, from the times of the first and last file in its run folder, with up to eight simulations sharing the cores, so a run alone is faster.
+`.ci/run` on a clean clone of ee693a8 with an empty HOME took 28.8 minutes on 8 cores (175 CPU minutes), of which the spec check of `signoff/hestoa.toml` took 1295 s and its four planted faults 385 s. The earlier run of 204fa6f, without the count runs, the refresh and the wander, took 25.0 minutes, 1024 s for the spec check and 410 s for three faults. A second run on 2ac8275, whose changes since ee693a8 are in the documents alone, took 31.7 minutes, 1399 s for the spec check and 445 s for the faults, with the same verdicts and figures, and a third on 076d9b5 (a refactor of the refresh's setting check) took 36.9 minutes, 1699 s and 452 s, again with the same figures. The spec check keeps the eight cores busy, so its time follows the CPU minutes of the benches, and the faults' time follows the model fault, which reruns the jitter bench at three corners on two cores. The wall time varies with the host by about a quarter, so CI now runs over the 30-minute aim, and a bench added to it must come with a saving elsewhere. The converter benches limit the time step to 40 ps and the threshold bisections to 20 ps between edges. Against a run limited to 5 ps, the startup bench at tt reads each period within 1.3 ps and tau within 0.1 ps with a 40 ps limit, and the 20 ps limit moves each threshold by less than the bisection's 0.5 ps at tt and ss_cold (scratch runs of the extracted core at 6de23ac). At tt the convert bench reads the same codes and a code error 0.03 LSB apart at half the time, and code_error reads 0.570 LSB against 0.570 LSB. The table gives the wall time of one run in the CI run of ee693a8, from the times of the first and last file in its run folder, with up to eight simulations sharing the cores, so a run alone is faster.
 
 | Bench | Simulated | Runs | Wall time a run | Wall time, all runs together |
 |---|---|---|---|---|
