@@ -1,5 +1,5 @@
 * vernier core: both rings, the rising-edge arbiter, and the falling element
-* with its input stages, drawn as one cell by scripts/layout.py; align_logic
+* with its input stages, drawn as one cell by layout/vernier_core.py; align_logic
 * stays outside, on OSCF_B, OSCS_N and the four grants
 
 .subckt vernier_core ENS ENF VBN VBP VTUNE_S VTUNE_F

@@ -6,7 +6,7 @@ LAYOUT_CELLS := align_dummy align_input dco arbiter align_fall vernier_core
 # gdstk comes with the package's extras (make setup); planted faults redraw
 # the core with this target in a copy of the project, where nothing is installed
 layout:
-	$(PYTHON) scripts/layout.py --out $(BUILD)/layout --cells $(LAYOUT_CELLS)
+	$(PYTHON) layout/parts.py --out $(BUILD)/layout $(LAYOUT_CELLS)
 
 # the picture of the core in doc/, from KLayout's Python module
 PYTHON_EXE ?= python3

@@ -5,8 +5,8 @@ import pytest
 
 pytest.importorskip("gdstk")
 
-PATH = pathlib.Path(__file__).resolve().parent.parent / "scripts" / "layout.py"
-SPEC = importlib.util.spec_from_file_location("layout", PATH)
+PATH = pathlib.Path(__file__).resolve().parent.parent / "layout" / "parts.py"
+SPEC = importlib.util.spec_from_file_location("parts", PATH)
 layout = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(layout)
 
@@ -83,32 +83,22 @@ def test_wide_devices_get_two_fingers():
     assert layout.device_cell_name(wide) == "pfet_01v8_w4p5_l0p25_nf2"
 
 
-def test_stage_of_ring_devices():
-    def device(drain, gate):
-        return layout.Device("x", "sky130_fd_pr__nfet_01v8", [drain, gate, "s", "b"], 1, 0.15)
-    assert layout.stage_of(device("n3", "n2")) == 3
-    assert layout.stage_of(device("cb1", "n4")) == 4
-    assert layout.stage_of(device("OUT", "n5")) == 5
-    assert layout.stage_of(device("cb0", "CTL0")) == 6
+def test_mirrored_cell_ports_land_at_mirrored_x():
+    child = layout.Drawn(layout.gdstk.Cell("child"), {"A": (1.2, 3.0), "B": (-0.4, 3.0)}, 3.0)
+    top = layout.gdstk.Cell("top")
+    plain = layout.place_cell(top, child, (10.0, -3.0))
+    mirrored = layout.place_cell(top, child, (-10.0, -3.0), mirrored=True)
+    assert plain == {"A": (11.2, 0.0), "B": (9.6, 0.0)}
+    assert mirrored == {"A": (-11.2, 0.0), "B": (-9.6, 0.0)}
 
 
-def test_pack_shares_rows_only_without_overlap():
-    tracks = [layout.Track("a", 0, 10), layout.Track("b", 5, 15), layout.Track("c", 11, 20)]
-    layout.pack(tracks, {})
-    rows = {t.net: t.y for t in tracks}
-    assert rows["a"] != rows["b"]
-    assert rows["a"] == rows["c"] == 0
-
-
-def test_pack_keeps_a_mirror_pair_on_one_row():
-    tracks = [layout.Track("x", -30, 30), layout.Track("s", -20, -2), layout.Track("f", 2, 20)]
-    layout.pack(tracks, {"s": "f", "f": "s"})
-    rows = {t.net: t.y for t in tracks}
-    assert rows["s"] == rows["f"] == 1
-
-
-def test_free_x_keeps_the_pitch():
-    assert layout.free_x([0.0], 0.3) == pytest.approx(0.8)
-    assert layout.free_x([0.0], -0.2) == pytest.approx(-0.8)
-    assert layout.free_x([0.0, 0.8], 0.4) == pytest.approx(1.6)
-    assert layout.free_x([], 1.234) == pytest.approx(1.235)
+def test_instance_nets_follow_the_parent_schematic(tmp_path):
+    library = layout.Library.__new__(layout.Library)
+    library.subckts = {
+        "pair": layout.read_subckt("pair", write(tmp_path, RING.replace("x1 A b VDDA VSSA half\n", "")
+                                                  .replace("x2 b A VDDA VSSA half\n", "xh b A VDDA VSSA other\n"))),
+        "other": layout.Subckt("other", ["IN", "OUT", "VDDA", "VSSA"], [], []),
+    }
+    assert layout.instance_nets(library, "pair", "xh") == {"IN": "b", "OUT": "A", "VDDA": "VDDA", "VSSA": "VSSA"}
+    with pytest.raises(ValueError, match="no instance"):
+        layout.instance_nets(library, "pair", "xq")

@@ -70,7 +70,7 @@ The first align_dummy layout failed DRC on met1.6 (KLayout and Magic) at every o
 
 Cause: Magic's generator contacts the gate at both ends of the finger. The script wires only the pad that faces the routing channel, and the far pad alone (0.29 by 0.23 um) is under the 0.083 um² minimum.
 
-Fix: scripts/layout.py draws a 0.36 by 0.26 um met1 patch over every unused pad.
+Fix: the device placement in layout/parts.py draws a 0.36 by 0.26 um met1 patch over every unused pad.
 
 ## Drawn core: bodies left on an untied substrate
 
