@@ -4,7 +4,7 @@ from pathlib import Path
 import gdstk
 
 import parts
-from parts import (DEVICE_GAP, MET3, MET4, NWELL, PITCH, TRACK, VIA3, Device, Drawn, Subckt, column, label,
+from parts import (DEVICE_GAP, MET3, MET4, NWELL, PITCH, TRACK, Device, Drawn, Subckt, column, label,
                    place_device, rect, snap, stub)
 
 # Two tiers of an nmos row, a met3 channel and a pmos row, the tier facing the
@@ -60,9 +60,9 @@ COLUMNS = {
     "CNC": 33.905, "DETECT": 59.005, "RUN": 53.105, "VDDA": 20.0, "VSSA": 21.0,
     "second": 11.315, "first_n": 15.455, "open": 46.895, "open_n": 46.095}
 
-# GF's row runs on past its spares to the length of GS's row, so that the two
-# arbiter outputs carry the same wire as well as the same gates
-REACH = {}
+# GF's and FALL_S's rows run on past their spares, so that each spare net
+# carries as much wire as its twin (GS, FALL_F) as well as the same gates
+REACH = {"GF": 39.4, "FALL_S": 1.2}
 
 ROW_CLEAR = 1.1      # device centre to the nearest row
 TIER_GAP = 0.6
@@ -176,8 +176,6 @@ def draw(library):
 
 
 if __name__ == "__main__":
-    # parts.read_subckt takes no parameters, so this file's reader stands in for it
-    sys.path.insert(0, str(Path(__file__).parent))
-    import parts
+    # parts.read_subckt takes no gate parameters, so this file's reader stands in for it
     parts.read_subckt = read_subckt
     sys.exit(parts.main(sys.argv[1:] or ["align_logic"]))
