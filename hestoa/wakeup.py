@@ -1,0 +1,56 @@
+"""Idle current and wake-up of the bias after IREF returns, from a transistor run."""
+
+import math
+
+import numpy as np
+
+
+def _finite(value, name):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} must be a number, got {value!r}") from None
+    if not math.isfinite(number):
+        raise ValueError(f"{name} must be finite, got {number}")
+    return number
+
+
+def mean(t, v, begin, end):
+    """Time average of v over [begin, end], from the trapezoids of the run's own points."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.size < 2:
+        raise ValueError("time and value must be equal arrays of two points or more")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("NaN or infinite sample")
+    begin = _finite(begin, "window start")
+    end = _finite(end, "window end")
+    if not t[0] <= begin < end <= t[-1]:
+        raise ValueError(f"the window {begin:g} to {end:g} s lies outside the run")
+    inside = (t > begin) & (t < end)
+    times = np.concatenate(([begin], t[inside], [end]))
+    values = np.interp(times, t, v)
+    return float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2) / (end - begin))
+
+
+def settled_delay(delays, errors, limit=1.0):
+    """Earliest delay from which every later conversion is within limit.
+
+    Returns the delay and whether it is the shortest one simulated, in which
+    case the bias may settle sooner than the run can tell. The longest delay
+    must itself be within the limit.
+    """
+    delays = [_finite(delay, "delay") for delay in delays]
+    errors = [_finite(error, "error") for error in errors]
+    limit = _finite(limit, "limit")
+    if not delays or len(delays) != len(errors):
+        raise ValueError(f"{len(delays)} delays for {len(errors)} errors")
+    if len(set(delays)) != len(delays):
+        raise ValueError("a delay is given twice")
+    order = sorted(zip(delays, errors))
+    if abs(order[-1][1]) > limit:
+        raise ValueError(f"the conversion at the longest delay, {order[-1][0]:g}, is {order[-1][1]:+.3f} off")
+    index = len(order) - 1
+    while index > 0 and abs(order[index - 1][1]) <= limit:
+        index -= 1
+    return order[index][0], index == 0

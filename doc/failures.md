@@ -312,3 +312,16 @@ The first flow run of the logic with the count runs ended with 158 slew and capa
 Cause: the flow takes every net that ARM reaches through gates as a clock net and never buffers it, and RUN, which now also gated the pending flag, cleared every counter asynchronously.
 
 Fix: the counters are cleared on their own clocks or from the system side (count_clear, from the load until the next run is seen on SYSCLK), so the nets behind ARM carry few loads. RUN clocks only the run's mode, the overflow flag and the end toggle, on a clock generated from ARM (`flow/constraint.sdc`). The flow then routed with no violation.
+
+## Bias lines creeping while IREF is stopped
+
+With IREF stopped and the rings static, no line of the replica bias reaches a level of its own. At tt IREF falls from 0.76 V to 0.40, 0.30 and 0.21 V after 1, 10 and 100 us, VBP rises from 0.53 V to 1.02, 1.14 and 1.24 V, and VBN falls to 0.33 V, about 70 mV a decade of idle time. At ff_hot IREF reaches 0 V and VBP settles near 1.67 V within 0.5 ms, while the slow ring's stage-five node falls from 1.98 to 1.75 V in 1 ms (scratch runs of the core fixture, schematic bias, extracted core). Once IREF returns the lines are back within 1 mV in about 50 ns at tt and ff_hot.
+
+Cause: every device of the bias is a diode or a mirror of IREF, so once IREF stops the only currents left are subthreshold ones that fall as the lines move.
+
+Attempts, none kept:
+- A detector leg (one mirror unit against a 0.42/16 um PMOS load) whose output tied IREF, VBN, VBP and the inner nodes to the rails gave defined levels at tt, but with VBP at VDDA the rings' high nodes leaked to ground within 0.5 ms at ff_hot, so the ring output buffers would pass mid-supply while idle.
+- The same leg passing a trickle of about 1 uA down the VBP chain, which the x1 mirror repeats into the VBN chain, held every node and the rings at ff_hot for 1 ms (1.4 uA idle at tt with four 0.42/20 um devices in series). With a clamp on IREF as well the operating point fails at ss_cold, because the detector and the clamp form a latch that gmin and source stepping cannot pass. Without the clamp the four-device stack still failed the operating point at ss_cold, and one 0.42/20 um device failed the transient there as IREF stopped.
+- A PMOS trickle (0.42/1 um, source on the VBP chain's inner node, gated by the inverted detector output) converged at every corner tried but was too weak at ss_cold, where the lines still crept after 100 us.
+
+The bias is unchanged, and the wakeup bench prints the lines' levels at each return of IREF and their drift over the last 50 ns of each idle.
