@@ -15,6 +15,9 @@ rddd vddd_in vddd 0.5
 
 * references
 iref vdda iref 10u
+* a guess at the bias diode for the operating point: without it ngspice put
+* IREF at kilovolts at ff_hot on the extracted analog part and went on silently
+.nodeset v(iref)={0.4*vdd}
 vtune_src vtune_in 0 {vtune*vdd}
 rtune_s vtune_in vtune_s 10k
 rtune_f vtune_in vtune_f 10k

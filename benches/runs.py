@@ -57,9 +57,25 @@ vstop stop_src 0 pwl({stop})
 """
 
 
+def given_cells():
+    """Cells whose netlists the sign-off tool gives the bench, extracted where drawn."""
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist:
+        return set()
+    return set(re.findall(r"(?mi)^\.subckt\s+(\S+)", pathlib.Path(netlist).read_text()))
+
+
 def fixture(name):
-    """A fixture of benches/ as one text, with the paths that a deck in its run folder needs."""
+    """A fixture of benches/ as one text, with the paths that a deck in its run folder needs.
+
+    A schematic that the sign-off tool's netlist already defines is left out,
+    as the tool leaves it out of a plain deck, so that a drawn parent is
+    simulated from its extraction."""
     text = (ROOT / "benches" / name).read_text().replace("$ROOT", str(ROOT))
+    given = given_cells()
+    text = re.sub(r"(?m)^\.include \.\./circuits/(\w+)\.spice$",
+                  lambda found: f"* {found.group(1)} from the sign-off netlist" if found.group(1) in given
+                  else f".include {ROOT}/circuits/{found.group(1)}.spice", text)
     text = text.replace(".include ../", f".include {ROOT}/")
     return re.sub(r"(?m)^\.include (\w+\.inc)$", lambda found: fixture(found.group(1)), text)
 

@@ -8,7 +8,7 @@ hestoa arbiter skew, rising-edge decision threshold at the first OSCF edge
 * wires, not from the drawn rings, and the OSCF source lag_ps behind the
 * second OSCS source edge
 .param lag_ps=0
-.param ts=4n th=2n start=3n
+.param ts=8n th=4n start=3n
 .csparam vdd={vdd} ts={ts} th={th} start={start}
 
 * supplies
@@ -42,11 +42,11 @@ xload_detect detect 0 0 vddd vddd detect_in sky130_fd_sc_hd__buf_2
 * steps up to 20 ps away from the edges: against 5 ps steps the threshold moved
 * by less than the bisection's 0.5 ps at tt and ss_cold, against a 40 ps limit,
 * at half the time
-.tran 5p 10.5n 0 20p
+.tran 5p {start+ts+th+3.5n} 0 20p
 
 .control
 let half = vdd / 2
-let sample = start + ts + th + 1e-9
+let sample = start + ts + th + 2.5e-9
 
 * bisection on the source lag, OSCS granted above the threshold
 let lag_low = -100

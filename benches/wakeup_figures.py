@@ -8,12 +8,16 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from hestoa import conversion, wakeup, waveform  # noqa: E402
 
-# the fixture's reference current (benches/core.inc) and the bench's cycles
+# the fixture's reference current (benches/core.inc), and the bench's
+# conversions after the return of IREF
 REFERENCE = 10e-6
-CYCLES = 4
+PROBES = 2
 LINES = ("iref", "vbn", "vbp")
-NAMES = (*conversion.RECORDED, "iref_off", *LINES)
-IDLE = 50e-9
+NAMES = (*conversion.RECORDED, "iref_off", *LINES, "arm")
+IDLE = 20e-9
+# a line within half a millivolt of its idle level moves the starve current
+# by under a tenth of a percent
+BAND = 0.5e-3
 
 
 def show(name, value):
@@ -31,8 +35,8 @@ def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     signals = conversion.read(folder / "conversions.txt", NAMES)
     found = conversion.conversions(signals)
-    if len(found) != CYCLES + 1:
-        raise SystemExit(f"{len(found)} conversions in the run, {CYCLES + 1} expected")
+    if len(found) != PROBES + 1:
+        raise SystemExit(f"{len(found)} conversions in the run, {PROBES + 1} expected")
     periods = found[-1].periods
     if periods is None or found[-1].overflow:
         raise SystemExit("the reference conversion gave no periods")
@@ -42,30 +46,34 @@ def main():
     show("tau_ps", periods.tau * 1e12)
 
     t, off = signals["iref_off"]
-    stops = waveform.crossings(t, off, 0.5, "rise")
     backs = waveform.crossings(t, off, 0.5, "fall")
-    if stops.size != CYCLES or backs.size != CYCLES or not all(stops < backs):
-        raise SystemExit(f"IREF stops {stops.size} and returns {backs.size} times, {CYCLES} expected")
+    if backs.size != 1 or off[0] < 0.5:
+        raise SystemExit(f"IREF returns {backs.size} times, once from the start of the run expected")
+    back = backs[0]
 
-    # idle current before the first stop and at the end of the first idle
-    show("idle_on_ua", core_current(signals, stops[0] - IDLE, stops[0] - 2e-9) * 1e6)
-    show("idle_off_ua", core_current(signals, backs[0] - IDLE, backs[0] - 2e-9) * 1e6)
+    # idle with IREF off, from the operating point, and with IREF on, with
+    # arm low before the reference conversion
+    t_arm, arm = signals["arm"]
+    falls = waveform.crossings(t_arm, arm, 0.5 * arm.max(), "fall")
+    if falls.size != PROBES:
+        raise SystemExit(f"arm falls {falls.size} times, {PROBES} expected")
+    show("idle_off_ua", core_current(signals, back - IDLE, back - 1e-9) * 1e6)
+    show("idle_on_ua", core_current(signals, falls[-1] + 1e-9, falls[-1] + IDLE) * 1e6)
+    for line in LINES:
+        show(f"idle_{line}_v", wakeup.mean(*signals[line], back - IDLE, back - 1e-9))
 
-    # the lines' levels at each return and their drift over the idle's last 50 ns
-    drift = 0.0
-    for number, back in enumerate(backs, start=1):
-        for line in LINES:
-            t_line, v_line = signals[line]
-            level = wakeup.mean(t_line, v_line, back - 4e-9, back - 2e-9)
-            earlier = wakeup.mean(t_line, v_line, back - IDLE - 2e-9, back - IDLE)
-            show(f"idle{number}_{line}_v", level)
-            drift = max(drift, abs(level - earlier))
-    show("idle_drift_mv", drift * 1e3)
+    # the bias lines from the return to just before the first arming, against
+    # their levels with IREF on and the rings stopped
+    t_arm_rise = waveform.crossings(t_arm, arm, 0.5 * arm.max(), "rise")[0]
+    for line in ("vbn", "vbp"):
+        final = wakeup.mean(*signals[line], falls[-1] + 1e-9, falls[-1] + IDLE)
+        settled = wakeup.settle_time(*signals[line], back, t_arm_rise - 1e-9, final, BAND)
+        show(f"{line}_settle_ns", (settled - back) * 1e9)
 
     delays, errors = [], []
-    for number, (one, back) in enumerate(zip(found, backs), start=1):
-        if not back < one.start or (number < CYCLES and one.start > stops[number]):
-            raise SystemExit(f"conversion {number} does not follow its own return of IREF")
+    for number, one in enumerate(found[:-1], start=1):
+        if one.overflow:
+            raise SystemExit(f"conversion {number} overflowed")
         delays.append(one.start - back)
         errors.append(one.error_lsb(periods))
         show(f"conversion{number}_delay_ns", delays[-1] * 1e9)

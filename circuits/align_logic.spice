@@ -27,14 +27,16 @@ xnc mid2 c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={wn*0.29} ad={wn*0.2
 
 * delay d
 * one long stage with a weak pmos, so the rising edge of oscf_d is the slow one
+* its drawn node loads set D, about 1.6 ns at ss_cold with l=0.5; at l=1.5
+* they stretched it from 1.4 ns on the schematic to 3.3 ns
 xdelay1 OSCF_B delay1 VDDA VSSA align_inv wn=0.42 wp=0.42
-xdelay2 delay1 delay2 VDDA VSSA align_inv wn=0.42 wp=0.42 l=1.5
+xdelay2 delay1 delay2 VDDA VSSA align_inv wn=0.42 wp=0.42 l=0.5
 xdelay3 delay2 oscf_dn VDDA VSSA align_inv wn=0.42 wp=0.42
 xdelay4 oscf_dn oscf_d VDDA VSSA align_inv wn=0.42 wp=0.42
 
 * end of the decision window, a second delay d after oscf_d rises
 xclose1 oscf_d close1 VDDA VSSA align_inv wn=0.42 wp=0.42
-xclose2 close1 close2 VDDA VSSA align_inv wn=0.42 wp=0.42 l=1.5
+xclose2 close1 close2 VDDA VSSA align_inv wn=0.42 wp=0.42 l=0.5
 xclose3 close2 close_n VDDA VSSA align_inv wn=0.42 wp=0.42
 
 * first delayed edge

@@ -9,13 +9,13 @@
 * up to 90 mV below their knee at ss_cold, a loss common to both rings
 * vtune device long and narrow, a few percent of the nmos current
 * the drawn ring's wiring puts 18 to 29 fF on each node, so the mim load
-* is only what sets Ts near 12.9 ns at tt on the extracted core
+* is only what sets Ts near 12.9 ns at tt on the extracted analog part
 xmps p VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=0.5 as=1.3 ad=1.3 ps=9.58 pd=9.58
 xmp OUT IN p VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xmn OUT IN s VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
 xmns s VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmnt s VTUNE VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xcl OUT VSSA sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xcl OUT VSSA sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 .ends dco_stage
 
 .subckt dco EN VBN VBP VTUNE CTL0 CTL1 CTL2 CTL3 OUT VDDA VSSA
@@ -39,7 +39,14 @@ xmn5 n5 n4 m5 VSSA sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd
 xmn5e m5 EN s5 VSSA sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xmn5s s5 VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmn5t s5 VTUNE VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.122 ad=0.122 ps=1.42 pd=1.42
-xcl5 n5 VSSA sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xcl5 n5 VSSA sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+
+* keeper, holds n5 high while EN is low whatever the bias; with IREF
+* stopped every starve device is off, and at ff_hot n5 came to rest at 0.9 V
+* with the output buffer and the detector's inputs drawing 104 uA; short, so
+* that it is off early in the rise of EN and loads EN least (at l=1 it held
+* the first edge back by 39 ps at ss_cold, at l=0.15 by 14 ps)
+xmp5k n5 EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * output buffer, drives the arbiter and the detector's input load
 xmpo OUT n5 VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58

@@ -46,7 +46,4 @@ xmnb1 enb eni VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 p
 xmpb2 EN enb VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xmnb2 EN enb VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* wire estimate
-cw_en EN VSSA 3f
-
 .ends edge_pulse

@@ -16,13 +16,4 @@ xvernier ENS ENF VBN VBP VTUNE_S VTUNE_F CTL_S0 CTL_S1 CTL_S2 CTL_S3 CTL_F0 CTL_
 * decision logic beside the core
 xlogic OSCF_B OSCS_N GS GF FALL_S FALL_F RUN CNC DETECT VDDA VSSA align_logic
 
-* estimated wires from the core to the logic
-cw_gs GS VSSA 2f
-cw_gf GF VSSA 2f
-cw_fall_s FALL_S VSSA 2f
-cw_fall_f FALL_F VSSA 2f
-cw_oscs_n OSCS_N VSSA 2f
-cw_oscf_b OSCF_B VSSA 2f
-cw_cnf CNF VSSA 2f
-
 .ends hestoa_core

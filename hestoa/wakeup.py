@@ -54,3 +54,26 @@ def settled_delay(delays, errors, limit=1.0):
     while index > 0 and abs(order[index - 1][1]) <= limit:
         index -= 1
     return order[index][0], index == 0
+
+
+def settle_time(t, v, begin, end, final, band):
+    """Earliest time in [begin, end] from which v stays within band of final
+    up to end; fails where v is outside the band at end."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.size < 2:
+        raise ValueError("time and value must be equal arrays of two points or more")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("NaN or infinite sample")
+    begin, end = _finite(begin, "window start"), _finite(end, "window end")
+    final, band = _finite(final, "final value"), _finite(band, "band")
+    if not t[0] <= begin < end <= t[-1] or band <= 0:
+        raise ValueError(f"the window {begin:g} to {end:g} s lies outside the run, or the band is not positive")
+    inside = (t >= begin) & (t <= end)
+    times, values = t[inside], v[inside]
+    outside = np.abs(values - final) > band
+    if abs(float(np.interp(end, t, v)) - final) > band or (outside.size and outside[-1]):
+        raise ValueError(f"still {float(np.interp(end, t, v)) - final:+.3g} from the final value at {end:g} s")
+    if not outside.any():
+        return begin
+    return float(times[np.flatnonzero(outside)[-1] + 1])

@@ -1,13 +1,8 @@
-import sys
-from pathlib import Path
-
 import gdstk
 
-import parts
-from parts import (DEVICE_GAP, MET3, MET4, NWELL, PITCH, TRACK, Device, Drawn, Subckt, column, label,
-                   place_device, rect, snap, stub)
+from parts import DEVICE_GAP, MET3, MET4, NWELL, PITCH, TRACK, Drawn, column, label, place_device, rect, snap, stub
 
-# Two tiers of an nmos row, a met3 channel and a pmos row, the tier facing the
+# two tiers of an nmos row, a met3 channel and a pmos row, the tier facing the
 # core on top. One row a net in each channel, rather than Leaf's two halves and
 # a jumper, keeps the cell 60 um wide and 23 um tall with the delay chain in one
 # straight run: a pin may drop into any row, so every nmos pin's row lies below
@@ -69,55 +64,6 @@ TIER_GAP = 0.6
 TOP_MARGIN = 0.5
 
 
-def value(text, scope):
-    return float(eval(text.strip("{}'"), {"__builtins__": {}}, dict(scope)))
-
-
-def read_subckt(name, path=None, scope=None):
-    """parts.read_subckt with the parameters of this file's gates evaluated."""
-    path = Path(path) if path else parts.ROOT / "circuits" / f"{name}.spice"
-    lines = []
-    for raw in path.read_text().splitlines():
-        line = raw.rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+"):
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    local = {line.split()[1] for line in lines if line.split()[0].lower() == ".subckt"}
-    ports, devices, instances = None, [], []
-    for line in lines:
-        words = line.split()
-        key = words[0].lower()
-        params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
-        if key == ".subckt" and words[1] == name:
-            ports = [word for word in words[2:] if "=" not in word]
-            scope = {k: value(v, {}) for k, v in params.items()} | (scope or {})
-            continue
-        if ports is None or not key.startswith("x"):
-            if ports is not None and key.startswith(".ends"):
-                break
-            continue
-        plain = [word for word in words[1:] if "=" not in word]
-        model = plain[-1]
-        if model in local and model != name:
-            inner = read_subckt(model, path, {k: value(v, scope) for k, v in params.items()})
-            suffix = words[0][1:]
-            nets = dict(zip(inner.ports, plain[:-1]))
-            for device in inner.devices:
-                renamed = [nets.get(net, net + suffix) for net in device.nets]
-                devices.append(Device(device.name + suffix, device.model, renamed, device.w, device.l))
-        elif model.startswith("sky130_fd_pr__"):
-            devices.append(Device(words[0], model, plain[:-1], value(params["w"], scope),
-                                  value(params["l"], scope)))
-        else:
-            instances.append((words[0], model, plain[:-1]))
-    if ports is None:
-        raise ValueError(f"{path}: no subcircuit {name}")
-    return Subckt(name, ports, devices, instances)
-
-
 def draw(library):
     subckt = library.subckts["align_logic"]
     devices = {device.name: device for device in subckt.devices}
@@ -174,8 +120,3 @@ def draw(library):
         raise ValueError(f"align_logic: ports without a column: {' '.join(sorted(missing))}")
     return drawn
 
-
-if __name__ == "__main__":
-    # parts.read_subckt takes no gate parameters, so this file's reader stands in for it
-    parts.read_subckt = read_subckt
-    sys.exit(parts.main(sys.argv[1:] or ["align_logic"]))

@@ -26,7 +26,7 @@ def draw(library):
             "p": [f"xmps{stage}", f"xmp{stage}"],
             "n": [f"xmn{stage}", f"xmns{stage}"] + [u.name for u in units if u.nets[1] == f"n{stage}"],
             "m4": [f"xmnt{stage}", f"xcl{stage}"]})
-    column(cell, library, x, {"p": ["xmp5s", "xmp5", "xmp5e", "xmpo"],
+    column(cell, library, x, {"p": ["xmp5s", "xmp5", "xmp5e", "xmpo", "xmp5k"],
                               "n": ["xmn5", "xmn5e", "xmn5s", "xmno"],
                               "m4": ["xmn5t", "xcl5"]})
 

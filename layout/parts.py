@@ -77,6 +77,25 @@ def column(cell, x, y0, y1, vias=(), width=STUB4):
         square(cell, VIA3, x, y, 0.2)
 
 
+METALS = [MET1, MET2, MET3, MET4, MET5]
+VIAS = {MET1: (VIA1, 0.15), MET2: (VIA2, 0.2), MET3: (VIA3, 0.2), MET4: (VIA4, 0.8)}
+
+
+def stack(cell, x, y, low, high):
+    """Vias from metal low up to metal high at one point, with a pad on each
+    metal between them."""
+    first, last = METALS.index(low), METALS.index(high)
+    for index in range(first, last):
+        layer = METALS[index]
+        via, size = VIAS[layer]
+        square(cell, via, x, y, size)
+        if index > first:
+            pad = 1.2 if layer == MET4 else 0.5
+            square(cell, layer, x, y, pad)
+    if high == MET5:
+        square(cell, MET5, x, y, 1.6)
+
+
 # schematic reader
 
 @dataclass
@@ -100,10 +119,15 @@ class Subckt:
     instances: list
 
 
-def read_subckt(name, path=None):
+def value(text, scope):
+    """A number, or a {} expression of the subcircuit's parameters."""
+    return float(eval(text.strip("{}'"), {"__builtins__": {}}, dict(scope)))
+
+
+def read_subckt(name, path=None, scope=None):
     """Ports, devices and instances of one subcircuit; a subcircuit of the same
     file is read flat, its inner nets and devices suffixed with the instance's
-    name less its x."""
+    name less its x, and its parameters set by the instance."""
     path = Path(path) if path else ROOT / "circuits" / f"{name}.spice"
     lines = []
     for raw in path.read_text().splitlines():
@@ -123,8 +147,10 @@ def read_subckt(name, path=None):
     for line in lines:
         words = line.split()
         key = words[0].lower()
+        params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
         if key == ".subckt" and words[1] == name:
             ports = [word for word in words[2:] if "=" not in word]
+            scope = {k: value(v, {}) for k, v in params.items()} | (scope or {})
             continue
         if ports is None:
             continue
@@ -133,10 +159,9 @@ def read_subckt(name, path=None):
         if not key.startswith("x"):
             continue
         plain = [word for word in words[1:] if "=" not in word]
-        params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
         model = plain[-1]
         if model in local and model != name:
-            inner = read_subckt(model, path)
+            inner = read_subckt(model, path, {k: value(v, scope) for k, v in params.items()})
             if inner.instances:
                 raise ValueError(f"{path}: {model} is drawn flat and must hold devices only")
             suffix = words[0][1:]
@@ -146,8 +171,8 @@ def read_subckt(name, path=None):
                 devices.append(Device(device.name + suffix, device.model, renamed, device.w, device.l))
         elif model.startswith("sky130_fd_pr__"):
             try:
-                w, l = float(params["w"]), float(params["l"])
-            except (KeyError, ValueError) as error:
+                w, l = value(params["w"], scope), value(params["l"], scope)
+            except (KeyError, NameError, SyntaxError, ValueError) as error:
                 raise ValueError(f"{path}: {words[0]} needs numeric w and l") from error
             if "m" in params or "nf" in params:
                 raise ValueError(f"{path}: {words[0]}: m and nf are not drawn")
@@ -286,6 +311,7 @@ class Drawn:
     cell: gdstk.Cell
     ports: dict = field(default_factory=dict)     # net -> (x, y) of its met4 port's top end
     top: float = 0.0
+    rows: dict = field(default_factory=dict)      # name -> (x0, x1) of rows the parent joins
 
 
 def place_device(cell, library, device, x0, y0, mirror, side, layer):

@@ -60,7 +60,7 @@ def draw(library):
             row(cell, snap(min(fall_x[net], near) - 0.3), snap(max(fall_x[net], near) + 0.3), y)
     base = snap(max(link_y.values()) + 0.8)
 
-    result = Drawn(cell, top=base)
+    result = Drawn(cell, top=base, rows={"shield": (low, high)})
     for net, positions in ends.items():
         for x in positions:
             if len(positions) == 1 and net not in raised:

@@ -102,3 +102,22 @@ def test_instance_nets_follow_the_parent_schematic(tmp_path):
     assert layout.instance_nets(library, "pair", "xh") == {"IN": "b", "OUT": "A", "VDDA": "VDDA", "VSSA": "VSSA"}
     with pytest.raises(ValueError, match="no instance"):
         layout.instance_nets(library, "pair", "xq")
+
+
+GATES = """* a parametrised gate drawn flat
+.subckt inv a y vdd vss wn=0.42 wp=0.84 l=0.15
+xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l={l}
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={l}
+.ends
+.subckt chain IN OUT VDDA VSSA
+x1 IN mid VDDA VSSA inv
+x2 mid OUT VDDA VSSA inv wp=2*0.42 l=1.5
+.ends
+"""
+
+
+def test_reader_sets_a_gate_parameters_from_its_instance(tmp_path):
+    subckt = layout.read_subckt("chain", write(tmp_path, GATES))
+    sizes = {d.name: (d.w, d.l) for d in subckt.devices}
+    assert sizes == {"xn1": (0.42, 0.15), "xp1": (0.84, 0.15), "xn2": (0.42, 1.5), "xp2": (0.84, 1.5)}
+    assert subckt.devices[2].nets == ["OUT", "mid", "VSSA", "VSSA"]

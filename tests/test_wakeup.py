@@ -74,3 +74,28 @@ def test_settled_delay_garbled_input_fails():
         wakeup.settled_delay([1, 1], [0.1, 0.2])
     with pytest.raises(ValueError):
         wakeup.settled_delay([1, "x"], [0.1, 0.2])
+
+
+def test_settle_time_of_an_exponential():
+    t = np.linspace(0, 1e-6, 100001)
+    v = 1.0 - 0.5 * np.exp(-t / 50e-9)
+    # 0.5 exp(-t/tau) falls to 1 mV at tau ln 500
+    assert wakeup.settle_time(t, v, 0, 1e-6, 1.0, 1e-3) == pytest.approx(50e-9 * math.log(500), rel=1e-3)
+    assert wakeup.settle_time(t, 2.0 - v, 0, 1e-6, 1.0, 1e-3) == pytest.approx(50e-9 * math.log(500), rel=1e-3)
+
+
+def test_settle_time_takes_the_last_excursion():
+    t = np.linspace(0, 100e-9, 101)
+    v = np.zeros_like(t)
+    v[10] = 5e-3
+    v[60] = -5e-3
+    assert wakeup.settle_time(t, v, 0, 100e-9, 0.0, 1e-3) == pytest.approx(61e-9)
+
+
+def test_settle_time_fails_when_not_settled():
+    t = np.linspace(0, 100e-9, 101)
+    v = np.linspace(1.0, 0.9, 101)
+    with pytest.raises(ValueError, match="still"):
+        wakeup.settle_time(t, v, 0, 100e-9, 0.8, 1e-3)
+    with pytest.raises(ValueError):
+        wakeup.settle_time(t, v, 0, 200e-9, 0.9, 1e-3)

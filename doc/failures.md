@@ -324,4 +324,33 @@ Attempts, none kept:
 - The same leg passing a trickle of about 1 uA down the VBP chain, which the x1 mirror repeats into the VBN chain, held every node and the rings at ff_hot for 1 ms (1.4 uA idle at tt with four 0.42/20 um devices in series). With a clamp on IREF as well the operating point fails at ss_cold, because the detector and the clamp form a latch that gmin and source stepping cannot pass. Without the clamp the four-device stack still failed the operating point at ss_cold, and one 0.42/20 um device failed the transient there as IREF stopped.
 - A PMOS trickle (0.42/1 um, source on the VBP chain's inner node, gated by the inverted detector output) converged at every corner tried but was too weak at ss_cold, where the lines still crept after 100 us.
 
-The bias is unchanged, and the wakeup bench prints the lines' levels at each return of IREF and their drift over the last 50 ns of each idle.
+The bias is unchanged. The wakeup bench starts from the operating point with IREF off, which is where the lines come to rest after a long idle, and times the lines and two conversions after IREF returns.
+
+## Falling threshold with the drawn wire to align_logic
+
+On the whole analog part drawn, the falling threshold at OSCS and OSCF (row `falling_lag`) read +35.4 ps at tt against +3.0 ps with align_logic a schematic (`signoff sim signoff/hestoa.toml thresholds --corner tt`, extracted analog part). The lag at the element's own inputs moved by only 3 ps.
+
+Cause: OSCS_N, which is the element's slow input, runs 42 um across the axis to align_logic on the OSCF side. With the logic's own wiring it carries 10 fF more than the schematic's 2 fF estimate, and the dummy's input inverter takes about 3.5 ps a fF longer to raise it.
+
+Fix: the drawn wire takes the place of the dummy's delay load. Attempts, each a thresholds run on the extracted analog part:
+- four load inverters (as before): +35.4 ps at tt;
+- one: -24.2 ps at tt; two: -3.5, -26.6 and -6.7 ps at tt, ss_cold and ff_hot;
+- two and a third of 0.42/0.42 um, kept: +13.3, +0.2 and +8.3 ps.
+
+The detector benches now load the elements' outputs with the wiring that hestoa_core draws (`circuits/align_detector.spice`).
+
+## Delay D stretched by the drawn logic
+
+With align_logic drawn, DETECT rose 5.5 ns after the OSCF edge at ss_cold, after the thresholds bench samples it, so the rising decision always read F there. D, from OSCF_B to the delayed edge, was 3.3 ns against 1.4 ns on the schematic.
+
+Cause: the delay stages are minimum devices with one long stage (l = 1.5 um), and every drawn node carries 4 to 12 fF of wire, which the schematic left out.
+
+Fix: the long stages of the delay and the window (xdelay2 and xclose2) are l = 0.5 um, which gives D of 1.6 ns at ss_cold with the drawn loads (l = 0.8 um gave 2.1 ns, scratch runs of the extracted analog part with the devices' lengths edited).
+
+## Operating point of the extracted bias at ff_hot
+
+The thresholds bench at ff_hot stopped at 0.37 ns with a time step too small. Its operating point had put IREF at 15 kV and the bias drew 21 uA, without an error.
+
+Cause: ngspice's operating point missed the bias diode from its default start on the extracted analog part, and a failed operating point goes on as a transient.
+
+Fix: the bench fixture gives the IREF node a guess of 0.4 VDDA (`.nodeset` in `benches/core.inc`), with which the operating point is the bias's own (IREF at 0.71 V and 137 uA at ff_hot).
