@@ -31,7 +31,7 @@ signoff: setup cosim layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 demo: setup cosim layout
-	signoff extract signoff/vernier_core.toml vernier_core
+	signoff extract signoff/hestoa_core.toml hestoa_core
 	$(PYTHON) scripts/demo.py
 
 clean:

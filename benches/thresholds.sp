@@ -17,10 +17,10 @@ vstop stop_src 0 pwl(0 0 {tstart+(nominal_ps+lag_ps)*1p} 0 {tstart+(nominal_ps+l
 vrun run_src 0 pwl(0 0 1n 0 1.1n {vddd})
 xrunbuf run_src 0 0 vddd vddd run sky130_fd_sc_hd__buf_2
 
-* OSCF_R is probed under its name in the extracted core, where align_fall is
-* flattened into vernier_core, so a run on the schematics (--schematic) finds no
-* such net and fails
-.save v(detect) v(xcore.oscs_n) v(xcore.xvernier.xfront_oscf_r)
+* OSCF_R is probed under its name in the extracted analog part, where
+* align_fall is flattened into hestoa_core, so a run on the schematics
+* (--schematic) finds no such net and fails
+.save v(detect) v(xcore.oscs_n) v(xcore.xvernier_xfront_oscf_r)
 
 * steps up to 20 ps away from the edges, as in benches/skew.sp
 .tran 5p 85n 0 20p
@@ -114,7 +114,7 @@ while step < 9
   meas tran oscf_edge when v(xcore.oscf)=$&half rise=1
   let oscs_n_from = oscs_edge - 1e-9
   meas tran oscs_n_edge when v(xcore.oscs_n)=$&half rise=1 td=$&oscs_n_from
-  meas tran oscf_r_edge when v(xcore.xvernier.xfront_oscf_r)=$&half rise=1
+  meas tran oscf_r_edge when v(xcore.xvernier_xfront_oscf_r)=$&half rise=1
   let sample = oscf_edge + 5e-9
   meas tran detect_level find v(detect) at=$&sample
   let edge_lag = (oscf_edge - oscs_edge)*1e12

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work, by working concrete cases through it, and corrected. A second reading of the plan found more cases (rows 12 to 14), the work on matching, the detector and the drawn core added rows 15 to 24, a reading of the drawn core and of the plan for the model and the trim added rows 25 to 28, the same reading of the plan for the logic added rows 29 and 30, the plan for the field refresh added rows 31 to 34, the count runs in the logic and on transistors added rows 35 to 39, and the noise estimate's repairs added rows 40 and 41. The table keeps each finding with the case that fails, its severity, the fix, and the test or run that covers it. "Open" means the covering run is not built or not run yet; such items stand in ``signoff/pending``.
+The plan was reviewed against the specification before design work, by working concrete cases through it, and corrected. A second reading of the plan found more cases (rows 12 to 14), the work on matching, the detector and the drawn core added rows 15 to 24, a reading of the drawn core and of the plan for the model and the trim added rows 25 to 28, the same reading of the plan for the logic added rows 29 and 30, the plan for the field refresh added rows 31 to 34, the count runs in the logic and on transistors added rows 35 to 39, the noise estimate's repairs added rows 40 and 41, and drawing the whole analog part added rows 42 to 45. The table keeps each finding with the case that fails, its severity, the fix, and the test or run that covers it. "Open" means the covering run is not built or not run yet; such items stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -217,3 +217,23 @@ The plan was reviewed against the specification before design work, by working c
      - a figure that a system designer cannot use
      - ``flow/report.tcl`` also reports the power at one conversion of a 300 ns input every 10 us, and the datasheet gives the typical and longest conversion times and the highest conversion rate at each corner.
      - ``flow`` bench (3.020 mW as the bound, 1.674 mW at that rate, same run); datasheet, section Conversion time
+   * - 42
+     - OSCS_N, the falling element's slow input, runs 42 um across the axis to align_logic on the OSCF side and carries 6.7 fF of wire against the 2 fF estimate, so the dummy's input inverter raised it late and the falling threshold at OSCS and OSCF lay at +35.4 ps at tt (limit 25 ps).
+     - blocks falling_lag
+     - The drawn wire takes the place of the dummy's delay load: two load inverters and one NMOS gate instead of four inverters (two alone gave -26.6 ps at ss_cold). The detector benches load the elements' outputs with the wiring that hestoa_core draws.
+     - ``thresholds`` bench on the extracted analog part (falling lag +6.6, -12.1 and +1.2 ps at tt, ss_cold and ff_hot, ``signoff sim signoff/hestoa.toml startup thresholds --corner tt,ss_cold,ff_hot`` at c2e817f); ``skew_fall`` rows
+   * - 43
+     - The delay D of align_logic is set by minimum devices with one long stage, and the drawn nodes carry 4 to 12 fF that the schematic left out, so D grew from 1.4 to 3.3 ns at ss_cold and DETECT rose 5.5 ns after the OSCF edge, after the thresholds bench samples it.
+     - blocks rising_lag at ss_cold; eats the decision window
+     - The long stages (xdelay2, xclose2) are 0.5 um long, for D of 1.6 ns at ss_cold with the drawn loads. The skew bench's pulse sources run at 8 ns, as skew_fall's do, because a 4 ns period left the window shut before DETECT settled.
+     - ``thresholds`` and ``skew`` benches at three corners (same run as row 42); crossing sweep on the drawn part open (``signoff/pending``, drawn_sweep)
+   * - 44
+     - With IREF stopped every starve device is off, so the rings' static nodes hold their levels by leakage alone: at ff_hot n5 came to rest at 0.9 V and the ring output buffers and the detector's inputs drew 104 uA from the operating point with IREF off.
+     - defeats stopping IREF between conversions
+     - A keeper (0.42/0.15 um PMOS, gate on EN) holds n5 high while the ring is disabled, whatever the bias. It is off early in the rise of EN and adds 14 ps to the first edge at ss_cold (39 ps at l = 1 um).
+     - ``wakeup`` bench (idle current with IREF off, from the operating point with IREF off, at three corners); ``startup`` row
+   * - 45
+     - On the extracted analog part ngspice's operating point at ff_hot put IREF at 15 kV and went on as a transient, which stopped with a time step too small.
+     - a bench that cannot run
+     - The core fixture gives IREF a guess of 0.4 VDDA (``.nodeset``), from which the operating point is the bias's own.
+     - every converter bench at ff_hot

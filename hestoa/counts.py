@@ -6,7 +6,11 @@ window holds window/Ts slow edges. A beat run of B beats holds B Ts/tau fast
 edges, but the edges decided high are quantised once a beat, and while Ts/tau
 lies near a whole number every beat sees the same phase, so their count can
 stand up to B away from B Th/tau. The beat counts are therefore compared with
-an ideal quantiser of the same periods, at the phase of the run's own edges.
+the decisions of the run's own edges, each fast edge against the slow ring's
+last rising and falling edges before it, counted as the logic counts them. An
+ideal quantiser of the run's mean periods at the phase of its fast edges is
+given beside them; near a whole Ts/tau its phase error of a few ps over a
+hundred fast periods can move the count of each beat by one.
 """
 
 from __future__ import annotations
@@ -81,6 +85,7 @@ class Run:
     tf: float | None
     th: float
     phase: float | None = None
+    edges: tuple | None = None      # slow rising, slow falling and fast rising edges
 
 
 def _first_edge_period(rises, name):
@@ -121,7 +126,7 @@ def runs(signals):
             tf = _first_edge_period(fast, "OSCF")
             phase = fast_phase(fast, slow)
         found.append(Run(float(begin), end, float(loaded[0]), _first_edge_period(slow, "OSCS"), tf,
-                         float(np.mean(highs)), phase))
+                         float(np.mean(highs)), phase, (slow, falls, fast)))
     if not found:
         raise ValueError("no run in the record")
     return found
@@ -148,18 +153,39 @@ def ideal_beat(ts, tf, th, phase, beats):
         raise ValueError(f"tau is {tau:g} s")
     edges = int((2 * beats + 2) * ts / tau) + 2
     high = np.mod(phase - np.arange(edges) * tau, ts) < th
+    counted = _counted(high, beats)
+    return counted.size, int(np.count_nonzero(counted))
+
+
+def _counted(high, beats):
+    """The decisions that the logic counts: after the first change of decision
+    up to and including the (2B + 1)-th."""
     changes = np.flatnonzero(high[1:] != high[:-1]) + 1
     if changes.size < 2 * beats + 1:
         raise ValueError("too few changes of decision")
-    counted = high[changes[0] + 1:changes[2 * beats] + 1]
+    return high[changes[0] + 1:changes[2 * beats] + 1]
+
+
+def edge_beat(slow, falls, fast, beats):
+    """F and F_high from a run's own edges: a fast edge is decided high when the
+    slow ring's last rising edge before it came after its last falling edge."""
+    slow, falls, fast = (np.asarray(times, dtype=float) for times in (slow, falls, fast))
+    for name, times in (("slow rising", slow), ("slow falling", falls), ("fast", fast)):
+        if times.size == 0 or not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
+            raise ValueError(f"the {name} edges must be finite and rising in time")
+    rise = np.searchsorted(slow, fast) - 1
+    fall = np.searchsorted(falls, fast) - 1
+    last_fall = np.where(fall >= 0, falls[np.maximum(fall, 0)], -np.inf)
+    high = (rise >= 0) & (slow[np.maximum(rise, 0)] > last_fall)
+    counted = _counted(high, beats)
     return counted.size, int(np.count_nonzero(counted))
 
 
 def beat_errors(counts, run, beats):
-    """Count errors of a beat run against an ideal quantiser of the run's periods."""
-    if run.tf is None or run.phase is None:
+    """Count errors of a beat run against the decisions of its own edges."""
+    if run.tf is None or run.edges is None:
         raise ValueError("the beat run has no fast edges")
-    f, high = ideal_beat(run.ts, run.tf, run.th, run.phase, beats)
+    f, high = edge_beat(*run.edges, beats)
     return counts.count - f, counts.high - high
 
 

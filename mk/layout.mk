@@ -16,8 +16,10 @@ lef:
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/mk/lef.tcl > lef.log 2>&1
 	test -s $(BUILD)/layout/hestoa_core.lef
 
-# the picture of the core in doc/, from KLayout's Python module
+# the pictures of the core and of the whole analog part in doc/, from
+# KLayout's Python module
 PYTHON_EXE ?= python3
 .PHONY: layout-plot
 layout-plot: layout
 	$(PYTHON_EXE) scripts/core_plot.py $(BUILD)/layout/vernier_core.gds doc/core_layout.png
+	$(PYTHON_EXE) scripts/core_plot.py $(BUILD)/layout/hestoa_core.gds doc/analog_layout.png --width 1200 --height 600

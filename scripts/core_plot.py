@@ -1,4 +1,4 @@
-"""Plot the drawn Vernier core to a PNG, with KLayout's Python module."""
+"""Plot a drawn cell to a PNG, with KLayout's Python module."""
 
 import argparse
 import sys

@@ -12,9 +12,8 @@ from runs import DEFAULT_CODES, convert  # noqa: E402
 from hestoa import conversion, rebuild  # noqa: E402
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-CELLS = ["replica_bias", "align_logic", "edge_pulse"]
-# the drawn cells as `signoff extract` writes them
-EXTRACTED = ["vernier_core"]
+# the drawn analog part as `signoff extract` writes it
+EXTRACTED = ROOT / "build" / "extracted" / "hestoa_core.spice"
 # the last one is just short of Th, so its fine step gives Ts, Tf and Th
 INTERVALS = [7.1e-9, 55.5e-9, 99.9e-9, 5.4e-9]
 # nominal periods at tt, which only size the room left for each conversion
@@ -22,16 +21,16 @@ TS, TF, TH = 12.55e-9, 12.16e-9, 6.27e-9
 
 
 def setup():
-    cells = "\n".join([f".include {ROOT}/circuits/{cell}.spice" for cell in CELLS]
-                      + [f".include {ROOT}/build/extracted/{cell}.spice" for cell in EXTRACTED])
     return f""".lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include {PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-{cells}
+.include {EXTRACTED}
 .temp 27
 .param vdd=1.8 vddd=1.8"""
 
 
 def main():
+    # the benches' fixtures leave out a schematic that this netlist defines
+    os.environ["SIGNOFF_NETLIST"] = str(EXTRACTED)
     folder = ROOT / "build" / "demo"
     folder.mkdir(parents=True, exist_ok=True)
     print(f"simulating {len(INTERVALS)} conversions at tt, which takes several minutes; decks and logs in {folder}")

@@ -96,8 +96,40 @@ def test_phase_of_the_fast_ring():
     assert counts.fast_phase(fast + 6e-9, slow) == pytest.approx(1e-9)
 
 
+def uniform_edges(ts, tf, th, phase, periods):
+    """Edges of rings with uniform periods, the first fast edge phase after a slow rising edge."""
+    slow = np.arange(periods) * ts
+    return slow, slow + th, phase + np.arange(int(periods * ts / tf) - 1) * tf
+
+
+def test_edge_beat_agrees_with_the_uniform_quantiser():
+    for phase in (0.05e-9, 0.15e-9, 3.3e-9):
+        edges = uniform_edges(12e-9, 11.6e-9, 6.1e-9, phase, 200)
+        assert counts.edge_beat(*edges, 3) == counts.ideal_beat(12e-9, 11.6e-9, 6.1e-9, phase, 3)
+    assert counts.edge_beat(*uniform_edges(12e-9, 11.6e-9, 6.1e-9, 0.05e-9, 200), 3) == (90, 48)
+
+
+def test_edge_beat_follows_the_edges_not_the_mean():
+    slow, falls, fast = uniform_edges(12e-9, 11.6e-9, 6.1e-9, 0.15e-9, 200)
+    high = counts.edge_beat(slow, falls, fast, 3)[1]
+    # every falling edge 0.37 ns later, near one tau, takes one more fast edge into each high run
+    later = counts.edge_beat(slow, falls + 0.02e-9 + 0.35e-9, fast, 3)[1]
+    assert later == high + 3
+
+
+def test_edge_beat_refuses_garbled_edges():
+    slow, falls, fast = uniform_edges(12e-9, 11.6e-9, 6.1e-9, 0.15e-9, 200)
+    with pytest.raises(ValueError):
+        counts.edge_beat(slow, falls, fast[::-1], 3)
+    with pytest.raises(ValueError):
+        counts.edge_beat(slow, np.array([]), fast, 3)
+    with pytest.raises(ValueError, match="too few"):
+        counts.edge_beat(slow, falls, fast[:40], 3)
+
+
 def test_errors_against_the_periods():
-    run = counts.Run(0, 1e-6, 1.1e-6, ts=12e-9, tf=11.6e-9, th=6.1e-9, phase=0.05e-9)
+    run = counts.Run(0, 1e-6, 1.1e-6, ts=12e-9, tf=11.6e-9, th=6.1e-9, phase=0.05e-9,
+                     edges=uniform_edges(12e-9, 11.6e-9, 6.1e-9, 0.05e-9, 200))
     f_error, high_error = counts.beat_errors(counts.Counts(91, 47, True), run, 3)
     assert f_error == pytest.approx(1.0)
     assert high_error == pytest.approx(-1.0)

@@ -28,3 +28,20 @@ def test_default_codes_come_from_the_core_fixture():
 def test_missing_fixture_fails():
     with pytest.raises(FileNotFoundError):
         runs.fixture("nothing.inc")
+
+
+def test_a_schematic_that_the_netlist_defines_is_left_out(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* extracted\n.subckt hestoa_core A B\n.ends hestoa_core\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    text = runs.fixture("core.inc")
+    assert "circuits/hestoa_core.spice" not in text
+    assert "hestoa_core from the sign-off netlist" in text
+
+    netlist.write_text("* extracted\n.subckt vernier_core A B\n.ends vernier_core\n")
+    assert f".include {runs.ROOT}/circuits/hestoa_core.spice" in runs.fixture("core.inc")
+
+
+def test_without_a_netlist_every_schematic_is_included(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert f".include {runs.ROOT}/circuits/hestoa_core.spice" in runs.fixture("core.inc")

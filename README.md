@@ -116,9 +116,9 @@ The first decision is S when C is still high at the delayed OSCF edge, so a slow
 
 The narrowest CNC pulse compares with a minimum clock pulse width of 0.36 ns for sky130_fd_sc_hd__dfrtp_1 in the kit's ss, 1.60 V, -40 C Liberty. D grew from 874, 1398 and 605 ps in the sweep on the schematic cells, because the OSCF buffer for align_logic now hangs on the drawn inverted OSCF node.
 
-The falling element and its input stages are drawn together as `align_fall`. OSCS reaches the element as OSCS_N through one inverter (`align_dummy`), and OSCF as OSCF_R through xin and xrise (`align_input`). Both wired inputs of the element (OSCS_N and OSCF_R) rise through a PMOS, and the inverted OSCF node carries only xrise and the inverter that gives OSCF_B to align_logic, which keeps OSCF_B two inverters from OSCF so that the decision latch closes before OSCS_N rises. CNF hangs behind xrise on OSCF_R. The input inverters and xrise are 0.84/1.68 um, which sharpens the edges into the element and cuts the weight of its offsets, and four 0.42/0.84 um gate loads on OSCS_N stand for the delay of xin. On the extracted cells the falling threshold lies at -1.6, +14.1 and -7.3 ps and the rising threshold at -0.2, +0.6 and +0.2 ps at tt, ss_cold and ff_hot, and over 30 fixed-seed samples at tt the mean and three sigma of the falling threshold span -18.8 to +13.8 ps and those of the rising one -9.7 to +8.2 ps (CI run of a721d49). On a previous version (9dda143, OSCF_B four inverters from OSCF) the decision latch closed after OSCS fell at ss_cold and the rising threshold failed there. The attempts are recorded in `doc/failures.md`.
+The falling element and its input stages are drawn together as `align_fall`. OSCS reaches the element as OSCS_N through one inverter (`align_dummy`), and OSCF as OSCF_R through xin and xrise (`align_input`). Both wired inputs of the element (OSCS_N and OSCF_R) rise through a PMOS, and the inverted OSCF node carries only xrise and the inverter that gives OSCF_B to align_logic, which keeps OSCF_B two inverters from OSCF so that the decision latch closes before OSCS_N rises. CNF hangs behind xrise on OSCF_R. The input inverters and xrise are 0.84/1.68 um, which sharpens the edges into the element and cuts the weight of its offsets. The drawn wire from OSCS_N to `align_logic`, two 0.42/0.84 um gate loads and one 0.42 um NMOS gate on OSCS_N stand for the delay of xin. On the extracted cells the falling threshold lies at -1.6, +14.1 and -7.3 ps and the rising threshold at -0.2, +0.6 and +0.2 ps at tt, ss_cold and ff_hot, and over 30 fixed-seed samples at tt the mean and three sigma of the falling threshold span -18.8 to +13.8 ps and those of the rising one -9.7 to +8.2 ps (CI run of a721d49). On a previous version (9dda143, OSCF_B four inverters from OSCF) the decision latch closed after OSCS fell at ss_cold and the rising threshold failed there. The attempts are recorded in `doc/failures.md`.
 
-The `skew` and `skew_fall` benches drive the detector from pulse sources through one DCO-sized inverter each, with 4 fF wires. `benches/thresholds.sp` measures both thresholds with the drawn rings' own edges on the core fixture, both rings started by START and STOP through the edge pulse generators. In one ngspice run it first times Ts (first-edge timed) and Th with the slow ring alone, then bisects STOP to 0.4 ps within 100 ps either side of Ts and of Ts + Th, reading DETECT 5 ns after the first OSCF edge. At each flip it prints the lag between the two edges at OSCS and OSCF of the core (mid-supply crossings), which the rows `rising_lag` and `falling_lag` hold and which a behavioural model takes, and the offset of the STOP delay against the same run's Ts and Ts + Th. The offset also holds the start-up kick and the first periods, which the model carries in its edge times, so it is compared with the model's prediction and not fed to it. The falling element's own inputs are read as OSCF_R against OSCS_N.
+The `skew` and `skew_fall` benches drive the detector from pulse sources through one DCO-sized inverter each, with 4 fF wires, at an 8 ns period, and `circuits/align_detector.spice` loads the elements' outputs with the wiring that `hestoa_core` draws between them and the logic. `benches/thresholds.sp` measures both thresholds with the drawn rings' own edges on the core fixture, both rings started by START and STOP through the edge pulse generators. In one ngspice run it first times Ts (first-edge timed) and Th with the slow ring alone, then bisects STOP to 0.4 ps within 100 ps either side of Ts and of Ts + Th, reading DETECT 5 ns after the first OSCF edge. At each flip it prints the lag between the two edges at OSCS and OSCF of the core (mid-supply crossings), which the rows `rising_lag` and `falling_lag` hold and which a behavioural model takes, and the offset of the STOP delay against the same run's Ts and Ts + Th. The offset also holds the start-up kick and the first periods, which the model carries in its edge times, so it is compared with the model's prediction and not fed to it. The falling element's own inputs are read as OSCF_R against OSCS_N.
 
 | Corner | Ts, Th | Rising lag, offset | Falling lag, offset | OSCF_R against OSCS_N at the falling flip |
 |---|---|---|---|---|
@@ -256,13 +256,42 @@ The conversion clocks run only during a conversion, so the first power figure is
 
 ## Layout
 
-`make layout` draws `vernier_core` (both DCOs, the rising arbiter and `align_fall`) with `scripts/layout.py`: devices come from Magic's sky130 generators with their sizes read from the schematics, and the script places them and draws the wires. One DCO cell is placed twice, mirrored about the arbiter's axis, and the arbiter is drawn device by device in mirror pairs with its cross-coupled devices side by side. Enable, trim and output wires leave at mirrored positions, and VBN and VBP run between VSSA and VDDA shield rows across the core. `align_fall` is drawn as a cell of its own, with the falling element on the same axis, `align_dummy` on its left and `align_input` mirrored on its right, their input ports at mirrored positions. The core places it upside down above its channel, and OSCS, OSCF, VDDA and VSSA reach it through rows above the channel's ports. The core is 207 by 52 um.
+`make layout` draws every analog cell, each from its own file in `layout/`, and Magic writes the LEF of the whole analog part (`build/layout/hestoa_core.lef`). Each file places its cell's devices and writes its wires out over `layout/parts.py`, which makes the devices with Magic's sky130 generators (their sizes and nets read from the schematics in `circuits/`), draws their contact stacks, and draws straight rows, columns and vias. Most cells are a `Leaf`: a PMOS row over a met3 channel over an NMOS row, with MIM capacitors and long devices in a met4 row below. Every device pin drops straight to its net's row in the half of the channel next to it, met4 jumpers join a net's two rows, and met4 ports rise from its row to the cell's top edge. The cell's file lists the devices of each row from the left, the channel's rows from the devices inward (a row is a list of nets that share it without overlapping), and the x of every jumper and port. `align_logic` is two such tiers written out in its own file, and the assembled cells (`align_fall`, `vernier_core`, `hestoa_core`) place their children and write their rows and columns out in the same way.
 
-Every converter bench simulates the extracted core (`benches/cells.toml`, shared by the configurations). `signoff/vernier_core.toml` holds the drawn cells' DRC (KLayout and Magic), LVS (netgen) and extraction, and one row on the core: the skew of the two rings' first edges at the arbiter inputs, at most 5 ps. The planted layout fault `tests/faults/output_row_from_edge.patch` draws the ring output rows from the channel's left end, which DRC and LVS pass, and the row catches it.
+A device is changed in its schematic. The rows place devices by their drawn widths, so a wider device moves its neighbours and the rows stretch to the pins. A wire is changed in its cell's file, by moving a net's name to another row or a jumper or port to another x. A new device needs its name in its row and its nets in the channel's rows. `signoff extract signoff/hestoa_core.toml hestoa_core` checks LVS in seconds, and `signoff run signoff/hestoa_core.toml` runs DRC, LVS, extraction, the LEF check and the enable skew row.
 
-The drawn ring nodes carry 18 to 29 fF of wiring each, against 2 fF that the schematic estimated, so the MIM load of each stage went from 3.4 by 3.4 um to 1.6 by 1.6 um to keep Ts near 12.5 ns at tt. Inside the core OSCS and OSCF carry 16.4 and 16.6 fF of wiring (`signoff extract signoff/vernier_core.toml vernier_core`). The input wire of `align_dummy` couples more strongly to its inverted output than that of `align_input`, so OSCF has a 2 um spur of met3 in `align_fall` that brings the rings' first edges within 2.1 ps of each other at the arbiter. OSCS_N and OSCF_R carry 22.6 and 13.7 fF, the inverted OSCF node 9.1 fF.
+### Vernier core
+
+`vernier_core` holds both DCOs, the rising arbiter and `align_fall`. One DCO cell is placed twice, mirrored about the arbiter's axis, and the arbiter is drawn device by device in mirror pairs with its cross-coupled devices side by side. Enable, trim and output wires leave at mirrored positions, and VBN and VBP run between VSSA and VDDA shield rows across the core. `align_fall` is drawn as a cell of its own, with the falling element on the same axis, `align_dummy` on its left and `align_input` mirrored on its right, their input ports at mirrored positions. The core places it upside down above its channel, and OSCS, OSCF, VDDA and VSSA reach it through rows above the channel's ports. The core is 207.5 by 52.1 um. When the drawing moved from one script to one file a cell, the new files drew the same polygons (an XOR of the two GDS files, every layer of every cell) and the same extracted netlist, before the changes below.
+
+`signoff/vernier_core.toml` holds the core's cells' DRC (KLayout and Magic), LVS (netgen) and extraction, and one row on the core: the skew of the two rings' first edges at the arbiter inputs, at most 5 ps. The planted layout fault `tests/faults/output_row_from_edge.patch` draws the ring output rows from the channel's left end, which DRC and LVS pass, and the row catches it.
+
+The drawn ring nodes carry 18 to 29 fF of wiring each, against 2 fF that the schematic estimated, so the MIM load of each stage is 1.5 by 1.5 um, which keeps Ts near 13.2 ns at tt on the extracted analog part. The input wire of `align_dummy` couples more strongly to its inverted output than that of `align_input`, so OSCF has a 2 um spur of met3 in `align_fall`. Stage five of each ring has a keeper (xmp5k, 0.42/0.15 um) that holds n5 high while EN is low, because with IREF stopped every starve device is off and n5 would drift.
 
 ![vernier core](doc/core_layout.png)
+
+### The whole analog part
+
+`hestoa_core` is 216.0 by 106.7 um (the LEF's size). `vernier_core` sits at its centre. The replica bias lies below the arbiter on the core's axis, its mirror units in common-centroid order (the input diode among its six NMOS units, the PMOS diodes about their mirror pair). VBN and VBP leave it on met3 rows between VSSA shields under the arbiter and rise on met4 through the 2 um gaps between the arbiter and the rings to the core's VBN and VBP rows, one column each on each side, so both rings see the same wire. One edge pulse cell is placed twice, mirrored about the axis, above the logic. EN of each copy runs down beside it, 29 um from the axis, and across to its ring's enable column on met3, so START to ENS and STOP to ENF are equal in length and layer. `align_logic` sits upside down right of the falling element, beside `align_input`. Its ports face down over met2 rows, one row a net, which reach the grants at the top of the core's channel and the falling element's ports below it. Supply spines of met4 run outside the rings, and every cell's VDDA and VSSA reach them on met3 rows.
+
+| Pin | Layer | Edge |
+|---|---|---|
+| START, STOP, RUN, CNC, CNF, DETECT | met4 | top |
+| VDDA, VSSA | met4 (1.2 um spines) | top and bottom |
+| CTL_S0 to CTL_S3, VTUNE_S | met3 | left |
+| CTL_F0 to CTL_F3, VTUNE_F | met3 | right |
+| IREF | met3 | left |
+
+![whole analog part](doc/analog_layout.png)
+
+`signoff/hestoa_core.toml` (kind analog) holds the drawn cells, the LEF check and one row: the enable skew, START to ENS against STOP to ENF, at most 5 ps at tt, ss_cold and ff_hot, tighter than the budget line of 15 ps because both generators are one mirrored cell. `benches/cells.toml` gives `hestoa_core` its layout, so every converter bench simulates the whole analog part extracted, and the command benches leave the schematic out where the sign-off netlist defines the cell.
+
+The drawing exposed three wirings that the schematics had estimated low (design review rows 42 to 44, `doc/failures.md`):
+- OSCS_N runs 42 um across the axis to `align_logic` on the OSCF side and carries 6.7 fF more than inside the core, which put the falling threshold 35 ps late at tt. The wire now takes the place of two of the dummy's four load inverters, and a third load is one NMOS gate.
+- The delay D of `align_logic` doubled with its drawn node loads (3.3 ns at ss_cold against 1.4 ns), so DETECT came after the thresholds bench samples it. Its two long stages are now 0.5 um long (D of 1.6 ns at ss_cold).
+- With IREF stopped n5 came to rest at 0.9 V at ff_hot, and the ring output buffers and the detector's inputs drew 104 uA. The keeper above holds n5 high.
+
+The edge pulse generators' own drawn clock wires make START to EN 865 ps at tt against 264 ps on the schematic (`signoff sim signoff/hestoa_core.toml enable_skew --corner tt`, extracted, and the same deck on the schematics), the same in both copies, so the delay cancels in a conversion.
 
 ## Crossings
 

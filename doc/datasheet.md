@@ -245,6 +245,15 @@ The power is taken from the routed netlist and its parasitics at the tt Liberty 
 
 ## Layout
 
-![vernier core](core_layout.png)
+![whole analog part](analog_layout.png)
 
-`vernier_core` holds both DCOs (one cell placed twice, mirrored about the arbiter's axis), the rising arbiter drawn in mirror pairs and `align_fall` with the falling element and its input stages. It is 207 by 52 um, passes DRC in KLayout and Magic and LVS in netgen, and its extraction is simulated by every converter bench (`signoff run signoff/vernier_core.toml`, same CI run). The replica bias, the edge pulse generators and `align_logic` are schematics with estimated wire loads.
+The whole analog part `hestoa_core` is 216.0 by 106.7 um, with its LEF written by Magic (`make layout`, `build/layout/hestoa_core.lef`). `vernier_core` (both DCOs, one cell placed twice and mirrored about the arbiter's axis, the rising arbiter drawn in mirror pairs and `align_fall`) sits at its centre, the replica bias below the arbiter on the axis, one edge pulse cell mirrored above, and `align_logic` beside `align_input` on the OSCF side. Every cell passes DRC in KLayout and Magic and LVS in netgen, the LEF passes the sign-off's check, and the extraction of the whole part is simulated by every converter bench (`signoff run signoff/hestoa_core.toml`).
+
+| Pin | Layer | Edge |
+|---|---|---|
+| START, STOP, RUN, CNC, CNF, DETECT | met4 | top |
+| VDDA, VSSA | met4 spines, 1.2 um | top and bottom |
+| CTL_S0 to CTL_S3, VTUNE_S, IREF | met3 | left |
+| CTL_F0 to CTL_F3, VTUNE_F | met3 | right |
+
+![vernier core](core_layout.png)
