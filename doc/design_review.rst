@@ -205,7 +205,7 @@ The plan was reviewed against the specification before design work, by working c
    * - 39
      - The high count of a beat run is quantised once a beat, and while Ts/tau lies near a whole number every beat meets the slow ring at the same phase, so the errors add: at ss_cold (Ts/tau 39.95) three beats read F_high 57 against 3 Th/tau = 58.37, each high run 19 edges against 19.46. F, whose ends are changes of the same kind, stays within one count of B Ts/tau.
      - a count row that cannot be met as first written; H_b off by up to a count in the field when Ts/tau lies within about 1/B of a whole number
-     - The count bench compares F and F_high with an ideal quantiser of the same run's mean periods at the phase of its own fast edges, and prints B Ts/tau and B Th/tau beside them. In the field B = 1024 spreads the phases over the high window unless Ts/tau lies within about 1/1024 of a whole number, and the rings' jitter (about 35 ps a beat) spreads them further.
+     - The count bench compares F and F_high with the decisions of the same run's own ring edges, counted as the logic counts them, and prints the ideal quantiser of the run's mean periods, B Ts/tau and B Th/tau beside them (on the extracted analog part that quantiser read three counts off at ss_cold, where Ts/tau is 39.94). In the field B = 1024 spreads the phases over the high window unless Ts/tau lies within about 1/1024 of a whole number, and the rings' jitter (about 35 ps a beat) spreads them further.
      - ``counts`` bench (row ``count_error``): F and F_high equal the ideal quantiser's at ss_cold (120, 57) and ff_hot (88, 44), period counts within 0.27 of window/Ts (``signoff sim signoff/hestoa.toml counts`` at b51cebd, transistors with the core extracted); ``tests/test_counts.py``
    * - 40
      - The jitter estimate took only the white density from 1 to 5 GHz, while the noise deck's own output at tt lies 87 and 153 times above it at 100 kHz and 22 and 30 times at 1 MHz (pull-up and pull-down), which moves whole periods over a conversion. The spread row also read 0 LSB at ss_cold, because 250 ns lies mid-bin there, so it showed where the input falls rather than the noise.

@@ -23,50 +23,52 @@ with Ts and Tf the periods timed from each DCO's first edge and Th the slow DCO'
 
 The rising threshold (OSCS rising against OSCF rising) is decided by the arbiter inside the drawn core, the falling one (OSCS falling against OSCF rising) by a second copy of the same arbiter in `align_fall`, also inside the core, between OSCS_N (one inverter from OSCS in `align_dummy`) and OSCF_R (two inverters from OSCF in `align_input`). `align_input` also buffers OSCF for align_logic (OSCF_B) and the counter (CNF).
 
+The whole analog part is drawn as one cell, `hestoa_core` (216.0 by 106.7 um, section Layout), with its LEF, and every converter bench simulates it extracted from its layout.
+
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone of ee693a8 (one whole `signoff run` of each configuration in `signoff/`, 2026-12-23), unless it names another run. Its transistor figures are those of the earlier run of 204fa6f within 0.01 LSB and 0.01 ps, although the logic now holds the count runs and the converter benches reach it through the full register port. The model's figures moved where the words are now fitted from 128 intervals (INL) and where the conversions now carry the period wander (spread). The converter benches simulate the drawn core extracted: both DCOs, the rising arbiter and `align_fall` (the falling element with its two input stages), with their wiring. The replica bias, the edge pulse generators and align_logic are schematics with estimated wire loads, which is why signoff prints "met on the schematic" for every row of `signoff/hestoa.toml`. The trim rows and the model's INL and DNL rows are at 1.8 V and 27 C with each corner's process, the drift figures over 1.62 and 1.98 V and -40 and 125 C with the code chosen there, and the other rows at the sign-off corners themselves (tt, ss at 1.62 V and -40 C, ff at 1.98 V and 125 C). The model's rows take every parameter from block simulations of the extracted core that their bench runs at that corner (section Model and trim).
+Every figure below is from `signoff run` of each configuration in `signoff/` on 6b23979 (2026-12-23), unless it names another run. The converter benches simulate the whole analog part `hestoa_core` extracted from its layout: both DCOs, both elements and their input stages, the replica bias, both edge pulse generators and align_logic, with every wire between them. Only the kit's logic cells that stand for the controller's input and output cells are schematics, which is why signoff prints "met on the schematic" for the rows of `signoff/hestoa.toml`. The trim rows and the model's INL and DNL rows are at 1.8 V and 27 C with each corner's process, the drift figures over 1.62 and 1.98 V and -40 and 125 C with the code chosen there, and the other rows at the sign-off corners themselves (tt, ss at 1.62 V and -40 C, ff at 1.98 V and 125 C). The model's rows take every parameter from block simulations of the extracted analog part that their bench runs at that corner (section Model and trim).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Conversion, four back-to-back inputs (`convert_typical`) | 1 LSB | 0.46 LSB | | |
-| Conversion at 150.3 ns (`convert`) | 1 LSB | 0.38 LSB | 0.45 LSB | 0.06 LSB |
-| Range, 31 Ts from the first edges | 300 ns min | 400 ns | 477 ns | 418 ns |
+| Conversion, four back-to-back inputs (`convert_typical`) | 1 LSB | 0.54 LSB | | |
+| Conversion at 150.3 ns (`convert`) | 1 LSB | 0.12 LSB | 0.34 LSB | 0.42 LSB |
+| Range, 31 Ts from the first edges | 300 ns min | 411 ns | 484 ns | 435 ns |
 | Overflow after a 300 ns input | 0 | 0 | 0 | 0 |
 | Code error at Ts and 2Ts, 0 and 0.1 ns either side | 1 LSB | 0.57 LSB | 0.52 LSB | 0.61 LSB |
-| Trimmed LSB at 1.8 V and 27 C, code from the search on model codes, LSB from the transistor conversions | 350 to 430 ps | 395 ps | 410 ps | 380 ps |
-| Lowest LSB over supply and temperature with that code | 300 ps min | 370 ps | 387 ps | 350 ps |
-| Highest LSB over supply and temperature with that code | 500 ps max | 453 ps | 455 ps | 454 ps |
-| Smallest full scale over supply and temperature (project row `range_ends`) | 300 ns min | 389 ns | 428 ns | 358 ns |
-| Arbiter rising threshold, mean and 3 sigma of 30 mismatch samples | 40 ps | -9.7 to +8.2 ps | | |
-| Average analog power, 300 ns input | 0.55 mW | 0.377 mW | | |
-| Enable to first output edge, worse DCO | 2.5 ns | 1.89 ns | 2.31 ns | 1.76 ns |
-| Rising threshold, nominal (project row) | 20 ps | -0.2 ps | +0.6 ps | +0.2 ps |
-| Falling threshold, nominal (project row) | 20 ps | -1.6 ps | +14.1 ps | -7.3 ps |
-| Falling threshold, mean and 3 sigma of 30 samples (project row) | 25 ps | -18.8 to +13.8 ps | | |
-| Rising threshold at OSCS and OSCF with the drawn rings' edges (project row `rising_lag`, run in the alignment detector section) | 20 ps | +1.5 ps | +2.3 ps | +2.3 ps |
-| Falling threshold at OSCS and OSCF with the drawn rings' edges (project row `falling_lag`, same run) | 25 ps | +3.0 ps | -16.3 ps | +2.4 ps |
-| DCO pair, trim margin of the worst of 30 samples (project row) | 0 ps min | +11.0 ps (30 of 30 trimmable) | | |
-| DCO pair, sigma/mean of Ts over 30 samples (project row) | 2.32 % | 2.08 % | | |
-| First edges of the two rings at the arbiter, drawn core (`signoff/vernier_core.toml`) | 5 ps | +1.7 ps | +1.2 ps | +2.1 ps |
-| INL after trim, model (`inl`) | 1.5 LSB rms | 0.062 LSB | 0.051 LSB | 0.064 LSB |
-| DNL after trim, model (stretch row `dnl`) | 0.3 LSB rms | 0.211 LSB | 0.199 LSB | 0.149 LSB |
-| INL at -40 and 125 C with the words of 27 C, model (stretch row `inl_temperature`) | 3 LSB rms | 0.216 LSB | 0.261 LSB | 0.217 LSB |
-| Single-shot spread at 250 ns, model with jitter and wander, an estimate from .noise (`spread`) | 1.2 LSB rms | 0.50 LSB | 0.34 LSB | 0.44 LSB |
+| Trimmed LSB at 1.8 V and 27 C, code from the search on model codes, LSB from the transistor conversions | 350 to 430 ps | 406 ps | 378 ps | 392 ps |
+| Lowest LSB over supply and temperature with that code | 300 ps min | 374 ps | 350 ps | 355 ps |
+| Highest LSB over supply and temperature with that code | 500 ps max | 464 ps | 415 ps | 470 ps |
+| Smallest full scale over supply and temperature (project row `range_ends`) | 300 ns min | 397 ns | 433 ns | 371 ns |
+| Arbiter rising threshold, mean and 3 sigma of 30 mismatch samples | 40 ps | -9.7 to +9.6 ps | | |
+| Average analog power, 300 ns input | 0.55 mW | 0.389 mW | | |
+| Enable to first output edge, worse DCO | 2.5 ns | 1.99 ns | 2.43 ns | 1.86 ns |
+| Rising threshold, nominal (project row) | 20 ps | +0.1 ps | +1.0 ps | +4.9 ps |
+| Falling threshold, nominal (project row) | 20 ps | -4.4 ps | +12.2 ps | -11.9 ps |
+| Falling threshold, mean and 3 sigma of 30 samples (project row) | 25 ps | -21.7 to +12.3 ps | | |
+| Rising threshold at OSCS and OSCF with the drawn rings' edges (project row `rising_lag`) | 20 ps | +1.5 ps | +2.5 ps | +7.8 ps |
+| Falling threshold at OSCS and OSCF with the drawn rings' edges (project row `falling_lag`) | 25 ps | +6.6 ps | -12.1 ps | +1.2 ps |
+| DCO pair, trim margin of the worst of 30 samples (project row) | 0 ps min | +98.4 ps (30 of 30 trimmable) | | |
+| DCO pair, sigma/mean of Ts over 30 samples (project row) | 2.32 % | 2.21 % | | |
+| First edges of the two rings at the arbiter, drawn core (`signoff/vernier_core.toml`) | 5 ps | +1.6 ps | +1.3 ps | +1.8 ps |
+| Enable skew, START to ENS against STOP to ENF, drawn analog part (`signoff/hestoa_core.toml`) | 5 ps | -0.9 ps | -1.3 ps | -0.7 ps |
+| Wake-up, IREF's return to a conversion within 1 LSB (project row `wakeup`, section Power) | 1000 ns | 199 ns | 199 ns | 199 ns |
+| INL after trim, model (`inl`) | 1.5 LSB rms | 0.077 LSB | 0.064 LSB | 0.058 LSB |
+| DNL after trim, model (stretch row `dnl`) | 0.3 LSB rms | 0.179 LSB | 0.157 LSB | 0.105 LSB |
+| INL at -40 and 125 C with the words of 27 C, model (stretch row `inl_temperature`) | 3 LSB rms | 0.267 LSB | 0.285 LSB | 0.197 LSB |
+| Single-shot spread at 250 ns, model with jitter and wander, an estimate from .noise (`spread`) | 1.2 LSB rms | 0.42 LSB | 0.26 LSB | 0.30 LSB |
 | Overflowed conversions of the spread input, model (project row `spread_overflow`) | 0 | 0 | 0 | 0 |
-| Rebuilt time after a field refresh at 1.62 and 1.98 V and -40 and 125 C, worst over 0.5 to 300 ns in the end's tau, model (project row `refresh_error`, section Field refresh) | 1 LSB | 0.69 LSB | 0.68 LSB | 0.72 LSB |
-| Beat and period counts against the same run's periods, whole converter with the logic (project row `count_error`, section Logic) | 1 count | 0.21 | 0.21 | 0.27 |
-| Model against transistor codes at four intervals (`agreement`) | 1 LSB | 0 LSB | 1 LSB | 0 LSB |
-| Logic bench failures, 2995 checks (`logic_bench`) | 0 | 0 | | |
+| Rebuilt time after a field refresh at 1.62 and 1.98 V and -40 and 125 C, worst over 0.5 to 300 ns in the end's tau, model (project row `refresh_error`, section Field refresh) | 1 LSB | 0.78 LSB | 0.84 LSB | 0.71 LSB |
+| Beat and period counts against the same run's edges and periods, whole converter with the logic (project row `count_error`, section Logic) | 1 count | 0.16 | 0.49 | 0.22 |
+| Model against transistor codes at four intervals (`agreement`) | 1 LSB | 0 LSB | 0 LSB | 1 LSB |
+| Logic bench failures (`logic_bench`) | 0 | 0 | | |
 | Unknown outputs after reset in Icarus (`logic_reset`) | 0 | 0 | | |
 | Flow violations (`flow_violations`) | 0 | 0 | | |
 | Setup and hold slack at the flow's slow and fast corners, 5 % derate | 0 ns min | 0.122, 0.159 ns | | |
 | Logic power from the flow, every clock at its period (stretch, reported) | | 3.020 mW | | |
 | Logic power from the flow, one conversion every 10 us (reported, no row) | | 1.674 mW | | |
 
-`signoff/hestoa.toml` ended SIGNOFF PASS, with all 30 items met, and `signoff/vernier_core.toml` ended SIGNOFF PASS (DRC, LVS and extraction of six cells). The five planted faults are caught: the DCO enabled at its first stage fails `startup` (6.9 to 8.5 ns), the trim units of bit 3 tied to bit 2's switch overflow 179 of the 200 conversions of the spread input at tt (`spread_overflow`), the ring output rows drawn from the channel's end fail `core_skew` (38.7 to 74.6 ps), the trim registers reset by RST_N fail the logic bench with 8 failures, and a period run stopped before the window's synchroniser has drained fails it with 4 (`logic_bench`). `signoff/pending` still holds the project's own items `startup_kick` and `starve_headroom`, which no row fails.
-
-The worst trim margin of the DCO pair moved from +117 ps (run below, b7656fa) to +11 ps in the run of 204fa6f, and this run reads the same. The layout of `align_fall` changed the order in which the extracted netlist lists its devices, so the same seeds drew other dies, and the margin of the worst of 30 dies is itself a spread figure.
+`signoff/hestoa.toml` ended SIGNOFF PASS, with all 31 items met, `signoff/vernier_core.toml` ended SIGNOFF PASS (DRC, LVS and extraction of six cells), and `signoff/hestoa_core.toml` ended SIGNOFF PASS (DRC, LVS and extraction of ten cells, the LEF check and the enable skew row). The five planted faults are caught: the DCO enabled at its first stage fails `startup` (7.0 and 7.1 ns at tt and ff_hot, and at ss_cold the first edge comes too late for the bench to time the periods), the trim units of bit 3 tied to bit 2's switch overflow 4 of the 200 conversions of the spread input at tt (`spread_overflow`), the ring output rows drawn from the channel's end fail `core_skew`, the trim registers reset by RST_N fail the logic bench with 8 failures, and a period run stopped before the window's synchroniser has drained fails it with 4 (`logic_bench`). `signoff/pending` holds the project's own items `startup_kick` and `starve_headroom`, which no row fails, the crossing sweep on the whole analog part drawn, and the parts of the next stage that are not built.
 
 ## Matching of the DCO pair
 
@@ -116,17 +118,17 @@ The first decision is S when C is still high at the delayed OSCF edge, so a slow
 
 The narrowest CNC pulse compares with a minimum clock pulse width of 0.36 ns for sky130_fd_sc_hd__dfrtp_1 in the kit's ss, 1.60 V, -40 C Liberty. D grew from 874, 1398 and 605 ps in the sweep on the schematic cells, because the OSCF buffer for align_logic now hangs on the drawn inverted OSCF node.
 
-The falling element and its input stages are drawn together as `align_fall`. OSCS reaches the element as OSCS_N through one inverter (`align_dummy`), and OSCF as OSCF_R through xin and xrise (`align_input`). Both wired inputs of the element (OSCS_N and OSCF_R) rise through a PMOS, and the inverted OSCF node carries only xrise and the inverter that gives OSCF_B to align_logic, which keeps OSCF_B two inverters from OSCF so that the decision latch closes before OSCS_N rises. CNF hangs behind xrise on OSCF_R. The input inverters and xrise are 0.84/1.68 um, which sharpens the edges into the element and cuts the weight of its offsets. The drawn wire from OSCS_N to `align_logic`, two 0.42/0.84 um gate loads and one 0.42 um NMOS gate on OSCS_N stand for the delay of xin. On the extracted cells the falling threshold lies at -1.6, +14.1 and -7.3 ps and the rising threshold at -0.2, +0.6 and +0.2 ps at tt, ss_cold and ff_hot, and over 30 fixed-seed samples at tt the mean and three sigma of the falling threshold span -18.8 to +13.8 ps and those of the rising one -9.7 to +8.2 ps (CI run of a721d49). On a previous version (9dda143, OSCF_B four inverters from OSCF) the decision latch closed after OSCS fell at ss_cold and the rising threshold failed there. The attempts are recorded in `doc/failures.md`.
+The falling element and its input stages are drawn together as `align_fall`. OSCS reaches the element as OSCS_N through one inverter (`align_dummy`), and OSCF as OSCF_R through xin and xrise (`align_input`). Both wired inputs of the element (OSCS_N and OSCF_R) rise through a PMOS, and the inverted OSCF node carries only xrise and the inverter that gives OSCF_B to align_logic, which keeps OSCF_B two inverters from OSCF so that the decision latch closes before OSCS_N rises. CNF hangs behind xrise on OSCF_R. The input inverters and xrise are 0.84/1.68 um, which sharpens the edges into the element and cuts the weight of its offsets. The drawn wire from OSCS_N to `align_logic`, two 0.42/0.84 um gate loads and one 0.42 um NMOS gate on OSCS_N stand for the delay of xin. On the extracted cells, with the drawn wiring to the logic, the falling threshold lies at -4.4, +12.2 and -11.9 ps and the rising threshold at +0.1, +1.0 and +4.9 ps at tt, ss_cold and ff_hot, and over 30 fixed-seed samples at tt the mean and three sigma of the falling threshold span -21.7 to +12.3 ps and those of the rising one -9.7 to +9.6 ps (run of 6b23979). On a previous version (9dda143, OSCF_B four inverters from OSCF) the decision latch closed after OSCS fell at ss_cold and the rising threshold failed there. The attempts are recorded in `doc/failures.md`.
 
 The `skew` and `skew_fall` benches drive the detector from pulse sources through one DCO-sized inverter each, with 4 fF wires, at an 8 ns period, and `circuits/align_detector.spice` loads the elements' outputs with the wiring that `hestoa_core` draws between them and the logic. `benches/thresholds.sp` measures both thresholds with the drawn rings' own edges on the core fixture, both rings started by START and STOP through the edge pulse generators. In one ngspice run it first times Ts (first-edge timed) and Th with the slow ring alone, then bisects STOP to 0.4 ps within 100 ps either side of Ts and of Ts + Th, reading DETECT 5 ns after the first OSCF edge. At each flip it prints the lag between the two edges at OSCS and OSCF of the core (mid-supply crossings), which the rows `rising_lag` and `falling_lag` hold and which a behavioural model takes, and the offset of the STOP delay against the same run's Ts and Ts + Th. The offset also holds the start-up kick and the first periods, which the model carries in its edge times, so it is compared with the model's prediction and not fed to it. The falling element's own inputs are read as OSCF_R against OSCS_N.
 
 | Corner | Ts, Th | Rising lag, offset | Falling lag, offset | OSCF_R against OSCS_N at the falling flip |
 |---|---|---|---|---|
-| tt | 12.896, 6.445 ns | +1.5, -47.3 ps | +3.0, -42.7 ps | +21.2 ps |
-| ss_cold | 15.390, 7.497 ns | +2.3, -21.4 ps | -16.3, -46.6 ps | +39.5 ps |
-| ff_hot | 13.467, 6.775 ns | +2.3, -73.3 ps | +2.4, -66.0 ps | +12.7 ps |
+| tt | 13.233, 6.670 ns | +1.5, -60.8 ps | +6.6, -53.0 ps | +18.6 ps |
+| ss_cold | 15.614, 7.667 ns | +2.5, -38.5 ps | -12.1, -59.6 ps | +35.8 ps |
+| ff_hot | 14.029, 7.123 ns | +7.8, -73.9 ps | +1.2, -73.8 ps | +9.5 ps |
 
-The figures are from `signoff sim signoff/hestoa.toml thresholds --corner tt` and likewise at ss_cold and ff_hot (extracted core, 1717670). At ss_cold the falling threshold lies 30 ps from the +14.1 ps of `skew_fall`, because the drawn rings' edges are about five times slower than the pulse-source edges. At the falling flip OSCS falls in 431 ps and the first OSCF edge rises in 787 ps from 10 to 90 % of the supply, against 82 and 160 ps in `skew_fall` (scratch runs of both decks within 40 ps of their flips, ss_cold). A threshold read at mid-supply therefore depends on the edges that drive the detector, and the rows read it with the drawn rings' edges.
+The figures are from the `thresholds` bench in the run of 6b23979 (the whole analog part extracted). At ss_cold the falling threshold at the pins lies 24 ps from the +12.2 ps of `skew_fall`, because the drawn rings' edges are about five times slower than the pulse-source edges. In an earlier reading on the drawn core alone, OSCS fell in 431 ps and the first OSCF edge rose in 787 ps from 10 to 90 % of the supply at the falling flip at ss_cold, against 82 and 160 ps in `skew_fall` (scratch runs of both decks within 40 ps of their flips). A threshold read at mid-supply therefore depends on the edges that drive the detector, and the rows read it with the drawn rings' edges.
 
 ![crossing sweep](doc/sweep.png)
 
@@ -163,7 +165,7 @@ Below a few MHz the density lies far above the white level (at tt 87 and 153 tim
 
 A common offset cancels only while both rings run, so the shared lines' noise counts up to about the inverse of the interval rather than that of the conversion. Weighted with the 250 ns window from 100 kHz up, it reads 1.5 to 1.7 times the effect of the band's common part (the drift row below), so the jitter bench takes the larger of the two as the common wander of its conversions.
 
-| Noise figure at 250 ns, model with the noise of the schematic stage (`jitter` bench in the CI run) | tt | ss_cold | ff_hot |
+| Noise figure at 250 ns, model with the noise of the schematic stage (`jitter` bench in `.ci/run` on a clean clone of ee693a8, extracted core) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Period jitter | 5.27 ps | 5.42 ps | 5.78 ps |
 | Timing sigma of the walks (slow ring to edge NC - 1 + NF, fast ring over NF periods) | 0.087 LSB | 0.084 LSB | 0.059 LSB |
@@ -233,18 +235,18 @@ The converter benches drive the system side through `benches/controller.inc`: SY
 
 `benches/logic_bench.sv` drives decision sequences into the logic in Icarus and compares every word and flag with a reference function of the conversion steps. It has known answers of the counting rule (S, F reads NF 1 and S, S, F reads NF 2) and of re-arming by ARM alone (the four words of `make demo`), NC and NF overflow, no START, no STOP, RST_N in the coarse and in the fine step, ARM dropped before and after START, a second START or STOP, a CTL write at NC = 10, the registers across RST_N and SYS_RST_N, and 400 random conversions from a fixed seed. It checks the count runs against a reference of their own (known beat runs, random beat runs, period runs at W of 0 and 20, START late, runs ended by ARM and RST_N, writes during a run) and re-arms ARM from 0.1 to 40.1 ns after RUN falls in 0.5 ns steps. `benches/logic_reset.sv` leaves every pin unknown until the resets are asserted and counts the output bits that are neither 0 nor 1 in reset, after it and once armed. Both run in the command bench `logic` (rows `logic_bench` and `logic_reset`). The planted fault `tests/faults/trim_reset_by_rst_n.patch` lets RST_N reset the trim registers, and `tests/faults/window_stop_before_synchroniser.patch` stops a period run before the window's synchroniser has drained. The bench fails both.
 
-`benches/counts.sp` (bench `counts`, row `count_error`) runs a period run of a 2^5 SYSCLK window and then a beat run of three beats on the whole converter with the logic. It writes COUNT_MODE and BEATS through the register port and reads COUNT_LOW, HIGH_LOW and COUNT_STATUS back through it after each DONE. `hestoa/counts.py` compares the period count with the window over the run's first-edge-timed Ts, and F and F_high with an ideal quantiser of the run's mean periods at the phase of its own fast edges. The high count is quantised once a beat, and while Ts/tau lies near a whole number every beat meets the same phase, so it can stand up to B counts from B Th/tau (`doc/failures.md`). B Ts/tau and B Th/tau are printed beside it.
+`benches/counts.sp` (bench `counts`, row `count_error`) runs a period run of a 2^5 SYSCLK window and then a beat run of three beats on the whole converter with the logic. It writes COUNT_MODE and BEATS through the register port and reads COUNT_LOW, HIGH_LOW and COUNT_STATUS back through it after each DONE. `hestoa/counts.py` compares the period count with the window over the run's first-edge-timed Ts, and F and F_high with the decisions of the run's own ring edges, each fast edge against the slow ring's last rising and falling edges before it, counted as the logic counts them. The high count is quantised once a beat, and while Ts/tau lies near a whole number every beat meets the same phase, so it can stand up to B counts from B Th/tau, and an ideal quantiser of the run's mean periods, whose phase is a few ps off over a hundred fast periods, can be a count off in every beat (`doc/failures.md`). That quantiser, B Ts/tau and B Th/tau are printed beside the row.
 
-| Count figure (`counts` bench in the CI run, transistors with the core extracted) | tt | ss_cold | ff_hot |
+| Count figure (`counts` bench in the run of 6b23979, the whole analog part extracted) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Period run: count, window over Ts | 25, 24.79 | 21, 20.79 | 24, 23.73 |
-| Beat run: F, ideal quantiser, B Ts/tau | 98, 98, 97.63 | 120, 120, 119.86 | 88, 88, 87.89 |
-| Beat run: F_high, ideal quantiser, B Th/tau | 48, 48, 48.76 | 57, 57, 58.37 | 44, 44, 44.18 |
-| Worst count error (row `count_error`) | 0.21 | 0.21 | 0.27 |
+| Period run: count, window over Ts | 24, 24.16 | 20, 20.49 | 23, 22.78 |
+| Beat run: F, the run's edges, mean-period quantiser, B Ts/tau | 98, 98, 99, 98.34 | 119, 119, 120, 119.81 | 88, 88, 88, 88.37 |
+| Beat run: F_high, the run's edges, mean-period quantiser, B Th/tau | 50, 50, 51, 49.56 | 57, 57, 60, 58.84 | 45, 45, 45, 44.85 |
+| Worst count error (row `count_error`) | 0.16 | 0.49 | 0.22 |
 
 `flow/run.sh` (command bench `flow`, `make flow`) runs the stock OpenROAD-flow-scripts flow on sky130hd with `flow/config.mk` into `build/flow`, and stops before the flow's `make lvs`, which fails as installed. `flow/constraint.sdc` puts clocks on CNC (10.0 ns, the shortest slow period of the design's window), CNF (9.4 ns), SYSCLK (10 ns) and ARM (40 ns, shorter than any arming cycle), asynchronous to each other. ARM's clock stops where ARM gates RUN and the end flags' clear. RUN clocks the flops that hold the run's mode and overflow flag and the end toggle, on a clock generated from ARM at the gate that drives RUN, created once the tree is built. DETECT's input delays after CNF's falling edge come from the crossing sweep: at most 9.4 - 3.83 ns and at least 6.47 ns, the shortest settling and hold times of the table in the alignment detector section. The flow repairs timing at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5 % derate, and `flow/report.tcl` extracts the routed design at maximum and minimum RC for them and at nominal RC for power at tt.
 
-| Flow figure (`flow` bench in the CI run, 5.6 minutes) | Value |
+| Flow figure (`flow` bench in `.ci/run` on a clean clone of ee693a8, 5.6 minutes; the run of 6b23979 read the same) | Value |
 |---|---|
 | Violations: routing DRC, antenna, slew and capacitance, pulse width | 0, 0, 0, 0 |
 | Worst setup and hold slack, slow and fast corners, 5 % derate | 0.122 ns, 0.159 ns |
@@ -295,36 +297,36 @@ The edge pulse generators' own drawn clock wires make START to EN 865 ps at tt a
 
 ## Crossings
 
-`make crossings` runs the startup, convert and code_error benches of `benches/crossings.toml` at ff with 1.62 V at -40 and 125 C, ss with 1.98 V at 125 C, and the passives at the other extreme (ff_hot with res and cap high, ss_cold with low), each with vddd equal to vdd. Its run on the extracted core (`signoff run benches/crossings.toml -j 4` on 19ee05c, the circuits and benches of the results above, 20 minutes on 4 cores) ended SIGNOFF PASS, with every row met at every crossing. Ts and tau are timed from the first edges, and the last column is the larger of the first slow and fast periods against their settled ones:
+`make crossings` runs the startup, convert and code_error benches of `benches/crossings.toml` at ff with 1.62 V at -40 and 125 C, ss with 1.98 V at 125 C, and the passives at the other extreme (ff_hot with res and cap high, ss_cold with low), each with vddd equal to vdd. Its run on the whole analog part extracted (`signoff run benches/crossings.toml -j 4` on 6b23979, 7 minutes on 4 cores) ended SIGNOFF PASS, with every row met at every crossing. Ts and tau are timed from the first edges, and the last column is the larger of the first slow and fast periods against their settled ones:
 
 | Crossing | First edge | Conversion at 150.3 ns | Code error at Ts and 2Ts | Ts | tau | Duty | Startup mismatch | First against settled period |
 |---|---|---|---|---|---|---|---|---|
-| ff, 1.62 V, -40 C | 1.91 ns | 0.08 LSB | 0.56 LSB | 12.46 ns | 360 ps | 48.8 % | +4.4 ps | 37 ps |
-| ff, 1.62 V, 125 C | 1.62 ns | 0.36 LSB | 0.58 LSB | 11.89 ns | 370 ps | 50.7 % | +2.1 ps | 41 ps |
-| ss, 1.98 V, 125 C | 1.91 ns | 0.21 LSB | 0.59 LSB | 14.10 ns | 457 ps | 50.5 % | -2.6 ps | 68 ps |
-| ff, 1.98 V, 125 C, passives high | 1.85 ns | 0.21 LSB | 0.61 LSB | 14.29 ns | 450 ps | 49.9 % | -5.8 ps | 73 ps |
-| ss, 1.62 V, -40 C, passives low | 2.21 ns | 0.39 LSB | 0.52 LSB | 14.40 ns | 400 ps | 48.6 % | -1.1 ps | 46 ps |
+| ff, 1.62 V, -40 C | 2.03 ns | 0.51 LSB | 0.63 LSB | 12.89 ns | 365 ps | 49.5 % | +24.7 ps | 37 ps |
+| ff, 1.62 V, 125 C | 1.72 ns | 0.18 LSB | 0.58 LSB | 12.32 ns | 372 ps | 51.2 % | +17.8 ps | 39 ps |
+| ss, 1.98 V, 125 C | 2.02 ns | 0.16 LSB | 0.59 LSB | 14.45 ns | 465 ps | 50.8 % | +8.7 ps | 69 ps |
+| ff, 1.98 V, 125 C, passives high | 1.94 ns | 0.11 LSB | 0.61 LSB | 14.89 ns | 478 ps | 50.4 % | +4.7 ps | 78 ps |
+| ss, 1.62 V, -40 C, passives low | 2.34 ns | 0.24 LSB | 0.52 LSB | 14.71 ns | 392 ps | 49.0 % | +16.2 ps | 25 ps |
 
 The limits are those of the sign-off rows (2.5 ns, 1 LSB and 1 LSB).
 
-`make mismatch` converts Ts less and more 20 ps on ten fixed-seed mismatch samples of the whole converter at tt (`benches/mismatch.toml`), so that a mismatch that separates the last coarse count from the first decision shows as a code error. Each sample times its own DCO pair first, and the conversions are rebuilt from periods of their own run. Its run on the extracted core (`signoff run benches/mismatch.toml -j 4` on 19ee05c, 19 minutes on 4 cores) ended SIGNOFF PASS: the worse of the two codes of each sample lies between 0.15 and 0.83 LSB of the sample's own tau, against 1 LSB, at the default codes, where tau spreads from 105 to 456 ps, and the slow period of the conversion run lies 13.5 to 17.3 ps from that of the pair run of the same sample.
+`make mismatch` converts Ts less and more 20 ps on ten fixed-seed mismatch samples of the whole converter at tt (`benches/mismatch.toml`), so that a mismatch that separates the last coarse count from the first decision shows as a code error. Each sample times its own DCO pair first, and the conversions are rebuilt from periods of their own run. Its last run (`signoff run benches/mismatch.toml -j 4` on 19ee05c, 19 minutes on 4 cores, the core extracted and the rest schematic, not run since the whole analog part was drawn) ended SIGNOFF PASS: the worse of the two codes of each sample lies between 0.15 and 0.83 LSB of the sample's own tau, against 1 LSB, at the default codes, where tau spreads from 105 to 456 ps, and the slow period of the conversion run lies 13.5 to 17.3 ps from that of the pair run of the same sample.
 
 ## Use
 
-A few intervals converted at typical on the extracted core, with codes and rebuilt times (several minutes of simulation):
+A few intervals converted at typical on the extracted analog part, with codes and rebuilt times (several minutes of simulation):
 
     make demo
 
 Both this command and `make test` first install the package with the extras that they import (`make setup`, with pip), so a fresh machine needs only the tools listed below.
 
-Its output on 7b2e41d (extracted core, the rest schematic, with the logic's system side driving the trim write and DONE, 2.7 minutes on one core):
+Its output on 6b23979 (the whole analog part extracted, with the logic's system side driving the trim write and DONE, 2.0 minutes on one core):
 
-    Ts 12.903 ns, Tf 12.509 ns, Th 6.439 ns, tau 394.3 ps (from the conversion with the longest fine step)
+    Ts 13.243 ns, Tf 12.836 ns, Th 6.673 ns, tau 406.6 ps (from the conversion with the longest fine step)
       input ns  EDGE   NC   NF   DOUT  rebuilt ns  error LSB
-         7.100     1    1    2   1082       7.031      -0.18
-        55.500     0    5   10    28a      55.359      -0.36
-        99.900     1    8    8   1408      99.720      -0.46
-         5.400     0    1   14     8e       5.323      -0.20
+         7.100     1    1    2   1082       7.283       0.45
+        55.500     0    5    7    287      55.615       0.28
+        99.900     1    8    2   1402      99.983       0.21
+         5.400     0    1   14     8e       5.489       0.22
 
 The test command, which CI runs (unit tests, the layout, then the sign-off of every configuration in `signoff/`):
 
@@ -332,7 +334,7 @@ The test command, which CI runs (unit tests, the layout, then the sign-off of ev
 
 `signoff` is a required tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-Other targets: `make plots` (`doc/dco_period.png` and `doc/transfer.png` at tt, `benches/plots.toml`, about 5 minutes on 3 cores), `make flow` (the logic through the stock OpenROAD flow), `make trim-codes` (the whole trim search on transistor codes at tt, about an hour on one core), `make layout` (the drawn core in `build/layout/`), `make layout-plot` (`doc/core_layout.png`), `make sweep`, `make crossings`, `make mismatch`, `make tables` (gm/ID and delay tables of the starve devices at -40 and 125 C, in `build/tables/`, plot in `doc/starve_tables.png`), `make cosim` (the logic for ngspice's d_cosim).
+Other targets: `make plots` (`doc/dco_period.png` and `doc/transfer.png` at tt, `benches/plots.toml`, about 5 minutes on 3 cores), `make flow` (the logic through the stock OpenROAD flow), `make trim-codes` (the whole trim search on transistor codes at tt, about an hour on one core), `make layout` (every drawn cell and the LEF of `hestoa_core` in `build/layout/`), `make layout-plot` (`doc/core_layout.png` and `doc/analog_layout.png`), `make sweep`, `make crossings`, `make mismatch`, `make tables` (gm/ID and delay tables of the starve devices at -40 and 125 C, in `build/tables/`, plot in `doc/starve_tables.png`), `make cosim` (the logic for ngspice's d_cosim).
 
 Required tools: ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, Magic, netgen and KLayout, Python 3.11 with NumPy, pytest, gdstk and matplotlib (the extras `test`, `layout` and `plot`), the SKY130 PDK under `PDK_ROOT` (sky130A), and `signoff`.
 
@@ -340,38 +342,41 @@ Required tools: ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, OpenR
 
 | Folder | Content |
 |---|---|
-| `circuits/` | One cell a file (hand-written SPICE on sky130_fd_pr), the drawn core `vernier_core` with its falling element `align_fall`, and the parents `align_detector` and `hestoa_core` |
+| `circuits/` | One cell a file (hand-written SPICE on sky130_fd_pr), the drawn core `vernier_core` with its falling element `align_fall`, the drawn analog part `hestoa_core`, and the detector benches' parent `align_detector` |
+| `layout/` | One file a drawn cell and the shared module `parts.py` (devices from Magic's generators, contacts, straight wires) |
 | `rtl/` | The logic (controller, registers and result register) and its d_cosim top |
 | `benches/` | ngspice decks, the fixtures `core.inc`, `converter.inc`, `pair.inc` and `record.inc`, the command benches with the model's block simulations (`blocks.py`), and the configurations that CI does not run |
 | `hestoa/` | Python: the behavioural model, waveform measurement, rebuild formula, conversions and count registers read from a run, linearity, trim procedure, field refresh |
-| `scripts/` | Layout, core picture, crossing sweep, tables, demo |
+| `scripts/` | Layout pictures, crossing sweep, tables, demo |
 | `signoff/` | The configurations, the locked limits and the pending list |
 | `tests/` | Unit tests, `cases/` (decks written here) and `faults/` (planted bugs) |
 | `doc/` | Datasheet, design review, design failures, plots |
 
 ## CPU time
 
-`.ci/run` on a clean clone of ee693a8 with an empty HOME took 28.8 minutes on 8 cores (175 CPU minutes), of which the spec check of `signoff/hestoa.toml` took 1295 s and its four planted faults 385 s. The earlier run of 204fa6f, without the count runs, the refresh and the wander, took 25.0 minutes, 1024 s for the spec check and 410 s for three faults. A second run on 2ac8275, whose changes since ee693a8 are in the documents alone, took 31.7 minutes, 1399 s for the spec check and 445 s for the faults, with the same verdicts and figures, and a third on 076d9b5 (a refactor of the refresh's setting check) took 36.9 minutes, 1699 s and 452 s, again with the same figures. The spec check keeps the eight cores busy, so its time follows the CPU minutes of the benches, and the faults' time follows the model fault, which reruns the jitter bench at three corners on two cores. The wall time varies with the host by about a quarter, so CI now runs over the 30-minute aim, and a bench added to it must come with a saving elsewhere. The converter benches limit the time step to 40 ps and the threshold bisections to 20 ps between edges. Against a run limited to 5 ps, the startup bench at tt reads each period within 1.3 ps and tau within 0.1 ps with a 40 ps limit, and the 20 ps limit moves each threshold by less than the bisection's 0.5 ps at tt and ss_cold (scratch runs of the extracted core at 6de23ac). At tt the convert bench reads the same codes and a code error 0.03 LSB apart at half the time, and code_error reads 0.570 LSB against 0.570 LSB. The table gives the wall time of one run in the CI run of ee693a8, from the times of the first and last file in its run folder, with up to eight simulations sharing the cores, so a run alone is faster.
+`signoff run signoff/hestoa.toml` on 6b23979, with the whole analog part extracted, took 1453 s for the spec check and 413 s for the four planted faults on 8 cores (183 CPU minutes of benches), against 1295 s and 385 s in `.ci/run` on a clean clone of ee693a8 with the core alone extracted. The spec check keeps the eight cores busy, so its time follows the CPU minutes of the benches, and the faults' time follows the model fault, which reruns the jitter bench at three corners on two cores. The wake-up bench adds 9 CPU minutes, the skew bench's 8 ns period 0.7, and the extracted analog part about a tenth to every converter bench. With `signoff/vernier_core.toml`, `signoff/hestoa_core.toml` (about 1 minute each), the unit tests and the set-up, CI runs over the 30-minute aim (the clean-clone run is in the closing figures of this section once made), and a bench added to it must come with a saving elsewhere. The converter benches limit the time step to 40 ps and the threshold bisections to 20 ps between edges. Against a run limited to 5 ps, the startup bench at tt reads each period within 1.3 ps and tau within 0.1 ps with a 40 ps limit, and the 20 ps limit moves each threshold by less than the bisection's 0.5 ps at tt and ss_cold (scratch runs of the extracted core at 6de23ac). The table gives the wall time of one run in the run of 6b23979, from the times of the first and last file in its run folder, with up to eight simulations sharing the cores, so a run alone is faster.
 
 | Bench | Simulated | Runs | Wall time a run | Wall time, all runs together |
 |---|---|---|---|---|
-| startup | 110 ns | 3 corners | 10 to 11 s | 0.5 min |
-| convert | 920 ns | 3 corners | 1.6 to 1.8 min | 5.1 min |
-| sequence | about 1.7 us | tt | 3.4 min | 3.4 min |
-| range | 1060 ns | 3 corners | 1.8 to 2.0 min | 5.9 min |
-| code_error | DCO pair and six conversions, about 1.6 us | 3 corners | 2.2 to 2.7 min | 7.3 min |
-| counts | a period run of a 320 ns window and a beat run of three beats, 2.94 us | 3 corners | 5.4 to 5.7 min | 16.6 min |
-| trim | threshold deck, the search on model codes (a 200 ns pair run alone and one 155 ns run with STOP for each code), four 160 ns runs at the chosen code, eight conversions, four 75 ns pair runs | 3 corners | 7.5 to 8.5 min | 23.8 min |
-| skew | nine 10.5 ns runs a sample | 30 samples at tt and 3 corners | 9 to 11 s | 5.4 min |
-| skew_fall | nine 14 ns runs a sample | 30 samples at tt and 3 corners | 14 to 15 s | 7.9 min |
-| dco_pair | three 75 ns runs a sample, then the search on its model codes | 30 samples | 20 to 28 s | 11.1 min |
-| thresholds | one 85 ns run, then eighteen runs of 27 to 38 ns | 3 corners | 1.7 to 1.8 min | 5.1 min |
-| model | as trim without the conversions, then the pair runs at -40 and 125 C at 1.8 V and at both ends of 1.62 and 1.98 V, and about 5,500 model conversions and two count runs at each end | 3 corners | 12.4 to 14.4 min | 39.8 min |
-| jitter | threshold deck, pair runs at the default codes, .noise on one stage, 600 model conversions | 3 corners | 3.2 to 3.7 min | 10.1 min |
-| agree | threshold deck, pair runs at the default codes, four conversions of about 700 ns in all | 3 corners | 5.0 to 5.9 min | 16.0 min |
-| the four planted faults, two of them drawing the core again | startup, jitter and the logic bench twice | 3 corners each for the first two | | 6.4 min |
+| startup | 110 ns | 3 corners | 11 s | 0.6 min |
+| convert | 920 ns | 3 corners | 1.8 to 1.9 min | 5.6 min |
+| sequence | about 1.7 us | tt | 3.7 min | 3.7 min |
+| range | 1060 ns | 3 corners | 2.2 min | 6.5 min |
+| code_error | DCO pair and six conversions, about 1.6 us | 3 corners | 2.2 to 2.7 min | 7.4 min |
+| counts | a period run of a 320 ns window and a beat run of three beats, 2.94 us | 3 corners | 5.4 to 5.9 min | 17.0 min |
+| wakeup | IREF off from the operating point, two conversions 200 and 800 ns after its return and a reference conversion, 1.7 us | 3 corners | 3.0 to 3.2 min | 9.1 min |
+| trim | threshold deck, the search on model codes (a 200 ns pair run alone and one 155 ns run with STOP for each code), four 160 ns runs at the chosen code, eight conversions, four 75 ns pair runs | 3 corners | 7.6 to 8.6 min | 24.2 min |
+| skew | nine 18.5 ns runs a sample | 30 samples at tt and 3 corners | 11 to 12 s | 6.1 min |
+| skew_fall | nine 14 ns runs a sample | 30 samples at tt and 3 corners | 12 to 13 s | 7.1 min |
+| dco_pair | three 75 ns runs a sample, then the search on its model codes | 30 samples | 21 to 22 s | 10.7 min |
+| thresholds | one 85 ns run, then eighteen runs of 27 to 38 ns | 3 corners | 1.8 to 2.0 min | 5.6 min |
+| model | as trim without the conversions, then the pair runs at -40 and 125 C at 1.8 V and at both ends of 1.62 and 1.98 V, and about 5,500 model conversions and two count runs at each end | 3 corners | 13.1 to 16.1 min | 43.3 min |
+| jitter | threshold deck, pair runs at the default codes, .noise on one stage, 600 model conversions | 3 corners | 3.2 to 4.8 min | 11.5 min |
+| agree | threshold deck, pair runs at the default codes, four conversions of about 700 ns in all | 3 corners | 5.6 to 7.4 min | 18.8 min |
+| the four planted faults, two of them drawing the analog part again | startup, jitter and the logic bench twice | 3 corners each for the first two | | 6.9 min |
 | `signoff/vernier_core.toml` | DRC, LVS, extraction, core_skew at 3 corners, layout fault | | | about 1 min |
-| logic | the logic bench and the reset test in Icarus | one | 17 s | 17 s |
-| flow | the stock OpenROAD flow on 2 cores and the report | one | 5.6 min | 5.6 min |
+| `signoff/hestoa_core.toml` | DRC, LVS and extraction of ten cells, the LEF check, enable_skew at 3 corners | | | about 1 min |
+| logic | the logic bench and the reset test in Icarus | one | 16 s | 16 s |
+| flow | the stock OpenROAD flow on 2 cores and the report | one | 5.3 min | 5.3 min |
 
 Each model bench runs its block simulations once for each corner, and the benches share no results, so the threshold deck and the pair runs at the default codes are simulated by four benches at every corner.

@@ -10,7 +10,7 @@ The interval is rebuilt as
 
 where Ts and Tf are the slow and fast periods timed from each ring's first edge and Th is the slow ring's high time. The baseband applies the words R and H that the trim procedure stores in the macro's registers.
 
-Every figure below names its source: transistors (the analog blocks as schematics with estimated wire loads), extracted (the drawn core `vernier_core` from its layout, the rest as schematics) or model (the behavioural model with parameters from block simulations of the extracted core at the same corner). Unless a row says otherwise, the figures come from `.ci/run` on a clean clone of ee693a8 (2026-12-23), which runs `signoff run` on every configuration in `signoff/` and ended SIGNOFF PASS for both.
+Every figure below names its source: transistors (schematics with estimated wire loads), extracted (the whole analog part `hestoa_core` from its layout, with only the kit's logic cells between it and the logic as schematics) or model (the behavioural model with parameters from block simulations of the extracted analog part at the same corner). Unless a row says otherwise, the figures come from `signoff run` on every configuration in `signoff/` on 6b23979 (2026-12-23).
 
 ## Pins
 
@@ -80,7 +80,7 @@ A conversion ends without a code, with OVF set and DOUT at 0x1FFF, when NC reach
 
 ### Conversion time
 
-A conversion lasts from START to RUN's fall: the interval, the fast ring's startup, and a fine step of up to NF fast periods, where NF reaches max(Th, Ts - Th)/tau + 1. The result is loaded 20 to 30 ns later, and the next START may follow one SYSCLK period after DONE. The table takes the settled periods of the model's block simulations at the default codes (`agree` bench, extracted core, the CI run named at the top), and the typical figure is the mean over inputs spread evenly from 0 to 300 ns.
+A conversion lasts from START to RUN's fall: the interval, the fast ring's startup, and a fine step of up to NF fast periods, where NF reaches max(Th, Ts - Th)/tau + 1. The result is loaded 20 to 30 ns later, and the next START may follow one SYSCLK period after DONE. The table takes the settled periods of the model's block simulations at the default codes (`agree` bench, extracted core with the rest schematic, `.ci/run` on a clean clone of ee693a8), and the typical figure is the mean over inputs spread evenly from 0 to 300 ns.
 
 | Conversion time | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -112,34 +112,36 @@ Each row of the specification, with the figure at every corner it is judged at, 
 
 | Parameter | Conditions | Limit | tt | ss_cold | ff_hot | Worst | Margin | Source |
 |---|---|---|---|---|---|---|---|---|
-| Range, 31 Ts from the first edges | default codes | at least 300 ns | 400 ns | 477 ns | 418 ns | tt | 100 ns | extracted |
+| Range, 31 Ts from the first edges | default codes | at least 300 ns | 411 ns | 484 ns | 435 ns | tt | 111 ns | extracted |
 | Overflow after a 300 ns input | default codes | 0 | 0 | 0 | 0 | every | | extracted |
-| Code error at one mid-range input (150.3 ns) | default codes | at most 1 LSB | 0.38 | 0.45 | 0.06 | ss_cold | 0.55 LSB | extracted |
-| Code error, four back-to-back inputs re-armed by ARM | tt only | at most 1 LSB | 0.46 | | | tt | 0.54 LSB | extracted |
+| Code error at one mid-range input (150.3 ns) | default codes | at most 1 LSB | 0.12 | 0.34 | 0.42 | ff_hot | 0.58 LSB | extracted |
+| Code error, four back-to-back inputs re-armed by ARM | tt only | at most 1 LSB | 0.54 | | | tt | 0.46 LSB | extracted |
 | Code error at Ts and 2Ts, 0 and 0.1 ns either side | before trim | at most 1 LSB | 0.57 | 0.52 | 0.61 | ff_hot | 0.39 LSB | extracted |
-| Trimmed LSB | 1.8 V, 27 C, code from the search on model codes | 350 to 430 ps | 394.6 ps | 410.2 ps | 380.0 ps | ss_cold | 19.8 ps | extracted, code from the model |
-| Lowest LSB with the trimmed code | 1.62 and 1.98 V, -40 and 125 C | at least 300 ps | 369.9 ps | 387.5 ps | 349.6 ps | ff_hot | 49.6 ps | extracted |
-| Highest LSB with the trimmed code | 1.62 and 1.98 V, -40 and 125 C | at most 500 ps | 452.5 ps | 455.4 ps | 454.0 ps | ss_cold | 44.6 ps | extracted |
-| Smallest full scale with the trimmed code (`range_ends`) | 1.62 and 1.98 V, -40 and 125 C | at least 300 ns | 388.5 ns | 427.7 ns | 358.3 ns | ff_hot | 58.3 ns | extracted |
-| Arbiter rising threshold, mean and 3 sigma | 30 mismatch samples | 40 ps | -9.7 to +8.2 ps | | | tt | 30.3 ps | extracted |
-| INL after trim | 0.5 to 300 ns, 1.8 V, 27 C | at most 1.5 LSB rms | 0.062 | 0.051 | 0.064 | ff_hot | 1.44 LSB | model |
-| DNL after trim (stretch) | 0.5 to 300 ns, 1.8 V, 27 C | at most 0.3 LSB rms | 0.211 | 0.199 | 0.149 | tt | 0.089 LSB | model |
-| INL at -40 and 125 C with the words of 27 C (stretch) | 0.5 to 300 ns | at most 3 LSB rms | 0.216 | 0.261 | 0.217 | ss_cold | 2.74 LSB | model |
-| Single-shot spread at 250 ns | 200 seeded conversions with jitter and wander, an estimate from .noise | at most 1.2 LSB rms | 0.50 | 0.34 | 0.44 | tt | 0.70 LSB | model |
+| Trimmed LSB | 1.8 V, 27 C, code from the search on model codes | 350 to 430 ps | 405.9 ps | 377.7 ps | 391.6 ps | tt | 24.1 ps | extracted, code from the model |
+| Lowest LSB with the trimmed code | 1.62 and 1.98 V, -40 and 125 C | at least 300 ps | 374.1 ps | 349.8 ps | 355.3 ps | ss_cold | 49.8 ps | extracted |
+| Highest LSB with the trimmed code | 1.62 and 1.98 V, -40 and 125 C | at most 500 ps | 464.3 ps | 414.6 ps | 470.0 ps | ff_hot | 30.0 ps | extracted |
+| Smallest full scale with the trimmed code (`range_ends`) | 1.62 and 1.98 V, -40 and 125 C | at least 300 ns | 397.2 ns | 432.5 ns | 370.8 ns | ff_hot | 70.8 ns | extracted |
+| Arbiter rising threshold, mean and 3 sigma | 30 mismatch samples | 40 ps | -9.7 to +9.6 ps | | | tt | 30.3 ps | extracted |
+| INL after trim | 0.5 to 300 ns, 1.8 V, 27 C | at most 1.5 LSB rms | 0.077 | 0.064 | 0.058 | tt | 1.42 LSB | model |
+| DNL after trim (stretch) | 0.5 to 300 ns, 1.8 V, 27 C | at most 0.3 LSB rms | 0.179 | 0.157 | 0.105 | tt | 0.121 LSB | model |
+| INL at -40 and 125 C with the words of 27 C (stretch) | 0.5 to 300 ns | at most 3 LSB rms | 0.267 | 0.285 | 0.197 | ss_cold | 2.72 LSB | model |
+| Single-shot spread at 250 ns | 200 seeded conversions with jitter and wander, an estimate from .noise | at most 1.2 LSB rms | 0.42 | 0.26 | 0.30 | tt | 0.78 LSB | model |
 | Overflowed conversions of the spread input (`spread_overflow`) | 200 conversions | 0 | 0 | 0 | 0 | every | | model |
-| Model against transistor codes | four intervals | at most 1 LSB | 0 | 1 | 0 | ss_cold | 0 | model and extracted |
-| Rebuilt time after a field refresh (`refresh_error`) | 1.62 and 1.98 V, -40 and 125 C, 0.5 to 300 ns | at most 1 LSB | 0.69 | 0.68 | 0.72 | ff_hot | 0.28 LSB | model |
-| Beat and period counts against the run's periods (`count_error`) | period run of 2^5 SYSCLK, beat run of 3 beats | at most 1 count | 0.21 | 0.21 | 0.27 | ff_hot | 0.73 count | extracted |
-| Average analog power | 300 ns input | at most 0.55 mW | 0.377 mW | | | tt | 0.173 mW | extracted |
-| Enable to first output edge, worse DCO | | at most 2.5 ns | 1.89 ns | 2.31 ns | 1.76 ns | ss_cold | 0.19 ns | extracted |
-| Rising threshold, nominal (`rising_threshold`) | pulse-source edges | within 20 ps | -0.2 ps | +0.6 ps | +0.2 ps | ss_cold | 19.4 ps | extracted |
-| Falling threshold, nominal (`falling_threshold`) | pulse-source edges | within 20 ps | -1.6 ps | +14.1 ps | -7.3 ps | ss_cold | 5.9 ps | extracted |
-| Falling threshold, mean and 3 sigma (`falling_threshold_mismatch`) | 30 mismatch samples | within 25 ps | -18.8 to +13.8 ps | | | tt | 6.2 ps | extracted |
-| Rising threshold with the rings' own edges (`rising_lag`) | | within 20 ps | +1.5 ps | +2.3 ps | +2.3 ps | ff_hot | 17.7 ps | extracted |
-| Falling threshold with the rings' own edges (`falling_lag`) | | within 25 ps | +3.0 ps | -16.3 ps | +2.4 ps | ss_cold | 8.7 ps | extracted |
-| Trim margin of the worst mismatch sample (`pair_trim_margin`) | 30 samples, 1.8 V, 27 C | at least 0 ps | +11.0 ps | | | tt | 11.0 ps | extracted |
-| Sigma/mean of Ts over mismatch (`pair_ts_spread`) | 30 samples, default codes | at most 2.32 % | 2.08 % | | | tt | 0.24 % | extracted |
-| First edges of the two rings at the arbiter (`core_skew`) | equal codes | within 5 ps | +1.7 ps | +1.2 ps | +2.1 ps | ff_hot | 2.9 ps | extracted |
+| Model against transistor codes | four intervals | at most 1 LSB | 0 | 0 | 1 | ff_hot | 0 | model and extracted |
+| Rebuilt time after a field refresh (`refresh_error`) | 1.62 and 1.98 V, -40 and 125 C, 0.5 to 300 ns | at most 1 LSB | 0.78 | 0.84 | 0.71 | ss_cold | 0.16 LSB | model |
+| Beat and period counts against the run's edges and periods (`count_error`) | period run of 2^5 SYSCLK, beat run of 3 beats | at most 1 count | 0.16 | 0.49 | 0.22 | ss_cold | 0.51 count | extracted |
+| Average analog power | 300 ns input | at most 0.55 mW | 0.389 mW | | | tt | 0.161 mW | extracted |
+| Enable to first output edge, worse DCO | | at most 2.5 ns | 1.99 ns | 2.43 ns | 1.86 ns | ss_cold | 0.07 ns | extracted |
+| Rising threshold, nominal (`rising_threshold`) | pulse-source edges | within 20 ps | +0.1 ps | +1.0 ps | +4.9 ps | ff_hot | 15.1 ps | extracted |
+| Falling threshold, nominal (`falling_threshold`) | pulse-source edges | within 20 ps | -4.4 ps | +12.2 ps | -11.9 ps | ss_cold | 7.8 ps | extracted |
+| Falling threshold, mean and 3 sigma (`falling_threshold_mismatch`) | 30 mismatch samples | within 25 ps | -21.7 to +12.3 ps | | | tt | 3.3 ps | extracted |
+| Rising threshold with the rings' own edges (`rising_lag`) | | within 20 ps | +1.5 ps | +2.5 ps | +7.8 ps | ff_hot | 12.2 ps | extracted |
+| Falling threshold with the rings' own edges (`falling_lag`) | | within 25 ps | +6.6 ps | -12.1 ps | +1.2 ps | ss_cold | 12.9 ps | extracted |
+| Trim margin of the worst mismatch sample (`pair_trim_margin`) | 30 samples, 1.8 V, 27 C | at least 0 ps | +98.4 ps | | | tt | 98.4 ps | extracted |
+| Sigma/mean of Ts over mismatch (`pair_ts_spread`) | 30 samples, default codes | at most 2.32 % | 2.21 % | | | tt | 0.11 % | extracted |
+| First edges of the two rings at the arbiter (`core_skew`) | equal codes | within 5 ps | +1.6 ps | +1.3 ps | +1.8 ps | ff_hot | 3.2 ps | extracted |
+| Enable skew, START to ENS against STOP to ENF (`enable_skew`) | default codes | within 5 ps | -0.9 ps | -1.3 ps | -0.7 ps | ss_cold | 3.7 ps | extracted |
+| Wake-up, IREF's return to a conversion within 1 LSB (`wakeup`) | from the operating point with IREF off | at most 1 us | 199 ns | 199 ns | 199 ns | every | 801 ns | extracted |
 | Logic bench failures | Icarus | 0 | 0 | | | | | RTL |
 | Unknown outputs after reset | Icarus | 0 | 0 | | | | | RTL |
 | Flow violations | routed logic | 0 | 0 | | | | | flow |
@@ -147,7 +149,7 @@ Each row of the specification, with the figure at every corner it is judged at, 
 | Hold slack | slow and fast, 5 % derate | at least 0 ns | 0.159 ns | | | | 0.159 ns | flow |
 | Logic power (stretch, reported) | tt, every clock at its period | | 3.020 mW | | | | | flow |
 
-The rows `range_ends`, `pair_trim_margin`, `pair_ts_spread`, `core_skew`, `spread_overflow`, `refresh_error`, `count_error` and the threshold rows other than the arbiter's are the project's own rows beside the specification's. The specification's stretch rows (`dnl`, `inl_temperature`) are printed and gate nothing.
+The rows `range_ends`, `pair_trim_margin`, `pair_ts_spread`, `core_skew`, `enable_skew`, `wakeup`, `spread_overflow`, `refresh_error`, `count_error` and the threshold rows other than the arbiter's are the project's own rows beside the specification's. The specification's stretch rows (`dnl`, `inl_temperature`) are printed and gate nothing.
 
 ## Transfer curve and linearity
 
@@ -165,9 +167,13 @@ Both rings have the same trim units, so Ts against CTL_S and Tf against CTL_F li
 
 | Supply | Conditions | Figure | Limit | Source |
 |---|---|---|---|---|
-| VDDA, average while converting | tt, 300 ns input, about 300 ns coarse and up to 180 ns fine | 0.377 mW | 0.55 mW | extracted, `range` bench |
+| VDDA, average while converting | tt, 300 ns input, about 300 ns coarse and up to 180 ns fine | 0.389 mW | 0.55 mW | extracted, `range` bench |
+| VDDA, idle with IREF on | ARM low, rings stopped; tt, ss_cold, ff_hot | 117.5, 114.0, 127.2 uA | reported | extracted, `wakeup` bench |
+| VDDA, idle with IREF off | operating point with IREF off; tt, ss_cold, ff_hot | under 0.1, under 0.1, 4.9 uA | reported | extracted, `wakeup` bench |
 | VDDD, logic | tt, every clock at its period, 0.1 transitions a period on the data inputs | 3.020 mW | reported | the flow's netlist and parasitics in OpenSTA, `flow` bench on d394f4d |
 | VDDD, logic | tt, one conversion every 10 us of a 300 ns input (below) | 1.674 mW | reported | the same run |
+
+The idle current with IREF on is almost all the replica bias's, so the system stops IREF between conversions. With IREF off every starve device is off, and the keeper of each ring holds its stage five high, so the ring outputs stay at VSSA. The figures with IREF off are from the operating point with IREF off, which is where the bias lines come to rest after a long idle (the run reads -0.05 and -0.06 uA at tt and ss_cold, at its numerical resolution). After IREF returns, VBN and VBP settle within 0.5 mV in 45, 46 and 50 ns at tt, ss_cold and ff_hot, and a conversion of 150.3 ns started 200 ns after the return rebuilds within 0.12, 0.34 and 0.42 LSB with the settled periods, the same as one started 800 ns after it. IREF must therefore be back at least 200 ns before START (row `wakeup`, at most 1 us).
 
 ## Trim
 
@@ -189,7 +195,7 @@ R and H are unsigned with 6 integer and 10 fraction bits (0 to 63.999). Rounding
 | H | 16.119 (0x407A) | 17.123 (0x447E) | 15.558 (0x3E3B) | model |
 | Trimmed LSB, eight tester intervals at the chosen code | 394.6 ps | 410.2 ps | 380.0 ps | extracted |
 
-Over 30 fixed-seed local-mismatch samples of the DCO pair at tt the default codes give tau from 97 to 572 ps. The same search, on each sample's model codes, brought all 30 samples into 350 to 430 ps (361 to 412 ps), three of them at CTL_S 15 and CTL_F 0 (`dco_pair` bench, extracted core, same CI run). `make trim-codes` runs the whole search on transistor codes: at tt it chose CTL_S 14 and CTL_F 5 and read a trimmed LSB of 395.1 ps (`signoff run benches/trim_codes.toml` on the tree of aacf068, 51 minutes on one core).
+Over 30 fixed-seed local-mismatch samples of the DCO pair at tt the default codes give tau from 97 to 572 ps. The same search, on each sample's model codes, brought all 30 samples into 350 to 430 ps (361 to 412 ps), three of them at CTL_S 15 and CTL_F 0 (`dco_pair` bench, extracted core with the rest schematic, `.ci/run` on a clean clone of ee693a8). `make trim-codes` runs the whole search on transistor codes: at tt it chose CTL_S 14 and CTL_F 5 and read a trimmed LSB of 395.1 ps (`signoff run benches/trim_codes.toml` on the tree of aacf068, 51 minutes on one core).
 
 ## Field refresh
 

@@ -354,3 +354,19 @@ The thresholds bench at ff_hot stopped at 0.37 ns with a time step too small. It
 Cause: ngspice's operating point missed the bias diode from its default start on the extracted analog part, and a failed operating point goes on as a transient.
 
 Fix: the bench fixture gives the IREF node a guess of 0.4 VDDA (`.nodeset` in `benches/core.inc`), with which the operating point is the bias's own (IREF at 0.71 V and 137 uA at ff_hot).
+
+## Beat counts against a quantiser of the mean periods
+
+On the extracted analog part the count bench at ss_cold read F 119 and F_high 57, against 120 and 60 from the ideal quantiser of the run's mean periods at the phase of its fast edges (`signoff run signoff/hestoa.toml` at c2e817f), three counts over the row's one.
+
+Cause: Ts/tau lies at 39.94 there, so every beat meets the slow ring at nearly the same phase, and a phase carried over a hundred fast periods with mean periods is a few ps off, enough to move one fast edge of each beat across the slow falling edge. Decisions rebuilt from the same run's own edges give 119 and 57, with the rising and falling lags of the thresholds bench or without them.
+
+Fix: the beat counts are compared with the decisions of the run's own ring edges, counted as the logic counts them (`hestoa/counts.py`, `edge_beat`). The uniform-period quantiser, B Ts/tau and B Th/tau are printed beside the row.
+
+## First edge at ss_cold with the whole analog part drawn
+
+With the bias, the edge pulse generators and the logic drawn, the first edge at ss_cold moved from 2.31 ns to 2.46 ns, and the keeper on n5 took it to 2.50 ns against the row's 2.5 ns (`signoff sim signoff/hestoa.toml startup --corner ss_cold`, extracted analog part).
+
+Cause: the drawn bias gives its replica diodes the same two fingers as the rings' starve devices, where the schematic's single devices had run the rings about 3.5 % fast, and a keeper of 0.42/1 um on n5 loads EN and fights the first fall while EN rises. Scratch runs of the extracted netlist: no keeper 2.459 ns, 0.42/4 um 2.594 ns, 0.42/0.15 um 2.473 ns, and the edge pulse output driver at twice its width 2.462 ns.
+
+Fix: the keeper is 0.42/0.15 um, and the MIM load of each stage is 1.5 by 1.5 um (Ts 13.25 ns at tt), which gives 1.99, 2.43 and 1.86 ns at tt, ss_cold and ff_hot.
