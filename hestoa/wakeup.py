@@ -1,28 +1,23 @@
 """Idle current and wake-up of the bias after IREF returns, from a transistor run."""
 
-import math
-
 import numpy as np
 
-
-def _finite(value, name):
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise ValueError(f"{name} must be a number, got {value!r}") from None
-    if not math.isfinite(number):
-        raise ValueError(f"{name} must be finite, got {number}")
-    return number
+from hestoa.rebuild import _finite
 
 
-def mean(t, v, begin, end):
-    """Time average of v over [begin, end], from the trapezoids of the run's own points."""
+def _waveform(t, v):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.shape != v.shape or t.size < 2:
         raise ValueError("time and value must be equal arrays of two points or more")
     if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
         raise ValueError("NaN or infinite sample")
+    return t, v
+
+
+def mean(t, v, begin, end):
+    """Time average of v over [begin, end], from the trapezoids of the run's own points."""
+    t, v = _waveform(t, v)
     begin = _finite(begin, "window start")
     end = _finite(end, "window end")
     if not t[0] <= begin < end <= t[-1]:
@@ -59,12 +54,7 @@ def settled_delay(delays, errors, limit=1.0):
 def settle_time(t, v, begin, end, final, band):
     """Earliest time in [begin, end] from which v stays within band of final
     up to end; fails where v is outside the band at end."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.shape != v.shape or t.size < 2:
-        raise ValueError("time and value must be equal arrays of two points or more")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise ValueError("NaN or infinite sample")
+    t, v = _waveform(t, v)
     begin, end = _finite(begin, "window start"), _finite(end, "window end")
     final, band = _finite(final, "final value"), _finite(band, "band")
     if not t[0] <= begin < end <= t[-1] or band <= 0:
