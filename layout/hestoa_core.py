@@ -50,7 +50,7 @@ LOGIC_SUPPLY = {"VDDA": 8.9, "VSSA": 9.6}
 
 def mirrored(name):
     """The fast side's net for a slow side's."""
-    for slow, fast in (("CTL_S", "CTL_F"), ("VTUNE_S", "VTUNE_F"), ("ENS", "ENF"), ("START", "STOP")):
+    for slow, fast in (("CTL_S", "CTL_F"), ("VTUNE_S", "VTUNE_F")):
         if name.startswith(slow):
             return fast + name[len(slow):]
     return name
@@ -113,10 +113,10 @@ def draw(library):
             row(cell, column_x - side * 0.3, side * edge_x, y)
             label(cell, name, MET3, side * (edge_x - 0.2), y)
 
-    # decision logic; the grants end at the channel's top and the falling
-    # element's ports at its lower edge, so each is reached from its own side
-    # the logic moves right where one of its low columns would meet a column
-    # of the core's fast ring
+    # decision logic, moved right where one of its low columns would meet a
+    # column of the core's fast ring; the grants end at the channel's top and
+    # the falling element's ports at its lower edge, so each is reached from
+    # its own side
     ring_x = [ports[net][0] for net in ("VTUNE_F", "CTL_F0", "CTL_F1", "CTL_F2", "CTL_F3")]
     logic_origin = LOGIC_X
     while any(abs(logic_origin + logic.ports[net][0] - x) < 0.9 for net in LOW_COLUMNS for x in ring_x):
@@ -165,9 +165,10 @@ def draw(library):
         wire(cell, side * ENABLE_X, core_x, ENABLE_Y)
         column(cell, core_x, core_top - 0.2, ENABLE_Y, vias=[ENABLE_Y])
 
-    # generators' inputs, run and supplies on rows above them
-    pin_rows = {"IN": snap(pulse_y + pulse.top + 1.0), "RUN": snap(pulse_y + pulse.top + 1.7),
-                "VSSA": snap(pulse_y + pulse.top + 2.4), "VDDA": snap(pulse_y + pulse.top + 3.1)}
+    # generators' inputs straight up to the top edge, run and supplies on rows
+    # above them
+    pin_rows = {"RUN": snap(pulse_y + pulse.top + 1.7), "VSSA": snap(pulse_y + pulse.top + 2.4),
+                "VDDA": snap(pulse_y + pulse.top + 3.1)}
     top_y = snap(pin_rows["VDDA"] + 1.0)
     for side, generator, pin in ((-1, start, "START"), (1, stop, "STOP")):
         px, py = generator["IN"]
@@ -191,7 +192,7 @@ def draw(library):
     spine_vias["VSSA"].append(pin_rows["VSSA"])
     spine_vias["VDDA"].append(pin_rows["VDDA"])
 
-    # spines from the bottom edge to the top, labelled at both ends
+    # spines from the bottom edge to the top, labelled at the top
     bottom_y = snap(bias_top - bias.top + bias.cell.bounding_box()[0][1] - 1.0)
     for net, spine in (("VSSA", vssa_x), ("VDDA", vdda_x)):
         column(cell, -spine, bottom_y + 0.2, top_y - 0.2, vias=spine_vias[net], width=SPINE)
