@@ -34,9 +34,12 @@ xdelay2 delay1 delay2 VDDA VSSA align_inv wn=0.42 wp=0.42 l=0.5
 xdelay3 delay2 oscf_dn VDDA VSSA align_inv wn=0.42 wp=0.42
 xdelay4 oscf_dn oscf_d VDDA VSSA align_inv wn=0.42 wp=0.42
 
-* end of the decision window, a second delay d after oscf_d rises
+* end of the decision window, after oscf_d rises; a late grant reaches DETECT
+* about 0.9 ns after the decision at ss_cold with the drawn loads, so the
+* window's long stage is l=1 (1.9 ns there), where l=0.5 (1.1 ns) closed it on
+* a grant resolved 2.1 ns after the edges
 xclose1 oscf_d close1 VDDA VSSA align_inv wn=0.42 wp=0.42
-xclose2 close1 close2 VDDA VSSA align_inv wn=0.42 wp=0.42 l=0.5
+xclose2 close1 close2 VDDA VSSA align_inv wn=0.42 wp=0.42 l=1
 xclose3 close2 close_n VDDA VSSA align_inv wn=0.42 wp=0.42
 
 * first delayed edge
