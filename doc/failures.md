@@ -370,3 +370,11 @@ With the bias, the edge pulse generators and the logic drawn, the first edge at 
 Cause: the drawn bias gives its replica diodes the same two fingers as the rings' starve devices, where the schematic's single devices had run the rings about 3.5 % fast, and a keeper of 0.42/1 um on n5 loads EN and fights the first fall while EN rises. Scratch runs of the extracted netlist: no keeper 2.459 ns, 0.42/4 um 2.594 ns, 0.42/0.15 um 2.473 ns, and the edge pulse output driver at twice its width 2.462 ns.
 
 Fix: the keeper is 0.42/0.15 um, and the MIM load of each stage is 1.5 by 1.5 um (Ts 13.25 ns at tt), which gives 1.99, 2.43 and 1.86 ns at tt, ss_cold and ff_hot.
+
+## Decision window closed on a late grant
+
+The crossing sweep at ss_cold (`make sweep SWEEP_STEP=5`, the whole detector with align_logic drawn) read NC 3 with EDGE 1 at the rising threshold of the first edge (lag 0), 31.7 LSB off. The grant resolved 2.1 ns after the edges, C had not been cleared and counted it, and the decision read S, but DETECT had not followed before the window closed 1.1 ns after it opened.
+
+Cause: the window's long stage had been shortened with the delay's to l = 0.5 um, and with the drawn loads DETECT follows the decision about 0.9 ns late at ss_cold.
+
+Fix: the window's long stage (xclose2) is l = 1 um, a window of 1.9 ns at ss_cold, with which the same case reads NC 3 and EDGE 0 (scratch run of the sweep's deck with the device's length edited; l = 1.5 um gave the same). D itself keeps its l = 0.5 um stage.
