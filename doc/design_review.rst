@@ -226,7 +226,7 @@ The plan was reviewed against the specification before design work, by working c
      - The delay D of align_logic is set by minimum devices with one long stage, and the drawn nodes carry 4 to 12 fF that the schematic left out, so D grew from 1.4 to 3.3 ns at ss_cold and DETECT rose 5.5 ns after the OSCF edge, after the thresholds bench samples it.
      - blocks rising_lag at ss_cold; eats the decision window
      - The delay's long stage (xdelay2) is 0.5 um long, for D of 1.6 ns at ss_cold with the drawn loads. The window's (xclose2) is 1 um long, because at 0.5 um the window closed before a grant resolved 2.1 ns after the edges reached DETECT (31.7 LSB off in the crossing sweep at ss_cold). The skew bench's pulse sources run at 8 ns, as skew_fall's do, because a 4 ns period left the window shut before DETECT settled.
-     - ``thresholds`` and ``skew`` benches at three corners (same run as row 42); crossing sweep on the drawn part open (``signoff/pending``, drawn_sweep)
+     - ``thresholds`` and ``skew`` benches at three corners (same run as row 42); crossing sweep at tt, ss_cold and ff_hot (``make sweep`` at 6f35cc7, 278 conversions within 0.54 LSB)
    * - 44
      - With IREF stopped every starve device is off, so the rings' static nodes hold their levels by leakage alone: at ff_hot n5 came to rest at 0.9 V and the ring output buffers and the detector's inputs drew 104 uA from the operating point with IREF off.
      - defeats stopping IREF between conversions

@@ -6,10 +6,10 @@ set sysclk_period 10.0
 set arm_period    40.0
 
 # DETECT settled before and held after CNF's falling edge at tt, ss_cold and
-# ff_hot, in ns, from the crossing sweep of 18dd097 (make sweep, detector delay
-# D of 967, 1539 and 670 ps)
-set detect_settle_ns {tt 5.13 ss_cold 3.83 ff_hot 5.44}
-set detect_hold_ns   {tt 6.75 ss_cold 7.30 ff_hot 6.47}
+# ff_hot, in ns, from the crossing sweep of 6f35cc7 with align_logic drawn
+# (make sweep, detector delay D of 1183, 2035 and 825 ps)
+set detect_settle_ns {tt 4.46 ss_cold 2.50 ff_hot 4.80}
+set detect_hold_ns   {tt 7.48 ss_cold 8.74 ff_hot 6.95}
 
 set system_input_ns  {0.5 3.0}
 set system_output_ns {0.0 3.0}

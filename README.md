@@ -64,11 +64,11 @@ Every figure below is from `signoff run` of each configuration in `signoff/` on 
 | Logic bench failures (`logic_bench`) | 0 | 0 | | |
 | Unknown outputs after reset in Icarus (`logic_reset`) | 0 | 0 | | |
 | Flow violations (`flow_violations`) | 0 | 0 | | |
-| Setup and hold slack at the flow's slow and fast corners, 5 % derate | 0 ns min | 0.122, 0.159 ns | | |
-| Logic power from the flow, every clock at its period (stretch, reported) | | 3.020 mW | | |
-| Logic power from the flow, one conversion every 10 us (reported, no row) | | 1.674 mW | | |
+| Setup and hold slack at the flow's slow and fast corners, 5 % derate (`flow` at 6f35cc7) | 0 ns min | 0.333, 0.148 ns | | |
+| Logic power from the flow, every clock at its period (stretch, reported) | | 2.881 mW | | |
+| Logic power from the flow, one conversion every 10 us (reported, no row) | | 1.609 mW | | |
 
-`signoff/hestoa.toml` ended SIGNOFF PASS, with all 31 items met, `signoff/vernier_core.toml` ended SIGNOFF PASS (DRC, LVS and extraction of six cells), and `signoff/hestoa_core.toml` ended SIGNOFF PASS (DRC, LVS and extraction of ten cells, the LEF check and the enable skew row). The five planted faults are caught: the DCO enabled at its first stage fails `startup` (7.0 and 7.1 ns at tt and ff_hot, and at ss_cold the first edge comes too late for the bench to time the periods), the trim units of bit 3 tied to bit 2's switch overflow 4 of the 200 conversions of the spread input at tt (`spread_overflow`), the ring output rows drawn from the channel's end fail `core_skew`, the trim registers reset by RST_N fail the logic bench with 8 failures, and a period run stopped before the window's synchroniser has drained fails it with 4 (`logic_bench`). `signoff/pending` holds the project's own items `startup_kick` and `starve_headroom`, which no row fails, the crossing sweep on the whole analog part drawn, and the parts of the next stage that are not built.
+`signoff/hestoa.toml` ended SIGNOFF PASS, with all 31 items met, `signoff/vernier_core.toml` ended SIGNOFF PASS (DRC, LVS and extraction of six cells), and `signoff/hestoa_core.toml` ended SIGNOFF PASS (DRC, LVS and extraction of ten cells, the LEF check and the enable skew row). The five planted faults are caught: the DCO enabled at its first stage fails `startup` (7.0 and 7.1 ns at tt and ff_hot, and at ss_cold the first edge comes too late for the bench to time the periods), the trim units of bit 3 tied to bit 2's switch overflow 4 of the 200 conversions of the spread input at tt (`spread_overflow`), the ring output rows drawn from the channel's end fail `core_skew`, the trim registers reset by RST_N fail the logic bench with 8 failures, and a period run stopped before the window's synchroniser has drained fails it with 4 (`logic_bench`). `signoff/pending` holds the project's own items `startup_kick` and `starve_headroom`, which no row fails, and the parts of the next stage that are not built.
 
 ## Matching of the DCO pair
 
@@ -108,15 +108,15 @@ VTUNE moves Ts at tt from 13.34 to 11.85 ns (+3 and -8 % from its nominal VDDA/2
 
 The first decision is S when C is still high at the delayed OSCF edge, so a slow grant that C counts is always decided as S, and one that arrives later is neither counted nor decided. The decision is a static gate and DETECT a static latch with a clocked keeper, so no dynamic node can lose its level between two OSCF edges. The falling threshold is decided by a second mutual-exclusion element between the inverted OSCS and OSCF, each through its own input stage drawn beside it. Both elements are the same cell, a NAND pair whose regenerating current runs through one cross-coupled PMOS and one cross-coupled NMOS in series (current reuse, after the reference paper, section 2.B). `benches/arbiter_regen.sp` reads a regeneration time constant of 28, 138 and 21 ps and an average current of 6.2, 5.3 and 7.8 uA for each element with both DCOs running, at tt, ss_cold and ff_hot (schematic).
 
-`make sweep` steps the lag between an OSCF rising edge and an OSCS rising edge (rising threshold) or falling edge (falling threshold) from -30 to +30 ps, at the first OSCF edge of a conversion and at a later one, and the late falling case out past D + 0.3 ns. It runs the plain deck `benches/detector.sp` of `benches/sweep.toml` through `signoff sim --at lag_ps=...` at tt, ss_cold and ff_hot, with the real detector and controller fed by square waves through DCO-sized inverters, and checks that NC, EDGE and NF rebuild the interval within 1 LSB. The last run (`make sweep SWEEP_STEP=5 SWEEP_JOBS=8` at 18dd097, the arbiter and `align_fall` extracted and align_logic a schematic, 5 ps steps refined to 1 ps around each change, 270 conversions, 22 minutes on 8 cores) rebuilt every point within 0.54 LSB, and every decision changed exactly once:
+`make sweep` steps the lag between an OSCF rising edge and an OSCS rising edge (rising threshold) or falling edge (falling threshold) from -30 to +30 ps, at the first OSCF edge of a conversion and at a later one, and the late falling case out past D + 0.3 ns. It runs the plain deck `benches/detector.sp` of `benches/sweep.toml` through `signoff sim --at lag_ps=...` at tt, ss_cold and ff_hot, with the real detector and controller fed by square waves through DCO-sized inverters, and checks that NC, EDGE and NF rebuild the interval within 1 LSB. The last run (`make sweep SWEEP_STEP=5 SWEEP_JOBS=8` at 6f35cc7, the arbiter, `align_fall` and `align_logic` extracted, with the wiring between them that `hestoa_core` draws, 5 ps steps refined to 1 ps around each change, 278 conversions, 19 minutes on 8 cores) rebuilt every point within 0.54 LSB, and every decision changed exactly once:
 
 | Corner | Rising threshold, first and later edge | Falling threshold, first and later edge | D | Lowest held decision level | Narrowest CNC pulse | DETECT before and after CNF falls |
 |---|---|---|---|---|---|---|
-| tt | -0.2, -0.2 ps | -2.6, -2.6 ps | 967 ps | 1.61 V | 5.82 ns | 5.13, 6.75 ns |
-| ss_cold | +1.1, +0.0 ps | +12.8, +12.8 ps | 1539 ps | 1.26 V | 5.21 ns | 3.83, 7.30 ns |
-| ff_hot | -0.2, -0.1 ps | -7.4, -7.4 ps | 670 ps | 1.79 V | 5.94 ns | 5.44, 6.47 ns |
+| tt | -0.2, -0.2 ps | -5.5, -5.4 ps | 1183 ps | 1.57 V | 5.76 ns | 4.46, 7.49 ns |
+| ss_cold | -1.0, -1.0 ps | +12.8, +12.3 ps | 2035 ps | 1.42 V | 4.35 ns | 2.51, 8.75 ns |
+| ff_hot | -0.1, -0.1 ps | -10.3, -9.3 ps | 825 ps | 1.70 V | 5.89 ns | 4.80, 6.96 ns |
 
-The narrowest CNC pulse compares with a minimum clock pulse width of 0.36 ns for sky130_fd_sc_hd__dfrtp_1 in the kit's ss, 1.60 V, -40 C Liberty. D grew from 874, 1398 and 605 ps in the sweep on the schematic cells, because the OSCF buffer for align_logic now hangs on the drawn inverted OSCF node.
+The narrowest CNC pulse compares with a minimum clock pulse width of 0.36 ns for sky130_fd_sc_hd__dfrtp_1 in the kit's ss, 1.60 V, -40 C Liberty. D, from OSCF to the delayed edge, grew from 967, 1539 and 670 ps with align_logic a schematic (sweep of 18dd097), because the drawn logic loads OSCF_B and every node of the delay. A first run with the window's long stage at 0.5 um read 31.7 LSB off at the rising threshold of the first edge at ss_cold, where a grant resolved 2.1 ns after the edges, and the stage is now 1 um long (`doc/failures.md`).
 
 The falling element and its input stages are drawn together as `align_fall`. OSCS reaches the element as OSCS_N through one inverter (`align_dummy`), and OSCF as OSCF_R through xin and xrise (`align_input`). Both wired inputs of the element (OSCS_N and OSCF_R) rise through a PMOS, and the inverted OSCF node carries only xrise and the inverter that gives OSCF_B to align_logic, which keeps OSCF_B two inverters from OSCF so that the decision latch closes before OSCS_N rises. CNF hangs behind xrise on OSCF_R. The input inverters and xrise are 0.84/1.68 um, which sharpens the edges into the element and cuts the weight of its offsets. The drawn wire from OSCS_N to `align_logic`, two 0.42/0.84 um gate loads and one 0.42 um NMOS gate on OSCS_N stand for the delay of xin. On the extracted cells, with the drawn wiring to the logic, the falling threshold lies at -4.4, +12.2 and -11.9 ps and the rising threshold at +0.1, +1.0 and +4.9 ps at tt, ss_cold and ff_hot, and over 30 fixed-seed samples at tt the mean and three sigma of the falling threshold span -21.7 to +12.3 ps and those of the rising one -9.7 to +9.6 ps (run of 6b23979). On a previous version (9dda143, OSCF_B four inverters from OSCF) the decision latch closed after OSCS fell at ss_cold and the rising threshold failed there. The attempts are recorded in `doc/failures.md`.
 
@@ -244,15 +244,15 @@ The converter benches drive the system side through `benches/controller.inc`: SY
 | Beat run: F_high, the run's edges, mean-period quantiser, B Th/tau | 50, 50, 51, 49.56 | 57, 57, 60, 58.84 | 45, 45, 45, 44.85 |
 | Worst count error (row `count_error`) | 0.16 | 0.49 | 0.22 |
 
-`flow/run.sh` (command bench `flow`, `make flow`) runs the stock OpenROAD-flow-scripts flow on sky130hd with `flow/config.mk` into `build/flow`, and stops before the flow's `make lvs`, which fails as installed. `flow/constraint.sdc` puts clocks on CNC (10.0 ns, the shortest slow period of the design's window), CNF (9.4 ns), SYSCLK (10 ns) and ARM (40 ns, shorter than any arming cycle), asynchronous to each other. ARM's clock stops where ARM gates RUN and the end flags' clear. RUN clocks the flops that hold the run's mode and overflow flag and the end toggle, on a clock generated from ARM at the gate that drives RUN, created once the tree is built. DETECT's input delays after CNF's falling edge come from the crossing sweep: at most 9.4 - 3.83 ns and at least 6.47 ns, the shortest settling and hold times of the table in the alignment detector section. The flow repairs timing at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5 % derate, and `flow/report.tcl` extracts the routed design at maximum and minimum RC for them and at nominal RC for power at tt.
+`flow/run.sh` (command bench `flow`, `make flow`) runs the stock OpenROAD-flow-scripts flow on sky130hd with `flow/config.mk` into `build/flow`, and stops before the flow's `make lvs`, which fails as installed. `flow/constraint.sdc` puts clocks on CNC (10.0 ns, the shortest slow period of the design's window), CNF (9.4 ns), SYSCLK (10 ns) and ARM (40 ns, shorter than any arming cycle), asynchronous to each other. ARM's clock stops where ARM gates RUN and the end flags' clear. RUN clocks the flops that hold the run's mode and overflow flag and the end toggle, on a clock generated from ARM at the gate that drives RUN, created once the tree is built. DETECT's input delays after CNF's falling edge come from the crossing sweep: at most 9.4 - 2.50 ns and at least 6.95 ns, the shortest settling and hold times of the table in the alignment detector section, rounded down. The flow repairs timing at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5 % derate, and `flow/report.tcl` extracts the routed design at maximum and minimum RC for them and at nominal RC for power at tt.
 
-| Flow figure (`flow` bench in `.ci/run` on a clean clone of ee693a8, 5.6 minutes; the run of 6b23979 read the same) | Value |
+| Flow figure (`signoff sim signoff/hestoa.toml flow --corner tt` at 6f35cc7 with the DETECT delays of the drawn sweep, 5.3 minutes) | Value |
 |---|---|
 | Violations: routing DRC, antenna, slew and capacitance, pulse width | 0, 0, 0, 0 |
-| Worst setup and hold slack, slow and fast corners, 5 % derate | 0.122 ns, 0.159 ns |
-| Die, standard cells | 185.91 by 185.91 um, 1369 cells of 15958 um2 (48.6 % of the core) |
-| Power at tt, every clock at its period, 0.1 transitions a period on the data inputs | 3.020 mW |
-| Power at tt, one conversion of a 300 ns input every 10 us, CNC and CNF running only during it | 1.674 mW |
+| Worst setup and hold slack, slow and fast corners, 5 % derate | 0.333 ns, 0.148 ns |
+| Die, standard cells | 185.91 by 185.91 um, 1378 cells of 15928 um2 (48.5 % of the core) |
+| Power at tt, every clock at its period, 0.1 transitions a period on the data inputs | 2.881 mW |
+| Power at tt, one conversion of a 300 ns input every 10 us, CNC and CNF running only during it | 1.609 mW |
 
 The conversion clocks run only during a conversion, so the first power figure is an upper bound for them. At one conversion every 10 us SYSCLK and its registers take most of the second.
 
@@ -354,7 +354,7 @@ Required tools: ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, OpenR
 
 ## CPU time
 
-`signoff run signoff/hestoa.toml` on 6b23979, with the whole analog part extracted, took 1453 s for the spec check and 413 s for the four planted faults on 8 cores (183 CPU minutes of benches), against 1295 s and 385 s in `.ci/run` on a clean clone of ee693a8 with the core alone extracted. The spec check keeps the eight cores busy, so its time follows the CPU minutes of the benches, and the faults' time follows the model fault, which reruns the jitter bench at three corners on two cores. The wake-up bench adds 9 CPU minutes, the skew bench's 8 ns period 0.7, and the extracted analog part about a tenth to every converter bench. With `signoff/vernier_core.toml`, `signoff/hestoa_core.toml` (about 1 minute each), the unit tests and the set-up, CI runs over the 30-minute aim (the clean-clone run is in the closing figures of this section once made), and a bench added to it must come with a saving elsewhere. The converter benches limit the time step to 40 ps and the threshold bisections to 20 ps between edges. Against a run limited to 5 ps, the startup bench at tt reads each period within 1.3 ps and tau within 0.1 ps with a 40 ps limit, and the 20 ps limit moves each threshold by less than the bisection's 0.5 ps at tt and ss_cold (scratch runs of the extracted core at 6de23ac). The table gives the wall time of one run in the run of 6b23979, from the times of the first and last file in its run folder, with up to eight simulations sharing the cores, so a run alone is faster.
+`signoff run signoff/hestoa.toml` on 6b23979, with the whole analog part extracted, took 1453 s for the spec check and 413 s for the four planted faults on 8 cores (183 CPU minutes of benches), against 1295 s and 385 s in `.ci/run` on a clean clone of ee693a8 with the core alone extracted. The spec check keeps the eight cores busy, so its time follows the CPU minutes of the benches, and the faults' time follows the model fault, which reruns the jitter bench at three corners on two cores. The wake-up bench adds 9 CPU minutes, the skew bench's 8 ns period 0.7, and the extracted analog part about a tenth to every converter bench. With `signoff/vernier_core.toml`, `signoff/hestoa_core.toml` (about 1 minute each), the unit tests and the set-up, CI runs over the 30-minute aim, and a bench added to it must come with a saving elsewhere. The converter benches limit the time step to 40 ps and the threshold bisections to 20 ps between edges. Against a run limited to 5 ps, the startup bench at tt reads each period within 1.3 ps and tau within 0.1 ps with a 40 ps limit, and the 20 ps limit moves each threshold by less than the bisection's 0.5 ps at tt and ss_cold (scratch runs of the extracted core at 6de23ac). The table gives the wall time of one run in the run of 6b23979, from the times of the first and last file in its run folder, with up to eight simulations sharing the cores, so a run alone is faster.
 
 | Bench | Simulated | Runs | Wall time a run | Wall time, all runs together |
 |---|---|---|---|---|

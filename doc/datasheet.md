@@ -145,9 +145,9 @@ Each row of the specification, with the figure at every corner it is judged at, 
 | Logic bench failures | Icarus | 0 | 0 | | | | | RTL |
 | Unknown outputs after reset | Icarus | 0 | 0 | | | | | RTL |
 | Flow violations | routed logic | 0 | 0 | | | | | flow |
-| Setup slack | slow and fast, 5 % derate | at least 0 ns | 0.122 ns | | | | 0.122 ns | flow |
-| Hold slack | slow and fast, 5 % derate | at least 0 ns | 0.159 ns | | | | 0.159 ns | flow |
-| Logic power (stretch, reported) | tt, every clock at its period | | 3.020 mW | | | | | flow |
+| Setup slack | slow and fast, 5 % derate | at least 0 ns | 0.333 ns | | | | 0.333 ns | flow |
+| Hold slack | slow and fast, 5 % derate | at least 0 ns | 0.148 ns | | | | 0.148 ns | flow |
+| Logic power (stretch, reported) | tt, every clock at its period | | 2.881 mW | | | | | flow |
 
 The rows `range_ends`, `pair_trim_margin`, `pair_ts_spread`, `core_skew`, `enable_skew`, `wakeup`, `spread_overflow`, `refresh_error`, `count_error` and the threshold rows other than the arbiter's are the project's own rows beside the specification's. The specification's stretch rows (`dnl`, `inl_temperature`) are printed and gate nothing.
 
@@ -170,8 +170,8 @@ Both rings have the same trim units, so Ts against CTL_S and Tf against CTL_F li
 | VDDA, average while converting | tt, 300 ns input, about 300 ns coarse and up to 180 ns fine | 0.389 mW | 0.55 mW | extracted, `range` bench |
 | VDDA, idle with IREF on | ARM low, rings stopped; tt, ss_cold, ff_hot | 117.5, 114.0, 127.2 uA | reported | extracted, `wakeup` bench |
 | VDDA, idle with IREF off | operating point with IREF off; tt, ss_cold, ff_hot | under 0.1, under 0.1, 4.9 uA | reported | extracted, `wakeup` bench |
-| VDDD, logic | tt, every clock at its period, 0.1 transitions a period on the data inputs | 3.020 mW | reported | the flow's netlist and parasitics in OpenSTA, `flow` bench on d394f4d |
-| VDDD, logic | tt, one conversion every 10 us of a 300 ns input (below) | 1.674 mW | reported | the same run |
+| VDDD, logic | tt, every clock at its period, 0.1 transitions a period on the data inputs | 2.881 mW | reported | the flow's netlist and parasitics in OpenSTA, `flow` bench at 6f35cc7 |
+| VDDD, logic | tt, one conversion every 10 us of a 300 ns input (below) | 1.609 mW | reported | the same run |
 
 The idle current with IREF on is almost all the replica bias's, so the system stops IREF between conversions. With IREF off every starve device is off, and the keeper of each ring holds its stage five high, so the ring outputs stay at VSSA. The figures with IREF off are from the operating point with IREF off, which is where the bias lines come to rest after a long idle (the run reads -0.05 and -0.06 uA at tt and ss_cold, at its numerical resolution). After IREF returns, VBN and VBP settle within 0.5 mV in 45, 46 and 50 ns at tt, ss_cold and ff_hot, and a conversion of 150.3 ns started 200 ns after the return rebuilds within 0.12, 0.34 and 0.42 LSB with the settled periods, the same as one started 800 ns after it. IREF must therefore be back at least 200 ns before START (row `wakeup`, at most 1 us).
 
@@ -235,17 +235,17 @@ The refresh error is the worst absolute error of the rebuilt time over 0.5 to 30
 
 The controller keeps asynchronous counters on the detector's CNC and CNF and sits beside the register file on SYSCLK (`rtl/controller.sv`, `rtl/hestoa_logic.sv`). The self-checking bench `benches/logic_bench.sv` drives decision sequences into the logic and compares every word and flag with a reference function written from the conversion steps: known answers of the counting rule and of re-arming by ARM alone, NC and NF overflow, RST_N and ARM during a conversion, a second START or STOP, a CTL write during a conversion, the registers across RST_N and SYS_RST_N, and 400 random conversions. The count runs are compared with a reference of their own: known beat runs with B of 0, 1, 2, 1024 and 4095, half beats of 127 and 128 edges, 40 random beat runs, period runs with W of 0, 1, 9 and 20 and with W = 31 taken as 20, START late, no slow edge, each run ended by ARM and by RST_N, a conversion after each run and each run after a conversion, the new registers read back, and COUNT_MODE and BEATS written during a run. Each period count must equal the slow edges inside the window and lie within one of window/Ts. ARM re-armed from 0.1 to 40.1 ns after RUN falls, in 0.5 ns steps, must give one DONE per conversion with its own word. The bench made 2995 checks with 0 failures (`signoff sim signoff/hestoa.toml logic --corner tt` on 2aa6b89). The reset test `benches/logic_reset.sv` asserts both resets from unknown pins and finds 0 unknown output bits in reset, after it and once armed, in Icarus.
 
-`flow/run.sh` places and routes the logic with the stock OpenROAD flow on sky130hd (command bench `flow`). Clocks are CNC (10.0 ns, the shortest slow period of the design's window), CNF (9.4 ns), SYSCLK (10 ns) and ARM (40 ns), asynchronous to each other. RUN clocks the flops that hold the run's mode and overflow and the end toggle, on a clock generated from ARM at the gate that drives RUN. DETECT arrives after CNF's falling edge as the crossing sweep measured it: its latest change comes 3.83 ns before the next fall and its earliest 6.47 ns after a fall (the shortest settling and hold times of `make sweep` at 18dd097). Timing is repaired and reported at the slow (ss, 1.60 V, 100 C, maximum RC) and fast (ff, 1.95 V, -40 C, minimum RC) corners with a 5 % derate.
+`flow/run.sh` places and routes the logic with the stock OpenROAD flow on sky130hd (command bench `flow`). Clocks are CNC (10.0 ns, the shortest slow period of the design's window), CNF (9.4 ns), SYSCLK (10 ns) and ARM (40 ns), asynchronous to each other. RUN clocks the flops that hold the run's mode and overflow and the end toggle, on a clock generated from ARM at the gate that drives RUN. DETECT arrives after CNF's falling edge as the crossing sweep measured it: its latest change comes 2.50 ns before the next fall and its earliest 6.95 ns after a fall (the shortest settling and hold times of `make sweep` at 6f35cc7, align_logic drawn, rounded down). Timing is repaired and reported at the slow (ss, 1.60 V, 100 C, maximum RC) and fast (ff, 1.95 V, -40 C, minimum RC) corners with a 5 % derate.
 
-| Logic figure (`signoff sim signoff/hestoa.toml flow --corner tt` on d394f4d, 5.4 minutes on 2 cores, and the same figures in the CI run) | Value |
+| Logic figure (`signoff sim signoff/hestoa.toml flow --corner tt` at 6f35cc7, 5.3 minutes on 2 cores) | Value |
 |---|---|
 | Violations (routing DRC, antenna, slew and capacitance, pulse width) | 0 |
-| Worst setup slack, slow and fast corners, 5 % derate | 0.122 ns |
-| Worst hold slack, slow and fast corners, 5 % derate | 0.159 ns |
+| Worst setup slack, slow and fast corners, 5 % derate | 0.333 ns |
+| Worst hold slack, slow and fast corners, 5 % derate | 0.148 ns |
 | Die | 185.91 by 185.91 um (34562 um2) |
-| Standard cells | 1369 cells, 15958 um2, 48.6 % of the core |
-| Power at tt, every clock at its period | 3.020 mW |
-| Power at tt, one conversion every 10 us | 1.674 mW |
+| Standard cells | 1378 cells, 15928 um2, 48.5 % of the core |
+| Power at tt, every clock at its period | 2.881 mW |
+| Power at tt, one conversion every 10 us | 1.609 mW |
 
 The power is taken from the routed netlist and its parasitics at the tt Liberty (25 C, 1.80 V), with 0.1 transitions a period on each data input. With every clock at its period it is an upper bound, because the conversion clocks run only during a conversion. The second figure takes one conversion every 10 us of a 300 ns input: ARM and RUN toggle once a conversion, CNC runs for the 300 ns coarse step and CNF for one beat (32 periods of 9.4 ns), and SYSCLK runs throughout, so most of it is SYSCLK's. The flow's `make lvs` fails as installed, so the script stops before it, and the GDS gets no DRC beyond the router's own.
 
