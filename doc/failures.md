@@ -378,3 +378,9 @@ The crossing sweep at ss_cold (`make sweep SWEEP_STEP=5`, the whole detector wit
 Cause: the window's long stage had been shortened with the delay's to l = 0.5 um, and with the drawn loads DETECT follows the decision about 0.9 ns late at ss_cold.
 
 Fix: the window's long stage (xclose2) is l = 1 um, a window of 1.9 ns at ss_cold, with which the same case reads NC 3 and EDGE 0 (scratch run of the sweep's deck with the device's length edited; l = 1.5 um gave the same). D itself keeps its l = 0.5 um stage.
+
+## Spread of Ts over mismatch with the whole analog part drawn
+
+The clean-clone CI run after the decision window's change read pair_ts_spread at 2.44 % against 2.32 %, where the run of 6b23979 had read 2.21 %. A change of any drawn cell reorders the extracted devices, so the same seeds draw other dies, and the row sits within its own sampling spread of the limit.
+
+Attempt: VBN's diodes (xmnd2a, xmnd2b) at 2/2 um, four times the area at the same W/L, read 1.88 %, but the rings slowed (Ts 13.65 ns at tt) and the first edge at ss_cold reached 2.70 ns against 2.5 ns, so the change was not kept. The row stands in `signoff/pending`.
