@@ -68,7 +68,7 @@ Every figure below is from `signoff run` of each configuration in `signoff/` on 
 | Logic power from the flow, every clock at its period (stretch, reported) | | 2.881 mW | | |
 | Logic power from the flow, one conversion every 10 us (reported, no row) | | 1.609 mW | | |
 
-`signoff/hestoa.toml` ended SIGNOFF PASS, with all 31 items met, `signoff/vernier_core.toml` ended SIGNOFF PASS (DRC, LVS and extraction of six cells), and `signoff/hestoa_core.toml` ended SIGNOFF PASS (DRC, LVS and extraction of ten cells, the LEF check and the enable skew row). The five planted faults are caught: the DCO enabled at its first stage fails `startup` (7.0 and 7.1 ns at tt and ff_hot, and at ss_cold the first edge comes too late for the bench to time the periods), the trim units of bit 3 tied to bit 2's switch overflow 4 of the 200 conversions of the spread input at tt (`spread_overflow`), the ring output rows drawn from the channel's end fail `core_skew`, the trim registers reset by RST_N fail the logic bench with 8 failures, and a period run stopped before the window's synchroniser has drained fails it with 4 (`logic_bench`). `signoff/pending` holds the project's own items `startup_kick` and `starve_headroom`, which no row fails, and the parts of the next stage that are not built.
+`signoff/hestoa.toml` ended SIGNOFF PASS, with all 31 items met, `signoff/vernier_core.toml` ended SIGNOFF PASS (DRC, LVS and extraction of six cells), and `signoff/hestoa_core.toml` ended SIGNOFF PASS (DRC, LVS and extraction of ten cells, the LEF check and the enable skew row). The five planted faults are caught: the DCO enabled at its first stage fails `startup` (7.0 and 7.1 ns at tt and ff_hot, and at ss_cold the first edge comes too late for the bench to time the periods), the trim units of bit 3 tied to bit 2's switch overflow 4 of the 200 conversions of the spread input at tt (`spread_overflow`), the ring output rows drawn from the channel's end fail `core_skew`, the trim registers reset by RST_N fail the logic bench with 8 failures, and a period run stopped before the window's synchroniser has drained fails it with 4 (`logic_bench`). A clean-clone run of 5c8041f, after the decision window's change reordered the extracted devices, read `pair_ts_spread` at 2.44 % against 2.32 % on its new draws, and the row stands in `signoff/pending` (`doc/failures.md`). `signoff/pending` also holds the project's own items `startup_kick` and `starve_headroom`, which no row fails, and the parts of the next stage that are not built.
 
 ## Matching of the DCO pair
 
