@@ -9,7 +9,7 @@
 * up to 90 mV below their knee at ss_cold, a loss common to both rings
 * vtune device long and narrow, a few percent of the nmos current
 * the drawn ring's wiring puts 18 to 29 fF on each node, so the mim load
-* is only what sets Ts near 12.9 ns at tt on the extracted analog part
+* is only what sets Ts near 13.2 ns at tt on the extracted analog part
 xmps p VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.5 l=0.5 as=1.3 ad=1.3 ps=9.58 pd=9.58
 xmp OUT IN p VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xmn OUT IN s VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
