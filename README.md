@@ -293,7 +293,7 @@ The drawing exposed three wirings that the schematics had estimated low (design 
 - The delay D of `align_logic` doubled with its drawn node loads (3.3 ns at ss_cold against 1.4 ns), so DETECT came after the thresholds bench samples it. Its two long stages are now 0.5 um long (D of 1.6 ns at ss_cold).
 - With IREF stopped n5 came to rest at 0.9 V at ff_hot, and the ring output buffers and the detector's inputs drew 104 uA. The keeper above holds n5 high.
 
-The edge pulse generators' own drawn clock wires make START to EN 865 ps at tt against 264 ps on the schematic (`signoff sim signoff/hestoa_core.toml enable_skew --corner tt`, extracted, and the same deck on the schematics), the same in both copies, so the delay cancels in a conversion.
+The edge pulse generators' own drawn clock wires make START to EN 873 ps at tt against 264 ps on the schematic (`signoff sim signoff/hestoa_core.toml enable_skew --corner tt` at 49f000f, extracted, and the same deck on the schematics before the drawing), the same in both copies, so the delay cancels in a conversion.
 
 ## Crossings
 
