@@ -40,12 +40,12 @@ Every figure below is from `signoff run` of each configuration in `signoff/` on 
 | Lowest LSB over supply and temperature with that code | 300 ps min | 374 ps | 350 ps | 355 ps |
 | Highest LSB over supply and temperature with that code | 500 ps max | 464 ps | 415 ps | 470 ps |
 | Smallest full scale over supply and temperature (project row `range_ends`) | 300 ns min | 397 ns | 433 ns | 371 ns |
-| Arbiter rising threshold, mean and 3 sigma of 30 mismatch samples | 40 ps | -9.7 to +9.6 ps | | |
+| Arbiter rising threshold, mean and 3 sigma; 30 mismatch samples, pulse-source edges, not the rings' own | 40 ps | -9.7 to +9.6 ps | | |
 | Average analog power, 300 ns input | 0.55 mW | 0.389 mW | | |
 | Enable to first output edge, worse DCO | 2.5 ns | 1.99 ns | 2.43 ns | 1.86 ns |
 | Rising threshold, nominal (project row) | 20 ps | +0.1 ps | +1.0 ps | +4.9 ps |
 | Falling threshold, nominal (project row) | 20 ps | -4.4 ps | +12.2 ps | -11.9 ps |
-| Falling threshold, mean and 3 sigma of 30 samples (project row) | 25 ps | -21.7 to +12.3 ps | | |
+| Falling threshold, mean and 3 sigma (project row); 30 mismatch samples, pulse-source edges, not the rings' own | 25 ps | -21.7 to +12.3 ps | | |
 | Rising threshold at OSCS and OSCF with the drawn rings' edges (project row `rising_lag`) | 20 ps | +1.5 ps | +2.5 ps | +7.8 ps |
 | Falling threshold at OSCS and OSCF with the drawn rings' edges (project row `falling_lag`) | 25 ps | +6.6 ps | -12.1 ps | +1.2 ps |
 | DCO pair, trim margin of the worst of 30 samples (project row) | 0 ps min | +98.4 ps (30 of 30 trimmable) | | |
@@ -67,6 +67,8 @@ Every figure below is from `signoff run` of each configuration in `signoff/` on 
 | Setup and hold slack at the flow's slow and fast corners, 5 % derate (`flow` at 6f35cc7) | 0 ns min | 0.333, 0.148 ns | | |
 | Logic power from the flow, every clock at its period (stretch, reported) | | 2.881 mW | | |
 | Logic power from the flow, one conversion every 10 us (reported, no row) | | 1.609 mW | | |
+
+With the rings' own edges the mismatch rows fail the specification's 40 ps (signoff/pending).
 
 `signoff/hestoa.toml` ended SIGNOFF PASS, with all 31 items met, `signoff/vernier_core.toml` ended SIGNOFF PASS (DRC, LVS and extraction of six cells), and `signoff/hestoa_core.toml` ended SIGNOFF PASS (DRC, LVS and extraction of ten cells, the LEF check and the enable skew row). The five planted faults are caught: the DCO enabled at its first stage fails `startup` (7.0 and 7.1 ns at tt and ff_hot, and at ss_cold the first edge comes too late for the bench to time the periods), the trim units of bit 3 tied to bit 2's switch overflow 4 of the 200 conversions of the spread input at tt (`spread_overflow`), the ring output rows drawn from the channel's end fail `core_skew`, the trim registers reset by RST_N fail the logic bench with 8 failures, and a period run stopped before the window's synchroniser has drained fails it with 4 (`logic_bench`). A clean-clone run of 5c8041f, after the decision window's change reordered the extracted devices, read `pair_ts_spread` at 2.44 % against 2.32 % on its new draws, and the row stands in `signoff/pending` (`doc/failures.md`). `signoff/pending` also holds the project's own items `startup_kick` and `starve_headroom`, which no row fails, and the parts of the next stage that are not built.
 

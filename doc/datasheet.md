@@ -121,7 +121,7 @@ Each row of the specification, with the figure at every corner it is judged at, 
 | Lowest LSB with the trimmed code | 1.62 and 1.98 V, -40 and 125 C | at least 300 ps | 374.1 ps | 349.8 ps | 355.3 ps | ss_cold | 49.8 ps | extracted |
 | Highest LSB with the trimmed code | 1.62 and 1.98 V, -40 and 125 C | at most 500 ps | 464.3 ps | 414.6 ps | 470.0 ps | ff_hot | 30.0 ps | extracted |
 | Smallest full scale with the trimmed code (`range_ends`) | 1.62 and 1.98 V, -40 and 125 C | at least 300 ns | 397.2 ns | 432.5 ns | 370.8 ns | ff_hot | 70.8 ns | extracted |
-| Arbiter rising threshold, mean and 3 sigma | 30 mismatch samples | 40 ps | -9.7 to +9.6 ps | | | tt | 30.3 ps | extracted |
+| Arbiter rising threshold, mean and 3 sigma | 30 mismatch samples, pulse-source edges, not the rings' own | 40 ps | -9.7 to +9.6 ps | | | tt | 30.3 ps | extracted |
 | INL after trim | 0.5 to 300 ns, 1.8 V, 27 C | at most 1.5 LSB rms | 0.077 | 0.064 | 0.058 | tt | 1.42 LSB | model |
 | DNL after trim (stretch) | 0.5 to 300 ns, 1.8 V, 27 C | at most 0.3 LSB rms | 0.179 | 0.157 | 0.105 | tt | 0.121 LSB | model |
 | INL at -40 and 125 C with the words of 27 C (stretch) | 0.5 to 300 ns | at most 3 LSB rms | 0.267 | 0.285 | 0.197 | ss_cold | 2.72 LSB | model |
@@ -134,7 +134,7 @@ Each row of the specification, with the figure at every corner it is judged at, 
 | Enable to first output edge, worse DCO | | at most 2.5 ns | 1.99 ns | 2.43 ns | 1.86 ns | ss_cold | 0.07 ns | extracted |
 | Rising threshold, nominal (`rising_threshold`) | pulse-source edges | within 20 ps | +0.1 ps | +1.0 ps | +4.9 ps | ff_hot | 15.1 ps | extracted |
 | Falling threshold, nominal (`falling_threshold`) | pulse-source edges | within 20 ps | -4.4 ps | +12.2 ps | -11.9 ps | ss_cold | 7.8 ps | extracted |
-| Falling threshold, mean and 3 sigma (`falling_threshold_mismatch`) | 30 mismatch samples | within 25 ps | -21.7 to +12.3 ps | | | tt | 3.3 ps | extracted |
+| Falling threshold, mean and 3 sigma (`falling_threshold_mismatch`) | 30 mismatch samples, pulse-source edges, not the rings' own | within 25 ps | -21.7 to +12.3 ps | | | tt | 3.3 ps | extracted |
 | Rising threshold with the rings' own edges (`rising_lag`) | | within 20 ps | +1.5 ps | +2.5 ps | +7.8 ps | ff_hot | 12.2 ps | extracted |
 | Falling threshold with the rings' own edges (`falling_lag`) | | within 25 ps | +6.6 ps | -12.1 ps | +1.2 ps | ss_cold | 12.9 ps | extracted |
 | Trim margin of the worst mismatch sample (`pair_trim_margin`) | 30 samples, 1.8 V, 27 C | at least 0 ps | +98.4 ps | | | tt | 98.4 ps | extracted |
@@ -148,6 +148,8 @@ Each row of the specification, with the figure at every corner it is judged at, 
 | Setup slack | slow and fast, 5 % derate | at least 0 ns | 0.333 ns | | | | 0.333 ns | flow |
 | Hold slack | slow and fast, 5 % derate | at least 0 ns | 0.148 ns | | | | 0.148 ns | flow |
 | Logic power (stretch, reported) | tt, every clock at its period | | 2.881 mW | | | | | flow |
+
+With the rings' own edges the mismatch rows fail the specification's 40 ps (signoff/pending).
 
 The rows `range_ends`, `pair_trim_margin`, `pair_ts_spread`, `core_skew`, `enable_skew`, `wakeup`, `spread_overflow`, `refresh_error`, `count_error` and the threshold rows other than the arbiter's are the project's own rows beside the specification's. The specification's stretch rows (`dnl`, `inl_temperature`) are printed and gate nothing.
 
