@@ -22,7 +22,7 @@ xrunbuf run_src 0 0 vddd vddd run sky130_fd_sc_hd__buf_2
 * (--schematic) finds no such net and fails
 .save v(detect) v(xcore.oscs_n) v(xcore.xvernier_xfront_oscf_r)
 
-* steps up to 20 ps away from the edges, as in benches/skew.sp
+* steps up to 20 ps away from the edges
 .tran 5p 85n 0 20p
 
 .control
