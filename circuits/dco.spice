@@ -48,9 +48,21 @@ xcl5 n5 VSSA sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 * the first edge back by 39 ps at ss_cold, at l=0.15 by 14 ps)
 xmp5k n5 EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
-* output buffer, drives the arbiter and the detector's input load
-xmpo OUT n5 VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xmno OUT n5 VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* output buffer, three inverters rising in size, so that OUT reaches the
+* elements in about 0.1 ns from 10 to 90 % where one inverter on n5's slow
+* swing gave 0.65 ns at tt, and the input stages' threshold mismatch became
+* tens of ps of decision skew; the first is small, to load n5 least, and
+* low-vt, because at ss_cold a regular-vt inverter has barely any overdrive
+* near its trip point on n5's first slow fall (enable to first edge 2.54 ns
+* at ss_cold against 2.13 ns low-vt); its low-vt nmos, at 0.5 um, keeps OUT's
+* duty at 49 to 52 % over the corners (0.84 um gave 46.5 % at ff_hot,
+* 0.42 um 52.2 % at ss_cold)
+xmpa oa n5 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
+xmna oa n5 VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xmpb ob oa VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmnb ob oa VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmpo OUT ob VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmno OUT ob VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * trim control, cap on with its CTL bit high
 xmpc0 cb0 CTL0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42

@@ -1,17 +1,14 @@
 from parts import Leaf
 
-# delay load inverters from the input inverter outward, then one nmos gate
-LOADS = [0, 1]
-LOAD_JUMPERS = {0: 3.96, 1: 6.47}
-
 
 def draw(library):
+    """Pass gate, inverter and gate load side by side; the pass gate's gates
+    take VDDA and VSSA from rows of the other half through jumpers."""
     cell = Leaf("align_dummy", library)
-    cell.place("p", ["xpin"] + [f"xpload{k}" for k in LOADS])
-    cell.place("n", ["xnin"] + [f"xnload{k}" for k in LOADS] + ["xnload2"])
-    nets = [f"oscs_load{k}" for k in LOADS]
+    cell.place("p", ["xppass", "xpin", "xpload"])
+    cell.place("n", ["xnpass", "xnin", "xnload"])
     return cell.finish(
-        lower=[["OSCS"] + nets + ["oscs_load2"], ["OSCS_N"], ["VSSA"]],
-        upper=[["OSCS"] + nets, ["OSCS_N"], ["VDDA"]],
-        jumpers={"OSCS": 0.37, "OSCS_N": 5.625} | {f"oscs_load{k}": LOAD_JUMPERS[k] for k in LOADS},
+        lower=[["OSCS", "oscs_load"], ["oscs_g"], ["OSCS_N"], ["VDDA"], ["VSSA"]],
+        upper=[["OSCS", "oscs_load"], ["oscs_g"], ["OSCS_N"], ["VSSA"], ["VDDA"]],
+        jumpers={"OSCS": 0.37, "oscs_g": 2.0, "VSSA": 3.13, "VDDA": 4.815, "oscs_load": 6.05, "OSCS_N": 7.285},
         ports={"OSCS": 1.185, "OSCS_N": 7.285, "VDDA": 4.815, "VSSA": 3.13})

@@ -43,7 +43,7 @@ MET4_PITCH = 0.8     # met4 columns across a channel
 CONTACT_PITCH2 = 0.44  # met2 stubs, set by the 0.15 um device's contacts
 CONTACT_PITCH4 = 0.9   # met4 stubs inside a device
 DEVICE_GAP = 0.4     # keeps implant and tap spacing between guard rings
-MOS_MODELS = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8")
+MOS_MODELS = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt")
 
 
 def snap(value):
