@@ -12,13 +12,13 @@ hestoa arbiter regeneration time constant and supply current
 vdda vdda 0 {vdd}
 varb varb 0 {vdd}
 
-* oscillators, each through a copy of the dco output inverter
+* oscillators, each through a copy of the dco's last output inverter
 vosc_s drive_s 0 pulse({vdd} 0 {edge} 100p 100p {ts/2-100p} {ts})
 vosc_f drive_f 0 pulse({vdd} 0 {edge+lag_ps*1p} 100p 100p {tf/2-100p} {tf})
-xdrive_sp oscs drive_s vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xdrive_sn oscs drive_s 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdrive_fp oscf drive_f vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xdrive_fn oscf drive_f 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xdrive_sp oscs drive_s vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xdrive_sn oscs drive_s 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xdrive_fp oscf drive_f vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xdrive_fn oscf drive_f 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 cw_oscs oscs 0 4f
 cw_oscf oscf 0 4f
 

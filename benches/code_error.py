@@ -22,6 +22,11 @@ def main():
     spread, reference = 0.0, []
     if arguments.near_ps is None:
         intervals = [ts - 0.1e-9, ts, ts + 0.1e-9, 2 * ts - 0.1e-9, 2 * ts, 2 * ts + 0.1e-9]
+        # the decisions lie tens of ps off the ideal quantiser, which can put
+        # a conversion at a whole Ts past the slow edge, with a fine step of
+        # nearly Ts/tau (at ss_cold a conversion of Ts was still running at
+        # the next ARM with the room of the ideal quantiser)
+        spread = 0.2e-9
     else:
         # the rings of a mismatch sample start up to about 0.2 ns apart, which
         # can move an interval just past Ts to the far end of the fine step,

@@ -8,14 +8,14 @@ rdda vdda_in vdda 0.5
 vddd_src vddd_in 0 {vddd}
 rddd vddd_in vddd 0.5
 
-* oscillator outputs through a copy of the dco output buffer; the bench gives drive_s and drive_f
-xdrive_sp oscs drive_s vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xdrive_sn oscs drive_s 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdrive_fp oscf drive_f vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xdrive_fn oscf drive_f 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* estimated wire on each dco output, as inside the dco cell
-cw_oscs oscs 0 4f
-cw_oscf oscf 0 4f
+* oscillator outputs through a copy of the dco's last output inverter; the bench gives drive_s and drive_f
+xdrive_sp oscs drive_s vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xdrive_sn oscs drive_s 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xdrive_fp oscf drive_f vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xdrive_fn oscf drive_f 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* the drawn nets from the rings to the elements, as hestoa_core's extraction gives them
+cw_oscs oscs 0 17.5f
+cw_oscf oscf 0 18.8f
 
 xdetector oscs oscf run cnc cnf detect vdda 0 align_detector
 

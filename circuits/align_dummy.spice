@@ -22,4 +22,10 @@ xpin OSCS_N oscs_g VDDA VDDA sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 as=1.4616 ad=
 xnload oscs_load oscs_g VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xpload oscs_load oscs_g VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 
+* dummy load, the gate of align_input's xin on OSCS, while align_input carries
+* a copy of the pass gate and its loads on OSCF, so that both rings drive the
+* same load (without it OSCS's first edge lay 16 to 25 ps behind OSCF's)
+xnxin oscs_xin OSCS VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+xpxin oscs_xin OSCS VDDA VDDA sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 as=0.9744 ad=0.9744 ps=7.6 pd=7.6
+
 .ends

@@ -21,4 +21,13 @@ xpbuf oscf_bn OSCF_R VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 a
 xncnf CNF oscf_bn VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xpcnf CNF oscf_bn VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 
+* dummy load, a copy of align_dummy's pass gate with its inverter and gate
+* load on OSCF, outputs open, so that both rings drive the same load
+xnpassd oscf_g VDDA OSCF VSSA sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 as=0.638 ad=0.638 ps=4.98 pd=4.98
+xppassd oscf_g VSSA OSCF VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xnind oscf_gi oscf_g VSSA VSSA sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 as=0.7308 ad=0.7308 ps=5.62 pd=5.62
+xpind oscf_gi oscf_g VDDA VDDA sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 as=1.4616 ad=1.4616 ps=10.66 pd=10.66
+xnloadd oscf_gl oscf_g VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xploadd oscf_gl oscf_g VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+
 .ends

@@ -49,8 +49,8 @@ xcl5 n5 VSSA sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 xmp5k n5 EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * output buffer, three inverters rising in size, so that OUT reaches the
-* elements in about 0.1 ns from 10 to 90 % where one inverter on n5's slow
-* swing gave 0.65 ns at tt, and the input stages' threshold mismatch became
+* elements in 0.16 to 0.23 ns from 10 to 90 % over the corners where one
+* inverter on n5's slow swing gave 0.65 ns at tt, and the input stages' threshold mismatch became
 * tens of ps of decision skew; the first is small, to load n5 least, and
 * low-vt, because at ss_cold a regular-vt inverter has barely any overdrive
 * near its trip point on n5's first slow fall (enable to first edge 2.54 ns

@@ -237,3 +237,8 @@ The plan was reviewed against the specification before design work, by working c
      - a bench that cannot run
      - The core fixture gives IREF a guess of 0.4 VDDA (``.nodeset``), from which the operating point is the bias's own.
      - every converter bench at ff_hot
+   * - 46
+     - With the rings' own 0.65 ns edges, mismatch skew reached 47 ps rising, 81 ps falling (ss_cold).
+     - fails arbiter_skew
+     - Three-inverter ring outputs; OSCS path through a pass gate, replacing the loads of rows 17, 24 and 42; both paths doubled.
+     - arbiter_skew, arbiter_skew_falling

@@ -34,6 +34,11 @@ def read_wrdata(path, names):
         raise ValueError(f"{path}: no data rows")
 
     table = np.array(rows)
+    # ngspice can write the run's end time twice, when a step lands on it
+    # just before the end; that last row is dropped, any other repeat refused
+    times = table[:, 0::2] if table.shape[1] == paired else table[:, :1]
+    if len(table) > 2 and np.all(times[-1] == times[-2]):
+        table = table[:-1]
     if not np.all(np.isfinite(table)):
         raise ValueError(f"{path}: NaN or infinite value")
     if table.shape[1] == paired:

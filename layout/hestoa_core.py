@@ -27,15 +27,17 @@ CORE_SUPPLY = {"VSSA": [0.8, 2.2], "VDDA": [2.9, 4.3]}
 # trim and tune pins at the side edges, from the top of each core column
 SIDE_ROWS = {"CTL_S3": 1.5, "CTL_S2": 3.6, "CTL_S0": 5.0, "CTL_S1": 6.8, "VTUNE_S": 8.2}
 
-# enables: each generator's EN runs down beside it and across to the core's
-# enable column at y = 7.5, the slow side mirrored on the fast side
-ENABLE_X = 29.0
+# enables: each generator's EN runs down beside it, 1.4 um outside the
+# falling element on either side, and across to the core's enable column at
+# y = 7.5, the slow side mirrored on the fast side
+ENABLE_GAP = 1.4
 ENABLE_Y = 7.5
 
-# align_logic upside down right of the falling element, its ports on its
-# lower edge over met2 rows that leave the core's ports below the element;
-# each net's row has its own y, so no row crosses another net's vias
-LOGIC_X = 31.4
+# align_logic upside down right of the falling element, 2.7 um clear of it,
+# its ports on its lower edge over met2 rows that leave the core's ports below
+# the element; each net's row has its own y, so no row crosses another net's
+# vias
+LOGIC_GAP = 2.7
 # logic columns that reach below the core's tune row
 LOW_COLUMNS = ("GS", "FALL_F", "GF", "OSCF_B", "CNC", "RUN", "DETECT")
 LOGIC_Y = 10.0
@@ -118,7 +120,8 @@ def draw(library):
     # the falling element's ports at its lower edge, so each is reached from
     # its own side
     ring_x = [ports[net][0] for net in ("VTUNE_F", "CTL_F0", "CTL_F1", "CTL_F2", "CTL_F3")]
-    logic_origin = LOGIC_X
+    fall = drawn(library, "align_fall")
+    logic_origin = snap(x_span(fall.cell)[1] + LOGIC_GAP - x_span(logic.cell)[0])
     while any(abs(logic_origin + logic.ports[net][0] - x) < 0.9 for net in LOW_COLUMNS for x in ring_x):
         logic_origin = snap(logic_origin + 0.2)
     cell.add(gdstk.Reference(logic.cell, (logic_origin, snap(LOGIC_Y + logic.top)), x_reflection=True))
@@ -151,18 +154,19 @@ def draw(library):
         wire(cell, logic_x[net], vssa_x if net == "VSSA" else vdda_x, y)
 
     # edge pulse generators above the logic, the start copy left of the axis
+    enable_x = snap(max(-x_span(fall.cell)[0], x_span(fall.cell)[1]) + ENABLE_GAP)
     pulse_y = snap(LOGIC_Y + logic.top + 0.5 - pulse.cell.bounding_box()[0][1] + 1.0)
     width = pulse.ports["EN"][0]
-    start = place_cell(cell, pulse, (snap(-ENABLE_X - 0.8 - width), pulse_y))
-    stop = place_cell(cell, pulse, (snap(ENABLE_X + 0.8 + width), pulse_y), mirrored=True)
+    start = place_cell(cell, pulse, (snap(-enable_x - 0.8 - width), pulse_y))
+    stop = place_cell(cell, pulse, (snap(enable_x + 0.8 + width), pulse_y), mirrored=True)
     for side, generator, enable in ((-1, start, "ENS"), (1, stop, "ENF")):
         en_x, en_y = generator["EN"]
         jog = snap(en_y + 1.0)
         column(cell, en_x, en_y - 0.2, jog, vias=[jog])
-        wire(cell, en_x, side * ENABLE_X, jog)
-        column(cell, side * ENABLE_X, jog, ENABLE_Y, vias=[jog, ENABLE_Y])
+        wire(cell, en_x, side * enable_x, jog)
+        column(cell, side * enable_x, jog, ENABLE_Y, vias=[jog, ENABLE_Y])
         core_x, core_top = ports[enable]
-        wire(cell, side * ENABLE_X, core_x, ENABLE_Y)
+        wire(cell, side * enable_x, core_x, ENABLE_Y)
         column(cell, core_x, core_top - 0.2, ENABLE_Y, vias=[ENABLE_Y])
 
     # generators' inputs straight up to the top edge, run and supplies on rows

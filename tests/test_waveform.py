@@ -154,3 +154,16 @@ def test_read_wrdata_missing(tmp_path):
     (tmp_path / "one.txt").write_text(" 0.0 1.0\n")
     with pytest.raises(ValueError):
         read_wrdata(tmp_path / "one.txt", [])
+
+
+def test_read_wrdata_drops_a_repeated_end_time_only(tmp_path):
+    # ngspice can write the run's end time twice; the repeat is dropped
+    path = tmp_path / "end.txt"
+    path.write_text(" 0.0 1.0 2.0\n 1e-12 1.0 2.0\n 2e-12 1.5 2.0\n 2e-12 1.5000001 2.0\n")
+    signals = read_wrdata(path, ["v(oscs)", "v(oscf)"])
+    assert signals["v(oscs)"][0] == pytest.approx([0.0, 1e-12, 2e-12])
+    assert signals["v(oscs)"][1][-1] == pytest.approx(1.5)
+    # a repeat anywhere else is still refused
+    path.write_text(" 0.0 1.0 2.0\n 1e-12 1.0 2.0\n 1e-12 1.5 2.0\n 2e-12 1.5 2.0\n")
+    with pytest.raises(ValueError):
+        read_wrdata(path, ["v(oscs)", "v(oscf)"])

@@ -21,9 +21,9 @@ with Ts and Tf the periods timed from each DCO's first edge and Th the slow DCO'
                   +--------------------------------------------------------------------------------------+------- RUN ------+
 ```
 
-The rising threshold (OSCS rising against OSCF rising) is decided by the arbiter inside the drawn core, the falling one (OSCS falling against OSCF rising) by a second copy of the same arbiter in `align_fall`, also inside the core, between OSCS_N (one inverter from OSCS in `align_dummy`) and OSCF_R (two inverters from OSCF in `align_input`). `align_input` also buffers OSCF for align_logic (OSCF_B) and the counter (CNF).
+The rising threshold (OSCS rising against OSCF rising) is decided by the arbiter inside the drawn core, the falling one (OSCS falling against OSCF rising) by a second copy of the same arbiter in `align_fall`, also inside the core, between OSCS_N (a pass gate and an inverter from OSCS in `align_dummy`) and OSCF_R (two inverters from OSCF in `align_input`). `align_input` also buffers OSCF for align_logic (OSCF_B) and the counter (CNF).
 
-The whole analog part is drawn as one cell, `hestoa_core` (216.0 by 106.7 um, section Layout), with its LEF, and every converter bench simulates it extracted from its layout.
+The whole analog part is drawn as one cell, `hestoa_core` (227.5 by 106.7 um, section Layout), with its LEF, and every converter bench simulates it extracted from its layout.
 
 ## Results
 
@@ -108,7 +108,7 @@ VTUNE moves Ts at tt from 13.34 to 11.85 ns (+3 and -8 % from its nominal VDDA/2
 
 ## Alignment detector
 
-The first decision is S when C is still high at the delayed OSCF edge, so a slow grant that C counts is always decided as S, and one that arrives later is neither counted nor decided. The decision is a static gate and DETECT a static latch with a clocked keeper, so no dynamic node can lose its level between two OSCF edges. The falling threshold is decided by a second mutual-exclusion element between the inverted OSCS and OSCF, each through its own input stage drawn beside it. Both elements are the same cell, a NAND pair whose regenerating current runs through one cross-coupled PMOS and one cross-coupled NMOS in series (current reuse, after the reference paper, section 2.B). `benches/arbiter_regen.sp` reads a regeneration time constant of 28, 138 and 21 ps and an average current of 6.2, 5.3 and 7.8 uA for each element with both DCOs running, at tt, ss_cold and ff_hot (schematic).
+The first decision is S when C is still high at the delayed OSCF edge, so a slow grant that C counts is always decided as S, and one that arrives later is neither counted nor decided. The decision is a static gate and DETECT a static latch with a clocked keeper, so no dynamic node can lose its level between two OSCF edges. The falling threshold is decided by a second mutual-exclusion element between the inverted OSCS and OSCF, each through its own input stage drawn beside it. Both elements are the same cell, a NAND pair whose regenerating current runs through one cross-coupled PMOS and one cross-coupled NMOS in series (current reuse, after the reference paper, section 2.B). `benches/arbiter_regen.sp` reads a regeneration time constant of 28, 137 and 21 ps and an average current of 6.2, 5.3 and 7.8 uA for each element with both DCOs running, at tt, ss_cold and ff_hot (`signoff sim benches/sweep.toml arbiter_regen --corner tt,ss_cold,ff_hot --schematic`, its inputs through copies of the rings' last output inverter).
 
 `make sweep` steps the lag between an OSCF rising edge and an OSCS rising edge (rising threshold) or falling edge (falling threshold) from -30 to +30 ps, at the first OSCF edge of a conversion and at a later one, and the late falling case out past D + 0.3 ns. It runs the plain deck `benches/detector.sp` of `benches/sweep.toml` through `signoff sim --at lag_ps=...` at tt, ss_cold and ff_hot, with the real detector and controller fed by square waves through DCO-sized inverters, and checks that NC, EDGE and NF rebuild the interval within 1 LSB. The last run (`make sweep SWEEP_STEP=5 SWEEP_JOBS=8` at 6f35cc7, the arbiter, `align_fall` and `align_logic` extracted, with the wiring between them that `hestoa_core` draws, 5 ps steps refined to 1 ps around each change, 278 conversions, 19 minutes on 8 cores) rebuilt every point within 0.54 LSB, and every decision changed exactly once:
 
@@ -120,9 +120,9 @@ The first decision is S when C is still high at the delayed OSCF edge, so a slow
 
 The narrowest CNC pulse compares with a minimum clock pulse width of 0.36 ns for sky130_fd_sc_hd__dfrtp_1 in the kit's ss, 1.60 V, -40 C Liberty. D, from OSCF to the delayed edge, grew from 967, 1539 and 670 ps with align_logic a schematic (sweep of 18dd097), because the drawn logic loads OSCF_B and every node of the delay. A first run with the window's long stage at 0.5 um read 31.7 LSB off at the rising threshold of the first edge at ss_cold, where a grant resolved 2.1 ns after the edges, and the stage is now 1 um long (`doc/failures.md`).
 
-The falling element and its input stages are drawn together as `align_fall`. OSCS reaches the element as OSCS_N through one inverter (`align_dummy`), and OSCF as OSCF_R through xin and xrise (`align_input`). Both wired inputs of the element (OSCS_N and OSCF_R) rise through a PMOS, and the inverted OSCF node carries only xrise and the inverter that gives OSCF_B to align_logic, which keeps OSCF_B two inverters from OSCF so that the decision latch closes before OSCS_N rises. CNF hangs behind xrise on OSCF_R. The input inverters and xrise are 0.84/1.68 um, which sharpens the edges into the element and cuts the weight of its offsets. The drawn wire from OSCS_N to `align_logic`, two 0.42/0.84 um gate loads and one 0.42 um NMOS gate on OSCS_N stand for the delay of xin. On the extracted cells, with the drawn wiring to the logic, the falling threshold lies at -4.4, +12.2 and -11.9 ps and the rising threshold at +0.1, +1.0 and +4.9 ps at tt, ss_cold and ff_hot, and over 30 fixed-seed samples at tt the mean and three sigma of the falling threshold span -21.7 to +12.3 ps and those of the rising one -9.7 to +9.6 ps (run of 6b23979). On a previous version (9dda143, OSCF_B four inverters from OSCF) the decision latch closed after OSCS fell at ss_cold and the rising threshold failed there. The attempts are recorded in `doc/failures.md`.
+The falling element and its input stages are drawn together as `align_fall`. OSCS reaches the element as OSCS_N through an always-on pass gate and an inverter (`align_dummy`), and OSCF as OSCF_R through xin and xrise (`align_input`). Both paths first fall through an NMOS (the pass gate's and xin's) and then rise through a PMOS, so their delays follow each other over the corners. The pass gate's NMOS (2.2 um) sets the delay of the OSCS path and centres the threshold, and its inverter is 1.5 times xrise for OSCS_N's heavier load (align_logic's input and the longer wire). The inverted OSCF node carries xrise and the inverter that gives OSCF_B to align_logic, which keeps OSCF_B two inverters from OSCF so that the decision latch closes before OSCS_N rises, and the pass gate's output carries a like gate load. CNF hangs behind xrise on OSCF_R. The dummy loads make both rings drive the same load: `align_dummy` puts a copy of xin's gate on OSCS, and `align_input` a copy of the pass gate with its inverter and gate load, outputs open, on OSCF (without them OSCS's first edge lay 16 to 25 ps behind OSCF's, `core_skew`). xin, xrise and the OSCS path are twice the minimum width, which halved the element's mismatch at ss_cold in scratch runs. Each ring drives its output through three inverters of rising size, the first low-vt, so the edges reach the elements in 0.16 to 0.23 ns from 10 to 90 % over the corners, where one inverter on the ring's slow node gave 0.65 ns at tt and the input stages' threshold mismatch gave the falling element 81 ps at ss_cold (`doc/failures.md`). {FIGURES} On a previous version (9dda143, OSCF_B four inverters from OSCF) the decision latch closed after OSCS fell at ss_cold and the rising threshold failed there. The attempts are recorded in `doc/failures.md`.
 
-The `skew` and `skew_fall` benches drive the detector from pulse sources through one DCO-sized inverter each, with 4 fF wires, at an 8 ns period, and `circuits/align_detector.spice` loads the elements' outputs with the wiring that `hestoa_core` draws between them and the logic. `benches/thresholds.sp` measures both thresholds with the drawn rings' own edges on the core fixture, both rings started by START and STOP through the edge pulse generators. In one ngspice run it first times Ts (first-edge timed) and Th with the slow ring alone, then bisects STOP to 0.4 ps within 100 ps either side of Ts and of Ts + Th, reading DETECT 5 ns after the first OSCF edge. At each flip it prints the lag between the two edges at OSCS and OSCF of the core (mid-supply crossings), which the rows `rising_lag` and `falling_lag` hold and which a behavioural model takes, and the offset of the STOP delay against the same run's Ts and Ts + Th. The offset also holds the start-up kick and the first periods, which the model carries in its edge times, so it is compared with the model's prediction and not fed to it. The falling element's own inputs are read as OSCF_R against OSCS_N.
+The `skew` and `skew_fall` benches (`benches/ring_skew.py`) first run the extracted analog part once at the default codes, START and STOP together, and record both rings' outputs. They then drive the extracted elements, their input stages and align_logic (`circuits/align_detector.spice`, with the wiring that `hestoa_core` draws between them) at OSCS and OSCF through 300 Ohm with those waveforms, on the drawn nets' 17.5 and 18.8 fF. The fast ring's waveform is moved so that its first rising edge lags the slow ring's second rising edge (`skew`) or falling edge (`skew_fall`), and the lag between the mid-supply crossings at the pins where DETECT flips is bisected to 0.4 ps within 100 ps, DETECT read 5 ns after the OSCF edge. Under a mismatch sample both simulations draw its seed. `benches/thresholds.sp` measures both thresholds with the drawn rings' own edges on the core fixture, both rings started by START and STOP through the edge pulse generators. In one ngspice run it first times Ts (first-edge timed) and Th with the slow ring alone, then bisects STOP to 0.4 ps within 100 ps either side of Ts and of Ts + Th, reading DETECT 5 ns after the first OSCF edge. At each flip it prints the lag between the two edges at OSCS and OSCF of the core (mid-supply crossings), which the rows `rising_lag` and `falling_lag` hold and which a behavioural model takes, and the offset of the STOP delay against the same run's Ts and Ts + Th. The offset also holds the start-up kick and the first periods, which the model carries in its edge times, so it is compared with the model's prediction and not fed to it. The falling element's own inputs are read as OSCF_R against OSCS_N.
 
 | Corner | Ts, Th | Rising lag, offset | Falling lag, offset | OSCF_R against OSCS_N at the falling flip |
 |---|---|---|---|---|
@@ -266,7 +266,7 @@ A device is changed in its schematic. The rows place devices by their drawn widt
 
 ### Vernier core
 
-`vernier_core` holds both DCOs, the rising arbiter and `align_fall`. One DCO cell is placed twice, mirrored about the arbiter's axis, and the arbiter is drawn device by device in mirror pairs with its cross-coupled devices side by side. Enable, trim and output wires leave at mirrored positions, and VBN and VBP run between VSSA and VDDA shield rows across the core. `align_fall` is drawn as a cell of its own, with the falling element on the same axis, `align_dummy` on its left and `align_input` mirrored on its right, their input ports at mirrored positions. The core places it upside down above its channel, and OSCS, OSCF, VDDA and VSSA reach it through rows above the channel's ports. The core is 207.5 by 52.1 um. When the drawing moved from one script to one file a cell, the new files drew the same polygons (an XOR of the two GDS files, every layer of every cell) and the same extracted netlist, before the changes below.
+`vernier_core` holds both DCOs, the rising arbiter and `align_fall`. One DCO cell is placed twice, mirrored about the arbiter's axis, and the arbiter is drawn device by device in mirror pairs with its cross-coupled devices side by side. Enable, trim and output wires leave at mirrored positions, and VBN and VBP run between VSSA and VDDA shield rows across the core. `align_fall` is drawn as a cell of its own, with the falling element on the same axis, `align_dummy` on its left and `align_input` mirrored on its right, their input ports at mirrored positions. The core places it upside down above its channel, and OSCS, OSCF, VDDA and VSSA reach it through rows above the channel's ports. The core is 219.0 by 54.9 um. When the drawing moved from one script to one file a cell, the new files drew the same polygons (an XOR of the two GDS files, every layer of every cell) and the same extracted netlist, before the changes below.
 
 `signoff/vernier_core.toml` holds the core's cells' DRC (KLayout and Magic), LVS (netgen) and extraction, and one row on the core: the skew of the two rings' first edges at the arbiter inputs, at most 5 ps. The planted layout fault `tests/faults/output_row_from_edge.patch` draws the ring output rows from the channel's left end, which DRC and LVS pass, and the row catches it.
 
@@ -276,7 +276,7 @@ The drawn ring nodes carry 18 to 29 fF of wiring each, against 2 fF that the sch
 
 ### The whole analog part
 
-`hestoa_core` is 216.0 by 106.7 um (the LEF's size). `vernier_core` sits at its centre. The replica bias lies below the arbiter on the core's axis, its mirror units in common-centroid order (the input diode among its six NMOS units, the PMOS diodes about their mirror pair). VBN and VBP leave it on met3 rows between VSSA shields under the arbiter and rise on met4 through the 2 um gaps between the arbiter and the rings to the core's VBN and VBP rows, one column each on each side, so both rings see the same wire. One edge pulse cell is placed twice, mirrored about the axis, above the logic. EN of each copy runs down beside it, 29 um from the axis, and across to its ring's enable column on met3, so START to ENS and STOP to ENF are equal in length and layer. `align_logic` sits upside down right of the falling element, beside `align_input`. Its ports face down over met2 rows, one row a net, which reach the grants at the top of the core's channel and the falling element's ports below it. Supply spines of met4 run outside the rings, and every cell's VDDA and VSSA reach them on met3 rows.
+`hestoa_core` is 227.5 by 106.7 um (the LEF's size). `vernier_core` sits at its centre. The replica bias lies below the arbiter on the core's axis, its mirror units in common-centroid order (the input diode among its six NMOS units, the PMOS diodes about their mirror pair). VBN and VBP leave it on met3 rows between VSSA shields under the arbiter and rise on met4 through the 2 um gaps between the arbiter and the rings to the core's VBN and VBP rows, one column each on each side, so both rings see the same wire. One edge pulse cell is placed twice, mirrored about the axis, above the logic. EN of each copy runs down beside it, 29 um from the axis, and across to its ring's enable column on met3, so START to ENS and STOP to ENF are equal in length and layer. `align_logic` sits upside down right of the falling element, beside `align_input`. Its ports face down over met2 rows, one row a net, which reach the grants at the top of the core's channel and the falling element's ports below it. Supply spines of met4 run outside the rings, and every cell's VDDA and VSSA reach them on met3 rows.
 
 | Pin | Layer | Edge |
 |---|---|---|
@@ -291,7 +291,7 @@ The drawn ring nodes carry 18 to 29 fF of wiring each, against 2 fF that the sch
 `signoff/hestoa_core.toml` (kind analog) holds the drawn cells, the LEF check and one row: the enable skew, START to ENS against STOP to ENF, at most 5 ps at tt, ss_cold and ff_hot, tighter than the budget line of 15 ps because both generators are one mirrored cell. `benches/cells.toml` gives `hestoa_core` its layout, so every converter bench simulates the whole analog part extracted, and the command benches leave the schematic out where the sign-off netlist defines the cell.
 
 The drawing exposed three wirings that the schematics had estimated low (design review rows 42 to 44, `doc/failures.md`):
-- OSCS_N runs 42 um across the axis to `align_logic` on the OSCF side and carries 6.7 fF more than inside the core, which put the falling threshold 35 ps late at tt. The wire now takes the place of two of the dummy's four load inverters, and a third load is one NMOS gate.
+- OSCS_N runs 42 um across the axis to `align_logic` on the OSCF side and carries 6.7 fF more than inside the core, which put the falling threshold 35 ps late at tt. The inverter of the OSCS path is sized for that load (section Alignment detector).
 - The delay D of `align_logic` doubled with its drawn node loads (3.3 ns at ss_cold against 1.4 ns), so DETECT came after the thresholds bench samples it. Its two long stages are now 0.5 um long (D of 1.6 ns at ss_cold).
 - With IREF stopped n5 came to rest at 0.9 V at ff_hot, and the ring output buffers and the detector's inputs drew 104 uA. The keeper above holds n5 high.
 
@@ -356,7 +356,7 @@ Required tools: ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, OpenR
 
 ## CPU time
 
-`signoff run signoff/hestoa.toml` on 6b23979, with the whole analog part extracted, took 1453 s for the spec check and 413 s for the four planted faults on 8 cores (183 CPU minutes of benches), against 1295 s and 385 s in `.ci/run` on a clean clone of ee693a8 with the core alone extracted. The spec check keeps the eight cores busy, so its time follows the CPU minutes of the benches, and the faults' time follows the model fault, which reruns the jitter bench at three corners on two cores. The wake-up bench adds 9 CPU minutes, the skew bench's 8 ns period 0.7, and the extracted analog part about a tenth to every converter bench. With `signoff/vernier_core.toml`, `signoff/hestoa_core.toml` (about 1 minute each), the unit tests and the set-up, CI runs over the 30-minute aim, and a bench added to it must come with a saving elsewhere. The converter benches limit the time step to 40 ps and the threshold bisections to 20 ps between edges. Against a run limited to 5 ps, the startup bench at tt reads each period within 1.3 ps and tau within 0.1 ps with a 40 ps limit, and the 20 ps limit moves each threshold by less than the bisection's 0.5 ps at tt and ss_cold (scratch runs of the extracted core at 6de23ac). The table gives the wall time of one run in the run of 6b23979, from the times of the first and last file in its run folder, with up to eight simulations sharing the cores, so a run alone is faster.
+`signoff run signoff/hestoa.toml` on 6b23979, with the whole analog part extracted, took 1453 s for the spec check and 413 s for the four planted faults on 8 cores (183 CPU minutes of benches), against 1295 s and 385 s in `.ci/run` on a clean clone of ee693a8 with the core alone extracted. The spec check keeps the eight cores busy, so its time follows the CPU minutes of the benches, and the faults' time follows the model fault, which reruns the jitter bench at three corners on two cores. The wake-up bench adds 9 CPU minutes and the extracted analog part about a tenth to every converter bench. The locked mismatch rows with the rings' own edges at three corners (`skew` and `skew_fall`) take 63 CPU minutes, against about 13 for the pulse-source decks at tt alone that they replace, and the run of 1cca83f took 2181 s for the spec check and 458 s for the faults; the two rows of the table for them are from that run. With `signoff/vernier_core.toml`, `signoff/hestoa_core.toml` (about 1 minute each), the unit tests and the set-up, CI runs over the 30-minute aim, and a bench added to it must come with a saving elsewhere. The converter benches limit the time step to 40 ps and the threshold bisections to 20 ps between edges. Against a run limited to 5 ps, the startup bench at tt reads each period within 1.3 ps and tau within 0.1 ps with a 40 ps limit, and the 20 ps limit moves each threshold by less than the bisection's 0.5 ps at tt and ss_cold (scratch runs of the extracted core at 6de23ac). The table gives the wall time of one run in the run of 6b23979, from the times of the first and last file in its run folder, with up to eight simulations sharing the cores, so a run alone is faster.
 
 | Bench | Simulated | Runs | Wall time a run | Wall time, all runs together |
 |---|---|---|---|---|
@@ -368,8 +368,8 @@ Required tools: ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, OpenR
 | counts | a period run of a 320 ns window and a beat run of three beats, 2.94 us | 3 corners | 5.4 to 5.9 min | 17.0 min |
 | wakeup | IREF off from the operating point, two conversions 200 and 800 ns after its return and a reference conversion, 1.7 us | 3 corners | 3.0 to 3.2 min | 9.1 min |
 | trim | threshold deck, the search on model codes (a 200 ns pair run alone and one 155 ns run with STOP for each code), four 160 ns runs at the chosen code, eight conversions, four 75 ns pair runs | 3 corners | 7.6 to 8.6 min | 24.2 min |
-| skew | nine 18.5 ns runs a sample | 30 samples at tt and 3 corners | 11 to 12 s | 6.1 min |
-| skew_fall | nine 14 ns runs a sample | 30 samples at tt and 3 corners | 12 to 13 s | 7.1 min |
+| skew | a 28 ns pair run of the analog part, then nine detector runs of about 27 ns, a sample | 30 samples at each of 3 corners, and 3 nominal runs | 14 to 25 s | 30.2 min |
+| skew_fall | a 36 ns pair run of the analog part, then nine detector runs of about 35 ns, a sample | 30 samples at each of 3 corners, and 3 nominal runs | 17 to 27 s | 32.4 min |
 | dco_pair | three 75 ns runs a sample, then the search on its model codes | 30 samples | 21 to 22 s | 10.7 min |
 | thresholds | one 85 ns run, then eighteen runs of 27 to 38 ns | 3 corners | 1.8 to 2.0 min | 5.6 min |
 | model | as trim without the conversions, then the pair runs at -40 and 125 C at 1.8 V and at both ends of 1.62 and 1.98 V, and about 5,500 model conversions and two count runs at each end | 3 corners | 13.1 to 16.1 min | 43.3 min |

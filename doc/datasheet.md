@@ -255,7 +255,7 @@ The power is taken from the routed netlist and its parasitics at the tt Liberty 
 
 ![whole analog part](analog_layout.png)
 
-The whole analog part `hestoa_core` is 216.0 by 106.7 um, with its LEF written by Magic (`make layout`, `build/layout/hestoa_core.lef`). `vernier_core` (both DCOs, one cell placed twice and mirrored about the arbiter's axis, the rising arbiter drawn in mirror pairs and `align_fall`) sits at its centre, the replica bias below the arbiter on the axis, one edge pulse cell mirrored above, and `align_logic` beside `align_input` on the OSCF side. Every cell passes DRC in KLayout and Magic and LVS in netgen, the LEF passes the sign-off's check, and the extraction of the whole part is simulated by every converter bench (`signoff run signoff/hestoa_core.toml`).
+The whole analog part `hestoa_core` is 227.5 by 106.7 um, with its LEF written by Magic (`make layout`, `build/layout/hestoa_core.lef`). `vernier_core` (both DCOs, one cell placed twice and mirrored about the arbiter's axis, the rising arbiter drawn in mirror pairs and `align_fall`) sits at its centre, the replica bias below the arbiter on the axis, one edge pulse cell mirrored above, and `align_logic` beside `align_input` on the OSCF side. Every cell passes DRC in KLayout and Magic and LVS in netgen, the LEF passes the sign-off's check, and the extraction of the whole part is simulated by every converter bench (`signoff run signoff/hestoa_core.toml`).
 
 | Pin | Layer | Edge |
 |---|---|---|

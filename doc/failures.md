@@ -384,3 +384,24 @@ Fix: the window's long stage (xclose2) is l = 1 um, a window of 1.9 ns at ss_col
 The clean-clone CI run after the decision window's change read pair_ts_spread at 2.44 % against 2.32 %, where the run of 6b23979 had read 2.21 %. A change of any drawn cell reorders the extracted devices, so the same seeds draw other dies, and the row sits within its own sampling spread of the limit.
 
 Attempt: VBN's diodes (xmnd2a, xmnd2b) at 2/2 um, four times the area at the same W/L, read 1.88 %, but the rings slowed (Ts 13.65 ns at tt) and the first edge at ss_cold reached 2.70 ns against 2.5 ns, so the change was not kept. The row stands in `signoff/pending`.
+
+## Decision skew over mismatch with the rings' own edges
+
+Driven with the drawn rings' own edges (`benches/ring_skew.py`, 30 fixed-seed samples at each corner, extracted), the rising arbiter read |mean| + 3 sigma of 27.5, 46.8 and 22.0 ps at tt, ss_cold and ff_hot, and the falling element 40.9, 81.2 and 26.8 ps, against 40 ps. The benches before had driven the elements from pulse sources through one inverter, with edges about three times faster, and held the rising row at tt alone.
+
+Cause: each ring drove OSCS and OSCF through one inverter on n5's slow swing, so the edges took 0.64 ns at tt from 10 to 90 %, and the threshold mismatch of every input stage became tens of ps. In the falling element the gate loads that gave OSCS_N the delay of xin also gave it a 0.44 ns edge at ss_cold against 0.21 ns on OSCF_R, so the element's own threshold moved with the corner.
+
+Attempts (scratch runs of the benches on the extracted netlists with devices edited):
+1. Three inverters in each ring's output (0.42/1.26, 1/2, 2/4 um): edges of 0.1 ns at tt, rising 9.2 and 14.0 ps at tt and ss_cold, but the falling element read 23.0 and 63.1 ps, its nominal threshold +1.4, +20.9 and -5.5 ps over the corners. Drawn, the first edge at ss_cold reached 2.54 ns against 2.5 ns, because a regular-vt first inverter has almost no overdrive near its trip point on n5's first, slow fall.
+2. OSCS_N through a pass gate and an inverter, so both paths fall through an nmos and then rise through a pmos, at the minimum widths: nominal threshold +9.8, +1.4 and +12.7 ps, but 32.6 ps over mismatch at ss_cold (sigma 10.4 ps).
+3. Both paths twice as wide: sigma 5.5 ps at ss_cold, nominal +10.3, +7.0 and +4.0 ps.
+
+Fix: the output buffer's first inverter is low-vt (1.26/0.35 um PMOS, 0.5 um NMOS, which keeps the duty at 49 to 52 %), attempt 3 is drawn with the pass gate's NMOS at 2.2 um to centre the threshold, and the lock's rows run with the rings' own edges at every corner (figures in the README, section Alignment detector). Drawn, the pass gate passed its loads onto OSCS, and the rings' first edges lay 16 to 25 ps apart at the arbiter (`core_skew`, `signoff run signoff/vernier_core.toml`); each input stage now carries a copy of the other's load (xin's gate on OSCS, the pass gate with its loads on OSCF), which gives -0.1 to +0.8 ps. A conversion of exactly Ts at ss_cold then took a fine step of nearly Ts/tau, past the room that the code-error bench gave it, so that bench gives every interval room for 0.2 ns either side, as its mismatch runs did.
+
+## End time written twice
+
+The model bench at tt stopped on a pair run whose table held the end time (200 ns) twice, with values 1e-12 V apart, which the wrdata reader refuses as a time that does not increase (`signoff run signoff/hestoa.toml` at 1cca83f).
+
+Cause: ngspice took a last step onto the end time and wrote the point again.
+
+Fix: the reader drops a last row whose times equal the row before, and still refuses any other repeat (`tests/test_waveform.py`).
