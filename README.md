@@ -120,17 +120,25 @@ The first decision is S when C is still high at the delayed OSCF edge, so a slow
 
 The narrowest CNC pulse compares with a minimum clock pulse width of 0.36 ns for sky130_fd_sc_hd__dfrtp_1 in the kit's ss, 1.60 V, -40 C Liberty. D, from OSCF to the delayed edge, grew from 967, 1539 and 670 ps with align_logic a schematic (sweep of 18dd097), because the drawn logic loads OSCF_B and every node of the delay. A first run with the window's long stage at 0.5 um read 31.7 LSB off at the rising threshold of the first edge at ss_cold, where a grant resolved 2.1 ns after the edges, and the stage is now 1 um long (`doc/failures.md`).
 
-The falling element and its input stages are drawn together as `align_fall`. OSCS reaches the element as OSCS_N through an always-on pass gate and an inverter (`align_dummy`), and OSCF as OSCF_R through xin and xrise (`align_input`). Both paths first fall through an NMOS (the pass gate's and xin's) and then rise through a PMOS, so their delays follow each other over the corners. The pass gate's NMOS (2.2 um) sets the delay of the OSCS path and centres the threshold, and its inverter is 1.5 times xrise for OSCS_N's heavier load (align_logic's input and the longer wire). The inverted OSCF node carries xrise and the inverter that gives OSCF_B to align_logic, which keeps OSCF_B two inverters from OSCF so that the decision latch closes before OSCS_N rises, and the pass gate's output carries a like gate load. CNF hangs behind xrise on OSCF_R. The dummy loads make both rings drive the same load: `align_dummy` puts a copy of xin's gate on OSCS, and `align_input` a copy of the pass gate with its inverter and gate load, outputs open, on OSCF (without them OSCS's first edge lay 16 to 25 ps behind OSCF's, `core_skew`). xin, xrise and the OSCS path are twice the minimum width, which halved the element's mismatch at ss_cold in scratch runs. Each ring drives its output through three inverters of rising size, the first low-vt, so the edges reach the elements in 0.16 to 0.23 ns from 10 to 90 % over the corners, where one inverter on the ring's slow node gave 0.65 ns at tt and the input stages' threshold mismatch gave the falling element 81 ps at ss_cold (`doc/failures.md`). {FIGURES} On a previous version (9dda143, OSCF_B four inverters from OSCF) the decision latch closed after OSCS fell at ss_cold and the rising threshold failed there. The attempts are recorded in `doc/failures.md`.
+The falling element and its input stages are drawn together as `align_fall`. OSCS reaches the element as OSCS_N through an always-on pass gate and an inverter (`align_dummy`), and OSCF as OSCF_R through xin and xrise (`align_input`). Both paths first fall through an NMOS (the pass gate's and xin's) and then rise through a PMOS, so their delays follow each other over the corners. The pass gate's NMOS (2.2 um) sets the delay of the OSCS path and centres the threshold, and its inverter is 1.5 times xrise for OSCS_N's heavier load (align_logic's input and the longer wire). The inverted OSCF node carries xrise and the inverter that gives OSCF_B to align_logic, which keeps OSCF_B two inverters from OSCF so that the decision latch closes before OSCS_N rises, and the pass gate's output carries a like gate load. CNF hangs behind xrise on OSCF_R. The dummy loads make both rings drive the same load: `align_dummy` puts a copy of xin's gate on OSCS, and `align_input` a copy of the pass gate with its inverter and gate load, outputs open, on OSCF (without them OSCS's first edge lay 16 to 25 ps behind OSCF's, `core_skew`). xin, xrise and the OSCS path are twice the minimum width, which halved the element's mismatch at ss_cold in scratch runs. Each ring drives its output through three inverters of rising size, the first low-vt, so the edges reach the elements in 0.16 to 0.23 ns from 10 to 90 % over the corners, where one inverter on the ring's slow node gave 0.65 ns at tt and the input stages' threshold mismatch gave the falling element 81 ps at ss_cold (`doc/failures.md`). With the rings' own edges the thresholds read as below (`signoff sim signoff/hestoa.toml skew skew_fall --corner tt,ss_cold,ff_hot --samples 30` at 94b4efb, the whole analog part extracted).
+
+| Corner | Rising, nominal | Rising, mean and 3 sigma of 30 samples | Falling, nominal | Falling, mean and 3 sigma of 30 samples | OSCS rise, OSCS fall, OSCF rise, 10 to 90 % |
+|---|---|---|---|---|---|
+| tt | -0.2 ps | -9.3 to +9.9 ps | +1.2 ps | -6.9 to +9.2 ps | 173, 157, 184 ps |
+| ss_cold | +0.4 ps | -13.5 to +15.3 ps | -3.5 ps | -16.4 to +11.0 ps | 218, 177, 228 ps |
+| ff_hot | +0.2 ps | -7.4 to +7.8 ps | -5.0 ps | -10.6 to +1.1 ps | 167, 160, 182 ps |
+
+On a previous version (9dda143, OSCF_B four inverters from OSCF) the decision latch closed after OSCS fell at ss_cold and the rising threshold failed there. The attempts are recorded in `doc/failures.md`.
 
 The `skew` and `skew_fall` benches (`benches/ring_skew.py`) first run the extracted analog part once at the default codes, START and STOP together, and record both rings' outputs. They then drive the extracted elements, their input stages and align_logic (`circuits/align_detector.spice`, with the wiring that `hestoa_core` draws between them) at OSCS and OSCF through 300 Ohm with those waveforms, on the drawn nets' 17.5 and 18.8 fF. The fast ring's waveform is moved so that its first rising edge lags the slow ring's second rising edge (`skew`) or falling edge (`skew_fall`), and the lag between the mid-supply crossings at the pins where DETECT flips is bisected to 0.4 ps within 100 ps, DETECT read 5 ns after the OSCF edge. Under a mismatch sample both simulations draw its seed. `benches/thresholds.sp` measures both thresholds with the drawn rings' own edges on the core fixture, both rings started by START and STOP through the edge pulse generators. In one ngspice run it first times Ts (first-edge timed) and Th with the slow ring alone, then bisects STOP to 0.4 ps within 100 ps either side of Ts and of Ts + Th, reading DETECT 5 ns after the first OSCF edge. At each flip it prints the lag between the two edges at OSCS and OSCF of the core (mid-supply crossings), which the rows `rising_lag` and `falling_lag` hold and which a behavioural model takes, and the offset of the STOP delay against the same run's Ts and Ts + Th. The offset also holds the start-up kick and the first periods, which the model carries in its edge times, so it is compared with the model's prediction and not fed to it. The falling element's own inputs are read as OSCF_R against OSCS_N.
 
 | Corner | Ts, Th | Rising lag, offset | Falling lag, offset | OSCF_R against OSCS_N at the falling flip |
 |---|---|---|---|---|
-| tt | 13.233, 6.670 ns | +1.5, -60.8 ps | +6.6, -53.0 ps | +18.6 ps |
-| ss_cold | 15.614, 7.667 ns | +2.5, -38.5 ps | -12.1, -59.6 ps | +35.8 ps |
-| ff_hot | 14.029, 7.123 ns | +7.8, -73.9 ps | +1.2, -73.8 ps | +9.5 ps |
+| tt | 13.165, 6.742 ns | +1.0, -48.2 ps | -7.5, -59.6 ps | +1.6 ps |
+| ss_cold | 15.538, 8.009 ns | +1.1, -18.6 ps | -15.9, -40.5 ps | +1.5 ps |
+| ff_hot | 13.958, 6.909 ns | +0.6, -75.2 ps | -8.3, -88.2 ps | +1.4 ps |
 
-The figures are from the `thresholds` bench in the run of 6b23979 (the whole analog part extracted). At ss_cold the falling threshold at the pins lies 24 ps from the +12.2 ps of `skew_fall`, because the drawn rings' edges are about five times slower than the pulse-source edges. In an earlier reading on the drawn core alone, OSCS fell in 431 ps and the first OSCF edge rose in 787 ps from 10 to 90 % of the supply at the falling flip at ss_cold, against 82 and 160 ps in `skew_fall` (scratch runs of both decks within 40 ps of their flips). A threshold read at mid-supply therefore depends on the edges that drive the detector, and the rows read it with the drawn rings' edges.
+The figures are from the `thresholds` bench (`signoff sim signoff/hestoa.toml thresholds --corner tt,ss_cold,ff_hot` at 94b4efb, the whole analog part extracted). The `skew` benches, which drive the extracted elements alone with the recorded edges through 300 Ohm, read the nominal rising threshold within 1.2 ps of it and the falling one 8.7, 12.4 and 3.3 ps later at tt, ss_cold and ff_hot. A threshold read at mid-supply depends on the edges that drive the detector, and every threshold row reads it with the drawn rings' edges.
 
 ![crossing sweep](doc/sweep.png)
 

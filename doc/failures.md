@@ -383,7 +383,7 @@ Fix: the window's long stage (xclose2) is l = 1 um, a window of 1.9 ns at ss_col
 
 The clean-clone CI run after the decision window's change read pair_ts_spread at 2.44 % against 2.32 %, where the run of 6b23979 had read 2.21 %. A change of any drawn cell reorders the extracted devices, so the same seeds draw other dies, and the row sits within its own sampling spread of the limit.
 
-Attempt: VBN's diodes (xmnd2a, xmnd2b) at 2/2 um, four times the area at the same W/L, read 1.88 %, but the rings slowed (Ts 13.65 ns at tt) and the first edge at ss_cold reached 2.70 ns against 2.5 ns, so the change was not kept. The row stands in `signoff/pending`.
+Attempt: VBN's diodes (xmnd2a, xmnd2b) at 2/2 um, four times the area at the same W/L, read 1.88 %, but the rings slowed (Ts 13.65 ns at tt) and the first edge at ss_cold reached 2.70 ns against 2.5 ns, so the change was not kept. After the rings' output buffers and the falling element's input stages were redrawn, the extraction's new device order gives draws that read 1.64 % (`signoff sim signoff/hestoa.toml dco_pair --samples 30` at 94b4efb), with no change aimed at the spread itself, so the row is met on these draws and its margin is sampling's as much as the design's.
 
 ## Decision skew over mismatch with the rings' own edges
 
