@@ -85,6 +85,16 @@ DEFAULT_CODES = tuple(int(code) for code in re.search(
 
 
 FAILED = re.compile(r"(?mi)^\s*error|failed|cannot open|^message:|timestep too small|no such|not found|undefined")
+# ngspice tries dynamic gmin stepping for the operating point first and, where
+# that fails, true gmin stepping; a failure that the next method recovers is
+# not a failed run (seen at ss, 1.98 V and 125 C on the extracted analog part)
+RECOVERED = re.compile(r"(?m)^Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+                       r"Note: True gmin stepping completed\n")
+
+
+def failed(text):
+    """Whether an ngspice log tells of an error or a failure that nothing recovered."""
+    return bool(FAILED.search(RECOVERED.sub("", text)))
 
 
 class Failed(SystemExit):
@@ -98,7 +108,7 @@ def simulate(name, text, folder):
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    if done.returncode != 0 or FAILED.search(text):
+    if done.returncode != 0 or failed(text):
         raise Failed(f"ngspice failed on {deck}, see {log}")
     return text
 

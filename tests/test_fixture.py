@@ -45,3 +45,13 @@ def test_a_schematic_that_the_netlist_defines_is_left_out(tmp_path, monkeypatch)
 def test_without_a_netlist_every_schematic_is_included(monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     assert f".include {runs.ROOT}/circuits/hestoa_core.spice" in runs.fixture("core.inc")
+
+
+def test_a_recovered_gmin_step_is_not_a_failed_run():
+    recovered = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+                 "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n")
+    assert not runs.failed(recovered + "Circuit: hestoa dco pair\n")
+    # the same warning without the recovery, or any other failure, still fails
+    assert runs.failed("Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+                       "Warning: True gmin stepping failed\n")
+    assert runs.failed(recovered + "Error: measure  t1  when(WHEN) : failed\n")
