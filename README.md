@@ -27,50 +27,49 @@ The whole analog part is drawn as one cell, `hestoa_core` (227.5 by 106.7 um, se
 
 ## Results
 
-Every figure below is from `signoff run` of each configuration in `signoff/` on 6b23979 (2026-12-23), unless it names another run. The converter benches simulate the whole analog part `hestoa_core` extracted from its layout: both DCOs, both elements and their input stages, the replica bias, both edge pulse generators and align_logic, with every wire between them. Only the kit's logic cells that stand for the controller's input and output cells are schematics, which is why signoff prints "met on the schematic" for the rows of `signoff/hestoa.toml`. The trim rows and the model's INL and DNL rows are at 1.8 V and 27 C with each corner's process, the drift figures over 1.62 and 1.98 V and -40 and 125 C with the code chosen there, and the other rows at the sign-off corners themselves (tt, ss at 1.62 V and -40 C, ff at 1.98 V and 125 C). The model's rows take every parameter from block simulations of the extracted analog part that their bench runs at that corner (section Model and trim).
+Every figure below is from `.ci/run` on a clean clone of 3f1d89a (2026-12-24), which runs `signoff run` on each configuration in `signoff/`, unless it names another run. The converter benches simulate the whole analog part `hestoa_core` extracted from its layout: both DCOs, both elements and their input stages, the replica bias, both edge pulse generators and align_logic, with every wire between them. Only the kit's logic cells that stand for the controller's input and output cells are schematics, which is why signoff prints "met on the schematic" for the rows of `signoff/hestoa.toml`. The trim rows and the model's INL and DNL rows are at 1.8 V and 27 C with each corner's process, the drift figures over 1.62 and 1.98 V and -40 and 125 C with the code chosen there, and the other rows at the sign-off corners themselves (tt, ss at 1.62 V and -40 C, ff at 1.98 V and 125 C). The model's rows take every parameter from block simulations of the extracted analog part that their bench runs at that corner (section Model and trim).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Conversion, four back-to-back inputs (`convert_typical`) | 1 LSB | 0.54 LSB | | |
-| Conversion at 150.3 ns (`convert`) | 1 LSB | 0.12 LSB | 0.34 LSB | 0.42 LSB |
-| Range, 31 Ts from the first edges | 300 ns min | 411 ns | 484 ns | 435 ns |
+| Conversion, four back-to-back inputs (`convert_typical`) | 1 LSB | 0.37 LSB | | |
+| Conversion at 150.3 ns (`convert`) | 1 LSB | 0.34 LSB | 0.48 LSB | 0.36 LSB |
+| Range, 31 Ts from the first edges | 300 ns min | 408 ns | 482 ns | 433 ns |
 | Overflow after a 300 ns input | 0 | 0 | 0 | 0 |
-| Code error at Ts and 2Ts, 0 and 0.1 ns either side | 1 LSB | 0.57 LSB | 0.52 LSB | 0.61 LSB |
-| Trimmed LSB at 1.8 V and 27 C, code from the search on model codes, LSB from the transistor conversions | 350 to 430 ps | 406 ps | 378 ps | 392 ps |
-| Lowest LSB over supply and temperature with that code | 300 ps min | 374 ps | 350 ps | 355 ps |
-| Highest LSB over supply and temperature with that code | 500 ps max | 464 ps | 415 ps | 470 ps |
-| Smallest full scale over supply and temperature (project row `range_ends`) | 300 ns min | 397 ns | 433 ns | 371 ns |
-| Arbiter rising threshold, mean and 3 sigma; 30 mismatch samples, pulse-source edges, not the rings' own | 40 ps | -9.7 to +9.6 ps | | |
-| Average analog power, 300 ns input | 0.55 mW | 0.389 mW | | |
-| Enable to first output edge, worse DCO | 2.5 ns | 1.99 ns | 2.43 ns | 1.86 ns |
-| Rising threshold, nominal (project row) | 20 ps | +0.1 ps | +1.0 ps | +4.9 ps |
-| Falling threshold, nominal (project row) | 20 ps | -4.4 ps | +12.2 ps | -11.9 ps |
-| Falling threshold, mean and 3 sigma (project row); 30 mismatch samples, pulse-source edges, not the rings' own | 25 ps | -21.7 to +12.3 ps | | |
-| Rising threshold at OSCS and OSCF with the drawn rings' edges (project row `rising_lag`) | 20 ps | +1.5 ps | +2.5 ps | +7.8 ps |
-| Falling threshold at OSCS and OSCF with the drawn rings' edges (project row `falling_lag`) | 25 ps | +6.6 ps | -12.1 ps | +1.2 ps |
-| DCO pair, trim margin of the worst of 30 samples (project row) | 0 ps min | +98.4 ps (30 of 30 trimmable) | | |
-| DCO pair, sigma/mean of Ts over 30 samples (project row) | 2.32 % | 2.21 % | | |
-| First edges of the two rings at the arbiter, drawn core (`signoff/vernier_core.toml`) | 5 ps | +1.6 ps | +1.3 ps | +1.8 ps |
-| Enable skew, START to ENS against STOP to ENF, drawn analog part (`signoff/hestoa_core.toml`) | 5 ps | -0.9 ps | -1.3 ps | -0.7 ps |
+| Code error at Ts and 2Ts, 0 and 0.1 ns either side | 1 LSB | 0.56 LSB | 0.51 LSB | 0.60 LSB |
+| Trimmed LSB at 1.8 V and 27 C, code from the search on model codes, LSB from the transistor conversions | 350 to 430 ps | 405 ps | 377 ps | 390 ps |
+| Lowest LSB over supply and temperature with that code | 300 ps min | 373 ps | 349 ps | 355 ps |
+| Highest LSB over supply and temperature with that code | 500 ps max | 468 ps | 418 ps | 474 ps |
+| Smallest full scale over supply and temperature (project row `range_ends`) | 300 ns min | 395 ns | 430 ns | 369 ns |
+| Arbiter rising threshold with the rings' own edges, mean and 3 sigma of 30 mismatch samples (`arbiter_skew`) | 40 ps | -9.3 to +9.9 ps | -13.5 to +15.3 ps | -7.4 to +7.8 ps |
+| Falling threshold with the rings' own edges, mean and 3 sigma of 30 mismatch samples (`arbiter_skew_falling`) | 40 ps | -6.9 to +9.2 ps | -16.4 to +11.0 ps | -10.6 to +1.1 ps |
+| Average analog power, 300 ns input | 0.55 mW | 0.433 mW | | |
+| Enable to first output edge, worse DCO | 2.5 ns | 2.01 ns | 2.18 ns | 2.05 ns |
+| Rising threshold with the rings' own edges, detector alone, nominal (project row) | 20 ps | -0.2 ps | +0.4 ps | +0.2 ps |
+| Falling threshold with the rings' own edges, detector alone, nominal (project row) | 20 ps | +1.2 ps | -3.5 ps | -5.0 ps |
+| Rising threshold at OSCS and OSCF with the drawn rings' edges (project row `rising_lag`) | 20 ps | +1.0 ps | +1.1 ps | +0.6 ps |
+| Falling threshold at OSCS and OSCF with the drawn rings' edges (project row `falling_lag`) | 25 ps | -7.5 ps | -15.9 ps | -8.3 ps |
+| Falling threshold, mean and 3 sigma of 30 samples (project row `falling_threshold_mismatch`) | 25 ps | -6.9 to +9.2 ps | | |
+| DCO pair, trim margin of the worst of 30 samples (project row) | 0 ps min | +173.9 ps (30 of 30 trimmable) | | |
+| DCO pair, sigma/mean of Ts over 30 samples (project row) | 2.32 % | 1.64 % | | |
+| First edges of the two rings at the arbiter, drawn core (`signoff/vernier_core.toml`) | 5 ps | +0.2 ps | +0.8 ps | -0.1 ps |
+| Enable skew, START to ENS against STOP to ENF, drawn analog part (`signoff/hestoa_core.toml`) | 5 ps | -0.1 ps | -0.1 ps | -0.2 ps |
 | Wake-up, IREF's return to a conversion within 1 LSB (project row `wakeup`, section Power) | 1000 ns | 199 ns | 199 ns | 199 ns |
-| INL after trim, model (`inl`) | 1.5 LSB rms | 0.077 LSB | 0.064 LSB | 0.058 LSB |
-| DNL after trim, model (stretch row `dnl`) | 0.3 LSB rms | 0.179 LSB | 0.157 LSB | 0.105 LSB |
-| INL at -40 and 125 C with the words of 27 C, model (stretch row `inl_temperature`) | 3 LSB rms | 0.267 LSB | 0.285 LSB | 0.197 LSB |
-| Single-shot spread at 250 ns, model with jitter and wander, an estimate from .noise (`spread`) | 1.2 LSB rms | 0.42 LSB | 0.26 LSB | 0.30 LSB |
+| INL after trim, model (`inl`) | 1.5 LSB rms | 0.067 LSB | 0.059 LSB | 0.057 LSB |
+| DNL after trim, model (stretch row `dnl`) | 0.3 LSB rms | 0.090 LSB | 0.107 LSB | 0.113 LSB |
+| INL at -40 and 125 C with the words of 27 C, model (stretch row `inl_temperature`) | 3 LSB rms | 0.241 LSB | 0.276 LSB | 0.230 LSB |
+| Single-shot spread at 250 ns, model with jitter and wander, an estimate from .noise (`spread`) | 1.2 LSB rms | 0.48 LSB | 0.31 LSB | 0.29 LSB |
 | Overflowed conversions of the spread input, model (project row `spread_overflow`) | 0 | 0 | 0 | 0 |
-| Rebuilt time after a field refresh at 1.62 and 1.98 V and -40 and 125 C, worst over 0.5 to 300 ns in the end's tau, model (project row `refresh_error`, section Field refresh) | 1 LSB | 0.78 LSB | 0.84 LSB | 0.71 LSB |
-| Beat and period counts against the same run's edges and periods, whole converter with the logic (project row `count_error`, section Logic) | 1 count | 0.16 | 0.49 | 0.22 |
+| Rebuilt time after a field refresh at 1.62 and 1.98 V and -40 and 125 C, worst over 0.5 to 300 ns in the end's tau, model (project row `refresh_error`, section Field refresh) | 1 LSB | 0.73 LSB | 0.80 LSB | 0.71 LSB |
+| Beat and period counts against the same run's edges and periods, whole converter with the logic (project row `count_error`, section Logic) | 1 count | 0.29 | 0.41 | 0.10 |
 | Model against transistor codes at four intervals (`agreement`) | 1 LSB | 0 LSB | 0 LSB | 1 LSB |
 | Logic bench failures (`logic_bench`) | 0 | 0 | | |
 | Unknown outputs after reset in Icarus (`logic_reset`) | 0 | 0 | | |
 | Flow violations (`flow_violations`) | 0 | 0 | | |
-| Setup and hold slack at the flow's slow and fast corners, 5 % derate (`flow` at 6f35cc7) | 0 ns min | 0.333, 0.148 ns | | |
+| Setup and hold slack at the flow's slow and fast corners, 5 % derate (`flow`) | 0 ns min | 0.333, 0.148 ns | | |
 | Logic power from the flow, every clock at its period (stretch, reported) | | 2.881 mW | | |
 | Logic power from the flow, one conversion every 10 us (reported, no row) | | 1.609 mW | | |
 
-With the rings' own edges the mismatch rows fail the specification's 40 ps (signoff/pending).
-
-`signoff/hestoa.toml` ended SIGNOFF PASS, with all 31 items met, `signoff/vernier_core.toml` ended SIGNOFF PASS (DRC, LVS and extraction of six cells), and `signoff/hestoa_core.toml` ended SIGNOFF PASS (DRC, LVS and extraction of ten cells, the LEF check and the enable skew row). The five planted faults are caught: the DCO enabled at its first stage fails `startup` (7.0 and 7.1 ns at tt and ff_hot, and at ss_cold the first edge comes too late for the bench to time the periods), the trim units of bit 3 tied to bit 2's switch overflow 4 of the 200 conversions of the spread input at tt (`spread_overflow`), the ring output rows drawn from the channel's end fail `core_skew`, the trim registers reset by RST_N fail the logic bench with 8 failures, and a period run stopped before the window's synchroniser has drained fails it with 4 (`logic_bench`). A clean-clone run of 5c8041f, after the decision window's change reordered the extracted devices, read `pair_ts_spread` at 2.44 % against 2.32 % on its new draws, and the row stands in `signoff/pending` (`doc/failures.md`). `signoff/pending` also holds the project's own items `startup_kick` and `starve_headroom`, which no row fails, and the parts of the next stage that are not built.
+`signoff/hestoa.toml` met all 32 items of its spec check. The `core_skew` figures are from `signoff run signoff/vernier_core.toml --only spec` at 94b4efb, and the enable skew figures from `signoff run signoff/hestoa_core.toml` at 1cca83f, whose enable paths are the same. The planted faults are caught: the DCO enabled at its first stage fails `startup`, the trim units of bit 3 tied to bit 2's switch fail `spread_overflow`, the ring output rows drawn from the channel's end fail `core_skew`, and the trim registers reset by RST_N and a period run stopped before the window's synchroniser has drained fail `logic_bench`. `pair_ts_spread` reads 1.64 % on the draws of the current extraction, where earlier extractions read 2.21 to 2.44 % (`doc/failures.md`). `signoff/pending` holds the project's own items `startup_kick` and `starve_headroom`, which no row fails, and the parts of the next stage that are not built.
 
 ## Matching of the DCO pair
 

@@ -10,7 +10,7 @@ The interval is rebuilt as
 
 where Ts and Tf are the slow and fast periods timed from each ring's first edge and Th is the slow ring's high time. The baseband applies the words R and H that the trim procedure stores in the macro's registers.
 
-Every figure below names its source: transistors (schematics with estimated wire loads), extracted (the whole analog part `hestoa_core` from its layout, with only the kit's logic cells between it and the logic as schematics) or model (the behavioural model with parameters from block simulations of the extracted analog part at the same corner). Unless a row says otherwise, the figures come from `signoff run` on every configuration in `signoff/` on 6b23979 (2026-12-23).
+Every figure below names its source: transistors (schematics with estimated wire loads), extracted (the whole analog part `hestoa_core` from its layout, with only the kit's logic cells between it and the logic as schematics) or model (the behavioural model with parameters from block simulations of the extracted analog part at the same corner). Unless a row says otherwise, the figures come from `.ci/run` on a clean clone of 3f1d89a (2026-12-24), which runs `signoff run` on every configuration in `signoff/`.
 
 ## Pins
 
@@ -112,36 +112,37 @@ Each row of the specification, with the figure at every corner it is judged at, 
 
 | Parameter | Conditions | Limit | tt | ss_cold | ff_hot | Worst | Margin | Source |
 |---|---|---|---|---|---|---|---|---|
-| Range, 31 Ts from the first edges | default codes | at least 300 ns | 411 ns | 484 ns | 435 ns | tt | 111 ns | extracted |
+| Range, 31 Ts from the first edges | default codes | at least 300 ns | 408 ns | 482 ns | 433 ns | tt | 108 ns | extracted |
 | Overflow after a 300 ns input | default codes | 0 | 0 | 0 | 0 | every | | extracted |
-| Code error at one mid-range input (150.3 ns) | default codes | at most 1 LSB | 0.12 | 0.34 | 0.42 | ff_hot | 0.58 LSB | extracted |
-| Code error, four back-to-back inputs re-armed by ARM | tt only | at most 1 LSB | 0.54 | | | tt | 0.46 LSB | extracted |
-| Code error at Ts and 2Ts, 0 and 0.1 ns either side | before trim | at most 1 LSB | 0.57 | 0.52 | 0.61 | ff_hot | 0.39 LSB | extracted |
-| Trimmed LSB | 1.8 V, 27 C, code from the search on model codes | 350 to 430 ps | 405.9 ps | 377.7 ps | 391.6 ps | tt | 24.1 ps | extracted, code from the model |
-| Lowest LSB with the trimmed code | 1.62 and 1.98 V, -40 and 125 C | at least 300 ps | 374.1 ps | 349.8 ps | 355.3 ps | ss_cold | 49.8 ps | extracted |
-| Highest LSB with the trimmed code | 1.62 and 1.98 V, -40 and 125 C | at most 500 ps | 464.3 ps | 414.6 ps | 470.0 ps | ff_hot | 30.0 ps | extracted |
-| Smallest full scale with the trimmed code (`range_ends`) | 1.62 and 1.98 V, -40 and 125 C | at least 300 ns | 397.2 ns | 432.5 ns | 370.8 ns | ff_hot | 70.8 ns | extracted |
-| Arbiter rising threshold, mean and 3 sigma | 30 mismatch samples, pulse-source edges, not the rings' own | 40 ps | -9.7 to +9.6 ps | | | tt | 30.3 ps | extracted |
-| INL after trim | 0.5 to 300 ns, 1.8 V, 27 C | at most 1.5 LSB rms | 0.077 | 0.064 | 0.058 | tt | 1.42 LSB | model |
-| DNL after trim (stretch) | 0.5 to 300 ns, 1.8 V, 27 C | at most 0.3 LSB rms | 0.179 | 0.157 | 0.105 | tt | 0.121 LSB | model |
-| INL at -40 and 125 C with the words of 27 C (stretch) | 0.5 to 300 ns | at most 3 LSB rms | 0.267 | 0.285 | 0.197 | ss_cold | 2.72 LSB | model |
-| Single-shot spread at 250 ns | 200 seeded conversions with jitter and wander, an estimate from .noise | at most 1.2 LSB rms | 0.42 | 0.26 | 0.30 | tt | 0.78 LSB | model |
+| Code error at one mid-range input (150.3 ns) | default codes | at most 1 LSB | 0.34 | 0.48 | 0.36 | ss_cold | 0.52 LSB | extracted |
+| Code error, four back-to-back inputs re-armed by ARM | tt only | at most 1 LSB | 0.37 | | | tt | 0.63 LSB | extracted |
+| Code error at Ts and 2Ts, 0 and 0.1 ns either side | before trim | at most 1 LSB | 0.56 | 0.51 | 0.60 | ff_hot | 0.40 LSB | extracted |
+| Trimmed LSB | 1.8 V, 27 C, code from the search on model codes | 350 to 430 ps | 404.9 ps | 377.0 ps | 390.2 ps | tt | 25.1 ps | extracted, code from the model |
+| Lowest LSB with the trimmed code | 1.62 and 1.98 V, -40 and 125 C | at least 300 ps | 372.7 ps | 348.6 ps | 355.5 ps | ss_cold | 48.6 ps | extracted |
+| Highest LSB with the trimmed code | 1.62 and 1.98 V, -40 and 125 C | at most 500 ps | 468.1 ps | 418.2 ps | 474.4 ps | ff_hot | 25.6 ps | extracted |
+| Smallest full scale with the trimmed code (`range_ends`) | 1.62 and 1.98 V, -40 and 125 C | at least 300 ns | 395.3 ns | 430.4 ns | 369.2 ns | ff_hot | 69.2 ns | extracted |
+| Arbiter rising threshold, mean and 3 sigma (`arbiter_skew`) | 30 mismatch samples, the rings' own edges | within 40 ps | -9.3 to +9.9 ps | -13.5 to +15.3 ps | -7.4 to +7.8 ps | ss_cold | 24.7 ps | extracted |
+| Falling threshold, mean and 3 sigma (`arbiter_skew_falling`) | 30 mismatch samples, the rings' own edges | within 40 ps | -6.9 to +9.2 ps | -16.4 to +11.0 ps | -10.6 to +1.1 ps | ss_cold | 23.6 ps | extracted |
+| INL after trim | 0.5 to 300 ns, 1.8 V, 27 C | at most 1.5 LSB rms | 0.067 | 0.059 | 0.057 | tt | 1.43 LSB | model |
+| DNL after trim (stretch) | 0.5 to 300 ns, 1.8 V, 27 C | at most 0.3 LSB rms | 0.090 | 0.107 | 0.113 | ff_hot | 0.187 LSB | model |
+| INL at -40 and 125 C with the words of 27 C (stretch) | 0.5 to 300 ns | at most 3 LSB rms | 0.241 | 0.276 | 0.230 | ss_cold | 2.72 LSB | model |
+| Single-shot spread at 250 ns | 200 seeded conversions with jitter and wander, an estimate from .noise | at most 1.2 LSB rms | 0.48 | 0.31 | 0.29 | tt | 0.72 LSB | model |
 | Overflowed conversions of the spread input (`spread_overflow`) | 200 conversions | 0 | 0 | 0 | 0 | every | | model |
 | Model against transistor codes | four intervals | at most 1 LSB | 0 | 0 | 1 | ff_hot | 0 | model and extracted |
-| Rebuilt time after a field refresh (`refresh_error`) | 1.62 and 1.98 V, -40 and 125 C, 0.5 to 300 ns | at most 1 LSB | 0.78 | 0.84 | 0.71 | ss_cold | 0.16 LSB | model |
-| Beat and period counts against the run's edges and periods (`count_error`) | period run of 2^5 SYSCLK, beat run of 3 beats | at most 1 count | 0.16 | 0.49 | 0.22 | ss_cold | 0.51 count | extracted |
-| Average analog power | 300 ns input | at most 0.55 mW | 0.389 mW | | | tt | 0.161 mW | extracted |
-| Enable to first output edge, worse DCO | | at most 2.5 ns | 1.99 ns | 2.43 ns | 1.86 ns | ss_cold | 0.07 ns | extracted |
-| Rising threshold, nominal (`rising_threshold`) | pulse-source edges | within 20 ps | +0.1 ps | +1.0 ps | +4.9 ps | ff_hot | 15.1 ps | extracted |
-| Falling threshold, nominal (`falling_threshold`) | pulse-source edges | within 20 ps | -4.4 ps | +12.2 ps | -11.9 ps | ss_cold | 7.8 ps | extracted |
-| Falling threshold, mean and 3 sigma (`falling_threshold_mismatch`) | 30 mismatch samples, pulse-source edges, not the rings' own | within 25 ps | -21.7 to +12.3 ps | | | tt | 3.3 ps | extracted |
-| Rising threshold with the rings' own edges (`rising_lag`) | | within 20 ps | +1.5 ps | +2.5 ps | +7.8 ps | ff_hot | 12.2 ps | extracted |
-| Falling threshold with the rings' own edges (`falling_lag`) | | within 25 ps | +6.6 ps | -12.1 ps | +1.2 ps | ss_cold | 12.9 ps | extracted |
-| Trim margin of the worst mismatch sample (`pair_trim_margin`) | 30 samples, 1.8 V, 27 C | at least 0 ps | +98.4 ps | | | tt | 98.4 ps | extracted |
-| Sigma/mean of Ts over mismatch (`pair_ts_spread`) | 30 samples, default codes | at most 2.32 % | 2.21 % | | | tt | 0.11 % | extracted |
-| First edges of the two rings at the arbiter (`core_skew`) | equal codes | within 5 ps | +1.6 ps | +1.3 ps | +1.8 ps | ff_hot | 3.2 ps | extracted |
-| Enable skew, START to ENS against STOP to ENF (`enable_skew`) | default codes | within 5 ps | -0.9 ps | -1.3 ps | -0.7 ps | ss_cold | 3.7 ps | extracted |
-| Wake-up, IREF's return to a conversion within 1 LSB (`wakeup`) | from the operating point with IREF off | at most 1 us | 199 ns | 199 ns | 199 ns | every | 801 ns | extracted |
+| Rebuilt time after a field refresh (`refresh_error`) | 1.62 and 1.98 V, -40 and 125 C, 0.5 to 300 ns | at most 1 LSB | 0.73 | 0.80 | 0.71 | ss_cold | 0.20 LSB | model |
+| Beat and period counts against the run's edges and periods (`count_error`) | period run of 2^5 SYSCLK, beat run of 3 beats | at most 1 count | 0.29 | 0.41 | 0.10 | ss_cold | 0.59 count | extracted |
+| Average analog power | 300 ns input | at most 0.55 mW | 0.433 mW | | | tt | 0.117 mW | extracted |
+| Enable to first output edge, worse DCO | | at most 2.5 ns | 2.01 ns | 2.18 ns | 2.05 ns | ss_cold | 0.32 ns | extracted |
+| Rising threshold, nominal (`rising_threshold`) | the rings' own edges, detector alone | within 20 ps | -0.2 ps | +0.4 ps | +0.2 ps | ss_cold | 19.6 ps | extracted |
+| Falling threshold, nominal (`falling_threshold`) | the rings' own edges, detector alone | within 20 ps | +1.2 ps | -3.5 ps | -5.0 ps | ff_hot | 15.0 ps | extracted |
+| Falling threshold, mean and 3 sigma (`falling_threshold_mismatch`) | 30 mismatch samples, the rings' own edges | within 25 ps | -6.9 to +9.2 ps | | | tt | 15.8 ps | extracted |
+| Rising threshold with the rings' own edges (`rising_lag`) | whole analog part | within 20 ps | +1.0 ps | +1.1 ps | +0.6 ps | ss_cold | 18.9 ps | extracted |
+| Falling threshold with the rings' own edges (`falling_lag`) | whole analog part | within 25 ps | -7.5 ps | -15.9 ps | -8.3 ps | ss_cold | 9.1 ps | extracted |
+| Trim margin of the worst mismatch sample (`pair_trim_margin`) | 30 samples, 1.8 V, 27 C | at least 0 ps | +173.9 ps | | | tt | 173.9 ps | extracted |
+| Sigma/mean of Ts over mismatch (`pair_ts_spread`) | 30 samples, default codes | at most 2.32 % | 1.64 % | | | tt | 0.68 % | extracted |
+| First edges of the two rings at the arbiter (`core_skew`) | equal codes | within 5 ps | +0.2 ps | +0.8 ps | -0.1 ps | ss_cold | 4.2 ps | extracted |
+| Enable skew, START to ENS against STOP to ENF (`enable_skew`) | default codes | within 5 ps | -0.1 ps | -0.1 ps | -0.2 ps | ff_hot | 4.8 ps | extracted |
+| Wake-up, IREF's return to a conversion within 1 LSB (`wakeup`) | from the operating point with IREF off | at most 1 us | 199 ns | 199 ns | 199 ns | tt | 801 ns | extracted |
 | Logic bench failures | Icarus | 0 | 0 | | | | | RTL |
 | Unknown outputs after reset | Icarus | 0 | 0 | | | | | RTL |
 | Flow violations | routed logic | 0 | 0 | | | | | flow |
@@ -149,9 +150,7 @@ Each row of the specification, with the figure at every corner it is judged at, 
 | Hold slack | slow and fast, 5 % derate | at least 0 ns | 0.148 ns | | | | 0.148 ns | flow |
 | Logic power (stretch, reported) | tt, every clock at its period | | 2.881 mW | | | | | flow |
 
-With the rings' own edges the mismatch rows fail the specification's 40 ps (signoff/pending).
-
-The rows `range_ends`, `pair_trim_margin`, `pair_ts_spread`, `core_skew`, `enable_skew`, `wakeup`, `spread_overflow`, `refresh_error`, `count_error` and the threshold rows other than the arbiter's are the project's own rows beside the specification's. The specification's stretch rows (`dnl`, `inl_temperature`) are printed and gate nothing.
+The rows `range_ends`, `pair_trim_margin`, `pair_ts_spread`, `core_skew`, `enable_skew`, `wakeup`, `spread_overflow`, `refresh_error`, `count_error` and the threshold rows other than `arbiter_skew` and `arbiter_skew_falling` are the project's own rows beside the specification's. The specification's stretch rows (`dnl`, `inl_temperature`) are printed and gate nothing.
 
 ## Transfer curve and linearity
 
@@ -169,9 +168,9 @@ Both rings have the same trim units, so Ts against CTL_S and Tf against CTL_F li
 
 | Supply | Conditions | Figure | Limit | Source |
 |---|---|---|---|---|
-| VDDA, average while converting | tt, 300 ns input, about 300 ns coarse and up to 180 ns fine | 0.389 mW | 0.55 mW | extracted, `range` bench |
-| VDDA, idle with IREF on | ARM low, rings stopped; tt, ss_cold, ff_hot | 117.5, 114.0, 127.2 uA | reported | extracted, `wakeup` bench |
-| VDDA, idle with IREF off | operating point with IREF off; tt, ss_cold, ff_hot | under 0.1, under 0.1, 4.9 uA | reported | extracted, `wakeup` bench |
+| VDDA, average while converting | tt, 300 ns input, about 300 ns coarse and up to 180 ns fine | 0.433 mW | 0.55 mW | extracted, `range` bench |
+| VDDA, idle with IREF on | ARM low, rings stopped; tt, ss_cold, ff_hot | 117.5, 114.0, 130.2 uA | reported | extracted, `wakeup` bench |
+| VDDA, idle with IREF off | operating point with IREF off; tt, ss_cold, ff_hot | under 0.1, under 0.1, 8.0 uA | reported | extracted, `wakeup` bench |
 | VDDD, logic | tt, every clock at its period, 0.1 transitions a period on the data inputs | 2.881 mW | reported | the flow's netlist and parasitics in OpenSTA, `flow` bench at 6f35cc7 |
 | VDDD, logic | tt, one conversion every 10 us of a 300 ns input (below) | 1.609 mW | reported | the same run |
 
