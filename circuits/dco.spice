@@ -49,14 +49,14 @@ xcl5 n5 VSSA sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 xmp5k n5 EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * output buffer, three inverters rising in size, so that OUT reaches the
-* elements in 0.16 to 0.23 ns from 10 to 90 % over the corners where one
-* inverter on n5's slow swing gave 0.65 ns at tt, and the input stages' threshold mismatch became
-* tens of ps of decision skew; the first is small, to load n5 least, and
-* low-vt, because at ss_cold a regular-vt inverter has barely any overdrive
-* near its trip point on n5's first slow fall (enable to first edge 2.54 ns
-* at ss_cold against 2.13 ns low-vt); its low-vt nmos, at 0.5 um, keeps OUT's
-* duty at 49 to 52 % over the corners (0.84 um gave 46.5 % at ff_hot,
-* 0.42 um 52.2 % at ss_cold)
+* elements in 0.16 to 0.23 ns from 10 to 90 % over the corners, where one
+* inverter on n5's slow swing gave 0.65 ns at tt and the input stages'
+* threshold mismatch became tens of ps of decision skew; the first is small,
+* to load n5 least, and low-vt, because at ss_cold a regular-vt inverter has
+* barely any overdrive near its trip point on n5's first slow fall (enable to
+* first edge 2.54 ns at ss_cold, against 2.18 ns low-vt); its low-vt nmos, at
+* 0.5 um, keeps OUT's duty at 49 to 52 % over the corners (0.84 um gave
+* 46.5 % at ff_hot, 0.42 um 52.2 % at ss_cold)
 xmpa oa n5 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
 xmna oa n5 VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xmpb ob oa VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58

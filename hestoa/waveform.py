@@ -10,7 +10,9 @@ def read_wrdata(path, names):
     accepted: a time column before every vector (2 columns per vector) and a
     single time column (`set wr_singlescale`, 1 + one per vector). Note that
     wrdata prints 8 digits by default, so a bench should `set numdgt=12` or
-    short steps late in a run can print as repeated times, which are rejected.
+    short steps late in a run can print as repeated times, which are rejected;
+    only a last row that repeats the end time, which ngspice can write twice,
+    is dropped.
     """
     names = list(names)
     if not names or len(set(names)) != len(names):

@@ -1,7 +1,7 @@
 from parts import DEVICE_GAP, Leaf, snap
 
 # the dummy load on the left, at the input port, then the pass gate, inverter
-# and gate load, every x of the latter from SHIFT on
+# and gate load, whose jumper and port x below are moved right past the dummy
 JUMPERS = {"OSCS": 0.37, "oscs_g": 2.0, "VSSA": 3.13, "VDDA": 4.815, "oscs_load": 6.05, "OSCS_N": 7.285}
 XIN_JUMPER = 1.3
 PORTS = {"OSCS": 1.185, "OSCS_N": 7.285, "VDDA": 4.815, "VSSA": 3.13}

@@ -405,3 +405,11 @@ The model bench at tt stopped on a pair run whose table held the end time (200 n
 Cause: ngspice took a last step onto the end time and wrote the point again.
 
 Fix: the reader drops a last row whose times equal the row before, and still refuses any other repeat (`tests/test_waveform.py`).
+
+## Recovered operating point read as a failed run
+
+The clean-clone CI run of 943e4d2 stopped trim and model at ss, 1.98 V and 125 C: the log of a pair run said 'Dynamic gmin stepping failed', which the command benches' log check matched as a failure.
+
+Cause: ngspice's first method for the operating point failed and its second, true gmin stepping, completed; the run went on and wrote its table.
+
+Fix: that recovered sequence is dropped before the log check, and any other failure still fails the run (`benches/runs.py`, `tests/test_fixture.py`).
